@@ -1,10 +1,4 @@
 * Wake regulator top level
-.include enable_translator.spice
-.include bias_reference.spice
-.include level_shifter.spice
-.include fvf_core.spice
-.include test_load.spice
-.include window_comparator.spice
 
 .subckt wake_ldo vin vccd vss vout vset en tload uv ov
 
