@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+"""Phase margin from Tian's two injections at the loop break."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spicedata import MeasureError, read_table  # noqa: E402
+
+
+def return_ratio(va1, vb1, ip1, va2, vb2, ip2):
+    """Loop return ratio from a voltage run (1) and a current run (2).
+
+    The probe source sits between the drive side a (its + terminal) and the
+    sense side b, and the current probe injects into b. ip is the current
+    through the probe source from a to b. The two partial ratios are combined
+    as in Middlebrook's double injection, which Tian's method evaluates.
+    """
+    voltage_ratio = -va1 / vb1
+    current_ratio = -ip2 / (ip2 + 1.0)
+    return (voltage_ratio * current_ratio - 1.0) / (voltage_ratio + current_ratio + 2.0)
+
+
+def phase_margin(frequency, ratio):
+    """Smallest phase margin over every unity crossing, and the frequency of that crossing."""
+    magnitude = np.abs(ratio)
+    if magnitude[0] <= 1.0:
+        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, below unity before any crossing")
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    phase -= 360.0 * np.round(phase[0] / 360.0)
+    if abs(phase[0]) > 90.0:
+        raise MeasureError(f"the low-frequency loop phase is {phase[0]:.0f} deg, so the feedback is not negative")
+
+    # Interpolate each crossing in log frequency
+    level = np.log(magnitude)
+    crossings = np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]
+    if len(crossings) == 0:
+        raise MeasureError(f"the loop gain never falls to unity below {frequency[-1]:.3g} Hz")
+    margins = []
+    for k in crossings:
+        share = level[k] / (level[k] - level[k + 1])
+        log_f = np.log(frequency[k]) + share * (np.log(frequency[k + 1]) - np.log(frequency[k]))
+        margins.append((180.0 + phase[k] + share * (phase[k + 1] - phase[k]), float(np.exp(log_f))))
+    return min(margins)
+
+
+def measure(path):
+    frequency, (va1, vb1, ip1, va2, vb2, ip2) = read_table(path, 6, complex_values=True)
+    return phase_margin(frequency, return_ratio(va1, vb1, ip1, va2, vb2, ip2))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder holding the tables")
+    parser.add_argument("--case", nargs=2, action="append", metavar=("NAME", "FILE"),
+                        help="figure name and Tian table, e.g. light tian_light.dat")
+    options = parser.parse_args(argv)
+    cases = options.case or [["light", "tian_light.dat"], ["heavy", "tian_heavy.dat"]]
+    try:
+        for name, file in cases:
+            print(f"reading {file}", file=sys.stderr)
+            margin, crossing = measure(Path(options.dir) / file)
+            print(f"pm_{name}_deg = {margin:.3f}")
+            print(f"crossing_{name}_mhz = {crossing / 1e6:.4f}")
+    except MeasureError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
