@@ -1,0 +1,39 @@
+* Quiescent current
+.include ../cells/wake_ldo.spice
+.include include/tile_load.spice
+
+* Supplies, with ammeters on the input and the tile
+vin vin_source 0 {vdd}
+vin_meter vin_source vin 0
+vccd vccd 0 {vlogic}
+vset vset_source 0 1.8
+rset vset_source vset 1k
+
+* Enable and test load
+ven en_source 0 pwl(0 0 50n 0 51n {vlogic})
+ren en_source en 50
+rtload tload 0 10k
+
+* Regulator and tile
+xdut vin vccd 0 vout vset en tload uv ov wake_ldo
+cload vout 0 100p
+vlevel level 0 pwl(0 0.1 2u 0.1 2.01u 5)
+vtile_meter vout tile 0
+xtile tile 0 level tile_load
+
+.tran 0.5n 3u
+.control
+set num_threads=1
+save i(vin_meter) i(vtile_meter)
+run
+
+* Take input less load at each load
+meas tran input_light avg i(vin_meter) from=1.6u to=2u
+meas tran tile_light avg i(vtile_meter) from=1.6u to=2u
+meas tran input_heavy avg i(vin_meter) from=2.6u to=3u
+meas tran tile_heavy avg i(vtile_meter) from=2.6u to=3u
+let iq_ua_p1 = (input_light - tile_light)*1e6
+let iq_ua_p2 = (input_heavy - tile_heavy)*1e6
+print iq_ua_p1 iq_ua_p2
+.endc
+.end

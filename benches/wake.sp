@@ -1,0 +1,55 @@
+* Wake from enable
+.include ../cells/wake_ldo.spice
+.include include/tile_load.spice
+
+* Supplies
+vin vin 0 {vdd}
+vccd vccd 0 {vlogic}
+vset vset_source 0 1.8
+rset_light vset_source vset_light 1k
+rset_heavy vset_source vset_heavy 1k
+
+* Enable the light regulator three times: cold, after 20 ns off, after 300 ns off
+ven_light en_light_source 0 pwl(0 0 100n 0 101n {vlogic} 1600n {vlogic} 1601n 0 1620n 0 1621n {vlogic}
++ 3100n {vlogic} 3101n 0 3400n 0 3401n {vlogic})
+ren_light en_light_source en_light 50
+ven_heavy en_heavy_source 0 pwl(0 0 100n 0 101n {vlogic})
+ren_heavy en_heavy_source en_heavy 50
+rtload_light tload_light 0 10k
+rtload_heavy tload_heavy 0 10k
+
+* Regulators and tiles
+xlight vin vccd 0 vout_light vset_light en_light tload_light uv_light ov_light wake_ldo
+cload_light vout_light 0 100p
+vlevel_light level_light 0 0.1
+xtile_light vout_light 0 level_light tile_load
+xheavy vin vccd 0 vout_heavy vset_heavy en_heavy tload_heavy uv_heavy ov_heavy wake_ldo
+cload_heavy vout_heavy 0 100p
+vlevel_heavy level_heavy 0 5
+xtile_heavy vout_heavy 0 level_heavy tile_load
+
+.tran 0.5n 4.6u
+
+* Find the enable edges
+.meas tran light_enable_s when v(en_light)={vlogic/2} rise=1
+.meas tran reshort_enable_s when v(en_light)={vlogic/2} rise=2
+.meas tran relong_enable_s when v(en_light)={vlogic/2} rise=3
+.meas tran heavy_enable_s when v(en_heavy)={vlogic/2} rise=1
+
+.control
+set num_threads=1
+save v(vout_light) v(vout_heavy) v(en_light) v(en_heavy)
+run
+
+* Close each case's window
+let light_end_s = 1.6e-6
+let reshort_end_s = 3.1e-6
+let relong_end_s = 4.6e-6
+let heavy_end_s = 1.6e-6
+print light_end_s reshort_end_s relong_end_s heavy_end_s
+
+* Write the outputs for the settling measurement
+wrdata wake_light.dat v(vout_light)
+wrdata wake_heavy.dat v(vout_heavy)
+.endc
+.end
