@@ -1,0 +1,22 @@
+* Enable level translator
+
+.subckt enable_translator en vccd vin vss en_v en_vb
+
+* invert en on vccd
+Xinv en vss vss vccd vccd enb sky130_fd_sc_hd__inv_2 $ smallest kit inverter with clean edges into 2 um of gate
+
+* pull down
+XM1 x en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats a 1 um latch PMOS within 10 ns at ss, vccd 1.6 V, vin 3.6 V, so 2.4 times what the 0.42 um latch needs
+XM2 xb enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XM1
+
+* hold the state on vin
+XM3 x xb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest and long, so a 0.73 V pull-down overdrive wins
+XM4 xb x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XM3
+
+* buffer outputs
+XM5 en_v x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gates of four blocks in about 1 ns
+XM6 en_v x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS for a centred threshold
+XM7 en_vb xb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XM5
+XM8 en_vb xb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XM6
+
+.ends enable_translator
