@@ -1,6 +1,7 @@
 * Shutdown current
 
 .include ../cells/wake_ldo.spice
+.include include/tile_load.spice
 
 * supplies and set voltage
 vin vin 0 {vdd}
@@ -17,8 +18,8 @@ rtload tload_source tload 1k
 * regulator and tile
 xdut vin vccd 0 vout vset en tload uv ov wake_ldo
 cl vout 0 100p
-* The tile current collapses below about 0.1 V, so the discharged output rests at ground instead of being driven negative.
-btile vout 0 i = 0.1m*tanh(v(vout)/50m)
+vlevel level 0 0.1
+xtile vout 0 level tile_load
 
 .tran 1n 8u
 .save v(vout) i(vin) i(vset)
