@@ -1,0 +1,122 @@
+# Window comparator and test sequencer
+
+## Window comparator
+
+The window comparator compares a tap of a res_high_po ladder on `vout` with a tap of a second ladder on `vset`. Both ladders use unit resistors, so the thresholds follow from unit counts alone. The `vout` ladder has 12 units of 50 kohm (3 uA at 1.8 V) with taps at 8 and 9 units from ground. The `vset` ladder has 17 units of 80 kohm (1.36 Mohm, 1.3 uA) with its tap at 12 units. The thresholds are therefore
+
+| Flag | Condition | Ratio | Error of the ratio |
+|---|---|---|---|
+| `uv` | vout x 9/12 < vset x 12/17 | vout < 0.9412 vset | +0.12% |
+| `ov` | vout x 8/12 > vset x 12/17 | vout > 1.0588 vset | -0.12% |
+
+Note that res_high_po is about 325 ohm per square at tt in the PDK's ngspice models (res_xhigh_po is the 2 kohm per square layer), so a 50 kohm unit is 106 um long at w = 0.69.
+
+Each ladder returns to ground through an NMOS switch on `en_v`, so both ladders float to their top node and carry no current while the regulator is disabled. A 450 fF MIM capacitor from `vout` to the uv tap roughly compensates the divider against the gate load below the tap, so the taps follow a wake ramp within a few ns.
+
+Both comparators are the same stage: an NMOS pair in weak inversion with a 2.5 uA tail, diode loads and a mirror to a single-ended output with three times the diode current. Hysteresis comes from two 60 nA sinks from the bias, switched onto the side that is already winning by the output and its inverse. It is about 4 mV at `vout`. The uv stage reports `vout` inside the window and the ov stage reports `vout` under the upper threshold, so both stages sit with the same side on during normal operation and draw little output current. It also means that a parked or still unbiased stage reads as undervoltage and never as overvoltage, which keeps `wake` asserted until the bias is up.
+
+The vin-level flags are gated by `en_v` and then translated to `vccd` by a cross-coupled PMOS latch with NMOS pull-downs driven from `vin`. A sky130_fd_sc_hd__buf_2 on `vccd` drives each output. The translator has no static current and works at `vin` = 3.6 V with `vccd` = 1.6 V. `wake` is a vin-level copy of `uv`.
+
+### Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| `vin` | supply | 3.0 to 3.6 V | Comparators and vin-level logic |
+| `vccd` | supply | 1.6 to 1.95 V | Output translators and buffers |
+| `vout` | input | 1.8 V | Top of the output ladder |
+| `vset` | input | 1.8 V | Top of the set-voltage ladder |
+| `ib_comp` | input | | 1 uA into a diode-connected NMOS |
+| `en_v`, `en_vb` | input | vin | Enable and its complement |
+| `uv`, `ov` | output | vccd | Outside the window, low and high |
+| `wake` | output | vin | Copy of `uv` for the wake boost of the core |
+
+While `en_v` is low, `uv` and `wake` are high, `ov` is low, and neither ladder nor the comparators draw current.
+
+### Results
+
+The figures below come from a development testbench that drives the cell alone with an ideal 1 uA bias current and ideal enables, and ramps `vout` at 0.4 mV/us. `vset` is fed through 1 kohm, so the ladder sees 1.7987 V and the ideal thresholds are 1.6908 V and 1.9066 V.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| `uv` rises, vout falling (V) | 1.6911 | 1.6915 | 1.6911 |
+| `uv` falls, vout rising (V) | 1.6944 | 1.6947 | 1.6950 |
+| `ov` rises, vout rising (V) | 1.9086 | 1.9084 | 1.9086 |
+| `ov` falls, vout falling (V) | 1.9048 | 1.9048 | 1.9043 |
+| `vin` current enabled, with the 1 uA bias (uA) | 11.9 | 11.5 | 13.1 |
+| `vset` current enabled (uA) | 1.31 | 1.18 | 1.45 |
+| `vin` current disabled (nA) | 0.18 | 0.14 | 1.7 |
+| `vset` current disabled (nA) | 0.002 | 0.002 | 0.026 |
+| `wake` delay on a 6 V/us ramp through the uv threshold (ns) | 40 | 35 | 45 |
+| `uv` delay for a step of `vout` from 1.8 to 1.65 V (ns) | 65 | 59 | 79 |
+
+The `vout` ladder adds 3 uA from `vout`. Ten mismatch samples at tt kept every threshold within 1% of `vset`. The uv centre varied by 2.8 mV (one sigma) and the ov centre by 6 mV, mainly from the output mirror and the loads.
+
+Note that the comparator and the ladder together take about 40 ns to release `wake` after `vout` enters the window. A boosted wake ramp of 6 V/us therefore overshoots the 0.94 threshold by about 0.24 V before the boost is removed, so the core must not rely on `wake` alone to end its ramp below 1.908 V.
+
+## Test sequencer
+
+`rtl/test_sequencer.sv` is synthesisable SystemVerilog for sky130_fd_sc_hd at 50 MHz. `uv`, `ov` and `start` pass through two-flop synchronisers, and a rising edge of the synchronised `start` begins a run.
+
+| Step | Cycles | `tload` |
+|---|---|---|
+| Wait, then sample | 16 | 0 |
+| Wait, then sample | 16 | 1 |
+| Wait, then sample | 16 | 0 |
+
+`pass` is high when all three samples had `uv` and `ov` low. `busy` is high during the run. `done` rises at the end and stays high, with `pass` valid, until the next `start`. A `start` during a run is ignored. Every output is low after the asynchronous reset (`rst_n` low).
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | input | 50 MHz clock |
+| `rst_n` | input | Asynchronous reset, active low |
+| `start` | input | A rising edge starts a run |
+| `uv`, `ov` | input | Window flags, asynchronous |
+| `tload` | output | Test load enable |
+| `busy` | output | Run in progress |
+| `done` | output | Run finished |
+| `pass` | output | Result of the last run |
+
+### Co-simulation
+
+`benches/include/test_sequencer.spice` runs the RTL inside ngspice through the XSPICE `d_cosim` model with Icarus (`simulation="ivlng"`). Each input passes through a sky130_fd_sc_hd__buf_2 on `vccd` and an adc_bridge with its threshold at half of `vccd`. Each output leaves through a dac_bridge with 100 ps edges between 0 and `vccd` and another buf_2. The bridges add 20 ps, and `d_cosim` adds 300 ps as the clock-to-output delay of a flop, so the analog side sees transistor-level gates with realistic edges.
+
+You build the Icarus image with `make rtl`, which runs `iverilog -g2012` into `build/rtl/test_sequencer.vvp`. The subcircuit names the image as `$ROOT/build/rtl/test_sequencer.vvp`. signoff replaces `$ROOT` with the project root, so if you run a deck in plain ngspice you must replace it yourself.
+
+libvvp holds global state, so only one Icarus instance can run in an ngspice process, and it cannot be restarted by `alter` or `reset`. A second `d_cosim` instance fails with "This VVP simulation has already run and can not be reused". Every deck must therefore hold exactly one sequencer.
+
+## Test-mode testbench
+
+`benches/test_mode.sp` holds two complete regulators. The working one carries the tile (100 pF and 0.1 mA). The other has the same tile, and its output is also held at 1.62 V by a source through 0.1 ohm. One sequencer tests both in turn. A `select` input from the testbench routes `uv` and `ov` of the regulator under test to the sequencer through sky130_fd_sc_hd__mux2_1 cells, and gates `tload` to that regulator through and2 cells. `en` rises at t = 0, and the clock, reset, `start` and `select` are driven through 50 ohm with 200 ps edges.
+
+| Time | Event |
+|---|---|
+| 0 | `en` high, `select` low (working regulator) |
+| 100 ns | Reset released |
+| 1.5 us | `start`, first run |
+| 2.7 us | `bit_working` read from `pass` while `done` is high |
+| 2.8 us | `select` high (held regulator) |
+| 3.0 us | `start`, second run |
+| 4.25 us | `bit_held_low` read from `pass` while `done` is high |
+
+A bit is printed as -1 if `done` is not high when it is read. `load_ma` is the step in the `vin` current of the working regulator, taken through its own 0 V ammeter, between the 150 ns before `tload` rises and the last 150 ns of the loaded wait. It includes any change of the quiescent current with load, which is small against 4 mA. With an ideal core model (a source referred to ground) the step does not appear in `vin`, so `load_ma` is only meaningful with the transistor-level core.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| `bit_working` | 1 | 1 | 1 |
+| `bit_held_low` | 0 | 0 | 0 |
+| `load_ma` | 3.97 | 3.52 | 4.38 |
+
+The testbench simulates 4.3 us in about 50 s on one core with every block at transistor level.
+
+## Design notes
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Comparators drew no current | The bias diode sat on an internal node, not on the `ib_comp` port | Diode drain and gate on the port |
+| Hysteresis varied from 2 to 22 mV over mismatch, and a 45 mV step took 300 to 650 ns | Cross-coupled PMOS loads with a ratio of 1.05 depend on load matching, and the losing side swings to `vin` | Plain diode loads, hysteresis from switched 60 nA sinks |
+| Window centre shifted by 0.4% | The hysteresis current was switched in on one side only | A matching sink on the other side, switched by the inverse output |
+| `uv` and `wake` fell 1 ns after enable, before the bias was up | The stage output was parked low, read as "not below" and floated there | The uv stage reports "inside" and the ov stage "under", parked low and high |
+| 18 uA from `vin` with the output in the window | The ov stage sat with its minus side on, which runs the output mirror at full current | Inputs swapped so both stages sit with the plus side on |
+| `wake` released 58 ns after `vout` entered the window, and the output peaked at 2.07 V in a wake | The uv tap lagged the ramp by 21 ns through 112 kohm of ladder into the gate load, and the stage was slow | 450 fF MIM across the top of the ladder, more tail and mirror current |
+| Second sequencer failed to start | libvvp can run once per process | One sequencer, and the testbench selects the regulator under test |
+| Bits printed as the raw `pass` voltage | In an ngspice control block `>` redirects output | Compare with `gt` |
