@@ -28,18 +28,27 @@ xtile vout 0 level tile_load
 
 .tran 0.5n 3.8u
 
-* Sample the output where it has settled
-.meas tran point1 avg v(vout) from=1.3u to=1.5u
-.meas tran point2 avg v(vout) from=1.9u to=2u
-.meas tran point3 avg v(vout) from=2.4u to=2.5u
-.meas tran point4 find v(vout) when v(tload)={vlogic/2} rise=1
-.meas tran point5 find v(vout) when v(tload)={vlogic/2} fall=1
-.meas tran point6 find v(vout) when v(done)={vlogic/2} rise=1
-.meas tran pass_level find v(pass) at=3.75u
-
 .control
 set num_threads=1
-save v(vout) v(tload) v(done) v(pass)
+save v(vout) v(tload) v(done) v(pass) v(vccd)
 run
+
+* Sample the output where it has settled
+let half_logic = v(vccd)[0]/2
+meas tran point1 avg v(vout) from=1.3u to=1.5u
+meas tran point2 avg v(vout) from=1.9u to=2u
+meas tran point3 avg v(vout) from=2.4u to=2.5u
+meas tran point4 find v(vout) when v(tload)=half_logic rise=1
+meas tran point5 find v(vout) when v(tload)=half_logic fall=1
+meas tran point6 find v(vout) when v(done)=half_logic rise=1
+
+* Read the test bit once done is high
+meas tran done_level find v(done) at=3.75u
+meas tran pass_level find v(pass) at=3.75u
+let test_bit = -1
+if done_level gt half_logic
+  let test_bit = pass_level gt half_logic
+end
+echo "test_bit = $&test_bit"
 .endc
 .end

@@ -1,6 +1,7 @@
 * Production test of the wake regulator
 .include ../cells/wake_ldo.spice
 .include include/test_sequencer.spice
+.include include/tile_load.spice
 
 * supplies, each regulator on its own ammeter
 vin vin 0 {vdd}
@@ -27,14 +28,15 @@ vselect select_source 0 pwl(0 0 2.8u 0 2.8002u {vlogic})
 rselect select_source select 50
 
 * working regulator with the tile
+vlevel level 0 0.1
 xworking vin_working vccd 0 vout_working vset en tload_working uv_working ov_working wake_ldo
 cl_working vout_working 0 100p
-il_working vout_working 0 0.1m
+xtile_working vout_working 0 level tile_load
 
 * regulator with its output held at 1.62 V
 xheld vin_held vccd 0 vout_held vset en tload_held uv_held ov_held wake_ldo
 cl_held vout_held 0 100p
-il_held vout_held 0 0.1m
+xtile_held vout_held 0 level tile_load
 vhold hold_source 0 1.62
 rhold hold_source vout_held 0.1
 

@@ -30,16 +30,17 @@ xtile_heavy vout_heavy 0 level_heavy tile_load
 
 .tran 0.5n 4.6u
 
-* Find the enable edges
-.meas tran light_enable_s when v(en_light)={vlogic/2} rise=1
-.meas tran reshort_enable_s when v(en_light)={vlogic/2} rise=2
-.meas tran relong_enable_s when v(en_light)={vlogic/2} rise=3
-.meas tran heavy_enable_s when v(en_heavy)={vlogic/2} rise=1
-
 .control
 set num_threads=1
-save v(vout_light) v(vout_heavy) v(en_light) v(en_heavy)
+save v(vout_light) v(vout_heavy) v(en_light) v(en_heavy) v(vccd)
 run
+
+* Find the enable edges
+let half_logic = v(vccd)[0]/2
+meas tran light_enable_s when v(en_light)=half_logic rise=1
+meas tran reshort_enable_s when v(en_light)=half_logic rise=2
+meas tran relong_enable_s when v(en_light)=half_logic rise=3
+meas tran heavy_enable_s when v(en_heavy)=half_logic rise=1
 
 * Close each case's window
 let light_end_s = 1.6e-6

@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and hand calculation from the kit's model cards. Each finding below was fixed in the plan, and no limit was eased. The last column names the bench and row of this project that covers the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the loop broken at ``vsense``, node ``a`` follows the output through Cm, so the loop crosses unity near wo = A gm_pass/CL and not near gm_ctl/Cm. With the output pole at twice and the gate pole at three times gm_ctl/Cm, the margin is about 30 deg at 0.1 mA and 17 deg at 5 mA at tt, because gm_pass rises about six times.
+     - high
+     - Three loop rules at every corner: wo(0.1 mA) at least 3 wz, gate pole at least 2 wo(5 mA), wo(0.5 mA) at least 2 pi 25 MHz. The 5 mA load is the hard case for the gate pole.
+     - ``stability`` rows ``pm_light`` and ``pm_heavy``; ``load_step`` row ``step_settle``
+   * - 2
+     - Under the corrected rule, the stage that drives ``gp`` needs about 6 mS at 17 MHz (about 185 uA), so the 50 uA share and the 200 uA quiescent limit both fail.
+     - high
+     - wz lowered to about 2 pi 3 MHz (control transistor near weak inversion at 12 uA, Cm about 5 pF), gain about 4.5, and a class-AB follower at ``gp`` under 4 kohm. Stage and driver get 100 uA.
+     - ``quiescent`` row ``quiescent``; ``stability`` rows
+   * - 3
+     - A test load mirrored from the beta multiplier spreads 0.72 to 1.63 times over corners, so 4 mA spans 2.9 to 6.5 mA and overloads the regulator at fast_hot.
+     - medium
+     - The test load is an NMOS switch in series with a res_high_po resistor, so only the resistor sets it.
+     - ``test_mode`` row ``test_load_current`` (3.0 to 4.9 mA)
+   * - 4
+     - A 2 uA replica and a 3.5 uA ladder on ``vset`` draw 5.5 uA at tt and 7.2 uA at fast_hot, over the 5 uA input limit, and drop up to 7 mV in the 1 kohm source.
+     - medium
+     - Smaller replica current and a ``vset`` ladder of at least 1.3 Mohm.
+     - ``regulation`` row ``vset_current`` (5 uA)
+   * - 5
+     - The output rises at the node-``a`` sink current over Cm, so a wake takes several hundred nanoseconds at slow_cold with the larger Cm of finding 2.
+     - medium
+     - The ramp is budgeted as Cm times 1.76 V over the sink current, and a wake boost adds sink current at node ``a`` until the output enters the window.
+     - ``wake`` rows ``wake_light`` and ``wake_heavy``
+   * - 6
+     - A 5 to 0.5 mA release with a 4 ns lag leaves 18 pC in the 100 pF, so the output peaks near 1.98 V, and no row limited the peak although the tile has 1.8 V devices.
+     - high
+     - A project row holds the release peak at 1.908 V. The gate driver pulls ``gp`` up as fast as down, or a shunt from ``vout`` takes the excess.
+     - ``load_step`` rows ``release_peak`` and ``release_overshoot``
+   * - 7
+     - At fast_hot, ``en`` low for 20 ns with the output charged: the replica lifts ``vctrl`` before the bias returns, so the loop aims at 2.1 V and the output peaks at 1.89 to 1.94 V.
+     - medium
+     - ``bias_reference`` raises ``ready``, and the ``vctrl`` clamp and the replica's diode are released only then.
+     - ``wake`` row ``wake_peak`` (re-enable after 20 ns off)
+   * - 8
+     - ``vccd`` at 1.6 V with ``vin`` at 3.6 V lies inside the ranges but in no corner. There the translator's pull-downs must beat cross-coupled PMOS with 2.5 V of overdrive, so a marginal translator never flips.
+     - medium
+     - The translator is sized for twice the pull-down it needs there, and the crossings run outside CI include ss and sf with ``vccd`` at 1.6 V and ``vin`` at 3.6 V.
+     - Crossing runs of the ``wake`` and ``test_mode`` benches (not run yet)
+   * - 9
+     - With a 1.2 V set voltage at slow_cold the replica needs about 1.3 V of source-gate voltage, so ``vctrl`` would sit below ground.
+     - medium
+     - No fix, because the 1.2 V range is later work. It gets its own review before it is planned.
+     - None until that range is planned
