@@ -107,16 +107,3 @@ A bit is printed as -1 if `done` is not high when it is read. `load_ma` is the s
 | `load_ma` | 3.97 | 3.52 | 4.38 |
 
 The testbench simulates 4.3 us in about 50 s on one core with every block at transistor level.
-
-## Design notes
-
-| Failure | Cause | Fix |
-|---|---|---|
-| Comparators drew no current | The bias diode sat on an internal node, not on the `ib_comp` port | Diode drain and gate on the port |
-| Hysteresis varied from 2 to 22 mV over mismatch, and a 45 mV step took 300 to 650 ns | Cross-coupled PMOS loads with a ratio of 1.05 depend on load matching, and the losing side swings to `vin` | Plain diode loads, hysteresis from switched 60 nA sinks |
-| Window centre shifted by 0.4% | The hysteresis current was switched in on one side only | A matching sink on the other side, switched by the inverse output |
-| `uv` and `wake` fell 1 ns after enable, before the bias was up | The stage output was parked low, read as "not below" and floated there | The uv stage reports "inside" and the ov stage "under", parked low and high |
-| 18 uA from `vin` with the output in the window | The ov stage sat with its minus side on, which runs the output mirror at full current | Inputs swapped so both stages sit with the plus side on |
-| `wake` released 58 ns after `vout` entered the window, and the output peaked at 2.07 V in a wake | The uv tap lagged the ramp by 21 ns through 112 kohm of ladder into the gate load, and the stage was slow | 450 fF MIM across the top of the ladder, more tail and mirror current |
-| Second sequencer failed to start | libvvp can run once per process | One sequencer, and the testbench selects the regulator under test |
-| Bits printed as the raw `pass` voltage | In an ngspice control block `>` redirects output | Compare with `gt` |

@@ -54,15 +54,3 @@ At 27 C and tt the load is 4.01 mA.
 | fast_hot with `vin` at 3.0 V | 36 | 68 | 0.56 |
 
 `benches/shutdown.sp` enables the whole macro for 3 us, disables it, lets the 0.1 mA tile current discharge the 100 pF output and prints `iin_na`, the mean current from `vin` and `vset` over the last microsecond. The tile current is modelled as a source that collapses below about 0.1 V, because an ideal 0.1 mA source would drive the discharged output far below ground. The row sets the temperature, so the deck sets none. With the other blocks as ideal stand-ins, these cells leak 0.8 nA at tt, 0.4 nA at slow_cold and 2.0 nA at fast_hot, all at 100 C.
-
-## Design notes
-
-| Failure | Cause | Fix |
-|---|---|---|
-| Resistors came out at a sixth of their intended value | res_high_po is about 340 ohm per square at tt with its end resistance, not 2 kohm | Resistors sized from simulated values (w=0.69 is about 500 ohm/um, w=5.73 l=4 is 300 ohm) |
-| Bias took 174 ns to reach 5% with a long tail | l=4 PMOS mirrors put about 200 fF on `pbias`, which 1 uA charges slowly | Unit devices cut to 1/2 um PMOS and 1/1 um NMOS, start-up near 50 ns |
-| `ready` rose 4 ns after enable, during a fivefold current overshoot | A 1/0.5 um kick device, and `ready` taken straight from the sense node | Kick cut to 0.42/2 um and `ready` delayed by a MIM capacitor charged from a bias copy |
-| A short disable could leave the sense node low | Only the weak pull-up raised `s`, so a re-enable saw no kick while the ready delay still read charged | `XP15` parks `s` high and `XN14` clears the delay while disabled; a re-enable after 20 ns off starts and raises `ready` as from cold |
-| `meas` in the control block failed on `{vdd}/2` | Parameters are not vectors in the control block | Thresholds taken from `v(vin)[0]` and `v(vccd)[0]` |
-
-The margin of `ready` over `start_ns` is smallest at fast_hot (15 ns), because the overshoot decays no faster there while the larger current charges the delay capacitor sooner.
