@@ -1,0 +1,87 @@
+* Follower loop core
+
+.subckt fvf_core vin vss vout vsense vctrl ib_core ready en_v en_vb wake
+
+* mirror the core bias
+XMnb ib_core ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 4 uA
+XMsa a ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12 uA control current
+XMsx x ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=52 l=2 nf=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ 52 uA, sets the driver bandwidth
+XMsb pb ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA sense bias
+XMso s ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=23 l=2 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ 1.4 times the idle sense current
+
+* pass and control devices
+XMpass vout gp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=360 l=0.5 nf=24 ad=104.4 as=104.4 pd=373.92 ps=403.92 $ 5 mA at 1.55 V source-gate, ss 0 C, 3.0 V
+XMc a vctrl vsense vsense sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 nf=32 ad=11.6 as=11.6 pd=58.56 ps=61.06 $ 120 um2, gm/I near 8.5 at 12 uA
+XCm1 a vsense sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ three plates make 5.1 pF
+XCm2 a vsense sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCm3 a vsense sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+
+* amplify from a to e
+XMn1 m1 a sd vss sky130_fd_pr__nfet_05v0_nvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ low threshold keeps a inside the control headroom
+XRs sd se vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 26 kohm, gain near 2.8 with Re
+XMnen se en_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, small against Rs
+XMp1 m1 m1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short mirror keeps its pole near 1 GHz
+XMp2 e m1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times the input current
+XRe e vss vss sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kohm, e spans 0.5 to 1.1 V
+
+* drive the pass gate
+XMf1 x e gp gp sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ follower, reaches gp 1.4 V at ss 0 C
+XMf2 gp x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pull-up, keeps x under gp at full load
+* The driver loop has no compensation capacitor at x. Any capacitance added there costs heavy-load phase margin.
+
+* sense a release at the output
+XMpb pb pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
+XMpg db pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
+XMdb db db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of Msg
+XRhp db sg vss sky130_fd_pr__res_high_po w=0.35 l=28.5 $ 30 kohm, 15 ns with Cc
+XCc vsense sg sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, ten times the gate of Msg
+XMsg m2 sg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA idle
+XMp4 m2 m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, fast mirror node
+XMp5 s m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 uA idle
+XMcs cd readyb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
+XMcl cd db s vss sky130_fd_pr__nfet_05v0_nvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ parks s near 0.58 V, just under the shunt threshold
+XMds s s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one hundredth of Msh
+XMsh vout s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ sinks 2 to 3 mA on a release
+XMni mi s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of Mds
+XMpi1 mi mi vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpi2 a mi vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges Cm while the shunt conducts
+* Cc takes the output, not node a. Node a climbs against the output while Cm recharges, which would hold the shunt on.
+
+* boost during wake
+XMwk1 a wake wk1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ switch
+XMwk2 wk1 ready wk2 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ switch
+XMwk wk2 ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA
+* The boost is held to 20 uA because wake falls about 40 ns after the output enters the window.
+* A faster ramp overshoots by that delay times its slope.
+XMwc1 vctrl wake wc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
+XMwc2 wc1 ready wc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
+XMwc wc2 ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 uA, above the ramp current through the control gate
+* The ramp couples into vctrl through the 0.36 pF control gate, and the replica cannot pull vctrl down.
+* Sinking 3 uA at vctrl while waking keeps vctrl below its final value, so it still approaches from below.
+
+* hold the shunt off until 50 ns after wake
+XMwdp wd wakeb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XMwdn wd ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 uA
+* The wake ramp lifts sg by 15 ns times its slope and would trip the shunt at the end of every wake.
+
+* invert wake and ready
+XMiwp wakeb wake vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMiwn wakeb wake vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMip readyb ready vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMin readyb ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* hold off until ready
+XMoff1 gp en_v vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the pass gate to vin
+XMoff2 gp ready vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the pass gate to vin
+XMoff3 x ready vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
+XMoff4 a readyb vsense vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
+XMoff5 s readyb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XMoff6 s wd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
+XMoff7 pb ready vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XMoff8 m2 ready vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XMoff9 m1 ready vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+* Node a is shorted to the output, not grounded, so Cm holds no charge while off.
+* Moff4 opens as readyb falls, well before ready rises far enough to release gp through Moff2.
+* Moff7 to Moff9 park the sense and gain mirrors, which otherwise multiply their leakage by 16 while disabled.
+
+.ends fvf_core

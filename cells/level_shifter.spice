@@ -1,0 +1,24 @@
+* Control gate level shifter
+
+.subckt level_shifter vin vss vset vctrl ib_shift ready
+
+* replicate the control device
+XMr vctrl gr vset vset sky130_fd_pr__pfet_g5v0d10v5 w=5 l=3 nf=4 ad=1.45 as=1.45 pd=7.32 ps=9.82 $ four of the 32 control fingers, 15 um2
+
+* sink at the control density
+XMnb ib_shift ib_shift vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA reference
+XMns vctrl ib_shift vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5 uA, one eighth of the control current
+* One eighth rather than one twentieth, because 0.6 uA leaves vctrl at about 80 kohm against 0.36 pF of control gate.
+
+* invert ready
+XMip readyb ready vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMin readyb ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* close the diode once ready
+XMdiode gr ready vctrl vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, gate 2.5 V above vctrl
+
+* park the replica while not ready
+XMpark gr ready vset vset sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XMclamp vctrl readyb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+
+.ends level_shifter

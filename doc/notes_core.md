@@ -1,0 +1,128 @@
+# Follower loop core and level shifter
+
+## Loop
+
+The `fvf_core` cell holds the regulation loop. The pass device `XMpass` is a 360/0.5 um g5v0d10v5 PMOS in 24 fingers, which carries 5 mA with 1.2 V across it at slow_cold when its gate is 1.55 V below `vin`. The control device `XMc` (40/3 um in 32 fingers of 1.25 um, 120 um2) has its source on `vsense`, its gate on `vctrl` and its drain on node `a`, where `XMsa` sinks 12 uA. At that current it runs at a gm/I of about 8.6 per volt at tt. Three 29 x 29 um MIM plates (`XCm1` to `XCm3`, 5.1 pF) form the Miller capacitor from `vsense` to `a`.
+
+The gain stage is a degenerated native NMOS (`XMn1` with 26 kohm in its source) feeding a PMOS mirror of gain four into a 30 kohm res_high_po load at node `e`. The native device keeps `a` between 0.23 and 0.69 V, well inside the headroom of the control device. The stage is non-inverting, and the gain from `a` to the pass gate `gp` is about 2.6 at tt at both ends of the load range.
+
+A PMOS flipped voltage follower drives `gp`. `XMf1` follows `e`, `XMsx` sinks 52 uA from its drain `x`, and `XMf2` supplies `gp` from `vin`. The follower holds `gp` one source-gate voltage above `e` with a low output impedance, and `XMf2` can pull `gp` up far harder than its idle current. Its lowest output, about 1.4 V at ss and 0 C with `e` at ground, sets the pass width.
+
+Every current comes from the 4 uA that enters `ib_core` through the diode `XMnb`.
+
+Note that res_high_po is about 350 ohm per square at tt in the PDK's ngspice models, so the 30 kohm load is 29 um long at w = 0.35.
+
+## Release shunt
+
+A release from 5 to 0.5 mA needs `gp` to rise by about 0.45 V, so node `a` must rise by 0.17 V, and most of that comes from the output through the Miller capacitor. The output therefore overshoots however fast the driver is. The shunt `XMsh` (50/0.5 um NMOS from `vout`) takes part of the excess charge.
+
+The shunt senses the output through a 0.5 pF capacitor `XCc` and a 30 kohm resistor `XRhp` to a diode reference, a 15 ns high-pass. `XMsg`, twice the reference diode, idles at 4 uA and feeds a mirror of gain four into node `s`. `XMso` sinks 1.4 times the idle current from `s`, so the shunt conducts only after the output has risen by about 12 mV within 15 ns. The native clamp `XMcl` parks `s` at about 0.58 V, just under the shunt threshold, which saves the time to charge the shunt gate from ground. The excess over the threshold flows into the diode `XMds`, one hundredth of the shunt, so `s` stays a low-impedance node and the shunt path adds no integrator to the loop. A copy of that current (`XMni`, `XMpi1`, `XMpi2`) pushes node `a` up while the shunt conducts, which recharges the Miller capacitor faster than the control device alone.
+
+The shunt idles below 1 uA and has no effect on the small-signal loop.
+
+## Wake
+
+While `wake` and `ready` are both high, `XMwk` sinks 20 uA more from node `a`, and the output ramps at about 6 V/us at tt. The boost is smaller than the 35 uA planned for slow_cold, because `wake` from the window comparator falls about 40 ns after the output enters the window. With 52 uA the output ramped at 12 V/us and overshot to 1.98 V. With 20 uA every wake case stays under 1.81 V and within 0.67 us.
+
+During the ramp the output couples into `vctrl` through the 0.36 pF of control gate, and the replica can only source current into `vctrl`. `XMwc` sinks 3 uA from `vctrl` while waking, so `vctrl` sits below its final value during the ramp and still approaches it from below afterwards.
+
+The high-pass of the shunt sense sees the ramp as a 15 ns times slope offset, about 90 mV, and would fire the shunt at the end of every wake. `XMoff6` therefore holds `s` at ground while `wake` is high and for about 50 ns after it falls (`XMwdp`, `XMwdn`).
+
+## Modes
+
+While `ready` is low, `gp` and `x` are pulled to `vin`, `s` is held at ground, and the gain and sense mirrors are parked at `vin` so that they cannot multiply their leakage. Node `a` is shorted to `vsense` by `XMoff4`, so the Miller capacitor holds no charge when the loop restarts. `XMoff4` is an NMOS driven by the inverse of `ready`, so it opens when `ready` crosses the inverter threshold, well before `ready` rises far enough to release `gp` through `XMoff2`. `XMnen` and `XMcs` open the two native devices while the regulator is disabled, because both conduct at zero gate voltage.
+
+## Level shifter
+
+The `level_shifter` cell is a replica of four of the 32 control fingers (5/3 um, 15 um2) fed from `vset`, with a 1.5 uA sink mirrored from `ib_shift`. The replica therefore runs at the density of the control device, and `vctrl` sits one source-gate voltage below `vset`. While `ready` is low, `XMclamp` holds `vctrl` at ground, `XMdiode` opens the diode connection and `XMpark` ties the replica gate to `vset`, so `vset` supplies no current.
+
+| Port | Use |
+|---|---|
+| `vset` | Replica source, 1.5 uA at tt |
+| `vctrl` | Replica drain and gate, to the control gate |
+| `ib_shift` | 1 uA in, mirrored to 1.5 uA |
+| `ready` | Releases the clamp and closes the diode |
+
+## Results
+
+The figures come from schematic simulations with the project's enable translator, bias reference, test load and window comparator. Phase margin is taken by Tian's method at the `vsense` break (`benches/stability.sp`), the load step is `benches/load_step.sp`, and the wake, quiescent, shutdown and regulation figures are those of the project's own benches.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Phase margin at 0.1 mA | 68.8 deg at 6.8 MHz | 75.4 deg at 7.3 MHz | 79.4 deg at 9.2 MHz |
+| Phase margin at 5 mA | 52.0 deg at 70 MHz | 59.6 deg at 38 MHz | 59.6 deg at 66 MHz |
+| Undershoot, 0.5 to 5 mA in 10 ns | 140 mV | 167 mV | 154 mV |
+| Release peak, 5 to 0.5 mA | 1.866 V | 1.885 V | 1.852 V |
+| Overshoot above the settled output | 75 mV | 91 mV | 76 mV |
+| Settling to 1%, worse edge | 131 ns | 167 ns | 148 ns |
+| Wake at 0.1 mA, cold | 468 ns | 512 ns | 347 ns |
+| Wake at 5 mA, cold | 472 ns | 662 ns | 334 ns |
+| Highest output over every wake case | 1.796 V | 1.797 V | 1.806 V |
+| Output at 0.1 mA / 5 mA | 1.792 / 1.790 V | 1.794 / 1.790 V | 1.777 / 1.774 V |
+| `vctrl` | 0.625 V | 0.572 V | 0.711 V |
+| Control source-gate voltage | 1.17 V | 1.22 V | 1.07 V |
+| Control gm/I | 8.6 /V | 9.9 /V | 6.8 /V |
+| `vset` current (replica and ladder) | 2.9 uA | 2.5 uA | 3.8 uA |
+| Shutdown current of the macro, shutdown bench | 113 nA | 105 nA | 135 nA |
+
+The quiescent current of the whole macro at tt is 167 uA at 0.1 mA and 146 uA at 5 mA. The core alone draws about 134 uA at 0.1 mA, against 112 uA in the budget, mostly because the shunt sense and the larger driver current were added.
+
+## Review cases
+
+### Release peak
+
+Without the shunt the output peaks 110 mV above its settled value at tt, because node `a` has to follow the output through the Miller capacitor. The shunt takes the peak down to 75 mV, which meets the 1.908 V limit at every corner for an output that settles near 1.79 V. It does not meet the 54 mV that a part whose output settles at 1.854 V would need.
+
+| Case at tt, 5 to 0.5 mA | Peak | Overshoot | Settling after the release |
+|---|---|---|---|
+| No shunt | 1.901 V | 110 mV | 55 ns |
+| Shunt | 1.866 V | 75 mV | 87 ns |
+
+The shunt turns on about 5 ns after the output starts to rise, as the sense current crosses its threshold and `s` charges. Sensing node `a` instead of the output held the shunt on for 400 ns, because `a` rises against the output while the Miller capacitor recharges. A threshold of 1.25 instead of 1.4 times the idle current left the shunt on at zero load through channel-length modulation of the sense mirror. Sensing `gp` gave four times the signal and a relaxation oscillation at 10 mA peaks.
+
+### Control gate stiffness
+
+The table compares the replica at one sixteenth of the control device (two fingers, 0.75 uA, the nearest to one twentieth that the finger count allows) with one eighth (1.5 uA), with and without the 3 uA sink on `vctrl` during a wake. The wake figures are the project's wake bench at 0.1 mA, the load step is `benches/load_step.sp`, both at tt.
+
+| Replica | Sink while waking | Highest `vctrl` in a wake (settled) | Highest output in a wake | `vctrl` in the load step |
+|---|---|---|---|---|
+| 1/16, 0.75 uA | none | 0.937 V (0.635 V) | 2.000 V | 0.534 to 0.692 V |
+| 1/8, 1.5 uA | none | 0.882 V (0.625 V) | 1.930 V | 0.541 to 0.674 V |
+| 1/8, 1.5 uA | 3 uA | 0.741 V (0.625 V) | 1.796 V | 0.541 to 0.674 V |
+| 1/16, 0.75 uA | 3 uA | stays near 0.35 V | output parks at 1.71 V | not settled |
+
+The one-eighth replica with the wake sink is used. The larger replica halves the impedance at `vctrl`, but by itself it still lets the wake ramp lift `vctrl` by 0.26 V. The sink removes that, and the smaller replica cannot carry it, because the sink then pulls the target below the window and the wake never ends. The remaining `vctrl` peak of 0.74 V is the step that the output takes when the loop is released, before the ramp. In a load step `vctrl` still follows the output by about 50 mV on the release and 85 mV on the step.
+
+### Re-enable with a charged output
+
+The project's wake bench disables the light regulator for 20 ns and for 300 ns with the output charged.
+
+| Node `a` while disabled | Peak after 20 ns off | Wake time | Peak after 300 ns off |
+|---|---|---|---|
+| Grounded | 1.986 V | 628 ns | 1.842 V |
+| Shorted to `vsense` | 1.796 V | 477 ns | 1.796 V |
+
+With `a` grounded, the Miller capacitor holds the output voltage, so the released gain stage drives the pass device fully on until the output has lifted `a` into its range. With `a` shorted to `vsense` the capacitor is empty, the pass device starts off and `a` is pulled down by the sink, so the output dips to about 1.5 V and recovers from below.
+
+## Design notes
+
+| Problem | Cause | Fix |
+|---|---|---|
+| Pass gate could not reach its light-load level | A native NMOS follower on `gp` loses 0.67 V to its body effect, and `gp` must sit 0.95 V under `vin` at 0.1 mA | PMOS flipped voltage follower, whose pull-up reaches `vin` |
+| 6 deg at 0.1 mA | The first shunt threshold sat inside the light-load range, so the shunt regulated at 0.1 mA | Shunt sensed through a high-pass instead of a static threshold |
+| 5 mA dropout at slow_cold | The follower cannot take `gp` below about 1.4 V at ss and 0 C, and a 300 um pass device needed 1.38 V | 360 um pass device |
+| 31 deg at 5 mA | The wider pass device raised the heavy-load crossing to 70 MHz, where the 0.2 pF at `x` left the driver 33 deg behind | Capacitor at `x` removed, driver current raised to 52 uA, degeneration raised to 26 kohm |
+| 151 uA from `vin` while disabled | The native clamp conducts at zero gate voltage | PMOS switch in its drain |
+| 135 nA while disabled | The floating sense mirrors multiplied their leakage by 16 | Mirror gates parked at `vin` |
+| Wake stalled for 800 ns | The high-pass saw the wake ramp and the shunt fought it | Shunt held off while waking and 50 ns after |
+| Mirrors starved for 100 ns at wake | Switching the boost gate onto `ib_core` shared charge with 0.45 pF of gate | Boost switched in its drain |
+| 1.98 V wake peak | `wake` falls 40 ns late and the ramp ran at 12 V/us | Boost reduced to 20 uA |
+| 1.99 V re-enable peak | Grounded node `a` left the Miller capacitor charged | Node `a` shorted to `vsense` while not ready |
+
+## Open items
+
+The release overshoot is 75 mV at tt and 91 mV at slow_cold. The 1.908 V limit holds for the simulated outputs, but not for an output that settles at the upper limit of 1.854 V.
+
+Several plan figures are not met, although the specification rows that they serve are. The gain from `a` to `gp` is 2.6, not 4.5, because a higher gain costs the heavy-load margin with this pass device. The light-load crossing sits 2.1 times above gm_ctl/Cm (3.2 MHz at tt), not 3 times, and the light-load margin is still 69 deg. The wake boost is 20 uA at tt, about 15 uA at slow_cold, not 35 uA. The core draws 134 uA at tt, not 112 uA. The control device runs at a gm/I of 6.8 per volt at fast_hot, where the bias current is 1.5 times its tt value.
+
+Mismatch has not been run. The replica and the control device are matched finger for finger, and the shunt threshold depends on the match of `XMsg` to `XMdb` and of `XMp5` to `XMso`.
