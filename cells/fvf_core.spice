@@ -20,7 +20,7 @@ XCm3 a vsense sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XMn1 m1 a sd vss sky130_fd_pr__nfet_05v0_nvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ low threshold keeps a inside the control headroom
 XRs sd se vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 26 kohm, gain near 2.8 with Re
 XMnen se en_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, small against Rs
-XMp1 m1 m1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short mirror keeps its pole near 1 GHz
+XMp1 m1 m1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, so the mirror stays fast at 3 uA
 XMp2 e m1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times the input current
 XRe e vss vss sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kohm, e spans 0.5 to 1.1 V
 
@@ -39,10 +39,10 @@ XMsg m2 sg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=
 XMp4 m2 m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, fast mirror node
 XMp5 s m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 uA idle
 XMcs cd readyb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-XMcl cd db s vss sky130_fd_pr__nfet_05v0_nvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ parks s near 0.58 V, just under the shunt threshold
+XMcl cd db s vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parks s near 0.54 V at tt, just under the shunt threshold
 XMds s s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one hundredth of Msh
 XMsh vout s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ sinks 2 to 3 mA on a release
-XMni mi s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of Mds
+XMni mi s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so its leakage at idle stays small
 XMpi1 mi mi vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpi2 a mi vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges Cm while the shunt conducts
 * Cc takes the output, not node a. Node a climbs against the output while Cm recharges, which would hold the shunt on.

@@ -16,9 +16,9 @@ Note that res_high_po is about 350 ohm per square at tt in the PDK's ngspice mod
 
 A release from 5 to 0.5 mA needs `gp` to rise by about 0.45 V, so node `a` must rise by 0.17 V, and most of that comes from the output through the Miller capacitor. The output therefore overshoots however fast the driver is. The shunt `XMsh` (50/0.5 um NMOS from `vout`) takes part of the excess charge.
 
-The shunt senses the output through a 0.5 pF capacitor `XCc` and a 30 kohm resistor `XRhp` to a diode reference, a 15 ns high-pass. `XMsg`, twice the reference diode, idles at 4 uA and feeds a mirror of gain four into node `s`. `XMso` sinks 1.4 times the idle current from `s`, so the shunt conducts only after the output has risen by about 12 mV within 15 ns. The native clamp `XMcl` parks `s` at about 0.58 V, just under the shunt threshold, which saves the time to charge the shunt gate from ground. The excess over the threshold flows into the diode `XMds`, one hundredth of the shunt, so `s` stays a low-impedance node and the shunt path adds no integrator to the loop. A copy of that current (`XMni`, `XMpi1`, `XMpi2`) pushes node `a` up while the shunt conducts, which recharges the Miller capacitor faster than the control device alone.
+The shunt senses the output through a 0.5 pF capacitor `XCc` and a 30 kohm resistor `XRhp` to a diode reference, a 15 ns high-pass. `XMsg`, twice the reference diode, idles at 4 uA and feeds a mirror of gain four into node `s`. `XMso` sinks 1.4 times the idle current from `s`, so the shunt conducts only after the output has risen by about 12 mV within 15 ns. The native clamp `XMcl` parks `s` at about 0.54 V at tt, just under the shunt threshold, which saves the time to charge the shunt gate from ground. The excess over the threshold flows into the diode `XMds`, one hundredth of the shunt, so `s` stays a low-impedance node and the shunt path adds no integrator to the loop. A copy of that current (`XMni`, `XMpi1`, `XMpi2`) pushes node `a` up while the shunt conducts, which recharges the Miller capacitor faster than the control device alone.
 
-The shunt idles below 1 uA and has no effect on the small-signal loop.
+The shunt idles at 1 uA at tt and 16 uA at fast_hot.
 
 ## Wake
 
@@ -49,34 +49,34 @@ The figures come from schematic simulations with the project's enable translator
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Phase margin at 0.1 mA | 68.8 deg at 6.8 MHz | 75.4 deg at 7.3 MHz | 79.4 deg at 9.2 MHz |
-| Phase margin at 5 mA | 52.0 deg at 70 MHz | 59.6 deg at 38 MHz | 59.6 deg at 66 MHz |
-| Undershoot, 0.5 to 5 mA in 10 ns | 140 mV | 167 mV | 154 mV |
-| Release peak, 5 to 0.5 mA | 1.866 V | 1.885 V | 1.852 V |
-| Overshoot above the settled output | 75 mV | 91 mV | 76 mV |
-| Settling to 1%, worse edge | 131 ns | 167 ns | 148 ns |
-| Wake at 0.1 mA, cold | 468 ns | 512 ns | 347 ns |
-| Wake at 5 mA, cold | 472 ns | 662 ns | 334 ns |
-| Highest output over every wake case | 1.796 V | 1.797 V | 1.806 V |
-| Output at 0.1 mA / 5 mA | 1.792 / 1.790 V | 1.794 / 1.790 V | 1.777 / 1.774 V |
+| Phase margin at 0.1 mA | 68.2 deg at 6.6 MHz | 75.6 deg at 7.2 MHz | 71.3 deg at 6.4 MHz |
+| Phase margin at 5 mA | 51.5 deg at 70 MHz | 59.4 deg at 38 MHz | 60.0 deg at 66 MHz |
+| Undershoot, 0.5 to 5 mA in 10 ns | 140 mV | 167 mV | 156 mV |
+| Release peak, 5 to 0.5 mA | 1.869 V | 1.886 V | 1.867 V |
+| Overshoot above the settled output | 77 mV | 92 mV | 80 mV |
+| Settling to 1%, worse edge | 119 ns | 164 ns | 109 ns |
+| Wake at 0.1 mA, cold | 466 ns | 514 ns | 346 ns |
+| Wake at 5 mA, cold | 470 ns | 659 ns | 330 ns |
+| Highest output over every wake case | 1.797 V | 1.797 V | 1.805 V |
+| Output at 0.1 mA / 5 mA | 1.792 / 1.790 V | 1.794 / 1.791 V | 1.788 / 1.785 V |
 | `vctrl` | 0.625 V | 0.572 V | 0.711 V |
-| Control source-gate voltage | 1.17 V | 1.22 V | 1.07 V |
-| Control gm/I | 8.6 /V | 9.9 /V | 6.8 /V |
-| `vset` current (replica and ladder) | 2.9 uA | 2.5 uA | 3.8 uA |
-| Shutdown current of the macro, shutdown bench | 113 nA | 105 nA | 135 nA |
+| Control source-gate voltage | 1.17 V | 1.22 V | 1.08 V |
+| Control gm/I | 8.6 /V | 9.9 /V | 6.6 /V |
+| `vset` current, replica and ladder | 2.9 uA | 2.5 uA | 3.8 uA |
+| Shutdown current of the macro, shutdown bench | 110 nA | 105 nA | 133 nA |
 
-The quiescent current of the whole macro at tt is 167 uA at 0.1 mA and 146 uA at 5 mA. The core alone draws about 134 uA at 0.1 mA, against 112 uA in the budget, mostly because the shunt sense and the larger driver current were added.
+The quiescent current of the whole macro at tt is 166 uA at 0.1 mA and 144 uA at 5 mA. The core alone draws 147 uA at 0.1 mA and 125 uA at 5 mA, against 112 uA in the budget, mostly because the shunt sense and the 52 uA driver current were added.
 
 ## Review cases
 
 ### Release peak
 
-Without the shunt the output peaks 110 mV above its settled value at tt, because node `a` has to follow the output through the Miller capacitor. The shunt takes the peak down to 75 mV, which meets the 1.908 V limit at every corner for an output that settles near 1.79 V. It does not meet the 54 mV that a part whose output settles at 1.854 V would need.
+Without the shunt the output peaks 120 mV above its settled value at tt, because node `a` has to follow the output through the Miller capacitor. The shunt takes the peak down to 77 mV, which meets the 1.908 V limit at every corner for an output that settles near 1.79 V. It does not meet the 54 mV that a part whose output settles at 1.854 V would need.
 
 | Case at tt, 5 to 0.5 mA | Peak | Overshoot | Settling after the release |
 |---|---|---|---|
-| No shunt | 1.901 V | 110 mV | 55 ns |
-| Shunt | 1.866 V | 75 mV | 87 ns |
+| No shunt | 1.912 V | 120 mV | 79 ns |
+| Shunt | 1.869 V | 77 mV | 100 ns |
 
 The shunt turns on about 5 ns after the output starts to rise, as the sense current crosses its threshold and `s` charges. Sensing node `a` instead of the output held the shunt on for 400 ns, because `a` rises against the output while the Miller capacitor recharges. A threshold of 1.25 instead of 1.4 times the idle current left the shunt on at zero load through channel-length modulation of the sense mirror. Sensing `gp` gave four times the signal and a relaxation oscillation at 10 mA peaks.
 
@@ -86,12 +86,12 @@ The table compares the replica at one sixteenth of the control device (two finge
 
 | Replica | Sink while waking | Highest `vctrl` in a wake (settled) | Highest output in a wake | `vctrl` in the load step |
 |---|---|---|---|---|
-| 1/16, 0.75 uA | none | 0.937 V (0.635 V) | 2.000 V | 0.534 to 0.692 V |
-| 1/8, 1.5 uA | none | 0.882 V (0.625 V) | 1.930 V | 0.541 to 0.674 V |
-| 1/8, 1.5 uA | 3 uA | 0.741 V (0.625 V) | 1.796 V | 0.541 to 0.674 V |
+| 1/16, 0.75 uA | none | 0.937 V (0.635 V) | 1.998 V | 0.535 to 0.693 V |
+| 1/8, 1.5 uA | none | 0.882 V (0.625 V) | 1.930 V | 0.542 to 0.675 V |
+| 1/8, 1.5 uA | 3 uA | 0.745 V (0.625 V) | 1.797 V | 0.542 to 0.675 V |
 | 1/16, 0.75 uA | 3 uA | stays near 0.35 V | output parks at 1.71 V | not settled |
 
-The one-eighth replica with the wake sink is used. The larger replica halves the impedance at `vctrl`, but by itself it still lets the wake ramp lift `vctrl` by 0.26 V. The sink removes that, and the smaller replica cannot carry it, because the sink then pulls the target below the window and the wake never ends. The remaining `vctrl` peak of 0.74 V is the step that the output takes when the loop is released, before the ramp. In a load step `vctrl` still follows the output by about 50 mV on the release and 85 mV on the step.
+The one-eighth replica with the wake sink is used. The larger replica halves the impedance at `vctrl`, but by itself it still lets the wake ramp lift `vctrl` by 0.26 V. The sink removes that, and the smaller replica cannot carry it, because the sink then pulls the target below the window and the wake never ends. The remaining `vctrl` peak of 0.75 V is the step that the output takes when the loop is released, before the ramp. In a load step `vctrl` still follows the output by about 50 mV on the release and 85 mV on the step.
 
 ### Re-enable with a charged output
 
@@ -99,8 +99,8 @@ The project's wake bench disables the light regulator for 20 ns and for 300 ns w
 
 | Node `a` while disabled | Peak after 20 ns off | Wake time | Peak after 300 ns off |
 |---|---|---|---|
-| Grounded | 1.986 V | 628 ns | 1.842 V |
-| Shorted to `vsense` | 1.796 V | 477 ns | 1.796 V |
+| Grounded | 1.981 V | 616 ns | 1.841 V |
+| Shorted to `vsense` | 1.797 V | 476 ns | 1.797 V |
 
 With `a` grounded, the Miller capacitor holds the output voltage, so the released gain stage drives the pass device fully on until the output has lifted `a` into its range. With `a` shorted to `vsense` the capacitor is empty, the pass device starts off and `a` is pulled down by the sink, so the output dips to about 1.5 V and recovers from below.
 
@@ -118,11 +118,14 @@ With `a` grounded, the Miller capacitor holds the output voltage, so the release
 | Mirrors starved for 100 ns at wake | Switching the boost gate onto `ib_core` shared charge with 0.45 pF of gate | Boost switched in its drain |
 | 1.98 V wake peak | `wake` falls 40 ns late and the ramp ran at 12 V/us | Boost reduced to 20 uA |
 | 1.99 V re-enable peak | Grounded node `a` left the Miller capacitor charged | Node `a` shorted to `vsense` while not ready |
+| 1.735 V with mismatch at fast_hot | The sense park sat too close to the shunt threshold, so the shunt idled at 40 uA and pushed 1.2 uA into node `a` | Narrower clamp `XMcl`, long `XMni`, lowest sample now 1.756 V |
 
 ## Open items
 
-The release overshoot is 75 mV at tt and 91 mV at slow_cold. The 1.908 V limit holds for the simulated outputs, but not for an output that settles at the upper limit of 1.854 V.
+The release overshoot is 77 mV at tt and 92 mV at slow_cold. The 1.908 V limit holds for the simulated outputs, but not for an output that settles at the upper limit of 1.854 V.
 
-Several plan figures are not met, although the specification rows that they serve are. The gain from `a` to `gp` is 2.6, not 4.5, because a higher gain costs the heavy-load margin with this pass device. The light-load crossing sits 2.1 times above gm_ctl/Cm (3.2 MHz at tt), not 3 times, and the light-load margin is still 69 deg. The wake boost is 20 uA at tt, about 15 uA at slow_cold, not 35 uA. The core draws 134 uA at tt, not 112 uA. The control device runs at a gm/I of 6.8 per volt at fast_hot, where the bias current is 1.5 times its tt value.
+Several plan figures are not met, although the specification rows that they serve are. The gain from `a` to `gp` is 2.6, not 4.5, because a higher gain costs the heavy-load margin with this pass device. The light-load crossing sits 2.1 times above gm_ctl/Cm (3.2 MHz at tt), not 3 times, and the light-load margin is still 68 deg. The wake boost is 20 uA at tt, about 15 uA at slow_cold, not 35 uA. The core draws 147 uA at tt, not 112 uA. The control device runs at a gm/I of 6.6 per volt at fast_hot, where the bias current is 1.5 times its tt value.
 
-Mismatch has not been run. The replica and the control device are matched finger for finger, and the shunt threshold depends on the match of `XMsg` to `XMdb` and of `XMp5` to `XMso`.
+The light-load margin at fast_hot depends on the shunt. With the threshold at 1.7 instead of 1.4 times the idle current the shunt idles at 5 uA instead of 16 uA, the light-load crossing falls from 6.4 to 5.5 MHz, close to gm_ctl/Cm (3.8 MHz there), and the margin falls from 71 to 54 deg.
+
+Mismatch was run on the project's regulation bench only, 20 samples at each corner. The output stayed between 1.768 and 1.813 V at tt, 1.771 and 1.817 V at slow_cold and 1.756 and 1.807 V at fast_hot, with a sigma near 10 mV. The replica and the control device are matched finger for finger, and the shunt threshold depends on the match of `XMsg` to `XMdb` and of `XMp5` to `XMso`.
