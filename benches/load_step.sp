@@ -1,8 +1,12 @@
 * Load step of the wake regulator
 
 .include ../cells/wake_ldo.spice
+.include include/tile_load.spice
 
 .param ton=1.5u toff=2.1u tend=2.6u tedge=10n
+.csparam step_on_s={ton}
+.csparam step_off_s={toff}
+.csparam step_end_s={tend}
 
 * supplies and set voltage
 vin vin 0 {vdd}
@@ -11,15 +15,16 @@ vref vref 0 1.8
 rset vref vset 1k
 
 * enable early with the test load off
-ven en 0 pwl(0 0 50n 0 52n {vlogic})
+ven en_source 0 pwl(0 0 50n 0 52n {vlogic})
+ren en_source en 50
 vtload tload 0 0
 
 xdut vin vccd 0 vout vset en tload uv ov wake_ldo
 
-* tile load
-* The tile current starts once the output is up, because a current source would pull a dead output below ground.
+* tile load, stepped between 0.5 and 5 mA
 cl vout 0 100p
-iload vout 0 pwl(0 0 0.45u 0 0.55u 0.5m {ton} 0.5m {ton+tedge} 5m {toff} 5m {toff+tedge} 0.5m)
+vlevel level 0 pwl(0 0.5 {ton} 0.5 {ton+tedge} 5 {toff} 5 {toff+tedge} 0.5)
+xtile vout 0 level tile_load
 
 .tran 0.2n {tend}
 
@@ -29,12 +34,9 @@ save v(vout)
 run
 
 * edge times for the settling measurement
-let step_on_s = 1.5e-6
-let step_off_s = 2.1e-6
-let step_end_s = 2.6e-6
-let step_on_ns = step_on_s*1e9
-let step_off_ns = step_off_s*1e9
-print step_on_s step_off_s step_end_s step_on_ns step_off_ns
+print step_on_s
+print step_off_s
+print step_end_s
 wrdata load_step.dat v(vout)
 .endc
 .end

@@ -7,7 +7,8 @@ vin vin 0 {vdd}
 vccd vccd 0 {vlogic}
 vref vref 0 1.8
 rset vref vset 1k
-ven en 0 {vlogic}
+ven en_source 0 {vlogic}
+ren en_source en 50
 vtload tload 0 0
 
 * leaf cells wired as the top level, with the loop broken at vsense

@@ -57,3 +57,33 @@ The plan was reviewed before any design work by reading and hand calculation fro
      - medium
      - No fix, because the 1.2 V range is later work. It gets its own review before it is planned.
      - None until that range is planned
+
+Second review
+-------------
+
+A second reading of the plan found three more cases. Each was simulated at tt on the schematic with every block at transistor level, and each held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - On a 5 to 0.5 mA release, node ``a`` must rise with ``gp``, and most of that rise comes from the output through Cm, so the output overshoots however fast the gate driver is. Simulated without a shunt, the output peaked 120 mV above its settled value. A part that settles at the highest permitted 1.854 V would then peak well above 1.908 V.
+     - high
+     - A shunt NMOS from ``vout``, fired through a 15 ns high-pass on the output and off in steady state, takes part of the excess and pushes node ``a`` up while it conducts. The overshoot is 77 mV at tt, so the peak limit holds for the simulated outputs but not yet for a part at 1.854 V. The row stays open.
+     - ``load_step`` rows ``release_peak`` and ``release_overshoot`` (at most 54 mV above the settled output, open)
+   * - 11
+     - The replica at one twentieth of the control current leaves ``vctrl`` too weak to hold against the control gate. A wake ramp lifted ``vctrl`` by 0.3 V and the output peaked at 2.0 V.
+     - medium
+     - The replica is one eighth of the control device at 1.5 uA, and a 3 uA sink pulls ``vctrl`` down while waking, so it still approaches from below. The wake peak is 1.797 V.
+     - ``wake`` row ``wake_peak``; ``regulation`` row ``vset_current``
+   * - 12
+     - With node ``a`` grounded while disabled, Cm keeps the output voltage, so a re-enable with a charged output turns the pass device fully on. Simulated after 20 ns off, the output peaked at 1.98 V.
+     - medium
+     - Node ``a`` is shorted to ``vsense`` while ``ready`` is low, and that switch opens before ``gp`` is released. The peak is 1.797 V after 20 ns and after 300 ns off.
+     - ``wake`` row ``wake_peak`` (re-enables after 20 ns and 300 ns off)

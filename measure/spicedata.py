@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+# ngspice prefixes a vector with its plot (const.x, tran1.x) when it prints several plots at once
+FIGURE = re.compile(r"^\s*(?:[A-Za-z]+\d*\.)?([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
 class MeasureError(Exception):

@@ -50,7 +50,7 @@ def test_window_outside_the_run_fails():
 def write_step(folder, first_tau, second_tau, dip=0.15, rise=0.06):
     wave = decay(1e-6, -dip, first_tau) + decay(2e-6, rise, second_tau) - 1.8
     np.savetxt(folder / "load_step.dat", np.column_stack([TIME, wave]))
-    (folder / "run.log").write_text("step_on_s = 1e-06\nstep_off_s = 2e-06\nstep_end_s = 3e-06\n")
+    (folder / "run.log").write_text("const.step_on_s = 1e-06\nstep_off_s = 2e-06\ntran1.step_end_s = 3e-06\n")
 
 
 @pytest.mark.parametrize("first_tau, second_tau", [(30e-9, 60e-9), (60e-9, 30e-9)])

@@ -14,6 +14,25 @@ Each failure met while the blocks were designed is kept here with its cause and 
 
 The margin of `ready` over `start_ns` is smallest at fast_hot (15 ns), because the overshoot decays no faster there while the larger current charges the delay capacitor sooner.
 
+## Follower loop core and level shifter
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Pass gate could not reach its light-load level | A native NMOS follower on `gp` loses 0.67 V to its body effect, and `gp` must sit 0.95 V under `vin` at 0.1 mA | PMOS flipped voltage follower, whose pull-up reaches `vin` |
+| 6 deg at 0.1 mA | The first shunt threshold sat inside the light-load range, so the shunt regulated at 0.1 mA | Shunt sensed through a high-pass instead of a static threshold |
+| 5 mA dropout at slow_cold | The follower cannot take `gp` below about 1.4 V at ss and 0 C, and a 300 um pass device needed 1.38 V | 360 um pass device |
+| 31 deg at 5 mA | The wider pass device raised the heavy-load crossing to 70 MHz, where the 0.2 pF at `x` left the driver 33 deg behind | Capacitor at `x` removed, driver current raised to 52 uA, degeneration raised to 26 kohm |
+| 151 uA from `vin` while disabled | The native clamp conducts at zero gate voltage | PMOS switch in its drain |
+| 135 nA while disabled | The floating sense mirrors multiplied their leakage by 16 | Mirror gates parked at `vin` |
+| Wake stalled for 800 ns | The high-pass saw the wake ramp and the shunt fought it | Shunt held off while waking and 50 ns after |
+| Mirrors starved for 100 ns at wake | Switching the boost gate onto `ib_core` shared charge with 0.45 pF of gate | Boost switched in its drain |
+| 1.98 V wake peak | `wake` falls 40 ns late and the ramp ran at 12 V/us | Boost reduced to 20 uA |
+| 1.99 V re-enable peak | Grounded node `a` left the Miller capacitor charged | Node `a` shorted to `vsense` while not ready |
+| 1.735 V with mismatch at fast_hot | The sense park sat too close to the shunt threshold, so the shunt idled at 40 uA and pushed 1.2 uA into node `a` | Narrower clamp `XMcl`, long `XMni`, lowest sample now 1.756 V |
+| Release overshoot of 120 mV above the settled output | Node `a` must rise about 0.17 V on a release, and most of that comes from the output through the Miller capacitor | Shunt NMOS from `vout`, fired through a 15 ns high-pass on the output; the overshoot is 77 mV and still above the 54 mV of the `release_overshoot` row |
+| Shunt driven from node `a` stayed on for 400 ns | Node `a` climbs against the output while Cm recharges | Shunt sense taken from the output instead |
+| Shunt driven from the pass gate oscillated with 10 mA peaks | Four times the signal of the output sense closed a relaxation loop through the driver | Shunt sense taken from the output instead |
+
 ## Window comparator and test sequencer
 
 | Failure | Cause | Fix |

@@ -104,22 +104,6 @@ The project's wake bench disables the light regulator for 20 ns and for 300 ns w
 
 With `a` grounded, the Miller capacitor holds the output voltage, so the released gain stage drives the pass device fully on until the output has lifted `a` into its range. With `a` shorted to `vsense` the capacitor is empty, the pass device starts off and `a` is pulled down by the sink, so the output dips to about 1.5 V and recovers from below.
 
-## Design notes
-
-| Problem | Cause | Fix |
-|---|---|---|
-| Pass gate could not reach its light-load level | A native NMOS follower on `gp` loses 0.67 V to its body effect, and `gp` must sit 0.95 V under `vin` at 0.1 mA | PMOS flipped voltage follower, whose pull-up reaches `vin` |
-| 6 deg at 0.1 mA | The first shunt threshold sat inside the light-load range, so the shunt regulated at 0.1 mA | Shunt sensed through a high-pass instead of a static threshold |
-| 5 mA dropout at slow_cold | The follower cannot take `gp` below about 1.4 V at ss and 0 C, and a 300 um pass device needed 1.38 V | 360 um pass device |
-| 31 deg at 5 mA | The wider pass device raised the heavy-load crossing to 70 MHz, where the 0.2 pF at `x` left the driver 33 deg behind | Capacitor at `x` removed, driver current raised to 52 uA, degeneration raised to 26 kohm |
-| 151 uA from `vin` while disabled | The native clamp conducts at zero gate voltage | PMOS switch in its drain |
-| 135 nA while disabled | The floating sense mirrors multiplied their leakage by 16 | Mirror gates parked at `vin` |
-| Wake stalled for 800 ns | The high-pass saw the wake ramp and the shunt fought it | Shunt held off while waking and 50 ns after |
-| Mirrors starved for 100 ns at wake | Switching the boost gate onto `ib_core` shared charge with 0.45 pF of gate | Boost switched in its drain |
-| 1.98 V wake peak | `wake` falls 40 ns late and the ramp ran at 12 V/us | Boost reduced to 20 uA |
-| 1.99 V re-enable peak | Grounded node `a` left the Miller capacitor charged | Node `a` shorted to `vsense` while not ready |
-| 1.735 V with mismatch at fast_hot | The sense park sat too close to the shunt threshold, so the shunt idled at 40 uA and pushed 1.2 uA into node `a` | Narrower clamp `XMcl`, long `XMni`, lowest sample now 1.756 V |
-
 ## Open items
 
 The release overshoot is 77 mV at tt and 92 mV at slow_cold. The 1.908 V limit holds for the simulated outputs, but not for an output that settles at the upper limit of 1.854 V.
