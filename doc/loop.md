@@ -32,6 +32,8 @@ The high-pass of the shunt sense sees the ramp as a 15 ns times slope offset, ab
 
 While `ready` is low, `gp` and `x` are pulled to `vin`, `s` is held at ground, and the gain and sense mirrors are parked at `vin` so that they cannot multiply their leakage. Node `a` is shorted to `vsense` by `XMoff4`, so the Miller capacitor holds no charge when the loop restarts. `XMoff4` is an NMOS driven by the inverse of `ready`, so it opens when `ready` crosses the inverter threshold, well before `ready` rises far enough to release `gp` through `XMoff2`. `XMnen` and `XMcs` open the two native devices while the regulator is disabled, because both conduct at zero gate voltage.
 
+Note that a re-enable is a full restart. The pass device stays off until `ready` rises, and node `a` must then be pulled from `vsense` down to its operating point by the sink and boost currents, so the output sags at the tile current for about 300 ns before it recovers from below. At 0.1 mA and tt it dips to about 1.42 V after 20 ns off and to about 1.22 V after 300 ns off (the `wake` bench), and both cases are back within 2% in less than 1 us of the enable edge.
+
 ## Level shifter
 
 The `level_shifter` cell is a replica of four of the 32 control fingers (5/3 um, 15 um2) fed from `vset`, with a 1.5 uA sink mirrored from `ib_shift`. The replica therefore runs at the density of the control device, and `vctrl` sits one source-gate voltage below `vset`. While `ready` is low, `XMclamp` holds `vctrl` at ground, `XMdiode` opens the diode connection and `XMpark` ties the replica gate to `vset`, so `vset` supplies no current.
