@@ -75,7 +75,7 @@ A second reading of the plan found three more cases. Each was simulated at tt on
    * - 10
      - On a 5 to 0.5 mA release, node ``a`` must rise with ``gp``, and most of that rise comes from the output through Cm, so the output overshoots however fast the gate driver is. Simulated without a shunt, the output peaked 120 mV above its settled value. A part that settles at the highest permitted 1.854 V would then peak well above 1.908 V.
      - high
-     - A shunt NMOS from ``vout``, fired through a 15 ns high-pass on the output and off in steady state, takes part of the excess and pushes node ``a`` up while it conducts. The overshoot is 77 mV at tt, so the peak limit holds for the simulated outputs but not yet for a part at 1.854 V. The row stays open.
+     - A shunt NMOS from ``vout``, fired through a 15 ns high-pass on the output and off in steady state, takes part of the excess and pushes node ``a`` up while it conducts. The overshoot is 78 mV at tt, so the peak limit holds for the simulated outputs but not yet for a part at 1.854 V. The row stays open.
      - ``load_step`` rows ``release_peak`` and ``release_overshoot`` (at most 54 mV above the settled output, open)
    * - 11
      - The replica at one twentieth of the control current leaves ``vctrl`` too weak to hold against the control gate. A wake ramp lifted ``vctrl`` by 0.3 V and the output peaked at 2.0 V.

@@ -31,23 +31,31 @@ Every figure below comes from one run of `signoff run signoff/ldo.toml` (the `ma
 | Lowest output, 0.1 to 5 mA, 3.0 to 3.6 V, mismatch | at least 1.746 V | 1.768 V | 1.771 V | 1.756 V | `regulation` |
 | Highest output, same sweep | at most 1.854 V | 1.813 V | 1.817 V | 1.807 V | `regulation` |
 | Set-voltage input current | at most 5 uA | 2.92 uA | 2.48 uA | 3.79 uA | `regulation` |
-| Undershoot, 0.5 to 5 mA in 10 ns | at most 300 mV | 140 mV | 167 mV | 156 mV | `load_step` |
+| Undershoot, 0.5 to 5 mA in 10 ns | at most 300 mV | 141 mV | 169 mV | 156 mV | `load_step` |
 | Settling to 1%, worse edge | at most 200 ns | 119 ns | 164 ns | 110 ns | `load_step` |
 | Release peak, 5 to 0.5 mA | at most 1.908 V | 1.869 V | 1.886 V | 1.867 V | `load_step` |
-| Release overshoot above the settled output | at most 54 mV | 77 mV | 92 mV | 80 mV | `load_step` (not met) |
-| Phase margin at 0.1 mA | at least 45 deg | 68.2 deg | 75.6 deg | 71.3 deg | `stability` |
-| Phase margin at 5 mA | at least 45 deg | 51.5 deg | 59.4 deg | 60.0 deg | `stability` |
-| Wake to within 2%, 0.1 mA | at most 1000 ns | 466 ns | 514 ns | 346 ns | `wake` |
-| Wake to within 2%, 5 mA | at most 1000 ns | 470 ns | 659 ns | 330 ns | `wake` |
+| Release overshoot above the settled output | at most 54 mV | 78 mV | 92 mV | 80 mV | `load_step` (not met) |
+| Phase margin at 0.1 mA | at least 45 deg | 68.1 deg | 75.5 deg | 71.2 deg | `stability` |
+| Phase margin at 5 mA | at least 45 deg | 50.1 deg | 58.7 deg | 59.0 deg | `stability` |
+| Wake to within 2%, 0.1 mA | at most 1000 ns | 467 ns | 515 ns | 345 ns | `wake` |
+| Wake to within 2%, 5 mA | at most 1000 ns | 469 ns | 662 ns | 330 ns | `wake` |
 | Highest output in a wake or re-enable | at most 1.908 V | 1.797 V | 1.797 V | 1.805 V | `wake` |
 | Bias start-up to within 5% | at most 400 ns | 48 ns | 41 ns | 48 ns | `bias_startup` |
 | Quiescent current, worse of 0.1 and 5 mA | at most 200 uA | 166 uA | | | `quiescent` |
-| Disabled current at 100 C | at most 1000 nA | 137 nA | 136 nA | 133 nA | `shutdown` |
+| Disabled current at 100 C | at most 1000 nA | 137 nA | 136 nA | 134 nA | `shutdown` |
 | Test bit, working regulator | 1 | 1 | 1 | 1 | `test_mode` |
 | Test bit, output held at 1.62 V | 0 | 0 | 0 | 0 | `test_mode` |
 | Test-load current | 3.0 to 4.9 mA | 3.96 mA | 3.52 mA | 4.40 mA | `test_mode` |
 | Whole circuit, worst output error | at most 3% | 0.55% | 0.52% | 0.97% | `system` |
 | Supply rejection at 100 kHz, 5 mA (stretch) | at least 30 dB | 38.5 dB | | | `supply_rejection` |
+
+The plots below come from the tt runs of the same sign-off run, drawn by `python3 measure/plots.py build/signoff/ldo/spec` from the tables that the benches leave in their run folders.
+
+![Wake from enable at tt](doc/wake_tt.png)
+
+![Load step at tt](doc/load_step_tt.png)
+
+![Return ratio at tt](doc/loop_gain_tt.png)
 
 The release overshoot is the one figure that is simulated and not met, and `signoff/pending` lists it with every part that is not built yet: the Verilog-A model, the sequencer's own bench and its OpenROAD flow, the layout of the loop core, the runs at the corner crossings and the planted faults.
 

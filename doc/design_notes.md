@@ -29,7 +29,7 @@ The margin of `ready` over `start_ns` is smallest at fast_hot (15 ns), because t
 | 1.98 V wake peak | `wake` falls 40 ns late and the ramp ran at 12 V/us | Boost reduced to 20 uA |
 | 1.99 V re-enable peak | Grounded node `a` left the Miller capacitor charged | Node `a` shorted to `vsense` while not ready |
 | 1.735 V with mismatch at fast_hot | The sense park sat too close to the shunt threshold, so the shunt idled at 40 uA and pushed 1.2 uA into node `a` | Narrower clamp `XMcl`, long `XMni`, lowest sample now 1.756 V |
-| Release overshoot of 120 mV above the settled output | Node `a` must rise about 0.17 V on a release, and most of that comes from the output through the Miller capacitor | Shunt NMOS from `vout`, fired through a 15 ns high-pass on the output; the overshoot is 77 mV and still above the 54 mV of the `release_overshoot` row |
+| Release overshoot of 120 mV above the settled output | Node `a` must rise about 0.17 V on a release, and most of that comes from the output through the Miller capacitor | Shunt NMOS from `vout`, fired through a 15 ns high-pass on the output; the overshoot is 78 mV and still above the 54 mV of the `release_overshoot` row |
 | Shunt driven from node `a` stayed on for 400 ns | Node `a` climbs against the output while Cm recharges | Shunt sense taken from the output instead |
 | Shunt driven from the pass gate oscillated with 10 mA peaks | Four times the signal of the output sense closed a relaxation loop through the driver | Shunt sense taken from the output instead |
 
