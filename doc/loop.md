@@ -45,31 +45,24 @@ The `level_shifter` cell is a replica of four of the 32 control fingers (5/3 um,
 | `ib_shift` | 1 uA in, mirrored to 1.5 uA |
 | `ready` | Releases the clamp and closes the diode |
 
-## Results
+## Operating point
 
-The figures come from schematic simulations with the project's enable translator, bias reference, test load and window comparator. Phase margin is taken by Tian's method at the `vsense` break (`benches/stability.sp`), the load step is `benches/load_step.sp`, and the wake, quiescent, shutdown and regulation figures are those of the project's own benches.
+The specification figures of the loop (phase margin, load step, wake, regulation) are in the results table of the README, from the sign-off run. The operating point below comes from development runs of the stability deck at each corner, on the schematic with every other block at transistor level and with the device currents and conductances printed. Those runs were made before the wire loads of the core were added, which lowered the 5 mA margin at tt from 51.5 to 50.1 deg in the sign-off run.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Phase margin at 0.1 mA | 68.2 deg at 6.6 MHz | 75.6 deg at 7.2 MHz | 71.3 deg at 6.4 MHz |
-| Phase margin at 5 mA | 51.5 deg at 70 MHz | 59.4 deg at 38 MHz | 60.0 deg at 66 MHz |
-| Undershoot, 0.5 to 5 mA in 10 ns | 140 mV | 167 mV | 156 mV |
-| Release peak, 5 to 0.5 mA | 1.869 V | 1.886 V | 1.867 V |
-| Overshoot above the settled output | 77 mV | 92 mV | 80 mV |
-| Settling to 1%, worse edge | 119 ns | 164 ns | 109 ns |
-| Wake at 0.1 mA, cold | 466 ns | 514 ns | 346 ns |
-| Wake at 5 mA, cold | 470 ns | 659 ns | 330 ns |
-| Highest output over every wake case | 1.797 V | 1.797 V | 1.805 V |
 | Output at 0.1 mA / 5 mA | 1.792 / 1.790 V | 1.794 / 1.791 V | 1.788 / 1.785 V |
 | `vctrl` | 0.625 V | 0.572 V | 0.711 V |
 | Control source-gate voltage | 1.17 V | 1.22 V | 1.08 V |
 | Control gm/I | 8.6 /V | 9.9 /V | 6.6 /V |
-| `vset` current, replica and ladder | 2.9 uA | 2.5 uA | 3.8 uA |
-| Shutdown current of the macro, shutdown bench | 110 nA | 105 nA | 133 nA |
+| Light-load crossing | 6.6 MHz | 7.2 MHz | 6.4 MHz |
+| Heavy-load crossing | 70 MHz | 38 MHz | 66 MHz |
 
 The quiescent current of the whole macro at tt is 166 uA at 0.1 mA and 144 uA at 5 mA. The core alone draws 147 uA at 0.1 mA and 125 uA at 5 mA, against 112 uA in the budget, mostly because the shunt sense and the 52 uA driver current were added.
 
 ## Review cases
+
+Each case below was simulated at tt in development runs, with the cell changed for the comparison and then restored, before the wire loads of the core were added.
 
 ### Release peak
 
@@ -108,7 +101,7 @@ With `a` grounded, the Miller capacitor holds the output voltage, so the release
 
 ## Open items
 
-The release overshoot is 77 mV at tt and 92 mV at slow_cold. The 1.908 V limit holds for the simulated outputs, but not for an output that settles at the upper limit of 1.854 V.
+The release overshoot is 78 mV at tt, 92 mV at slow_cold and 80 mV at fast_hot in the sign-off run. The 1.908 V limit holds for the simulated outputs, but not for an output that settles at the upper limit of 1.854 V.
 
 Several plan figures are not met, although the specification rows that they serve are. The gain from `a` to `gp` is 2.6, not 4.5, because a higher gain costs the heavy-load margin with this pass device. The light-load crossing sits 2.1 times above gm_ctl/Cm (3.2 MHz at tt), not 3 times, and the light-load margin is still 68 deg. The wake boost is 20 uA at tt, about 15 uA at slow_cold, not 35 uA. The core draws 147 uA at tt, not 112 uA. The control device runs at a gm/I of 6.6 per volt at fast_hot, where the bias current is 1.5 times its tt value.
 
