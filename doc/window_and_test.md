@@ -86,7 +86,7 @@ libvvp holds global state, so only one Icarus instance can run in an ngspice pro
 
 ## Test-mode testbench
 
-`benches/test_mode.sp` holds two complete regulators. The working one carries the tile (100 pF and 0.1 mA). The other has the same tile, and its output is also held at 1.62 V by a source through 0.1 ohm. One sequencer tests both in turn. A `select` input from the testbench routes `uv` and `ov` of the regulator under test to the sequencer through sky130_fd_sc_hd__mux2_1 cells, and gates `tload` to that regulator through and2 cells. `en` rises at t = 0, and the clock, reset, `start` and `select` are driven through 50 ohm with 200 ps edges.
+`benches/test_mode.sp` holds two complete regulators. The working one carries the tile (100 pF and 0.1 mA, from the tile model in `benches/include/tile_load.spice`). The other has the same tile, and its output is also held at 1.62 V by a source through 0.1 ohm. One sequencer tests both in turn. A `select` input from the testbench routes `uv` and `ov` of the regulator under test to the sequencer through sky130_fd_sc_hd__mux2_1 cells, and gates `tload` to that regulator through and2 cells. `en` rises at t = 0, and the clock, reset, `start` and `select` are driven through 50 ohm with 200 ps edges.
 
 | Time | Event |
 |---|---|
@@ -98,12 +98,14 @@ libvvp holds global state, so only one Icarus instance can run in an ngspice pro
 | 3.0 us | `start`, second run |
 | 4.25 us | `bit_held_low` read from `pass` while `done` is high |
 
-A bit is printed as -1 if `done` is not high when it is read. `load_ma` is the step in the `vin` current of the working regulator, taken through its own 0 V ammeter, between the 150 ns before `tload` rises and the last 150 ns of the loaded wait. It includes any change of the quiescent current with load, which is small against 4 mA. With an ideal core model (a source referred to ground) the step does not appear in `vin`, so `load_ma` is only meaningful with the transistor-level core.
+A bit is printed as -1 if `done` is not high when it is read. `load_ma` is the step in the `vin` current of the working regulator, taken through its own 0 V ammeter, between the 150 ns before `tload` rises and the last 150 ns of the loaded wait. It includes any change of the quiescent current with load, which is small against 4 mA.
+
+The figures below come from the sign-off run, with every block at transistor level.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | `bit_working` | 1 | 1 | 1 |
 | `bit_held_low` | 0 | 0 | 0 |
-| `load_ma` | 3.97 | 3.52 | 4.38 |
+| `load_ma` | 3.96 | 3.52 | 4.40 |
 
 The testbench simulates 4.3 us in about 50 s on one core with every block at transistor level.
