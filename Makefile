@@ -4,13 +4,16 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ldo.toml
 
-.PHONY: all rtl test unit signoff typical pending clean
+.PHONY: all deps rtl test unit signoff typical pending clean
 
 all: rtl
 
 include rtl/rtl.mk
 
-unit:
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 pending:
@@ -20,9 +23,9 @@ pending:
 signoff: rtl pending
 	$(SIGNOFF) run $(CONFIG)
 
-test: unit signoff
+test: deps unit signoff
 
-typical: rtl
+typical: deps rtl
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 
 clean:

@@ -75,7 +75,7 @@ The release overshoot is the one figure that is simulated and not met, and `sign
 
 ## Getting started
 
-You need the tools of the `chip` machine image: ngspice 45 with XSPICE `d_cosim` and its Icarus bridge, Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and scipy, and `signoff`, the project's sign-off command (`signoff help`). `signoff` runs every bench at every corner and judges each figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+You need the tools of the `chip` machine image: ngspice 45 with XSPICE `d_cosim` and its Icarus bridge, Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, Python 3 (the Python packages in `requirements.txt` are installed by both commands below), and `signoff`, the project's sign-off command (`signoff help`). `signoff` runs every bench at every corner and judges each figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 Two commands do all the set-up. The first runs the whole circuit (wake, load steps and a production test through the sequencer) at the typical corner and prints its figures:
 
@@ -89,7 +89,7 @@ The second is the test command that continuous integration runs. It builds the s
 make test
 ```
 
-`.ci/run` installs the packages it needs and then calls `make test`.
+`.ci/run` installs the system packages that are missing and then calls `make test`.
 
 ## Layout of the repository
 
