@@ -40,20 +40,23 @@ meas tran shift_final avg i(vshift) from=1.3u to=1.5u
 meas tran comp_final avg i(vcomp) from=1.3u to=1.5u
 meas tran supply_final avg i(vin) from=1.3u to=1.5u
 
-* time the last entry into the 5 percent band
-let band_error = abs(i(vcore) - core_final) - 0.05*core_final
-meas tran t_settled when band_error=0 cross=last
 meas tran t_ready when v(ready)=half_supply rise=1
 meas tran t_en_v when v(en_v)=half_supply rise=1
 
-let start_ns = (t_settled - t_enable)*1e9
+* write the core current for the start-up measurement
+let start_enable_s = t_enable
+let start_end_s = 1.5e-6
+print start_enable_s
+print start_end_s
+wrdata startup.dat i(vcore)
+
 let ready_ns = (t_ready - t_enable)*1e9
 let xlate_ns = (t_en_v - t_enable)*1e9
 let core_ua = core_final*1e6
 let shift_ua = shift_final*1e6
 let comp_ua = comp_final*1e6
 let supply_ua = -supply_final*1e6
-print start_ns ready_ns xlate_ns core_ua shift_ua comp_ua supply_ua
+print ready_ns xlate_ns core_ua shift_ua comp_ua supply_ua
 .endc
 
 .end

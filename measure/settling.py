@@ -71,15 +71,28 @@ def load_step(folder, file):
     }
 
 
+def enable_times(folder, cases, percent):
+    """Time from each case's enable edge to its last entry into final +- percent, in ns."""
+    figures = read_figures(Path(folder) / "run.log")
+    results = {}
+    for name, file in cases:
+        enable, end = need(figures, [f"{name}_enable_s", f"{name}_end_s"])
+        time, (value,) = read_table(Path(folder) / file, 1)
+        final = final_value(time, value, enable, end)
+        if final == 0:
+            raise MeasureError(f"{name} settles at zero, so a band in percent has no width")
+        results[f"{name}_ns"] = settle_time(time, value, enable, end, percent / 100 * abs(final), final) * 1e9
+    return results
+
+
 def wake(folder, cases):
     """Enable-to-within-2% times and the highest output of each wake case."""
+    results = enable_times(folder, cases, 2.0)
     figures = read_figures(Path(folder) / "run.log")
-    results, peaks = {}, []
+    peaks = []
     for name, file in cases:
         enable, end = need(figures, [f"{name}_enable_s", f"{name}_end_s"])
         time, (vout,) = read_table(Path(folder) / file, 1)
-        final = final_value(time, vout, enable, end)
-        results[f"{name}_ns"] = settle_time(time, vout, enable, end, 0.02 * final, final) * 1e9
         peaks.append(extreme(time, vout, enable, end, "max"))
         results[f"{name}_peak_v"] = peaks[-1]
     results["peak_v"] = max(peaks)
@@ -88,20 +101,26 @@ def wake(folder, cases):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["load_step", "wake"])
+    parser.add_argument("kind", choices=["load_step", "wake", "startup"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
     parser.add_argument("--case", nargs=2, action="append", metavar=("NAME", "FILE"),
-                        help="wake case and its table; the log gives NAME_enable_s and NAME_end_s")
+                        help="wake or start-up case and its table; the log gives NAME_enable_s and NAME_end_s")
+    parser.add_argument("--percent", type=float, default=5.0, help="settling band of a start-up, in percent of the final value")
     options = parser.parse_args(argv)
     try:
         if options.kind == "load_step":
             print("measuring load_step.dat", file=sys.stderr)
             results = load_step(options.dir, "load_step.dat")
-        else:
-            if not options.case:
-                raise MeasureError("a wake measurement needs at least one --case")
+        elif not options.case:
+            raise MeasureError(f"a {options.kind} measurement needs at least one --case")
+        elif options.kind == "wake":
             print(f"measuring {len(options.case)} wake cases", file=sys.stderr)
             results = wake(options.dir, options.case)
+        else:
+            if options.percent <= 0:
+                raise MeasureError("the settling band must be positive")
+            print(f"measuring {len(options.case)} start-up cases to {options.percent:g}%", file=sys.stderr)
+            results = enable_times(options.dir, options.case, options.percent)
     except MeasureError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -91,3 +91,20 @@ def test_missing_or_garbled_inputs_fail(tmp_path, capsys):
     (tmp_path / "load_step.dat").write_text("0 1.8\n1e-9 garbage\n")
     assert settling.main(["load_step", "--dir", str(tmp_path)]) == 1
     assert "Error" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_start_up_with_overshoot_to_five_percent(tmp_path, capsys, sign):
+    # A current that overshoots to twice its final 4 uA and decays, in either sign of the ammeter
+    after = np.clip(TIME - 0.1e-6, 0, None)
+    current = sign * 4e-6 * (1 - np.exp(-after / 5e-9) + np.exp(-after / 20e-9) - np.exp(-after / 5e-9)) * (TIME > 0.1e-6)
+    np.savetxt(tmp_path / "startup.dat", np.column_stack([TIME, current]))
+    (tmp_path / "run.log").write_text("start_enable_s = 1e-07\nstart_end_s = 1.5e-06\n")
+    assert settling.main(["startup", "--dir", str(tmp_path), "--case", "start", "startup.dat"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["start_ns"]) == pytest.approx(20 * np.log(1 / 0.05), rel=0.02)
+
+
+def test_start_up_without_a_case_or_band_fails(tmp_path):
+    assert settling.main(["startup", "--dir", str(tmp_path)]) == 1
+    assert settling.main(["startup", "--dir", str(tmp_path), "--case", "start", "startup.dat", "--percent", "0"]) == 1

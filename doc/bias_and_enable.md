@@ -43,7 +43,7 @@ At 27 C and tt the load is 4.01 mA.
 
 ## Testbenches
 
-`benches/bias_startup.sp` drives `en` from `vlogic` through 1 kohm with a 1 ns edge and loads each output with a diode-connected g5v0d10v5 NMOS (w=4, l=2) behind an ammeter. `start_ns` is the time from the `en` edge to the last entry of the `ib_core` current into a band of 5% around its mean over the last 200 ns. `ready_ns` and `xlate_ns` are the times to `ready` and `en_v` crossing half of `vin`.
+`benches/bias_startup.sp` drives `en` from `vlogic` through 1 kohm with a 1 ns edge and loads each output with a diode-connected g5v0d10v5 NMOS (w=4, l=2) behind an ammeter. `start_ns` is the time from the `en` edge to the last entry of the `ib_core` current into a band of 5% around its settled value (the mean over the last fifth of the run after the edge), measured by `measure/settling.py` from the current that the bench writes. `ready_ns` and `xlate_ns` are the times to `ready` and `en_v` crossing half of `vin`.
 
 | Corner | `start_ns` | `ready_ns` | `xlate_ns` |
 |---|---|---|---|
