@@ -10,24 +10,27 @@ XMsb pb ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.5
 XMso s ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=23 l=2 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ 1.4 times the idle sense current
 
 * pass and control devices
-XMpass vout gp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=360 l=0.5 nf=24 ad=104.4 as=104.4 pd=373.92 ps=403.92 $ 5 mA at 1.55 V source-gate, ss 0 C, 3.0 V
-XMc a vctrl vsense vsense sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 nf=32 ad=11.6 as=11.6 pd=58.56 ps=61.06 $ 120 um2, gm/I near 8.5 at 12 uA
+XMpass vout gp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=360 l=0.5 nf=24 ad=52.2 as=56.55 pd=366.96 ps=397.54 $ 5 mA at 1.55 V source-gate, ss 0 C, 3.0 V
+XMc a vctrl vsense vsense sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 nf=32 ad=5.8 as=6.16 pd=49.28 ps=52.36 $ 120 um2, gm/I near 8.5 at 12 uA
 XCm1 a vsense sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ three plates make 5.1 pF
 XCm2 a vsense sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCm3 a vsense sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * amplify from a to e
 XMn1 m1 a sd vss sky130_fd_pr__nfet_05v0_nvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ low threshold keeps a inside the control headroom
-XRs sd se vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 26 kohm, gain near 2.8 with Re
+XRs sd se vss sky130_fd_pr__res_high_po w=0.35 l=28 $ 29 kohm, sets the gain stage near 3
 XMnen se en_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, small against Rs
 XMp1 m1 m1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, so the mirror stays fast at 3 uA
 XMp2 e m1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times the input current
-XRe e vss vss sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kohm, e spans 0.5 to 1.1 V
+XRe e vss vss sky130_fd_pr__res_high_po w=0.35 l=21.7 $ 22.5 kohm, keeps the e pole near 250 MHz
 
 * drive the pass gate
-XMf1 x e gp gp sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ follower, reaches gp 1.4 V at ss 0 C
-XMf2 gp x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pull-up, keeps x under gp at full load
-* The driver loop has no compensation capacitor at x. Any capacitance added there costs heavy-load phase margin.
+XMf1 x e gp gp sky130_fd_pr__pfet_g5v0d10v5 w=42 l=0.5 nf=3 ad=8.12 as=8.12 pd=57.16 ps=57.16 $ follower, wide for gp headroom at sf 0 C
+XMf2 gp x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up, small gate on x
+XRz x xz vss sky130_fd_pr__res_high_po w=0.35 l=11.5 $ 12 kohm, damps the driver loop near 120 MHz
+XCz xz vin sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF
+* The driver loop (f1, x, f2, gp) peaks near 100 MHz inside the output loop. Rz and Cz hold x to a resistive
+* load there, so the driver loop falls through unity with about 65 deg instead of 30 deg.
 
 * sense a release at the output
 XMpb pb pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
@@ -88,5 +91,6 @@ XMoff9 m1 ready vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0
 Cw_gp gp vss 30f $ 150 um of met1 along the pass-device fingers
 Cw_a a vss 10f $ 50 um of met1 from the control drain to the gain stage
 Cw_vout vout vss 40f $ 200 um of met3 output bus across the pass device
+Cw_x x vss 10f $ 50 um of met1 from the follower to the pull-up gate
 
 .ends fvf_core
