@@ -44,8 +44,22 @@ def phase_margin(frequency, ratio):
     for k in crossings:
         share = level[k] / (level[k] - level[k + 1])
         log_f = np.log(frequency[k]) + share * (np.log(frequency[k + 1]) - np.log(frequency[k]))
-        margins.append((180.0 + phase[k] + share * (phase[k + 1] - phase[k]), float(np.exp(log_f))))
+        margin = 180.0 + phase[k] + share * (phase[k + 1] - phase[k])
+        margins.append((fold_lead(margin), float(np.exp(log_f))))
     return min(margins)
+
+
+def fold_lead(margin):
+    """Angle from the -1 point where the phase has led past its low-frequency value.
+
+    A local loop measured with other loops still closed can gain phase on the way to its crossing
+    (the driver loop does, through the paths that reach its follower's gate). Adding whole turns
+    says nothing about the distance from -1, so a margin above 180 deg is folded back to it.
+    """
+    if margin <= 180.0:
+        return margin
+    phase = margin - 180.0
+    return 180.0 - abs((phase + 180.0) % 360.0 - 180.0)
 
 
 def measure(path):
