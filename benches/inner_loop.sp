@@ -1,6 +1,6 @@
-* Pass-gate driver loop by Tian's method, with the output loop opened
+* Pass-gate driver loop by Tian's method, with the output loop opened and closed
 
-.param vbrk_ac=1 ibrk_ac=0 iload_dc=0.1m
+.param vbrk_ac=1 ibrk_ac=0 iload_dc=0.1m outer_closed=0
 
 * supplies, set voltage and enable
 vin vin 0 {vdd}
@@ -33,23 +33,28 @@ Cw_en_vb en_vb 0 20f $ 100 um of met1 fanned out to four blocks
 cl vdrive 0 100p
 iload vdrive 0 dc {iload_dc}
 
-* open the output loop above a fraction of a microhertz
-* A single-pole follower carries the operating point to the sense pin and holds it still at every
-* analysed frequency. A choke and a large capacitor would do the same, but they add a resonance to the
-* output loop that puts right-half-plane poles into the driver loop's ratio.
+* open or close the output loop
+* Opened, a single-pole follower carries the operating point to the sense pin and holds it still above a
+* fraction of a microhertz. A choke and a large capacitor would do the same, but they add a resonance to
+* the output loop that puts right-half-plane poles into the driver loop's ratio.
 Rhold vdrive hold 1meg
 Chold hold 0 1k
-Ehold vsense 0 hold 0 1
+Ehold vsense 0 vol='v(hold) + outer_closed * (v(vdrive) - v(hold))'
 
 .save v(xcore.gp) v(xcore.gp_follower) i(v.xcore.vbreak) v(vdrive)
 
 .control
 set num_threads=1
 
-* light load
+* light load, output loop open
+alterparam iload_dc=0.1m
+alterparam outer_closed=0
+alterparam vbrk_ac=1
+alterparam ibrk_ac=0
+reset
 op
-let vout_op_light = v(vdrive)
-print vout_op_light
+let vout_op_open_light = v(vdrive)
+print vout_op_open_light
 ac dec 40 1k 10G
 alterparam vbrk_ac=0
 alterparam ibrk_ac=1
@@ -61,16 +66,17 @@ let ip1 = ac1.i(v.xcore.vbreak)
 let va2 = ac2.v(xcore.gp)
 let vb2 = ac2.v(xcore.gp_follower)
 let ip2 = ac2.i(v.xcore.vbreak)
-wrdata inner_light.dat va1 vb1 ip1 va2 vb2 ip2
+wrdata inner_open_light.dat va1 vb1 ip1 va2 vb2 ip2
 
-* heavy load
+* heavy load, output loop open
 alterparam iload_dc=5m
+alterparam outer_closed=0
 alterparam vbrk_ac=1
 alterparam ibrk_ac=0
 reset
 op
-let vout_op_heavy = v(vdrive)
-print vout_op_heavy
+let vout_op_open_heavy = v(vdrive)
+print vout_op_open_heavy
 ac dec 40 1k 10G
 alterparam vbrk_ac=0
 alterparam ibrk_ac=1
@@ -82,6 +88,50 @@ let ip3 = ac3.i(v.xcore.vbreak)
 let va4 = ac4.v(xcore.gp)
 let vb4 = ac4.v(xcore.gp_follower)
 let ip4 = ac4.i(v.xcore.vbreak)
-wrdata inner_heavy.dat va3 vb3 ip3 va4 vb4 ip4
+wrdata inner_open_heavy.dat va3 vb3 ip3 va4 vb4 ip4
+
+* light load, output loop closed
+alterparam iload_dc=0.1m
+alterparam outer_closed=1
+alterparam vbrk_ac=1
+alterparam ibrk_ac=0
+reset
+op
+let vout_op_closed_light = v(vdrive)
+print vout_op_closed_light
+ac dec 40 1k 10G
+alterparam vbrk_ac=0
+alterparam ibrk_ac=1
+reset
+ac dec 40 1k 10G
+let va5 = ac5.v(xcore.gp)
+let vb5 = ac5.v(xcore.gp_follower)
+let ip5 = ac5.i(v.xcore.vbreak)
+let va6 = ac6.v(xcore.gp)
+let vb6 = ac6.v(xcore.gp_follower)
+let ip6 = ac6.i(v.xcore.vbreak)
+wrdata inner_closed_light.dat va5 vb5 ip5 va6 vb6 ip6
+
+* heavy load, output loop closed
+alterparam iload_dc=5m
+alterparam outer_closed=1
+alterparam vbrk_ac=1
+alterparam ibrk_ac=0
+reset
+op
+let vout_op_closed_heavy = v(vdrive)
+print vout_op_closed_heavy
+ac dec 40 1k 10G
+alterparam vbrk_ac=0
+alterparam ibrk_ac=1
+reset
+ac dec 40 1k 10G
+let va7 = ac7.v(xcore.gp)
+let vb7 = ac7.v(xcore.gp_follower)
+let ip7 = ac7.i(v.xcore.vbreak)
+let va8 = ac8.v(xcore.gp)
+let vb8 = ac8.v(xcore.gp_follower)
+let ip8 = ac8.i(v.xcore.vbreak)
+wrdata inner_closed_heavy.dat va7 vb7 ip7 va8 vb8 ip8
 .endc
 .end

@@ -116,12 +116,24 @@ def main():
         simulate(folder, "outer", compose(OUTER_DECK, header, netlist))
         simulate(folder, "inner", compose(INNER_DECK, header, broken_netlist))
 
-        # print each margin with its crossing
-        for prefix, table in (("", "tian"), ("inner_", "inner")):
-            for load in ("light", "heavy"):
-                margin, crossing = stability.measure(folder / f"{table}_{load}.dat")
-                print(f"{prefix}pm_{load}_deg = {margin:.3f}")
-                print(f"{prefix}crossing_{load}_mhz = {crossing / 1e6:.4f}")
+        # print the regulation loop's margins
+        for load in ("light", "heavy"):
+            margin, crossing = stability.measure(folder / f"tian_{load}.dat")
+            print(f"pm_{load}_deg = {margin:.3f}")
+            print(f"crossing_{load}_mhz = {crossing / 1e6:.4f}")
+
+        # print the driver loop's margins, the worst of the open and closed output loop
+        for load in ("light", "heavy"):
+            opened = stability.measure(folder / f"inner_open_{load}.dat")
+            closed = stability.band_margins(*stability.read_ratio(folder / f"inner_closed_{load}.dat"))
+            print(f"inner_open_pm_{load}_deg = {opened[0]:.3f}")
+            if closed:
+                print(f"inner_closed_pm_{load}_deg = {min(closed)[0]:.3f}")
+            else:
+                print(f"the {load} driver ratio stays below unity with the output loop closed", file=sys.stderr)
+            margin, crossing = min([opened, *closed])
+            print(f"inner_pm_{load}_deg = {margin:.3f}")
+            print(f"inner_crossing_{load}_mhz = {crossing / 1e6:.4f}")
     except MeasureError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -37,7 +37,7 @@ def phase_margin(frequency, ratio):
 
     # Interpolate each crossing in log frequency
     level = np.log(magnitude)
-    crossings = np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]
+    crossings = np.nonzero((level[:-1] > 0) != (level[1:] > 0))[0]
     if len(crossings) == 0:
         raise MeasureError(f"the loop gain never falls to unity below {frequency[-1]:.3g} Hz")
     margins = []
@@ -62,9 +62,32 @@ def fold_lead(margin):
     return 180.0 - abs((phase + 180.0) % 360.0 - 180.0)
 
 
-def measure(path):
+def band_margins(frequency, ratio):
+    """Distance from the -1 point at every unity crossing, rising or falling, with its frequency.
+
+    A local loop measured with the output loop closed has a band-pass ratio, below unity at low
+    frequency, so no low-frequency phase can anchor it. The angle from -1 serves at each crossing.
+    An empty list means that the ratio never reaches unity.
+    """
+    level = np.log(np.abs(ratio))
+    phase = np.degrees(np.angle(ratio))
+    margins = []
+    for k in np.nonzero((level[:-1] > 0) != (level[1:] > 0))[0]:
+        share = level[k] / (level[k] - level[k + 1])
+        step = (phase[k + 1] - phase[k] + 180.0) % 360.0 - 180.0
+        angle = (phase[k] + share * step + 180.0) % 360.0 - 180.0
+        log_f = np.log(frequency[k]) + share * (np.log(frequency[k + 1]) - np.log(frequency[k]))
+        margins.append((180.0 - abs(angle), float(np.exp(log_f))))
+    return margins
+
+
+def read_ratio(path):
     frequency, (va1, vb1, ip1, va2, vb2, ip2) = read_table(path, 6, complex_values=True)
-    return phase_margin(frequency, return_ratio(va1, vb1, ip1, va2, vb2, ip2))
+    return frequency, return_ratio(va1, vb1, ip1, va2, vb2, ip2)
+
+
+def measure(path):
+    return phase_margin(*read_ratio(path))
 
 
 def main(argv=None):

@@ -115,3 +115,44 @@ def test_ngspice_error_lines_are_caught():
     assert loop_bench.ERROR_LINE.search("Error: unknown subckt: xcore")
     assert loop_bench.ERROR_LINE.search("fatal error in parsing")
     assert not loop_bench.ERROR_LINE.search("Warning: Eta0 = -7.23487e-08 is negative.")
+
+
+def band_pass(gain, low, high):
+    return lambda f: gain * (1j * f / low) / ((1 + 1j * f / low) * (1 + 1j * f / high) ** 2)
+
+
+def test_band_pass_margins_match_the_analytic_crossings():
+    from scipy.optimize import brentq
+    loop = band_pass(4.0, 1e6, 1e8)
+    margins = stability.band_margins(FREQUENCY, loop(FREQUENCY))
+    peak = FREQUENCY[np.argmax(abs(loop(FREQUENCY)))]
+    expected = []
+    for lower, upper in ((1e3, peak), (peak, 1e10)):
+        crossing = brentq(lambda f: abs(loop(f)) - 1, lower, upper, xtol=1e-3)
+        expected.append((180 - abs(np.degrees(np.angle(loop(crossing)))), crossing))
+    assert len(margins) == 2
+    for (margin, crossing), (want, want_crossing) in zip(margins, expected):
+        assert margin == pytest.approx(want, abs=0.5)
+        assert crossing == pytest.approx(want_crossing, rel=0.02)
+    assert min(margins)[0] == pytest.approx(min(expected)[0], abs=0.5)
+
+
+def band_loop(rising_margin, falling_margin):
+    """A made-up band-pass ratio with the given distances from -1 at its two crossings."""
+    decades = np.log10(FREQUENCY)
+    magnitude = 10 ** np.interp(decades, [3, 7, 7.5, 8, 10], [-2, 0, 0.3, 0, -2])
+    phase = np.interp(decades, [3, 7, 8, 10], [90, rising_margin - 180, falling_margin - 180, -270])
+    return magnitude * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("rising, falling", [(30, 80), (80, 30)])
+def test_band_pass_worst_crossing_in_either_order(rising, falling):
+    margins = stability.band_margins(FREQUENCY, band_loop(rising, falling))
+    assert [round(m) for m, _ in margins] == [rising, falling]
+    worst, crossing = min(margins)
+    assert worst == pytest.approx(min(rising, falling), abs=0.5)
+    assert crossing == pytest.approx(1e7 if rising < falling else 1e8, rel=0.02)
+
+
+def test_band_pass_below_unity_has_no_crossing():
+    assert stability.band_margins(FREQUENCY, band_pass(0.5, 1e6, 1e8)(FREQUENCY)) == []
