@@ -22,6 +22,10 @@ The margin of `ready` over `start_ns` is smallest at fast_hot (15 ns), because t
 | 6 deg at 0.1 mA | The first shunt threshold sat inside the light-load range, so the shunt regulated at 0.1 mA | Shunt sensed through a high-pass instead of a static threshold |
 | 5 mA dropout at slow_cold | The follower cannot take `gp` below about 1.4 V at ss and 0 C, and a 300 um pass device needed 1.38 V | 360 um pass device |
 | 31 deg at 5 mA | The wider pass device raised the heavy-load crossing to 70 MHz, where the 0.2 pF at `x` left the driver 33 deg behind | Capacitor at `x` removed, driver current raised to 52 uA, degeneration raised to 26 kohm |
+| Output at 1.670 V and 6.5 uA from `vset` at sf, 3.0 V, 100 C and 5 mA | The 14 um follower could not take `gp` low enough, so the output dropped out and the undervoltage raised the wake sink on `vctrl` again | Follower widened to 42 um, output 1.781 V there |
+| Driver loop fell through unity with 30 deg at tt and 5 mA, and `gp` rang at 117 MHz after a load step | `XMf1`, `x`, `XMf2` and `gp` form a loop whose gain peaks near 100 MHz, which no bench measured | 12 kohm and 1.5 pF in series from `x` to `vin`, and the loop measured in the `stability` bench; 63 deg at tt and 5 mA |
+| 219 uA quiescent at tt | Halving the gain-stage resistors to 15 kohm raised both driver margins but doubled the gain-stage current | Resistors kept at 29 and 22.5 kohm |
+| Driver margin fell | A capacitor across the degeneration resistor raised the regulation loop's crossing into the driver loop's band | Capacitor left out |
 | 151 uA from `vin` while disabled | The native clamp conducts at zero gate voltage | PMOS switch in its drain |
 | 135 nA while disabled | The floating sense mirrors multiplied their leakage by 16 | Mirror gates parked at `vin` |
 | Wake stalled for 800 ns | The high-pass saw the wake ramp and the shunt fought it | Shunt held off while waking and 50 ns after |

@@ -4,13 +4,35 @@
 
 The `fvf_core` cell holds the regulation loop. The pass device `XMpass` is a 360/0.5 um g5v0d10v5 PMOS in 24 fingers, which carries 5 mA with 1.2 V across it at slow_cold when its gate is 1.55 V below `vin`. The control device `XMc` (40/3 um in 32 fingers of 1.25 um, 120 um2) has its source on `vsense`, its gate on `vctrl` and its drain on node `a`, where `XMsa` sinks 12 uA. At that current it runs at a gm/I of about 8.6 per volt at tt. Three 29 x 29 um MIM plates (`XCm1` to `XCm3`, 5.1 pF) form the Miller capacitor from `vsense` to `a`.
 
-The gain stage is a degenerated native NMOS (`XMn1` with 26 kohm in its source) feeding a PMOS mirror of gain four into a 30 kohm res_high_po load at node `e`. The native device keeps `a` between 0.23 and 0.69 V, well inside the headroom of the control device. The stage is non-inverting, and the gain from `a` to the pass gate `gp` is about 2.6 at tt at both ends of the load range.
+The gain stage is a degenerated native NMOS (`XMn1` with 29 kohm in its source) feeding a PMOS mirror of gain four into a 22.5 kohm res_high_po load at node `e`. The native device keeps `a` inside the headroom of the control device. The stage is non-inverting, with a gain near 3 from `a` to `e`, and the 22.5 kohm load keeps the pole at `e` near 250 MHz.
 
-A PMOS flipped voltage follower drives `gp`. `XMf1` follows `e`, `XMsx` sinks 52 uA from its drain `x`, and `XMf2` supplies `gp` from `vin`. The follower holds `gp` one source-gate voltage above `e` with a low output impedance, and `XMf2` can pull `gp` up far harder than its idle current. Its lowest output, about 1.4 V at ss and 0 C with `e` at ground, sets the pass width.
+A PMOS flipped voltage follower drives `gp`. `XMf1` (42/0.5 um in three fingers) follows `e`, `XMsx` sinks 52 uA from its drain `x`, and `XMf2` (2/0.5 um) supplies `gp` from `vin`. The follower holds `gp` one source-gate voltage above `e` with a low output impedance, and `XMf2` can pull `gp` up far harder than its idle current. The follower is wide so that its source-gate voltage stays small at sf and 0 C, where `gp` must reach its lowest level for 5 mA at 3.0 V. A 12 kohm resistor and a 1.5 pF MIM capacitor in series (`XRz`, `XCz`) from `x` to `vin` damp the driver loop, as described below.
 
 Every current comes from the 4 uA that enters `ib_core` through the diode `XMnb`.
 
 Note that res_high_po is about 350 ohm per square at tt in the PDK's ngspice models, so the 30 kohm load is 29 um long at w = 0.35.
+
+## Driver loop
+
+`XMf1`, node `x`, `XMf2` and `gp` form a local loop inside the regulation loop. A rise of `gp` raises the follower current into `x`, and `XMf2` then pulls `gp` back down. Its gain is highest near 100 MHz, close to the 5 mA crossing of the regulation loop. Without `XRz` and `XCz` it falls through unity with 30 deg at tt and 5 mA, and `gp` rang at about 117 MHz after a load step. The series RC loads `x` with 12 kohm above a few megahertz, which lowers the loop gain where it crosses unity without adding a low-frequency pole.
+
+The `stability` bench (`measure/loop_bench.py`) measures this loop by Tian's method at a break between the follower's source and `gp`, in a copy of the netlist that it edits by connectivity (the p-channel device whose gate is `e` and whose source is on `gp`), so the same bench serves the schematic and the extracted core. It runs the break twice:
+
+- With the output loop opened by a single-pole follower from `vout` to `vsense`, which keeps the operating point. The ratio is then low-pass with one crossing.
+- With the output loop closed. The ratio is then band-pass, below unity at low frequency where the output loop holds `gp`, and the angle from -1 is taken at every crossing, rising or falling.
+
+The smaller of the two is printed as `inner_pm_light_deg` and `inner_pm_heavy_deg`. With the output loop opened, the ratio gains phase between 1 and 100 kHz through the paths that reach the follower's gate from the output, so a margin above 180 deg is folded back to the angle from -1.
+
+The figures below are from `signoff sim signoff/ldo.toml stability` at each corner, on the schematic.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Regulation loop margin at 0.1 / 5 mA | 56.2 / 62.2 deg | 66.5 / 61.1 deg | 59.4 / 69.8 deg |
+| Regulation loop crossing at 0.1 / 5 mA | 4.9 / 51 MHz | 5.3 / 38 MHz | 4.5 / 45 MHz |
+| Driver loop, output loop open, 0.1 / 5 mA | 114.7 / 120.4 deg | 105.0 / 134.7 deg | 130.0 / 138.5 deg |
+| Driver loop, output loop closed, 0.1 / 5 mA | 99.5 / 63.2 deg | 92.0 / 73.7 deg | 62.3 / 70.0 deg |
+
+At fast_hot and 0.1 mA the closed ratio reaches unity only near the regulation loop's own crossing (4 to 7 MHz), where the closed output loop peaks, and stays below unity near 100 MHz.
 
 ## Release shunt
 
@@ -47,22 +69,11 @@ The `level_shifter` cell is a replica of four of the 32 control fingers (5/3 um,
 
 ## Operating point
 
-The specification figures of the loop (phase margin, load step, wake, regulation) are in the results table of the README, from the sign-off run. The operating point below comes from development runs of the stability deck at each corner, on the schematic with every other block at transistor level and with the device currents and conductances printed. Those runs were made before the wire loads of the core were added, which lowered the 5 mA margin at tt from 51.5 to 50.1 deg in the sign-off run.
-
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| Output at 0.1 mA / 5 mA | 1.792 / 1.790 V | 1.794 / 1.791 V | 1.788 / 1.785 V |
-| `vctrl` | 0.625 V | 0.572 V | 0.711 V |
-| Control source-gate voltage | 1.17 V | 1.22 V | 1.08 V |
-| Control gm/I | 8.6 /V | 9.9 /V | 6.6 /V |
-| Light-load crossing | 6.6 MHz | 7.2 MHz | 6.4 MHz |
-| Heavy-load crossing | 70 MHz | 38 MHz | 66 MHz |
-
-The quiescent current of the whole macro at tt is 166 uA at 0.1 mA and 144 uA at 5 mA. The core alone draws 147 uA at 0.1 mA and 125 uA at 5 mA, against 112 uA in the budget, mostly because the shunt sense and the 52 uA driver current were added.
+The specification figures of the loop (phase margin, load step, wake, regulation) are in the results table of the README, from the sign-off run.
 
 ## Review cases
 
-Each case below was simulated at tt in development runs, with the cell changed for the comparison and then restored, before the wire loads of the core were added.
+Each case below was simulated at tt in development runs, with the cell changed for the comparison and then restored, before the wire loads of the core were added and before the driver was widened and damped.
 
 ### Release peak
 
@@ -103,7 +114,7 @@ With `a` grounded, the Miller capacitor holds the output voltage, so the release
 
 The release overshoot is 78 mV at tt, 92 mV at slow_cold and 80 mV at fast_hot in the sign-off run. The 1.908 V limit holds for the simulated outputs, but not for an output that settles at the upper limit of 1.854 V.
 
-Several plan figures are not met, although the specification rows that they serve are. The gain from `a` to `gp` is 2.6, not 4.5, because a higher gain costs the heavy-load margin with this pass device. The light-load crossing sits 2.1 times above gm_ctl/Cm (3.2 MHz at tt), not 3 times, and the light-load margin is still 68 deg. The wake boost is 20 uA at tt, about 15 uA at slow_cold, not 35 uA. The core draws 147 uA at tt, not 112 uA. The control device runs at a gm/I of 6.6 per volt at fast_hot, where the bias current is 1.5 times its tt value.
+Several plan figures are not met, although the specification rows that they serve are. The gain from `a` to `gp` is near 3, not 4.5, because a higher gain costs the heavy-load margin with this pass device. The wake boost is 20 uA at tt, about 15 uA at slow_cold, not 35 uA. The core draws more than the 112 uA of the budget, mostly because of the shunt sense and the 52 uA driver current.
 
 The light-load margin at fast_hot depends on the shunt. With the threshold at 1.7 instead of 1.4 times the idle current the shunt idles at 5 uA instead of 16 uA, the light-load crossing falls from 6.4 to 5.5 MHz, close to gm_ctl/Cm (3.8 MHz there), and the margin falls from 71 to 54 deg.
 
