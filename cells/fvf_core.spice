@@ -4,14 +4,14 @@
 
 * mirror the core bias
 XMnb ib_core ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 4 uA
-XMsa a ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12 uA control current
+XMsa a ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 uA control current, slews a at 3 mV/ns against Cm after a load step
 XMsx x ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=52 l=2 nf=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ 52 uA, sets the driver bandwidth
 XMsb pb ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA sense bias
 XMso s ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=23 l=2 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ 1.4 times the idle sense current
 
 * pass and control devices
 XMpass vout gp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=360 l=0.5 nf=24 ad=52.2 as=56.55 pd=366.96 ps=397.54 $ 5 mA at 1.55 V source-gate, ss 0 C, 3.0 V
-XMc a vctrl vsense vsense sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 nf=32 ad=5.8 as=6.16 pd=49.28 ps=52.36 $ 120 um2, gm/I near 8.5 at 12 uA
+XMc a vctrl vsense vsense sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 nf=32 ad=5.8 as=6.16 pd=49.28 ps=52.36 $ 120 um2, gm/I near 8 at 16 uA
 XCm1 a vsense sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ three plates make 5.1 pF
 XCm2 a vsense sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCm3 a vsense sky130_fd_pr__cap_mim_m3_1 w=29 l=29

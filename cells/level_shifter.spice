@@ -7,7 +7,7 @@ XMr vctrl gr vset vset sky130_fd_pr__pfet_g5v0d10v5 w=5 l=3 nf=4 ad=1.45 as=1.45
 
 * sink at the control density
 XMnb ib_shift ib_shift vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA reference
-XMns vctrl ib_shift vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5 uA, one eighth of the control current
+XMns vctrl ib_shift vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA, one eighth of the control current
 * One eighth rather than one twentieth, because 0.6 uA leaves vctrl at about 80 kohm against 0.36 pF of control gate.
 
 * invert ready

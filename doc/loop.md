@@ -2,7 +2,7 @@
 
 ## Loop
 
-The `fvf_core` cell holds the regulation loop. The pass device `XMpass` is a 360/0.5 um g5v0d10v5 PMOS in 24 fingers, which carries 5 mA with 1.2 V across it at slow_cold when its gate is 1.55 V below `vin`. The control device `XMc` (40/3 um in 32 fingers of 1.25 um, 120 um2) has its source on `vsense`, its gate on `vctrl` and its drain on node `a`, where `XMsa` sinks 12 uA. At that current it runs at a gm/I of about 8.6 per volt at tt. Three 29 x 29 um MIM plates (`XCm1` to `XCm3`, 5.1 pF) form the Miller capacitor from `vsense` to `a`.
+The `fvf_core` cell holds the regulation loop. The pass device `XMpass` is a 360/0.5 um g5v0d10v5 PMOS in 24 fingers, which carries 5 mA with 1.2 V across it at slow_cold when its gate is 1.55 V below `vin`. The control device `XMc` (40/3 um in 32 fingers of 1.25 um, 120 um2) has its source on `vsense`, its gate on `vctrl` and its drain on node `a`, where `XMsa` sinks 16 uA. At that current it runs at a gm/I of about 8 per volt at tt, and `XMsa` can slew node `a` against the Miller capacitor at about 3 mV/ns after a load step. Three 29 x 29 um MIM plates (`XCm1` to `XCm3`, 5.1 pF) form the Miller capacitor from `vsense` to `a`.
 
 The gain stage is a degenerated native NMOS (`XMn1` with 29 kohm in its source) feeding a PMOS mirror of gain four into a 22.5 kohm res_high_po load at node `e`. The native device keeps `a` inside the headroom of the control device. The stage is non-inverting, with a gain near 3 from `a` to `e`, and the 22.5 kohm load keeps the pole at `e` near 250 MHz.
 
@@ -58,13 +58,13 @@ Note that a re-enable is a full restart. The pass device stays off until `ready`
 
 ## Level shifter
 
-The `level_shifter` cell is a replica of four of the 32 control fingers (5/3 um, 15 um2) fed from `vset`, with a 1.5 uA sink mirrored from `ib_shift`. The replica therefore runs at the density of the control device, and `vctrl` sits one source-gate voltage below `vset`. While `ready` is low, `XMclamp` holds `vctrl` at ground, `XMdiode` opens the diode connection and `XMpark` ties the replica gate to `vset`, so `vset` supplies no current.
+The `level_shifter` cell is a replica of four of the 32 control fingers (5/3 um, 15 um2) fed from `vset`, with a 2 uA sink mirrored from `ib_shift`. The replica therefore runs at the density of the control device, and `vctrl` sits one source-gate voltage below `vset`. While `ready` is low, `XMclamp` holds `vctrl` at ground, `XMdiode` opens the diode connection and `XMpark` ties the replica gate to `vset`, so `vset` supplies no current.
 
 | Port | Use |
 |---|---|
-| `vset` | Replica source, 1.5 uA at tt |
+| `vset` | Replica source, 2 uA at tt |
 | `vctrl` | Replica drain and gate, to the control gate |
-| `ib_shift` | 1 uA in, mirrored to 1.5 uA |
+| `ib_shift` | 1 uA in, mirrored to 2 uA |
 | `ready` | Releases the clamp and closes the diode |
 
 ## Operating point
@@ -88,7 +88,7 @@ The shunt turns on about 5 ns after the output starts to rise, as the sense curr
 
 ### Control gate stiffness
 
-The table compares the replica at one sixteenth of the control device (two fingers, 0.75 uA, the nearest to one twentieth that the finger count allows) with one eighth (1.5 uA), with and without the 3 uA sink on `vctrl` during a wake. The wake figures are the project's wake bench at 0.1 mA, the load step is `benches/load_step.sp`, both at tt.
+The table compares the replica at one sixteenth of the control device (two fingers, 0.75 uA, the nearest to one twentieth that the finger count allows) with one eighth (1.5 uA), with and without the 3 uA sink on `vctrl` during a wake. The wake figures are the project's wake bench at 0.1 mA, the load step is `benches/load_step.sp`, both at tt. It was run with the 12 uA control current of the first circuit, so the replica currents are three quarters of today's.
 
 | Replica | Sink while waking | Highest `vctrl` in a wake (settled) | Highest output in a wake | `vctrl` in the load step |
 |---|---|---|---|---|
