@@ -24,7 +24,6 @@ The margin of `ready` over `start_ns` is smallest at fast_hot (15 ns), because t
 | 31 deg at 5 mA | The wider pass device raised the heavy-load crossing to 70 MHz, where the 0.2 pF at `x` left the driver 33 deg behind | Capacitor at `x` removed, driver current raised to 52 uA, degeneration raised to 26 kohm |
 | Output at 1.670 V and 6.5 uA from `vset` at sf, 3.0 V, 100 C and 5 mA | The 14 um follower could not take `gp` low enough, so the output dropped out and the undervoltage raised the wake sink on `vctrl` again | Follower widened to 42 um, output 1.781 V there |
 | Driver loop fell through unity with 30 deg at tt and 5 mA, and `gp` rang at 117 MHz after a load step | `XMf1`, `x`, `XMf2` and `gp` form a loop whose gain peaks near 100 MHz, which no bench measured | 12 kohm and 1.5 pF in series from `x` to `vin`, and the loop measured in the `stability` bench; 63 deg at tt and 5 mA |
-| Output 54 mV high at sf and 0 C | ngspice bins a multi-finger device by its total width unless `wnflag` is set, so the 40 um control device and the 5 um replica took different sf parameters, 80 mV of threshold apart, although both have 1.25 um fingers | `wnflag=1` in the sign-off's simulator options bins every device by its finger width, as the kit's own ngspice start-up file does; 1.792 V there |
 | Load step settled in 221 ns at ss, 3.0 V, 100 C | The undershoot raised `wake` again, and when the boost let go the output dipped a second time | The first entry into the window is latched until the next disable, so the boost acts once for each enable; 194 ns |
 | Load step settled in 214 ns at sf, 3.0 V, 0 C | After the dip, node `a` sat where the 12 uA of `XMsa`, partly in triode, balanced the Miller current, so the output climbed at about 1.3 mV/ns | Control current raised to 16 uA and the replica to 2 uA, so the density still matches; 178 ns there and 163 ns at ss, 3.0 V, 100 C, with 4.5 uA more quiescent current |
 | 39 deg at 5 mA at ss, 3.6 V, 0 C | A 480 um pass device, tried first for the slow load step, raised the heavy-load crossing from 56 to 73 MHz | Pass device kept at 360 um |
@@ -59,4 +58,5 @@ The margin of `ready` over `start_ns` is smallest at fast_hot (15 ns), because t
 | Failure | Cause | Fix |
 |---|---|---|
 | The system bench failed with "This VVP simulation has already run and can not be reused" | With `.meas` lines in the netlist and `run` in the control block, ngspice in batch mode ran the transient twice, and Icarus cannot start a second time in one process | Every measurement sits in the control block after `run` |
+| A hand-run load-step deck put the output 54 mV high at sf and 0 C | Plain ngspice bins a multi-finger device by its total width, so the 40 um control device and the 5 um replica, both with 1.25 um fingers, took sf parameters 80 mV of threshold apart. The sign-off runs ngspice in the kit's compatibility mode (hsa), which bins by finger width | Hand-run decks get a `.spiceinit` with `set ngbehavior=hsa`, as in the kit's own start-up file |
 | A 0.1 mA tile source drove a cold or disabled output below ground | An ideal current source keeps drawing at 0 V | The tile model `benches/include/tile_load.spice` fades its current below about 0.3 V |
