@@ -87,3 +87,38 @@ A second reading of the plan found three more cases. Each was simulated at tt on
      - medium
      - Node ``a`` is shorted to ``vsense`` while ``ready`` is low, and that switch opens before ``gp`` is released. The peak is 1.797 V after 20 ns and after 300 ns off.
      - ``wake`` row ``wake_peak`` (re-enables after 20 ns and 300 ns off)
+
+Review of the first circuit
+---------------------------
+
+The landed circuit was read as netlists, benches and waveforms, and run at corner crossings that the specification's ranges allow. Each case was simulated on the schematic. The fixes and figures below are from the schematic as it stands now, through ``signoff sim`` and ``signoff run`` at the named corner, and the crossing table in the corner crossings document gives the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - sf, ``vin`` 3.0 V, 100 C, 5 mA: the output sat at 1.670 V and ``vset`` drew 6.5 uA. The pass gate was at the driver's floor, so the output dropped out, and the undervoltage raised ``wake`` again, whose sink on ``vctrl`` held the output lower until ``vin`` rose.
+     - high
+     - The follower ``XMf1`` was widened to 42 um and the pull-up ``XMf2`` lengthened to 1 um, which lowers the floor of ``gp``. The first entry into the window is latched until the next disable, so the wake boost acts once for each enable. The output there is 1.778 V, and the lowest of 20 mismatch samples at sf, 3.0 V, 0 C is 1.760 V.
+     - Project corner ``sf_cold`` and rows ``vout_low_sf`` and ``vout_high_sf`` (0 and 100 C, 20 samples)
+   * - 14
+     - The pass-gate driver (``XMf1``, ``x``, ``XMf2``, ``gp``) is a local loop inside the regulation loop. It fell through unity with 29 deg at tt and 5 mA, and ``gp`` rang at about 117 MHz after a load step. No bench measured it.
+     - high
+     - A 12 kohm resistor and a 1.5 pF capacitor in series from ``x`` to ``vin`` damp the loop, and the ``stability`` bench measures it at a break in the core with the output loop opened and closed. The driver loop's margin at tt is 120 deg at 0.1 mA and 68 deg at 5 mA.
+     - Locked rows ``inner_pm_light`` and ``inner_pm_heavy`` at every corner
+   * - 15
+     - ss, ``vin`` 3.6 V, 0 C, ``vccd`` 1.6 V: the regulation loop's margin at 5 mA was 40.9 deg.
+     - medium
+     - The driver mend of case 14. The margin there is 53.4 deg.
+     - Row ``pm_heavy_ss_high_vin`` (slow_cold at 3.6 V)
+   * - 16
+     - The load step settled in 214 ns at ss, 3.0 V, 100 C and in 237 ns at sf, 3.0 V, 0 C, over the 200 ns limit.
+     - medium
+     - The undershoot no longer raises the wake boost (case 13). After the dip, node ``a`` had sat where the 12 uA control sink, partly in triode, balanced the Miller current, so the control current was raised to 16 uA (with the replica at 2 uA to keep the density). The step settles in 160 ns at ss, 3.0 V, 100 C and 165 ns at sf, 3.0 V, 0 C.
+     - Row ``step_settle_ss_hot`` (slow_cold at 100 C) and the locked ``step_settle`` row at the ``sf_cold`` corner
