@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ldo.toml
 
-.PHONY: all deps rtl test unit signoff typical pending clean
+.PHONY: all deps rtl test unit signoff typical crossings pending clean
 
 all: rtl
 
@@ -27,6 +27,10 @@ test: deps unit signoff
 
 typical: deps rtl
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
+
+# Outside CI: each block's shortest bench at every corner crossing, about an hour on two cores
+crossings: deps rtl
+	$(PYTHON) crossings/crossings.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,6 @@
+# Corner crossings
+
+## Results
+
+<!-- crossings.py writes from here -->
+<!-- crossings.py writes up to here -->
