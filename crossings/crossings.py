@@ -75,13 +75,28 @@ def rows(path=SPECIFICATION):
     return found
 
 
+def bounds(row):
+    return row["figure"], row.get("min"), row.get("max")
+
+
+def copied_rows(specification):
+    """Sampled rows that need a copy without samples, leaving out those a plain row already judges."""
+    plain = {bounds(row) for row in specification if "samples" not in row and not row.get("stretch")}
+    return [row for row in specification
+            if "samples" in row and "statistic" not in row and bounds(row) not in plain]
+
+
 def judged_rows(specification, bench):
     """Rows that signoff judges for a bench at one crossing without samples."""
+    copied = {row["name"] for row in copied_rows(specification)}
     names = []
     for row in specification:
         if row["figure"].split(".", 1)[0] != bench or row.get("stretch") or "statistic" in row:
             continue
-        names.append(row["name"] + "_nominal" if "samples" in row else row["name"])
+        if "samples" not in row:
+            names.append(row["name"])
+        elif row["name"] in copied:
+            names.append(row["name"] + "_nominal")
     return names
 
 
@@ -93,9 +108,7 @@ def limits_text(crossing, specification):
     if crossing.end != "typical":
         lines += [f'res = "{crossing.end}"', f'cap = "{crossing.end}"']
     lines.append(f"params = {{vlogic = {crossing.vccd}}}")
-    for row in specification:
-        if "samples" not in row or "statistic" in row:
-            continue
+    for row in copied_rows(specification):
         lines += ["", "[[spec]]", f'name = "{row["name"]}_nominal"', f'figure = "{row["figure"]}"']
         lines += [f"{key} = {row[key]!r}" for key in ("min", "max") if key in row]
         lines += [f'{key} = "{row[key]}"' for key in ("unit", "cell") if key in row]
@@ -150,19 +163,40 @@ def judge(crossing, expected, output, code):
     return verdicts
 
 
-def simulate(crossing, expected):
+def reused(log, command, commit):
+    """Output, exit code and seconds of an earlier run of the same command at the same commit, else None."""
+    if not commit or not log.exists():
+        return None
+    lines = log.read_text().split("\n", 2)
+    stamp = re.fullmatch(r"# commit (\S+), exit (-?\d+), ([0-9.]+) s", lines[1]) if len(lines) == 3 else None
+    if lines[0] != f"$ {' '.join(command)}" or not stamp or stamp[1] != commit:
+        return None
+    return lines[2], int(stamp[2]), float(stamp[3])
+
+
+def simulate(crossing, expected, commit=None, resume=False):
     """One signoff sim call on one crossing, with its own limits file and run folder."""
     folder = BUILD / "runs" / f"{crossing.bench}_{crossing.corner}"
+    log = BUILD / "logs" / f"{crossing.bench}_{crossing.corner}.log"
     command = ["signoff", "sim", CONFIG, "-D", f"crossing={crossing.corner}", crossing.bench,
                "--corner", crossing.corner, "--samples", "0", "--out", os.path.relpath(folder, ROOT), "-j", "1"]
+
+    # take a finished run of this commit from its log
+    earlier = reused(log, command, commit) if resume else None
+    if earlier:
+        output, code, seconds = earlier
+        return judge(crossing, expected, output, code), output, seconds
+
+    clock = time.monotonic()
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         output, code = result.stdout + result.stderr, result.returncode
     except OSError as error:
         output, code = f"could not start signoff: {error}", -1
-    (BUILD / "logs").mkdir(parents=True, exist_ok=True)
-    (BUILD / "logs" / f"{crossing.bench}_{crossing.corner}.log").write_text(f"$ {' '.join(command)}\n{output}")
-    return judge(crossing, expected, output, code), output
+    seconds = time.monotonic() - clock
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(f"$ {' '.join(command)}\n# commit {commit or 'none'}, exit {code}, {seconds:.1f} s\n{output}")
+    return judge(crossing, expected, output, code), output, seconds
 
 
 def grid(benches, processes, review):
@@ -176,7 +210,7 @@ def grid(benches, processes, review):
     return crossings
 
 
-def run(crossings, specification):
+def run(crossings, specification, commit=None, resume=False):
     """Write the limits files, then run two crossings at a time and report each as it ends."""
     (BUILD / "limits").mkdir(parents=True, exist_ok=True)
     for crossing in crossings:
@@ -184,12 +218,12 @@ def run(crossings, specification):
     results, netlists = [], set()
 
     def one(crossing):
-        return crossing, *simulate(crossing, judged_rows(specification, crossing.bench))
+        return crossing, *simulate(crossing, judged_rows(specification, crossing.bench), commit, resume)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for count, (crossing, verdicts, output) in enumerate(pool.map(one, crossings), 1):
+        for count, (crossing, verdicts, output, seconds) in enumerate(pool.map(one, crossings), 1):
             result = worst([verdict for verdict, *_ in verdicts.values()])
-            results.append(dict(crossing=crossing, verdicts=verdicts, result=result))
+            results.append(dict(crossing=crossing, verdicts=verdicts, result=result, seconds=seconds))
             netlists |= {status.split(" on the ")[1] for *_, status in verdicts.values() if " on the " in status}
             print(f"[{count}/{len(crossings)}] {crossing.bench} {crossing.corner}: {result}", flush=True)
             for name, (verdict, value, unit, text) in verdicts.items():
@@ -235,9 +269,11 @@ def spread_lines(results, bench, names):
     return lines
 
 
-def report(results, specification, run_name, command, netlists, minutes):
+def report(results, specification, run_name, command, netlists):
     """The generated part of the document: the run, the failures and one table per bench."""
-    text = [BEGIN, "", f"Run `{run_name}`, made by `{command}` in {minutes:.0f} minutes on two cores, "
+    minutes = sum(entry["seconds"] for entry in results) / 60
+    text = [BEGIN, "", f"Run `{run_name}`, made by `{command}` with {minutes:.0f} minutes of simulation, "
+            f"{WORKERS} runs at a time, one thread each, "
             f"simulated on the {' and '.join(sorted(netlists)) or 'unknown'} netlists. "
             f"Each figure is signoff's own value and verdict for one crossing.", "",
             "### Failures", ""] + failure_lines(results)
@@ -273,6 +309,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bench", action="append", choices=list(ENDS), help="only this bench (repeatable)")
     parser.add_argument("--process", action="append", choices=PROCESSES, help="only this process (repeatable)")
+    parser.add_argument("--resume", action="store_true",
+                        help="take crossings already run at this commit from their logs")
     options = parser.parse_args(argv)
     whole = not (options.bench or options.process)
 
@@ -291,13 +329,14 @@ def main(argv=None):
         parser.error(f"no row judges {', '.join(missing)}")
     crossings = grid(benches, options.process or PROCESSES, review=True)
     print(f"{len(crossings)} crossings, {WORKERS} at a time; logs in {os.path.relpath(BUILD, ROOT)}/logs", flush=True)
-    clock = time.monotonic()
-    results, netlists = run(crossings, specification)
+    # stamp logs with the commit only from a clean tree, so that a resumed run never mixes netlists
+    commit = None if git("status", "--porcelain", "--", *SOURCES) else git("rev-parse", "HEAD") or None
+    results, netlists = run(crossings, specification, commit, options.resume)
 
     # write the document only after a whole grid
     run_name = "crossings-" + (git("rev-parse", "--short", "HEAD") or "unknown")
     command = "make crossings" if os.environ.get("MAKELEVEL") else "python3 crossings/crossings.py"
-    section = report(results, specification, run_name, command, netlists, (time.monotonic() - clock) / 60)
+    section = report(results, specification, run_name, command, netlists)
     if whole:
         head, rest = DOCUMENT.read_text().split(BEGIN, 1)
         DOCUMENT.write_text(head + section + rest.split(END, 1)[1])

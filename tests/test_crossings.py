@@ -25,13 +25,17 @@ def test_corner_names_carry_every_setting():
 
 def test_rows_follow_includes():
     assert {row["name"] for row in SPECIFICATION} == {
-        "settle", "undershoot_typical", "undershoot_spread", "peak_samples", "undershoot", "light"}
+        "settle", "undershoot_typical", "undershoot_spread", "peak_samples", "undershoot", "undershoot_samples", "light"}
 
 
 def test_judged_rows_leave_out_stretch_and_statistic_and_rename_sampled_rows():
     assert crossings.judged_rows(SPECIFICATION, "load_step") == ["settle", "peak_samples_nominal", "undershoot"]
     assert crossings.judged_rows(SPECIFICATION, "wake") == ["light"]
     assert crossings.judged_rows(SPECIFICATION, "stability") == []
+
+
+def test_a_sampled_row_with_the_bounds_of_a_plain_row_gets_no_copy():
+    assert [row["name"] for row in crossings.copied_rows(SPECIFICATION)] == ["peak_samples"]
 
 
 def test_a_missing_configuration_fails():
@@ -132,3 +136,60 @@ def test_a_silent_signoff_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setattr(crossings, "BUILD", tmp_path / "build")
     assert crossings.main(["--bench", "bias_startup", "--process", "ff"]) == 2
+
+
+def counting_signoff(folder, code):
+    """A signoff on PATH that meets bias_startup and counts its calls in a file."""
+    script = folder / "signoff"
+    script.write_text("#!/bin/sh\necho run >> \"$(dirname \"$0\")/calls\"\n"
+                      "while [ \"$1\" != --corner ]; do shift; done\n"
+                      "echo \"row bias_startup, met on the schematic: 48.2 ns (at most 400) at $2\"\n"
+                      f"exit {code}\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return f"{folder}{os.pathsep}{os.environ['PATH']}"
+
+
+def clean_tree_at(commit):
+    return lambda *arguments: "" if arguments[0] == "status" else commit
+
+
+def test_resume_takes_runs_of_the_same_commit_from_their_logs(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", counting_signoff(tmp_path, 0))
+    monkeypatch.setattr(crossings, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(crossings, "git", clean_tree_at("abc123"))
+    assert crossings.main(["--bench", "bias_startup", "--process", "tt"]) == 0
+    calls = len((tmp_path / "calls").read_text().split())
+    assert calls == 8
+    assert crossings.main(["--bench", "bias_startup", "--process", "tt", "--resume"]) == 0
+    assert len((tmp_path / "calls").read_text().split()) == calls
+
+
+def test_resume_reruns_the_logs_of_another_commit(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "BUILD", tmp_path / "build")
+    monkeypatch.setenv("PATH", counting_signoff(tmp_path, 0))
+    monkeypatch.setattr(crossings, "git", clean_tree_at("abc123"))
+    assert crossings.main(["--bench", "bias_startup", "--process", "tt"]) == 0
+    monkeypatch.setenv("PATH", counting_signoff(tmp_path, 1))
+    monkeypatch.setattr(crossings, "git", clean_tree_at("def456"))
+    assert crossings.main(["--bench", "bias_startup", "--process", "tt", "--resume"]) == 2
+    assert len((tmp_path / "calls").read_text().split()) == 16
+
+
+def test_resume_reruns_a_garbled_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "BUILD", tmp_path / "build")
+    monkeypatch.setenv("PATH", counting_signoff(tmp_path, 0))
+    monkeypatch.setattr(crossings, "git", clean_tree_at("abc123"))
+    assert crossings.main(["--bench", "bias_startup", "--process", "tt"]) == 0
+    [log, *_] = sorted((tmp_path / "build" / "logs").iterdir())
+    log.write_text(log.read_text().replace(", exit 0,", ", exit zero,"))
+    assert crossings.main(["--bench", "bias_startup", "--process", "tt", "--resume"]) == 0
+    assert len((tmp_path / "calls").read_text().split()) == 9
+
+
+def test_a_dirty_tree_never_resumes(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "BUILD", tmp_path / "build")
+    monkeypatch.setenv("PATH", counting_signoff(tmp_path, 0))
+    monkeypatch.setattr(crossings, "git", lambda *arguments: " M cells/fvf_core.spice" if arguments[0] == "status" else "abc123")
+    assert crossings.main(["--bench", "bias_startup", "--process", "tt"]) == 0
+    assert crossings.main(["--bench", "bias_startup", "--process", "tt", "--resume"]) == 0
+    assert len((tmp_path / "calls").read_text().split()) == 16
