@@ -29,7 +29,7 @@ typical: deps rtl
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 
 # Outside CI: each block's shortest bench at every corner crossing, about an hour on two cores
-# CROSSINGS=--resume takes the crossings already run at this commit from their logs
+# CROSSINGS=--resume takes the crossings already run on the same sources from their logs
 crossings: deps rtl
 	$(PYTHON) crossings/crossings.py $(CROSSINGS)
 

@@ -2,6 +2,7 @@
 """Corner crossings outside CI"""
 
 import argparse
+import hashlib
 import os
 import re
 import subprocess
@@ -20,6 +21,7 @@ BUILD = ROOT / "build" / "crossings"
 BEGIN = "<!-- crossings.py writes from here -->"
 END = "<!-- crossings.py writes up to here -->"
 SOURCES = ["cells", "benches", "measure", "rtl", "signoff", "crossings"]
+SIMULATED = ["cells", "benches", "measure", "rtl", "signoff", "crossings/crossings.toml"]
 
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 SUPPLIES = [3.0, 3.6]
@@ -163,26 +165,28 @@ def judge(crossing, expected, output, code):
     return verdicts
 
 
-def reused(log, command, commit):
-    """Output, exit code and seconds of an earlier run of the same command at the same commit, else None."""
-    if not commit or not log.exists():
+def reused(log, command, inputs):
+    """Output, exit code and seconds of an earlier run of the same command on the same inputs, else None."""
+    if not inputs or not log.exists():
         return None
     lines = log.read_text().split("\n", 2)
-    stamp = re.fullmatch(r"# commit (\S+), exit (-?\d+), ([0-9.]+) s", lines[1]) if len(lines) == 3 else None
-    if lines[0] != f"$ {' '.join(command)}" or not stamp or stamp[1] != commit:
+    stamp = re.fullmatch(r"# inputs (\S+), exit (-?\d+), ([0-9.]+) s", lines[1]) if len(lines) == 3 else None
+    if lines[0] != f"$ {' '.join(command)}" or not stamp or stamp[1] != inputs:
         return None
     return lines[2], int(stamp[2]), float(stamp[3])
 
 
-def simulate(crossing, expected, commit=None, resume=False):
+def simulate(crossing, expected, sources=None, resume=False):
     """One signoff sim call on one crossing, with its own limits file and run folder."""
     folder = BUILD / "runs" / f"{crossing.bench}_{crossing.corner}"
     log = BUILD / "logs" / f"{crossing.bench}_{crossing.corner}.log"
     command = ["signoff", "sim", CONFIG, "-D", f"crossing={crossing.corner}", crossing.bench,
                "--corner", crossing.corner, "--samples", "0", "--out", os.path.relpath(folder, ROOT), "-j", "1"]
 
-    # take a finished run of this commit from its log
-    earlier = reused(log, command, commit) if resume else None
+    # take a finished run on the same sources and limits from its log
+    limits = (BUILD / "limits" / f"{crossing.corner}.limits.toml").read_text()
+    inputs = hashlib.sha1(f"{sources}\n{limits}".encode()).hexdigest()[:16] if sources else None
+    earlier = reused(log, command, inputs) if resume else None
     if earlier:
         output, code, seconds = earlier
         return judge(crossing, expected, output, code), output, seconds
@@ -195,7 +199,7 @@ def simulate(crossing, expected, commit=None, resume=False):
         output, code = f"could not start signoff: {error}", -1
     seconds = time.monotonic() - clock
     log.parent.mkdir(parents=True, exist_ok=True)
-    log.write_text(f"$ {' '.join(command)}\n# commit {commit or 'none'}, exit {code}, {seconds:.1f} s\n{output}")
+    log.write_text(f"$ {' '.join(command)}\n# inputs {inputs or 'uncommitted'}, exit {code}, {seconds:.1f} s\n{output}")
     return judge(crossing, expected, output, code), output, seconds
 
 
@@ -210,7 +214,7 @@ def grid(benches, processes, review):
     return crossings
 
 
-def run(crossings, specification, commit=None, resume=False):
+def run(crossings, specification, sources=None, resume=False):
     """Write the limits files, then run two crossings at a time and report each as it ends."""
     (BUILD / "limits").mkdir(parents=True, exist_ok=True)
     for crossing in crossings:
@@ -218,7 +222,7 @@ def run(crossings, specification, commit=None, resume=False):
     results, netlists = [], set()
 
     def one(crossing):
-        return crossing, *simulate(crossing, judged_rows(specification, crossing.bench), commit, resume)
+        return crossing, *simulate(crossing, judged_rows(specification, crossing.bench), sources, resume)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for count, (crossing, verdicts, output, seconds) in enumerate(pool.map(one, crossings), 1):
@@ -255,7 +259,7 @@ def failure_lines(results):
     return lines or ["- none"]
 
 
-def spread_lines(results, bench, names):
+def spread_lines(results, bench, names, units):
     """Least and greatest value of each row at each passive end, to show which end hurts."""
     ends = [end for end, _ in ENDS[bench]]
     lines = ["| Row | " + " | ".join(f"Passives {end}" for end in ends) + " |", "|---" * (len(ends) + 1) + "|"]
@@ -265,7 +269,7 @@ def spread_lines(results, bench, names):
             values = [entry["verdicts"][name][1] for entry in results if entry["crossing"].bench == bench
                       and entry["crossing"].end == end and entry["verdicts"][name][1] is not None]
             cells.append(f"{number(min(values))} to {number(max(values))}" if values else "no value")
-        lines.append(f"| `{name}` | " + " | ".join(cells) + " |")
+        lines.append(f"| `{name}`{f' ({units[name]})' if units[name] else ''} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -284,7 +288,7 @@ def report(results, specification, run_name, command, netlists):
         names = judged_rows(specification, bench)
         units = {name: next((entry["verdicts"][name][2] for entry in mine if entry["verdicts"][name][2]), "")
                  for name in names}
-        text += ["", f"### {bench}", ""] + spread_lines(mine, bench, names) + [""]
+        text += ["", f"### {bench}", ""] + spread_lines(mine, bench, names, units) + [""]
         text.append("| Process | vin (V) | Temp (C) | Passives | vccd (V) | "
                     + " | ".join(f"`{name}` ({units[name]})" if units[name] else f"`{name}`" for name in names)
                     + " | Result |")
@@ -310,7 +314,7 @@ def main(argv=None):
     parser.add_argument("--bench", action="append", choices=list(ENDS), help="only this bench (repeatable)")
     parser.add_argument("--process", action="append", choices=PROCESSES, help="only this process (repeatable)")
     parser.add_argument("--resume", action="store_true",
-                        help="take crossings already run at this commit from their logs")
+                        help="take crossings already run on the same sources and limits from their logs")
     options = parser.parse_args(argv)
     whole = not (options.bench or options.process)
 
@@ -329,9 +333,11 @@ def main(argv=None):
         parser.error(f"no row judges {', '.join(missing)}")
     crossings = grid(benches, options.process or PROCESSES, review=True)
     print(f"{len(crossings)} crossings, {WORKERS} at a time; logs in {os.path.relpath(BUILD, ROOT)}/logs", flush=True)
-    # stamp logs with the commit only from a clean tree, so that a resumed run never mixes netlists
-    commit = None if git("status", "--porcelain", "--", *SOURCES) else git("rev-parse", "HEAD") or None
-    results, netlists = run(crossings, specification, commit, options.resume)
+    # stamp logs only from a clean tree, so that a resumed run never mixes netlists
+    sources = None
+    if not git("status", "--porcelain", "--", *SOURCES):
+        sources = git("rev-parse", *[f"HEAD:{path}" for path in SIMULATED]) or None
+    results, netlists = run(crossings, specification, sources, options.resume)
 
     # write the document only after a whole grid
     run_name = "crossings-" + (git("rev-parse", "--short", "HEAD") or "unknown")

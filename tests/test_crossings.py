@@ -153,7 +153,7 @@ def clean_tree_at(commit):
     return lambda *arguments: "" if arguments[0] == "status" else commit
 
 
-def test_resume_takes_runs_of_the_same_commit_from_their_logs(tmp_path, monkeypatch):
+def test_resume_takes_runs_on_the_same_sources_from_their_logs(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", counting_signoff(tmp_path, 0))
     monkeypatch.setattr(crossings, "BUILD", tmp_path / "build")
     monkeypatch.setattr(crossings, "git", clean_tree_at("abc123"))
@@ -164,7 +164,7 @@ def test_resume_takes_runs_of_the_same_commit_from_their_logs(tmp_path, monkeypa
     assert len((tmp_path / "calls").read_text().split()) == calls
 
 
-def test_resume_reruns_the_logs_of_another_commit(tmp_path, monkeypatch):
+def test_resume_reruns_the_logs_of_other_sources(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "BUILD", tmp_path / "build")
     monkeypatch.setenv("PATH", counting_signoff(tmp_path, 0))
     monkeypatch.setattr(crossings, "git", clean_tree_at("abc123"))
