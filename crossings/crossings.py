@@ -18,6 +18,7 @@ CONFIG = "crossings/crossings.toml"
 SPECIFICATION = "signoff/ldo.toml"
 DOCUMENT = ROOT / "doc" / "crossings.md"
 BUILD = ROOT / "build" / "crossings"
+PENDING = ROOT / "signoff" / "pending"
 BEGIN = "<!-- crossings.py writes from here -->"
 END = "<!-- crossings.py writes up to here -->"
 SOURCES = ["cells", "benches", "measure", "rtl", "signoff", "crossings"]
@@ -245,17 +246,31 @@ def place(crossing):
             f"`vccd` {crossing.vccd:g} V")
 
 
-def failure_lines(results):
-    """One line for each row that missed or gave no value at a crossing."""
-    lines = []
+def open_rows(path=PENDING):
+    """Rows that the open items already list as not met."""
+    if not path.exists():
+        return set()
+    keys = [line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    return {key.split(":", 2)[2] for key in keys if key.startswith("ldo:spec:")}
+
+
+def failure_lines(results, known=frozenset()):
+    """One line for each row that missed or gave no value at a crossing, and one for each open row."""
+    lines, missed = [], {}
     for entry in results:
         for name, (verdict, value, unit, text) in entry["verdicts"].items():
-            if verdict == "FAIL":
+            if verdict == "FAIL" and name in known:
+                missed.setdefault((entry["crossing"].bench, name, unit), []).append(value)
+            elif verdict == "FAIL":
                 lines.append(f"- `{entry['crossing'].bench}` row `{name}` missed at {place(entry['crossing'])}: "
                              f"{number(value)} {unit} ({text.split(',')[0]})")
             elif verdict == "ERROR":
                 lines.append(f"- `{entry['crossing'].bench}` row `{name}` gave no verdict at "
                              f"{place(entry['crossing'])}: {text}")
+    for (bench, name, unit), values in missed.items():
+        count = sum(entry["crossing"].bench == bench for entry in results)
+        lines.append(f"- `{bench}` row `{name}`, already open in signoff/pending, missed at {len(values)} of "
+                     f"{count} crossings, from {number(min(values))} to {number(max(values))} {unit}")
     return lines or ["- none"]
 
 
@@ -280,7 +295,7 @@ def report(results, specification, run_name, command, netlists):
             f"{WORKERS} runs at a time, one thread each, "
             f"simulated on the {' and '.join(sorted(netlists)) or 'unknown'} netlists. "
             f"Each figure is signoff's own value and verdict for one crossing.", "",
-            "### Failures", ""] + failure_lines(results)
+            "### Failures", ""] + failure_lines(results, open_rows())
     for bench in ENDS:
         mine = [entry for entry in results if entry["crossing"].bench == bench]
         if not mine:
@@ -349,7 +364,7 @@ def main(argv=None):
         print(f"wrote {DOCUMENT.relative_to(ROOT)}")
     else:
         print(section)
-    print("\n".join(failure_lines(results)))
+    print("\n".join(failure_lines(results, open_rows())))
     counts = {verdict: sum(entry["result"] == verdict for entry in results) for verdict in ("PASS", "FAIL", "ERROR")}
     print(f"{len(results)} crossings: {counts['PASS']} met, {counts['FAIL']} missed, {counts['ERROR']} without a verdict")
     return 2 if counts["ERROR"] else 1 if counts["FAIL"] else 0

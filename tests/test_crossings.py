@@ -193,3 +193,24 @@ def test_a_dirty_tree_never_resumes(tmp_path, monkeypatch):
     assert crossings.main(["--bench", "bias_startup", "--process", "tt"]) == 0
     assert crossings.main(["--bench", "bias_startup", "--process", "tt", "--resume"]) == 0
     assert len((tmp_path / "calls").read_text().split()) == 16
+
+
+def test_open_rows_are_read_from_the_pending_list():
+    assert crossings.open_rows(CASES / "crossings_pending") == {"settle", "*"}
+    assert crossings.open_rows(CASES / "no_such_pending") == set()
+
+
+def test_open_rows_are_summed_up_and_new_failures_listed_one_by_one():
+    slow = crossings.Crossing("load_step", "ss", 3.0, 100.0, "high", 1.6)
+    fast = crossings.Crossing("load_step", "ff", 3.6, 0.0, "low", 1.6)
+    results = [
+        dict(crossing=slow, verdicts={"settle": ("FAIL", 221.3, "ns", "at most 200, missed"),
+                                      "undershoot": ("FAIL", 310.0, "mV", "at most 300, missed")}),
+        dict(crossing=fast, verdicts={"settle": ("FAIL", 204.0, "ns", "at most 200, missed"),
+                                      "undershoot": ("PASS", 150.0, "mV", "at most 300, met")})]
+    lines = crossings.failure_lines(results, {"settle"})
+    assert lines[0].startswith("- `load_step` row `undershoot` missed at ss, 3.0 V, 100 C")
+    assert "310 mV (at most 300)" in lines[0]
+    assert lines[1] == ("- `load_step` row `settle`, already open in signoff/pending, "
+                        "missed at 2 of 2 crossings, from 204 to 221.3 ns")
+    assert len(lines) == 2
