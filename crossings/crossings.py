@@ -238,7 +238,7 @@ def run(crossings, specification, sources=None, resume=False):
 
 
 def number(value):
-    return f"{value:.3g}" if abs(value) < 10 else f"{value:.4g}" if abs(value) < 1000 else f"{value:.0f}"
+    return f"{value:.4g}" if abs(value) < 1000 else f"{value:.0f}"
 
 
 def place(crossing):
@@ -263,7 +263,7 @@ def failure_lines(results, known=frozenset()):
                 missed.setdefault((entry["crossing"].bench, name, unit), []).append(value)
             elif verdict == "FAIL":
                 lines.append(f"- `{entry['crossing'].bench}` row `{name}` missed at {place(entry['crossing'])}: "
-                             f"{number(value)} {unit} ({text.split(',')[0]})")
+                             f"{value:g} {unit} ({text.split(',')[0]})")
             elif verdict == "ERROR":
                 lines.append(f"- `{entry['crossing'].bench}` row `{name}` gave no verdict at "
                              f"{place(entry['crossing'])}: {text}")
