@@ -3,4 +3,342 @@
 ## Results
 
 <!-- crossings.py writes from here -->
+
+Run `crossings-e5ad1df`, made by `make crossings` with 70 minutes of simulation, 2 runs at a time, one thread each, simulated on the schematic netlists. Each figure is signoff's own value and verdict for one crossing.
+
+### Failures
+
+- `load_step` row `step_settle` missed at tt, 3.0 V, 100 C, passives high, `vccd` 1.6 V: 222.225 ns (at most 200)
+- `load_step` row `step_settle` missed at tt, 3.6 V, 100 C, passives high, `vccd` 1.6 V: 217.734 ns (at most 200)
+- `load_step` row `step_settle` missed at ss, 3.0 V, 0 C, passives high, `vccd` 1.6 V: 200.004 ns (at most 200)
+- `load_step` row `step_settle` missed at ss, 3.0 V, 100 C, passives high, `vccd` 1.6 V: 221.345 ns (at most 200)
+- `load_step` row `step_settle` missed at ss, 3.6 V, 100 C, passives high, `vccd` 1.6 V: 211.238 ns (at most 200)
+- `load_step` row `release_peak` missed at ss, 3.0 V, 100 C, passives low, `vccd` 1.6 V: 1.90907 V (at most 1.908)
+- `load_step` row `step_settle` missed at ff, 3.0 V, 0 C, passives high, `vccd` 1.6 V: 203.669 ns (at most 200)
+- `load_step` row `step_settle` missed at ff, 3.0 V, 100 C, passives high, `vccd` 1.6 V: 225.207 ns (at most 200)
+- `load_step` row `step_settle` missed at ff, 3.6 V, 100 C, passives high, `vccd` 1.6 V: 227.236 ns (at most 200)
+- `load_step` row `step_settle` missed at sf, 3.0 V, 0 C, passives high, `vccd` 1.6 V: 225.668 ns (at most 200)
+- `load_step` row `step_settle` missed at sf, 3.0 V, 100 C, passives high, `vccd` 1.6 V: 243.363 ns (at most 200)
+- `load_step` row `step_settle` missed at sf, 3.6 V, 100 C, passives high, `vccd` 1.6 V: 233.153 ns (at most 200)
+- `load_step` row `step_settle` missed at fs, 3.0 V, 100 C, passives high, `vccd` 1.6 V: 214.461 ns (at most 200)
+- `load_step` row `release_peak` missed at fs, 3.0 V, 100 C, passives high, `vccd` 1.6 V: 1.91334 V (at most 1.908)
+- `load_step` row `step_settle` missed at fs, 3.6 V, 100 C, passives high, `vccd` 1.6 V: 206.632 ns (at most 200)
+- `load_step` row `release_peak` missed at fs, 3.0 V, 100 C, passives low, `vccd` 1.6 V: 1.91496 V (at most 1.908)
+- `stability` row `pm_light` missed at tt, 3.0 V, 100 C, passives low, `vccd` 1.6 V: 44.028 deg (at least 45)
+- `stability` row `pm_light` missed at ss, 3.0 V, 100 C, passives low, `vccd` 1.6 V: 43.969 deg (at least 45)
+- `stability` row `pm_light` missed at ss, 3.6 V, 100 C, passives low, `vccd` 1.6 V: 43.493 deg (at least 45)
+- `stability` row `pm_light` missed at fs, 3.0 V, 100 C, passives low, `vccd` 1.6 V: 40.005 deg (at least 45)
+- `stability` row `pm_light` missed at fs, 3.6 V, 100 C, passives low, `vccd` 1.6 V: 38.37 deg (at least 45)
+- `load_step` row `release_overshoot`, already open in signoff/pending, missed at 42 of 42 crossings, from 78.45 to 124.3 mV
+
+### regulation
+
+| Row | Passives high | Passives low |
+|---|---|---|
+| `vset_current` (uA) | 2.372 to 2.856 | 3.275 to 4.012 |
+| `vout_low_nominal` (V) | 1.781 to 1.794 | 1.774 to 1.792 |
+| `vout_high_nominal` (V) | 1.791 to 1.799 | 1.793 to 1.802 |
+
+| Process | vin (V) | Temp (C) | Passives | vccd (V) | `vset_current` (uA) | `vout_low_nominal` (V) | `vout_high_nominal` (V) | Result |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.0 | 0 | high | 1.6 | 2.426 | 1.792 | 1.797 | PASS |
+| tt | 3.0 | 0 | low | 1.6 | 3.358 | 1.79 | 1.794 | PASS |
+| tt | 3.0 | 100 | high | 1.6 | 2.785 | 1.789 | 1.796 | PASS |
+| tt | 3.0 | 100 | low | 1.6 | 3.895 | 1.785 | 1.798 | PASS |
+| tt | 3.6 | 0 | high | 1.6 | 2.426 | 1.792 | 1.797 | PASS |
+| tt | 3.6 | 0 | low | 1.6 | 3.358 | 1.79 | 1.794 | PASS |
+| tt | 3.6 | 100 | high | 1.6 | 2.785 | 1.789 | 1.796 | PASS |
+| tt | 3.6 | 100 | low | 1.6 | 3.895 | 1.785 | 1.798 | PASS |
+| ss | 3.0 | 0 | high | 1.6 | 2.482 | 1.793 | 1.798 | PASS |
+| ss | 3.0 | 0 | low | 1.6 | 3.445 | 1.791 | 1.795 | PASS |
+| ss | 3.0 | 100 | high | 1.6 | 2.856 | 1.789 | 1.798 | PASS |
+| ss | 3.0 | 100 | low | 1.6 | 4.012 | 1.785 | 1.799 | PASS |
+| ss | 3.6 | 0 | high | 1.6 | 2.482 | 1.793 | 1.798 | PASS |
+| ss | 3.6 | 0 | low | 1.6 | 3.445 | 1.791 | 1.795 | PASS |
+| ss | 3.6 | 100 | high | 1.6 | 2.856 | 1.789 | 1.798 | PASS |
+| ss | 3.6 | 100 | low | 1.6 | 4.012 | 1.785 | 1.799 | PASS |
+| ff | 3.0 | 0 | high | 1.6 | 2.372 | 1.791 | 1.796 | PASS |
+| ff | 3.0 | 0 | low | 1.6 | 3.275 | 1.789 | 1.793 | PASS |
+| ff | 3.0 | 100 | high | 1.6 | 2.718 | 1.788 | 1.793 | PASS |
+| ff | 3.0 | 100 | low | 1.6 | 3.78 | 1.785 | 1.798 | PASS |
+| ff | 3.6 | 0 | high | 1.6 | 2.372 | 1.791 | 1.796 | PASS |
+| ff | 3.6 | 0 | low | 1.6 | 3.275 | 1.789 | 1.793 | PASS |
+| ff | 3.6 | 100 | high | 1.6 | 2.718 | 1.788 | 1.793 | PASS |
+| ff | 3.6 | 100 | low | 1.6 | 3.78 | 1.784 | 1.798 | PASS |
+| sf | 3.0 | 0 | high | 1.6 | 2.401 | 1.787 | 1.796 | PASS |
+| sf | 3.0 | 0 | low | 1.6 | 3.325 | 1.783 | 1.793 | PASS |
+| sf | 3.0 | 100 | high | 1.6 | 2.758 | 1.781 | 1.791 | PASS |
+| sf | 3.0 | 100 | low | 1.6 | 3.853 | 1.774 | 1.794 | PASS |
+| sf | 3.6 | 0 | high | 1.6 | 2.401 | 1.787 | 1.796 | PASS |
+| sf | 3.6 | 0 | low | 1.6 | 3.325 | 1.783 | 1.793 | PASS |
+| sf | 3.6 | 100 | high | 1.6 | 2.758 | 1.781 | 1.792 | PASS |
+| sf | 3.6 | 100 | low | 1.6 | 3.853 | 1.774 | 1.794 | PASS |
+| fs | 3.0 | 0 | high | 1.6 | 2.452 | 1.794 | 1.799 | PASS |
+| fs | 3.0 | 0 | low | 1.6 | 3.394 | 1.792 | 1.795 | PASS |
+| fs | 3.0 | 100 | high | 1.6 | 2.816 | 1.791 | 1.799 | PASS |
+| fs | 3.0 | 100 | low | 1.6 | 3.936 | 1.788 | 1.802 | PASS |
+| fs | 3.6 | 0 | high | 1.6 | 2.452 | 1.794 | 1.799 | PASS |
+| fs | 3.6 | 0 | low | 1.6 | 3.394 | 1.792 | 1.796 | PASS |
+| fs | 3.6 | 100 | high | 1.6 | 2.816 | 1.791 | 1.799 | PASS |
+| fs | 3.6 | 100 | low | 1.6 | 3.936 | 1.788 | 1.802 | PASS |
+| sf | 3.0 | 100 | typical | 1.6 | 3.195 | 1.778 | 1.794 | PASS |
+
+### load_step
+
+| Row | Passives high | Passives low |
+|---|---|---|
+| `release_peak` (V) | 1.872 to 1.913 | 1.873 to 1.915 |
+| `release_overshoot` (mV) | 78.45 to 120.5 | 80.3 to 124.3 |
+| `step_undershoot` (mV) | 173.2 to 224.1 | 168.6 to 227 |
+| `step_settle` (ns) | 165.4 to 243.4 | 111.5 to 186.5 |
+
+| Process | vin (V) | Temp (C) | Passives | vccd (V) | `release_peak` (V) | `release_overshoot` (mV) | `step_undershoot` (mV) | `step_settle` (ns) | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.0 | 0 | high | 1.6 | 1.893 | 99.26 (missed) | 193.5 | 198.4 | FAIL |
+| tt | 3.0 | 0 | low | 1.6 | 1.895 | 102.3 (missed) | 180.8 | 122.5 | FAIL |
+| tt | 3.0 | 100 | high | 1.6 | 1.903 | 111.7 (missed) | 221.7 | 222.2 (missed) | FAIL |
+| tt | 3.0 | 100 | low | 1.6 | 1.907 | 118.1 (missed) | 221.5 | 171.7 | FAIL |
+| tt | 3.6 | 0 | high | 1.6 | 1.877 | 82.08 (missed) | 176.1 | 183.4 | FAIL |
+| tt | 3.6 | 0 | low | 1.6 | 1.879 | 85.34 (missed) | 173.1 | 117.8 | FAIL |
+| tt | 3.6 | 100 | high | 1.6 | 1.887 | 94.48 (missed) | 213.6 | 217.7 (missed) | FAIL |
+| tt | 3.6 | 100 | low | 1.6 | 1.89 | 99.24 (missed) | 217.6 | 166.9 | FAIL |
+| ss | 3.0 | 0 | high | 1.6 | 1.894 | 99.09 (missed) | 193.8 | 200 (missed) | FAIL |
+| ss | 3.0 | 0 | low | 1.6 | 1.897 | 104.2 (missed) | 186.6 | 149.5 | FAIL |
+| ss | 3.0 | 100 | high | 1.6 | 1.906 | 113.5 (missed) | 223.9 | 221.3 (missed) | FAIL |
+| ss | 3.0 | 100 | low | 1.6 | 1.909 (missed) | 119.1 (missed) | 225.6 | 172.8 | FAIL |
+| ss | 3.6 | 0 | high | 1.6 | 1.877 | 80.51 (missed) | 173.6 | 179.5 | FAIL |
+| ss | 3.6 | 0 | low | 1.6 | 1.88 | 84.81 (missed) | 172.9 | 116.8 | FAIL |
+| ss | 3.6 | 100 | high | 1.6 | 1.888 | 94.2 (missed) | 212.2 | 211.2 (missed) | FAIL |
+| ss | 3.6 | 100 | low | 1.6 | 1.891 | 98.94 (missed) | 217.6 | 165 | FAIL |
+| ff | 3.0 | 0 | high | 1.6 | 1.895 | 102 (missed) | 198.8 | 203.7 (missed) | FAIL |
+| ff | 3.0 | 0 | low | 1.6 | 1.893 | 101.8 (missed) | 178.7 | 113.8 | FAIL |
+| ff | 3.0 | 100 | high | 1.6 | 1.903 | 112.6 (missed) | 222.1 | 225.2 (missed) | FAIL |
+| ff | 3.0 | 100 | low | 1.6 | 1.906 | 117.8 (missed) | 220 | 171.9 | FAIL |
+| ff | 3.6 | 0 | high | 1.6 | 1.878 | 83.63 (missed) | 180.6 | 191.5 | FAIL |
+| ff | 3.6 | 0 | low | 1.6 | 1.878 | 85.54 (missed) | 174.3 | 120.9 | FAIL |
+| ff | 3.6 | 100 | high | 1.6 | 1.888 | 96.15 (missed) | 215.9 | 227.2 (missed) | FAIL |
+| ff | 3.6 | 100 | low | 1.6 | 1.889 | 99.59 (missed) | 218.3 | 171.5 | FAIL |
+| sf | 3.0 | 0 | high | 1.6 | 1.891 | 98.68 (missed) | 204.4 | 225.7 (missed) | FAIL |
+| sf | 3.0 | 0 | low | 1.6 | 1.89 | 99.91 (missed) | 189 | 167.9 | FAIL |
+| sf | 3.0 | 100 | high | 1.6 | 1.895 | 106.3 (missed) | 223 | 243.4 (missed) | FAIL |
+| sf | 3.0 | 100 | low | 1.6 | 1.897 | 110.1 (missed) | 222.2 | 186.5 | FAIL |
+| sf | 3.6 | 0 | high | 1.6 | 1.872 | 78.45 (missed) | 173.2 | 197.8 | FAIL |
+| sf | 3.6 | 0 | low | 1.6 | 1.873 | 80.3 (missed) | 168.6 | 125 | FAIL |
+| sf | 3.6 | 100 | high | 1.6 | 1.881 | 90.98 (missed) | 206.3 | 233.2 (missed) | FAIL |
+| sf | 3.6 | 100 | low | 1.6 | 1.883 | 94.27 (missed) | 208.2 | 174.3 | FAIL |
+| fs | 3.0 | 0 | high | 1.6 | 1.9 | 104.1 (missed) | 190.8 | 185.6 | FAIL |
+| fs | 3.0 | 0 | low | 1.6 | 1.901 | 107 (missed) | 180.9 | 117.2 | FAIL |
+| fs | 3.0 | 100 | high | 1.6 | 1.913 (missed) | 120.5 (missed) | 224.1 | 214.5 (missed) | FAIL |
+| fs | 3.0 | 100 | low | 1.6 | 1.915 (missed) | 124.3 (missed) | 225.7 | 174.9 | FAIL |
+| fs | 3.6 | 0 | high | 1.6 | 1.884 | 87.29 (missed) | 180 | 165.4 | FAIL |
+| fs | 3.6 | 0 | low | 1.6 | 1.887 | 91.58 (missed) | 178.4 | 111.5 | FAIL |
+| fs | 3.6 | 100 | high | 1.6 | 1.897 | 102.2 (missed) | 221.1 | 206.6 (missed) | FAIL |
+| fs | 3.6 | 100 | low | 1.6 | 1.899 | 105.8 (missed) | 227 | 175.1 | FAIL |
+| ss | 3.0 | 100 | typical | 1.6 | 1.906 | 114.3 (missed) | 223.8 | 196 | FAIL |
+| sf | 3.0 | 0 | typical | 1.6 | 1.89 | 98.11 (missed) | 192.7 | 194.4 | FAIL |
+
+### stability
+
+| Row | Passives high | Passives low |
+|---|---|---|
+| `pm_light` (deg) | 52 to 88.39 | 38.37 to 87.26 |
+| `pm_heavy` (deg) | 51.63 to 67.11 | 61.7 to 72.87 |
+| `inner_pm_light` (deg) | 86.48 to 125.2 | 50.51 to 98.09 |
+| `inner_pm_heavy` (deg) | 59.04 to 97.01 | 63.9 to 74.69 |
+
+| Process | vin (V) | Temp (C) | Passives | vccd (V) | `pm_light` (deg) | `pm_heavy` (deg) | `inner_pm_light` (deg) | `inner_pm_heavy` (deg) | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.0 | 0 | high | 1.6 | 65.77 | 60.69 | 89.34 | 78.98 | PASS |
+| tt | 3.0 | 0 | low | 1.6 | 52.28 | 65.56 | 83.33 | 68.47 | PASS |
+| tt | 3.0 | 100 | high | 1.6 | 58.11 | 65.58 | 105.5 | 63.94 | PASS |
+| tt | 3.0 | 100 | low | 1.6 | 44.03 (missed) | 71.77 | 59.08 | 72.38 | FAIL |
+| tt | 3.6 | 0 | high | 1.6 | 64 | 55.34 | 88.59 | 64.94 | PASS |
+| tt | 3.6 | 0 | low | 1.6 | 50.03 | 64.74 | 72.03 | 65.59 | PASS |
+| tt | 3.6 | 100 | high | 1.6 | 61.5 | 64.08 | 107.7 | 60.98 | PASS |
+| tt | 3.6 | 100 | low | 1.6 | 46.34 | 70.8 | 57.11 | 71.15 | PASS |
+| ss | 3.0 | 0 | high | 1.6 | 66.47 | 61.11 | 92.04 | 73.66 | PASS |
+| ss | 3.0 | 0 | low | 1.6 | 52.97 | 68.09 | 95.87 | 70.22 | PASS |
+| ss | 3.0 | 100 | high | 1.6 | 57.93 | 67.11 | 111.2 | 64.3 | PASS |
+| ss | 3.0 | 100 | low | 1.6 | 43.97 (missed) | 72.87 | 61.12 | 74.69 | FAIL |
+| ss | 3.6 | 0 | high | 1.6 | 64.92 | 56.15 | 91.06 | 60.67 | PASS |
+| ss | 3.6 | 0 | low | 1.6 | 50.88 | 65.4 | 76.66 | 66.03 | PASS |
+| ss | 3.6 | 100 | high | 1.6 | 57.92 | 64.87 | 113.5 | 61.28 | PASS |
+| ss | 3.6 | 100 | low | 1.6 | 43.49 (missed) | 71.35 | 56.87 | 72.62 | FAIL |
+| ff | 3.0 | 0 | high | 1.6 | 64.98 | 65.86 | 87.1 | 97.01 | PASS |
+| ff | 3.0 | 0 | low | 1.6 | 51.5 | 63.85 | 77.63 | 68.61 | PASS |
+| ff | 3.0 | 100 | high | 1.6 | 59.63 | 64.3 | 101.1 | 64.97 | PASS |
+| ff | 3.0 | 100 | low | 1.6 | 45.16 | 70.94 | 58.45 | 70.84 | PASS |
+| ff | 3.6 | 0 | high | 1.6 | 63.78 | 55.43 | 86.48 | 69.32 | PASS |
+| ff | 3.6 | 0 | low | 1.6 | 49.79 | 64.08 | 68.18 | 65.72 | PASS |
+| ff | 3.6 | 100 | high | 1.6 | 76.92 | 62.78 | 102.7 | 61.2 | PASS |
+| ff | 3.6 | 100 | low | 1.6 | 59.39 | 69.78 | 62.32 | 70.05 | PASS |
+| sf | 3.0 | 0 | high | 1.6 | 68.31 | 64.27 | 89.14 | 84.66 | PASS |
+| sf | 3.0 | 0 | low | 1.6 | 54.99 | 67.56 | 98.09 | 70.33 | PASS |
+| sf | 3.0 | 100 | high | 1.6 | 69.9 | 64.78 | 98.56 | 63.22 | PASS |
+| sf | 3.0 | 100 | low | 1.6 | 54.58 | 71.84 | 71.12 | 71.5 | PASS |
+| sf | 3.6 | 0 | high | 1.6 | 71.78 | 51.63 | 88.11 | 62.55 | PASS |
+| sf | 3.6 | 0 | low | 1.6 | 57.04 | 61.7 | 84.42 | 63.9 | PASS |
+| sf | 3.6 | 100 | high | 1.6 | 88.39 | 59.23 | 96.98 | 59.04 | PASS |
+| sf | 3.6 | 100 | low | 1.6 | 87.26 | 67.11 | 76.93 | 68.68 | PASS |
+| fs | 3.0 | 0 | high | 1.6 | 63.72 | 60.58 | 89.86 | 78.27 | PASS |
+| fs | 3.0 | 0 | low | 1.6 | 50.09 | 66.65 | 74.27 | 69.29 | PASS |
+| fs | 3.0 | 100 | high | 1.6 | 53.86 | 67.05 | 125.2 | 65.08 | PASS |
+| fs | 3.0 | 100 | low | 1.6 | 40.01 (missed) | 72.78 | 54.83 | 74.21 | FAIL |
+| fs | 3.6 | 0 | high | 1.6 | 61.43 | 58.61 | 89.38 | 65.29 | PASS |
+| fs | 3.6 | 0 | low | 1.6 | 47.64 | 67.16 | 65.36 | 67.42 | PASS |
+| fs | 3.6 | 100 | high | 1.6 | 52 | 66.79 | 94.12 | 62.92 | PASS |
+| fs | 3.6 | 100 | low | 1.6 | 38.37 (missed) | 72.74 | 50.51 | 73.81 | FAIL |
+| ss | 3.6 | 0 | typical | 1.6 | 58.57 | 60.73 | 98.8 | 61.5 | PASS |
+
+### wake
+
+| Row | Passives high | Passives low |
+|---|---|---|
+| `wake_peak` (V) | 1.796 to 1.803 | 1.806 to 1.835 |
+| `wake_light` (ns) | 343.1 to 559.7 | 192.8 to 469 |
+| `wake_heavy` (ns) | 442.3 to 757.8 | 289.5 to 486.7 |
+
+| Process | vin (V) | Temp (C) | Passives | vccd (V) | `wake_peak` (V) | `wake_light` (ns) | `wake_heavy` (ns) | Result |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.0 | 0 | high | 1.6 | 1.797 | 514.5 | 681.7 | PASS |
+| tt | 3.0 | 0 | low | 1.6 | 1.814 | 443.7 | 434.3 | PASS |
+| tt | 3.0 | 100 | high | 1.6 | 1.797 | 375.3 | 556.9 | PASS |
+| tt | 3.0 | 100 | low | 1.6 | 1.823 | 398.8 | 376.2 | PASS |
+| tt | 3.6 | 0 | high | 1.6 | 1.799 | 428.9 | 584.8 | PASS |
+| tt | 3.6 | 0 | low | 1.6 | 1.816 | 378.5 | 364.1 | PASS |
+| tt | 3.6 | 100 | high | 1.6 | 1.803 | 411.6 | 483.8 | PASS |
+| tt | 3.6 | 100 | low | 1.6 | 1.826 | 315.1 | 317.7 | PASS |
+| ss | 3.0 | 0 | high | 1.6 | 1.799 | 512 | 678.1 | PASS |
+| ss | 3.0 | 0 | low | 1.6 | 1.82 | 447.1 | 435.5 | PASS |
+| ss | 3.0 | 100 | high | 1.6 | 1.799 | 377.4 | 559 | PASS |
+| ss | 3.0 | 100 | low | 1.6 | 1.831 | 410.9 | 378.1 | PASS |
+| ss | 3.6 | 0 | high | 1.6 | 1.8 | 428 | 578.2 | PASS |
+| ss | 3.6 | 0 | low | 1.6 | 1.821 | 378.7 | 362.6 | PASS |
+| ss | 3.6 | 100 | high | 1.6 | 1.802 | 409 | 481.6 | PASS |
+| ss | 3.6 | 100 | low | 1.6 | 1.833 | 325.9 | 316.3 | PASS |
+| ff | 3.0 | 0 | high | 1.6 | 1.796 | 515.8 | 679 | PASS |
+| ff | 3.0 | 0 | low | 1.6 | 1.808 | 441.3 | 438.1 | PASS |
+| ff | 3.0 | 100 | high | 1.6 | 1.796 | 463.5 | 558 | PASS |
+| ff | 3.0 | 100 | low | 1.6 | 1.817 | 384.2 | 374.3 | PASS |
+| ff | 3.6 | 0 | high | 1.6 | 1.798 | 428.9 | 591.2 | PASS |
+| ff | 3.6 | 0 | low | 1.6 | 1.811 | 376.1 | 367.5 | PASS |
+| ff | 3.6 | 100 | high | 1.6 | 1.803 | 421 | 489.2 | PASS |
+| ff | 3.6 | 100 | low | 1.6 | 1.82 | 304.2 | 319.5 | PASS |
+| sf | 3.0 | 0 | high | 1.6 | 1.796 | 559.7 | 757.8 | PASS |
+| sf | 3.0 | 0 | low | 1.6 | 1.806 | 469 | 486.7 | PASS |
+| sf | 3.0 | 100 | high | 1.6 | 1.796 | 520.1 | 620.7 | PASS |
+| sf | 3.0 | 100 | low | 1.6 | 1.816 | 410.8 | 421.7 | PASS |
+| sf | 3.6 | 0 | high | 1.6 | 1.8 | 468.2 | 634.8 | PASS |
+| sf | 3.6 | 0 | low | 1.6 | 1.81 | 407.4 | 396.5 | PASS |
+| sf | 3.6 | 100 | high | 1.6 | 1.8 | 469.7 | 528.6 | PASS |
+| sf | 3.6 | 100 | low | 1.6 | 1.821 | 347.3 | 344.7 | PASS |
+| fs | 3.0 | 0 | high | 1.6 | 1.799 | 471.6 | 627.3 | PASS |
+| fs | 3.0 | 0 | low | 1.6 | 1.821 | 416.4 | 401.2 | PASS |
+| fs | 3.0 | 100 | high | 1.6 | 1.8 | 343.1 | 516 | PASS |
+| fs | 3.0 | 100 | low | 1.6 | 1.829 | 379 | 347.8 | PASS |
+| fs | 3.6 | 0 | high | 1.6 | 1.8 | 388.4 | 539.6 | PASS |
+| fs | 3.6 | 0 | low | 1.6 | 1.816 | 216.2 | 333.6 | PASS |
+| fs | 3.6 | 100 | high | 1.6 | 1.803 | 363.7 | 442.3 | PASS |
+| fs | 3.6 | 100 | low | 1.6 | 1.835 | 192.8 | 289.5 | PASS |
+
+### bias_startup
+
+| Row | Passives high | Passives low |
+|---|---|---|
+| `bias_startup` (ns) | 34.35 to 60.04 | 9.702 to 49.74 |
+
+| Process | vin (V) | Temp (C) | Passives | vccd (V) | `bias_startup` (ns) | Result |
+|---|---|---|---|---|---|---|
+| tt | 3.0 | 0 | high | 1.6 | 46.65 | PASS |
+| tt | 3.0 | 0 | low | 1.6 | 35.44 | PASS |
+| tt | 3.0 | 100 | high | 1.6 | 49.54 | PASS |
+| tt | 3.0 | 100 | low | 1.6 | 30.74 | PASS |
+| tt | 3.6 | 0 | high | 1.6 | 53.63 | PASS |
+| tt | 3.6 | 0 | low | 1.6 | 47.04 | PASS |
+| tt | 3.6 | 100 | high | 1.6 | 54.65 | PASS |
+| tt | 3.6 | 100 | low | 1.6 | 46.25 | PASS |
+| ss | 3.0 | 0 | high | 1.6 | 40.75 | PASS |
+| ss | 3.0 | 0 | low | 1.6 | 20.56 | PASS |
+| ss | 3.0 | 100 | high | 1.6 | 34.35 | PASS |
+| ss | 3.0 | 100 | low | 1.6 | 9.702 | PASS |
+| ss | 3.6 | 0 | high | 1.6 | 56.25 | PASS |
+| ss | 3.6 | 0 | low | 1.6 | 48.45 | PASS |
+| ss | 3.6 | 100 | high | 1.6 | 59.14 | PASS |
+| ss | 3.6 | 100 | low | 1.6 | 47.94 | PASS |
+| ff | 3.0 | 0 | high | 1.6 | 51.14 | PASS |
+| ff | 3.0 | 0 | low | 1.6 | 41.94 | PASS |
+| ff | 3.0 | 100 | high | 1.6 | 50.84 | PASS |
+| ff | 3.0 | 100 | low | 1.6 | 39.04 | PASS |
+| ff | 3.6 | 0 | high | 1.6 | 51.63 | PASS |
+| ff | 3.6 | 0 | low | 1.6 | 45.64 | PASS |
+| ff | 3.6 | 100 | high | 1.6 | 52.36 | PASS |
+| ff | 3.6 | 100 | low | 1.6 | 45.56 | PASS |
+| sf | 3.0 | 0 | high | 1.6 | 47.94 | PASS |
+| sf | 3.0 | 0 | low | 1.6 | 38.14 | PASS |
+| sf | 3.0 | 100 | high | 1.6 | 56.14 | PASS |
+| sf | 3.0 | 100 | low | 1.6 | 39.14 | PASS |
+| sf | 3.6 | 0 | high | 1.6 | 57.54 | PASS |
+| sf | 3.6 | 0 | low | 1.6 | 49.74 | PASS |
+| sf | 3.6 | 100 | high | 1.6 | 60.04 | PASS |
+| sf | 3.6 | 100 | low | 1.6 | 49.64 | PASS |
+| fs | 3.0 | 0 | high | 1.6 | 44.45 | PASS |
+| fs | 3.0 | 0 | low | 1.6 | 32.05 | PASS |
+| fs | 3.0 | 100 | high | 1.6 | 40.85 | PASS |
+| fs | 3.0 | 100 | low | 1.6 | 18.85 | PASS |
+| fs | 3.6 | 0 | high | 1.6 | 53.35 | PASS |
+| fs | 3.6 | 0 | low | 1.6 | 46.95 | PASS |
+| fs | 3.6 | 100 | high | 1.6 | 54.14 | PASS |
+| fs | 3.6 | 100 | low | 1.6 | 45.96 | PASS |
+
+### test_mode
+
+| Row | Passives high | Passives low |
+|---|---|---|
+| `test_load_current` (mA) | 3.259 to 3.687 | 4.355 to 4.733 |
+| `test_pass` | 1 to 1 | 1 to 1 |
+| `test_fail` | 0 to 0 | 0 to 0 |
+
+| Process | vin (V) | Temp (C) | Passives | vccd (V) | `test_load_current` (mA) | `test_pass` | `test_fail` | Result |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.0 | 0 | high | 1.6 | 3.524 | 1 | 0 | PASS |
+| tt | 3.0 | 0 | low | 1.95 | 4.696 | 1 | 0 | PASS |
+| tt | 3.0 | 100 | high | 1.6 | 3.287 | 1 | 0 | PASS |
+| tt | 3.0 | 100 | low | 1.95 | 4.377 | 1 | 0 | PASS |
+| tt | 3.6 | 0 | high | 1.6 | 3.614 | 1 | 0 | PASS |
+| tt | 3.6 | 0 | low | 1.95 | 4.703 | 1 | 0 | PASS |
+| tt | 3.6 | 100 | high | 1.6 | 3.324 | 1 | 0 | PASS |
+| tt | 3.6 | 100 | low | 1.95 | 4.408 | 1 | 0 | PASS |
+| ss | 3.0 | 0 | high | 1.6 | 3.512 | 1 | 0 | PASS |
+| ss | 3.0 | 0 | low | 1.95 | 4.688 | 1 | 0 | PASS |
+| ss | 3.0 | 100 | high | 1.6 | 3.272 | 1 | 0 | PASS |
+| ss | 3.0 | 100 | low | 1.95 | 4.363 | 1 | 0 | PASS |
+| ss | 3.6 | 0 | high | 1.6 | 3.599 | 1 | 0 | PASS |
+| ss | 3.6 | 0 | low | 1.95 | 4.696 | 1 | 0 | PASS |
+| ss | 3.6 | 100 | high | 1.6 | 3.295 | 1 | 0 | PASS |
+| ss | 3.6 | 100 | low | 1.95 | 4.384 | 1 | 0 | PASS |
+| ff | 3.0 | 0 | high | 1.6 | 3.531 | 1 | 0 | PASS |
+| ff | 3.0 | 0 | low | 1.95 | 4.703 | 1 | 0 | PASS |
+| ff | 3.0 | 100 | high | 1.6 | 3.3 | 1 | 0 | PASS |
+| ff | 3.0 | 100 | low | 1.95 | 4.39 | 1 | 0 | PASS |
+| ff | 3.6 | 0 | high | 1.6 | 3.576 | 1 | 0 | PASS |
+| ff | 3.6 | 0 | low | 1.95 | 4.715 | 1 | 0 | PASS |
+| ff | 3.6 | 100 | high | 1.6 | 3.364 | 1 | 0 | PASS |
+| ff | 3.6 | 100 | low | 1.95 | 4.441 | 1 | 0 | PASS |
+| sf | 3.0 | 0 | high | 1.6 | 3.535 | 1 | 0 | PASS |
+| sf | 3.0 | 0 | low | 1.95 | 4.696 | 1 | 0 | PASS |
+| sf | 3.0 | 100 | high | 1.6 | 3.311 | 1 | 0 | PASS |
+| sf | 3.0 | 100 | low | 1.95 | 4.386 | 1 | 0 | PASS |
+| sf | 3.6 | 0 | high | 1.6 | 3.687 | 1 | 0 | PASS |
+| sf | 3.6 | 0 | low | 1.95 | 4.733 | 1 | 0 | PASS |
+| sf | 3.6 | 100 | high | 1.6 | 3.392 | 1 | 0 | PASS |
+| sf | 3.6 | 100 | low | 1.95 | 4.461 | 1 | 0 | PASS |
+| fs | 3.0 | 0 | high | 1.6 | 3.5 | 1 | 0 | PASS |
+| fs | 3.0 | 0 | low | 1.95 | 4.68 | 1 | 0 | PASS |
+| fs | 3.0 | 100 | high | 1.6 | 3.259 | 1 | 0 | PASS |
+| fs | 3.0 | 100 | low | 1.95 | 4.355 | 1 | 0 | PASS |
+| fs | 3.6 | 0 | high | 1.6 | 3.505 | 1 | 0 | PASS |
+| fs | 3.6 | 0 | low | 1.95 | 4.684 | 1 | 0 | PASS |
+| fs | 3.6 | 100 | high | 1.6 | 3.268 | 1 | 0 | PASS |
+| fs | 3.6 | 100 | low | 1.95 | 4.363 | 1 | 0 | PASS |
+
 <!-- crossings.py writes up to here -->
