@@ -1,6 +1,52 @@
-# Corner crossings
+# Corner crossings and mismatch
+
+The three sign-off corners pair slow transistors with high resistors and capacitors and a low `vccd`, and fast transistors with the opposite. Every other combination inside the ranges of the specification is a crossing. Each block's shortest bench is run at every crossing outside CI, on the schematic netlists. The crossings are each of tt, ss, ff, sf and fs, with `vin` at 3.0 and 3.6 V and the temperature at 0 and 100 C, at both ends of the resistors and capacitors, and with `vccd` at the end that hurts the block.
+
+## Running the crossings
+
+`make crossings` runs 244 crossings, two at a time, each as one `signoff sim` call of one bench at one corner with one ngspice thread. It takes about 70 minutes of simulation, so about 40 minutes on two cores, and then rewrites the Results section of this page. It refuses to start while anything under `cells`, `benches`, `measure`, `rtl`, `signoff` or `crossings` is uncommitted, so that the page names the netlists that were simulated.
+
+| Command | Use |
+|---|---|
+| `make crossings` | The whole grid, then this page |
+| `make crossings CROSSINGS=--resume` | Takes every crossing whose log in `build/crossings/logs` shows the same sources and limits, and runs the rest. Use it after an interruption, or to rewrite the page after a change to `crossings/crossings.py` alone. |
+| `python3 crossings/crossings.py --bench wake --process sf` | Part of the grid, printed and not written to this page |
+
+The exit code is 0 when every row is met, 1 when a row is missed and 2 when a crossing gave no verdict.
+
+For each crossing, `crossings/crossings.py` writes a limits file under `build/crossings/limits/` that holds the crossing as a corner, and `crossings/crossings.toml` includes it after `signoff/ldo.toml`. signoff then judges every row of the bench at that corner. Rows with samples run on nominal devices as copies named `ROW_nominal`, unless a plain row already holds the same figure to the same bounds. Stretch rows and statistic rows are left out. A crossing counts as giving no verdict when a row is not printed, when a verdict line cannot be read, or when the exit code disagrees with the rows. A corner is named after its settings, such as `sf_3v0_100c_high_1v6` for sf, 3.0 V, 100 C, high passives and 1.6 V on `vccd`.
+
+## Ends that hurt each block
+
+Both ends of the passives are run at every crossing, because the rows of one bench are hurt by opposite ends. The figures below come from the run in the Results section.
+
+| Bench | Blocks | End that hurts | `vccd` | Why |
+|---|---|---|---|---|
+| `regulation` | `level_shifter`, `fvf_core` | Low | 1.6 V | Low resistors raise every bias current, and with it the current of the replica sink and of the `vset` ladder (4.01 uA at ss and 100 C, against 2.86 uA with high passives). The lowest output, 1.774 V at sf and 100 C, also comes with low passives. The bench visits both supply ends itself, so `vin` moves only its starting point. |
+| `load_step` | `fvf_core` | High for settling, low for the release peak | 1.6 V | The bias reference sets its current through a resistor, so high resistors lower every current in the loop, and high capacitors raise the Miller capacitor. Settling then takes up to 243 ns, against 187 ns with low passives. The release peak and the undershoot differ by a few millivolts between the ends and are highest with low passives. |
+| `stability` | `fvf_core` | Low for the light-load margins, high for the heavy-load ones | 1.6 V | Low passives raise the bias currents and with them the shunt's idle current, which lifts the light-load crossing (Follower loop core and level shifter, Open items). The light-load margin falls to 38.4 deg and the driver's to 50.5 deg, against 52.0 and 86.5 deg with high passives. High passives lower the driver current, and the heavy-load margins fall to 51.6 and 59.0 deg. |
+| `wake` | the whole regulator | High for the wake time, low for the peak | 1.6 V | The output ramps at the sink and boost currents over the Miller capacitor, so high passives slow it (758 ns at sf, 3.0 V, 0 C and 5 mA). Low passives speed the ramp, and the output overshoots further before `wake` falls (1.835 V at fs, 3.6 V, 100 C). |
+| `bias_startup` | `enable_translator`, `bias_reference` | High | 1.6 V | Lower currents charge the mirror gates more slowly (60 ns at most, against 50 ns with low passives). The enable translator is weakest with `vccd` at 1.6 V and `vin` at 3.6 V (Enable, bias and test-load cells, Enable translator), and every slowest start is at 3.6 V. |
+| `test_mode` | `test_load`, `window_comparator` | High with 1.6 V, and low with 1.95 V | Both | The test load is a resistor, so high passives give the least current (3.26 mA) and low passives the most (4.73 mA). A `vccd` of 1.6 V is the slow end of the enable translator and of the kit cells around the sequencer. At 1.95 V the latch PMOS of the comparator's flag translators are strongest against their pull-downs. |
+
+In every bench but `test_mode`, `vccd` supplies only the enable translator and the comparator's flag translators, so its low end is the one that hurts.
+
+## Cases of the first circuit review
+
+The four failures that the first circuit review found at the landed schematic were run again with typical passives, as they were first run, and are met now. With the passives at the end that hurts, the two settling cases still fail.
+
+| Case | Row | At the landed schematic | Typical passives | End that hurts |
+|---|---|---|---|---|
+| sf, 3.0 V, 100 C | `vout_low` at 5 mA | 1.670 V | 1.778 V | 1.774 V (low) |
+| ss, 3.6 V, 0 C, `vccd` 1.6 V | `pm_heavy` | 40.9 deg | 60.73 deg | 56.15 deg (high) |
+| ss, 3.0 V, 100 C | `step_settle` | 214 ns | 196.0 ns | 221.3 ns (high), missed |
+| sf, 3.0 V, 0 C | `step_settle` | 237 ns | 194.4 ns | 225.7 ns (high), missed |
+
+The typical-passive figures are schematic figures from the run in the Results section. The output figure is the lowest over 0.1 to 5 mA and both supply ends.
 
 ## Results
+
+The section below is generated by `crossings/crossings.py` and is never edited by hand. Every figure is from the schematic netlists.
 
 <!-- crossings.py writes from here -->
 
@@ -342,3 +388,58 @@ Run `crossings-e5ad1df`, made by `make crossings` with 70 minutes of simulation,
 | fs | 3.6 | 100 | low | 1.95 | 4.363 | 1 | 0 | PASS |
 
 <!-- crossings.py writes up to here -->
+
+## Mismatch
+
+Rows with `samples` in `signoff/ldo.toml` run with the kit's mismatch models at fixed seeds, at tt, slow_cold and fast_hot, except the quiescent row, which the specification states at tt only. A row runs with mismatch where a matched pair decides its figure, or where ten samples at tt moved the figure by a large share of its margin. Each row keeps the limit of the row that it copies.
+
+The figures below come from `signoff sim signoff/ldo.toml BENCH --corner tt -j 2` at commit d29a038, on the schematic. The bit rows come from the same command at commit e9a6f48, whose rows for `test_mode` are the same.
+
+| Row | Limit | Samples | tt, nominal | tt, samples | Matched devices |
+|---|---|---|---|---|---|
+| `vout_low`, `vout_high` | 1.746 to 1.854 V | 20 | | | Replica and control device |
+| `vset_current_mismatch` | at most 5 uA | 20 | 2.93 uA | 2.40 to 3.54 uA | Replica sink mirror |
+| `release_peak_mismatch` | at most 1.908 V | 15 | 1.887 V | 1.875 to 1.921 V, 3 missed | Replica, control device, shunt threshold |
+| `step_undershoot_mismatch` | at most 300 mV | 15 | 185.5 mV | 177.3 to 195.0 mV | Control device, gain-stage mirror |
+| `step_settle_mismatch` | at most 200 ns | 15 | 163.4 ns | 133.0 to 198.9 ns | Shunt threshold, gain-stage mirror |
+| `pm_light_mismatch` | at least 45 deg | 15 | 56.2 deg | 53.7 to 65.4 deg | Shunt sense, which sets its idle current |
+| `pm_heavy_mismatch` | at least 45 deg | 15 | 62.2 deg | 55.6 to 65.5 deg | Gain-stage and driver mirrors |
+| `inner_pm_light_mismatch` | at least 45 deg | 15 | 99.5 deg | 69.8 to 107.9 deg | Driver mirrors |
+| `inner_pm_heavy_mismatch` | at least 45 deg | 15 | 63.2 deg | 58.4 to 79.5 deg | Driver mirrors |
+| `wake_light_mismatch` | at most 1000 ns | 10 | 328.0 ns | 285.0 to 545.5 ns | Window comparator, wake boost |
+| `wake_heavy_mismatch` | at most 1000 ns | 10 | 476.1 ns | 413.7 to 573.5 ns | Window comparator, wake boost |
+| `wake_peak_mismatch` | at most 1.908 V | 10 | 1.803 V | 1.790 to 1.821 V | Window comparator, replica |
+| `quiescent_mismatch` | at most 200 uA | 20, tt only | 187.7 uA | 159.1 to 215.6 uA, 4 missed | Bias mirrors, shunt sense |
+| `test_pass_mismatch` | 1 | 10 | 1 | 1 in every sample | Window comparator pairs and ladders |
+| `test_fail_mismatch` | 0 | 10 | 0 | 0 in every sample | Window comparator pairs and ladders |
+
+The quiescent current moves by the same amount at 0.1 and at 5 mA in every sample, so the excess is a standing current and not a load-dependent one.
+
+The other rows run without mismatch.
+
+| Row | Reason |
+|---|---|
+| `bias_startup` | Ten samples at tt gave 36.5 to 68.1 ns against 400 ns. The start-up is set by the kick and the mirror gates, not by a pair. |
+| `shutdown` | Ten samples at tt and 100 C gave 125 to 142 nA against 1000 nA. The figure is junction leakage. |
+| `test_load_current` | A resistor sets the load, and the `test_mode` samples gave 3.92 to 4.06 mA against 3.0 to 4.9 mA. |
+| `function`, `function_typical` | The output error is held by the output rows with 20 samples, and a `system` run takes 25 s. |
+| `release_overshoot` | It is missed on nominal devices already, and `release_peak_mismatch` judges the same release. |
+| `psrr` | Stretch row |
+| Model, sequencer and flow rows | No transistor circuit |
+
+The samples for `bias_startup` and `shutdown` were working runs at tt with a configuration outside `signoff/`, and are not kept.
+
+### Time in CI
+
+Each run takes about the same time at every process in the crossing logs (13 s for `load_step`, 7 s for `stability`, 22 s for `wake`, 9 s for `regulation`, 50 s for `test_mode`, one thread each), so the figures at tt give the cost in CI.
+
+| Bench | Wall time at tt, samples and nominal, two cores | Added CPU time in CI |
+|---|---|---|
+| `regulation` | 91 s | none, it shares the 20 samples of the output rows |
+| `load_step` | 86 s | 15 x 3 x 13 s = 585 s |
+| `stability` | 49 s | 15 x 3 x 7 s = 315 s |
+| `wake` | 142 s | 10 x 3 x 22 s = 660 s |
+| `quiescent` | 78 s | 20 x 8 s = 160 s |
+| `test_mode` | 302 s | 10 x 3 x 50 s = 1500 s |
+
+The samples add about 3200 s of CPU time, about 7 minutes on 8 cores. With the nominal runs at three corners and the 60 samples of the output rows (about 1000 s), the whole of CI is estimated at about 9 minutes of simulation on 8 cores, under the 30 minutes allowed. This is an estimate from single runs, not a timed CI run.
