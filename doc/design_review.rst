@@ -51,7 +51,7 @@ The plan was reviewed before any design work by reading and hand calculation fro
      - ``vccd`` at 1.6 V with ``vin`` at 3.6 V lies inside the ranges but in no corner. There the translator's pull-downs must beat cross-coupled PMOS with 2.5 V of overdrive, so a marginal translator never flips.
      - medium
      - The translator is sized for twice the pull-down it needs there, and the crossings run outside CI include ss and sf with ``vccd`` at 1.6 V and ``vin`` at 3.6 V.
-     - Crossing runs of the ``wake`` and ``test_mode`` benches (not run yet)
+     - Crossing runs of the ``wake`` and ``test_mode`` benches, met at every crossing (Corner crossings and mismatch)
    * - 9
      - With a 1.2 V set voltage at slow_cold the replica needs about 1.3 V of source-gate voltage, so ``vctrl`` would sit below ground.
      - medium

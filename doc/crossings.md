@@ -24,7 +24,7 @@ Both ends of the passives are run at every crossing, because the rows of one ben
 |---|---|---|---|---|
 | `regulation` | `level_shifter`, `fvf_core` | Low | 1.6 V | Low resistors raise every bias current, and with it the current of the replica sink and of the `vset` ladder (4.01 uA at ss and 100 C, against 2.86 uA with high passives). The lowest output, 1.774 V at sf and 100 C, also comes with low passives. The bench visits both supply ends itself, so `vin` moves only its starting point. |
 | `load_step` | `fvf_core` | High for settling, low for the release peak | 1.6 V | The bias reference sets its current through a resistor, so high resistors lower every current in the loop, and high capacitors raise the Miller capacitor. Settling then takes up to 243 ns, against 187 ns with low passives. The release peak and the undershoot differ by a few millivolts between the ends and are highest with low passives. |
-| `stability` | `fvf_core` | Low for the light-load margins, high for the heavy-load ones | 1.6 V | Low passives raise the bias currents and with them the shunt's idle current, which lifts the light-load crossing (Follower loop core and level shifter, Open items). The light-load margin falls to 38.4 deg and the driver's to 50.5 deg, against 52.0 and 86.5 deg with high passives. High passives lower the driver current, and the heavy-load margins fall to 51.6 and 59.0 deg. |
+| `stability` | `fvf_core` | Low for the light-load margins, high for the heavy-load ones | 1.6 V | With low passives at 100 C the light-load margin falls to 38.4 deg and the driver's to 50.5 deg, against 52.0 and 86.5 deg at worst with high passives. High passives lower the driver current, and the heavy-load margins fall to 51.6 and 59.0 deg, against 61.7 and 63.9 deg. |
 | `wake` | the whole regulator | High for the wake time, low for the peak | 1.6 V | The output ramps at the sink and boost currents over the Miller capacitor, so high passives slow it (758 ns at sf, 3.0 V, 0 C and 5 mA). Low passives speed the ramp, and the output overshoots further before `wake` falls (1.835 V at fs, 3.6 V, 100 C). |
 | `bias_startup` | `enable_translator`, `bias_reference` | High | 1.6 V | Lower currents charge the mirror gates more slowly (60 ns at most, against 50 ns with low passives). The enable translator is weakest with `vccd` at 1.6 V and `vin` at 3.6 V (Enable, bias and test-load cells, Enable translator), and every slowest start is at 3.6 V. |
 | `test_mode` | `test_load`, `window_comparator` | High with 1.6 V, and low with 1.95 V | Both | The test load is a resistor, so high passives give the least current (3.26 mA) and low passives the most (4.73 mA). A `vccd` of 1.6 V is the slow end of the enable translator and of the kit cells around the sequencer. At 1.95 V the latch PMOS of the comparator's flag translators are strongest against their pull-downs. |
@@ -33,11 +33,11 @@ In every bench but `test_mode`, `vccd` supplies only the enable translator and t
 
 ## Cases of the first circuit review
 
-The four failures that the first circuit review found at the landed schematic were run again with typical passives, as they were first run, and are met now. With the passives at the end that hurts, the two settling cases still fail.
+The four failures that the first circuit review found at the landed schematic were run again with typical passives, and are met now. With the passives at the end that hurts, the two settling cases still fail.
 
 | Case | Row | At the landed schematic | Typical passives | End that hurts |
 |---|---|---|---|---|
-| sf, 3.0 V, 100 C | `vout_low` at 5 mA | 1.670 V | 1.778 V | 1.774 V (low) |
+| sf, 3.0 V, 100 C | `vout_low` | 1.670 V at 5 mA | 1.778 V | 1.774 V (low) |
 | ss, 3.6 V, 0 C, `vccd` 1.6 V | `pm_heavy` | 40.9 deg | 60.73 deg | 56.15 deg (high) |
 | ss, 3.0 V, 100 C | `step_settle` | 214 ns | 196.0 ns | 221.3 ns (high), missed |
 | sf, 3.0 V, 0 C | `step_settle` | 237 ns | 194.4 ns | 225.7 ns (high), missed |
@@ -395,23 +395,23 @@ Rows with `samples` in `signoff/ldo.toml` run with the kit's mismatch models at 
 
 The figures below come from `signoff sim signoff/ldo.toml BENCH --corner tt -j 2` at commit d29a038, on the schematic. The bit rows come from the same command at commit e9a6f48, whose rows for `test_mode` are the same.
 
-| Row | Limit | Samples | tt, nominal | tt, samples | Matched devices |
+| Row | Limit | Samples | tt, nominal | tt, samples | Why it runs with mismatch |
 |---|---|---|---|---|---|
-| `vout_low`, `vout_high` | 1.746 to 1.854 V | 20 | | | Replica and control device |
-| `vset_current_mismatch` | at most 5 uA | 20 | 2.93 uA | 2.40 to 3.54 uA | Replica sink mirror |
-| `release_peak_mismatch` | at most 1.908 V | 15 | 1.887 V | 1.875 to 1.921 V, 3 missed | Replica, control device, shunt threshold |
-| `step_undershoot_mismatch` | at most 300 mV | 15 | 185.5 mV | 177.3 to 195.0 mV | Control device, gain-stage mirror |
-| `step_settle_mismatch` | at most 200 ns | 15 | 163.4 ns | 133.0 to 198.9 ns | Shunt threshold, gain-stage mirror |
-| `pm_light_mismatch` | at least 45 deg | 15 | 56.2 deg | 53.7 to 65.4 deg | Shunt sense, which sets its idle current |
-| `pm_heavy_mismatch` | at least 45 deg | 15 | 62.2 deg | 55.6 to 65.5 deg | Gain-stage and driver mirrors |
-| `inner_pm_light_mismatch` | at least 45 deg | 15 | 99.5 deg | 69.8 to 107.9 deg | Driver mirrors |
-| `inner_pm_heavy_mismatch` | at least 45 deg | 15 | 63.2 deg | 58.4 to 79.5 deg | Driver mirrors |
-| `wake_light_mismatch` | at most 1000 ns | 10 | 328.0 ns | 285.0 to 545.5 ns | Window comparator, wake boost |
-| `wake_heavy_mismatch` | at most 1000 ns | 10 | 476.1 ns | 413.7 to 573.5 ns | Window comparator, wake boost |
-| `wake_peak_mismatch` | at most 1.908 V | 10 | 1.803 V | 1.790 to 1.821 V | Window comparator, replica |
-| `quiescent_mismatch` | at most 200 uA | 20, tt only | 187.7 uA | 159.1 to 215.6 uA, 4 missed | Bias mirrors, shunt sense |
-| `test_pass_mismatch` | 1 | 10 | 1 | 1 in every sample | Window comparator pairs and ladders |
-| `test_fail_mismatch` | 0 | 10 | 0 | 0 in every sample | Window comparator pairs and ladders |
+| `vout_low`, `vout_high` | 1.746 to 1.854 V | 20 | 1.790 to 1.796 V | 1.772 to 1.818 V | The replica and the control device are matched finger for finger |
+| `vset_current_mismatch` | at most 5 uA | 20 | 2.93 uA | 2.40 to 3.54 uA | Same runs as the output rows |
+| `release_peak_mismatch` | at most 1.908 V | 15 | 1.887 V | 1.875 to 1.921 V, 3 missed | The shunt threshold rests on the match of its sense mirrors |
+| `step_undershoot_mismatch` | at most 300 mV | 15 | 185.5 mV | 177.3 to 195.0 mV | Same runs as the release peak |
+| `step_settle_mismatch` | at most 200 ns | 15 | 163.4 ns | 133.0 to 198.9 ns | The samples took 97% of the margin |
+| `pm_light_mismatch` | at least 45 deg | 15 | 56.2 deg | 53.7 to 65.4 deg | The light-load margin rests on the shunt's idle current, which rests on the sense match |
+| `pm_heavy_mismatch` | at least 45 deg | 15 | 62.2 deg | 55.6 to 65.5 deg | Same runs as `pm_light` |
+| `inner_pm_light_mismatch` | at least 45 deg | 15 | 99.5 deg | 69.8 to 107.9 deg | The samples took 54% of the margin |
+| `inner_pm_heavy_mismatch` | at least 45 deg | 15 | 63.2 deg | 58.4 to 79.5 deg | Same runs as `pm_light` |
+| `wake_light_mismatch` | at most 1000 ns | 10 | 328.0 ns | 285.0 to 545.5 ns | The samples took 32% of the margin |
+| `wake_heavy_mismatch` | at most 1000 ns | 10 | 476.1 ns | 413.7 to 573.5 ns | Same runs as `wake_light` |
+| `wake_peak_mismatch` | at most 1.908 V | 10 | 1.803 V | 1.790 to 1.821 V | Same runs as `wake_light` |
+| `quiescent_mismatch` | at most 200 uA | 20, tt only | 187.7 uA | 159.1 to 215.6 uA, 4 missed | The samples missed the limit |
+| `test_pass_mismatch` | 1 | 10 | 1 | 1 in every sample | The window thresholds, set by the comparator pairs and the ladders, decide the bit |
+| `test_fail_mismatch` | 0 | 10 | 0 | 0 in every sample | As `test_pass_mismatch` |
 
 The quiescent current moves by the same amount at 0.1 and at 5 mA in every sample, so the excess is a standing current and not a load-dependent one.
 

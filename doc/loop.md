@@ -118,4 +118,4 @@ Several plan figures are not met, although the specification rows that they serv
 
 The light-load margin at fast_hot depends on the shunt. With the threshold at 1.7 instead of 1.4 times the idle current the shunt idles at 5 uA instead of 16 uA, the light-load crossing falls from 6.4 to 5.5 MHz, close to gm_ctl/Cm (3.8 MHz there), and the margin falls from 71 to 54 deg.
 
-Mismatch was run on the project's regulation bench only, 20 samples at each corner. The output stayed between 1.768 and 1.813 V at tt, 1.771 and 1.817 V at slow_cold and 1.756 and 1.807 V at fast_hot, with a sigma near 10 mV. The replica and the control device are matched finger for finger, and the shunt threshold depends on the match of `XMsg` to `XMdb` and of `XMp5` to `XMso`.
+In the sign-off run, 20 mismatch samples kept the output between 1.768 and 1.813 V at tt, 1.771 and 1.817 V at slow_cold and 1.756 and 1.807 V at fast_hot, with a sigma near 10 mV. The replica and the control device are matched finger for finger, and the shunt threshold depends on the match of `XMsg` to `XMdb` and of `XMp5` to `XMso`. The load-step, stability, wake and quiescent rows also run with mismatch now, and at tt the release peak (1.921 V) and the quiescent current (215.6 uA) miss their limits in some samples (Corner crossings and mismatch, Mismatch).
