@@ -46,7 +46,7 @@ These failures were found on the schematic after the driver was widened and damp
 | Settling after the load step takes 200 to 243 ns at 100 C with high passives at every process, and at ss, ff and sf at 3.0 V and 0 C, worst at sf, 3.0 V, 100 C | High resistors lower every bias current in the loop and high capacitors raise the Miller capacitor, and the same crossings settle in 187 ns at most with low passives | Open |
 | Release peak 1.909 to 1.915 V at 3.0 V and 100 C (fs at both ends of the passives, ss with low passives) | The overshoot above the settled output reaches 124 mV there, the highest of all crossings | Open, with the release overshoot |
 | Light-load margin 38.4 to 44.0 deg at 100 C with low passives (fs and ss at both supplies, tt at 3.0 V) | Not traced yet. The margin falls by 13 to 15 deg from high to low passives at each of these crossings | Open |
-| Release peak 1.921 V in 3 of 15 mismatch samples at tt | The overshoot above the settled output spreads from 74 to 122 mV over the samples, while the settled output moves by about 20 mV | Open, with the release overshoot |
+| Release peak 1.921 V in 3 of 15 mismatch samples at tt | The overshoot above the settled output spreads from 74 to 122 mV over the samples, while the settled output spans 1.776 to 1.813 V | Open, with the release overshoot |
 | Quiescent current 215.6 uA in 4 of 20 mismatch samples at tt | Not traced yet. Each sample moves the 0.1 mA and the 5 mA figures by the same amount, so the excess is a standing current | Open |
 
 ## Window comparator and test sequencer
