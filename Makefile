@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ldo.toml
 
-.PHONY: all deps rtl test unit signoff typical pending clean
+.PHONY: all deps rtl test unit signoff typical crossings pending clean
 
 all: rtl
 
@@ -27,6 +27,11 @@ test: deps unit signoff
 
 typical: deps rtl
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
+
+# Outside CI: each block's shortest bench at every corner crossing, about 40 minutes on two cores
+# CROSSINGS=--resume takes the crossings already run on the same sources from their logs
+crossings: deps rtl
+	$(PYTHON) crossings/crossings.py $(CROSSINGS)
 
 clean:
 	rm -rf build
