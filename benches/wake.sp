@@ -18,21 +18,26 @@ ren_heavy en_heavy_source en_heavy 50
 rtload_light tload_light 0 10k
 rtload_heavy tload_heavy 0 10k
 
+* Take the heavy regulator out of the window twice after its wake
+* The tile steps from 0.5 to 5 mA at 2.71 us, and the supply sags to 2.6 V from 3.25 to 3.55 us,
+* where the pass device drops out. Neither may bring the wake boost back.
+vin_heavy vin_heavy 0 pwl(0 {vdd} 3.2u {vdd} 3.25u 2.6 3.55u 2.6 3.6u {vdd})
+
 * Regulators and tiles
 xlight vin vccd 0 vout_light vset_light en_light tload_light uv_light ov_light wake_ldo
 cload_light vout_light 0 100p
 vlevel_light level_light 0 0.1
 xtile_light vout_light 0 level_light tile_load
-xheavy vin vccd 0 vout_heavy vset_heavy en_heavy tload_heavy uv_heavy ov_heavy wake_ldo
+xheavy vin_heavy vccd 0 vout_heavy vset_heavy en_heavy tload_heavy uv_heavy ov_heavy wake_ldo
 cload_heavy vout_heavy 0 100p
-vlevel_heavy level_heavy 0 5
+vlevel_heavy level_heavy 0 pwl(0 5 2.2u 5 2.21u 0.5 2.7u 0.5 2.71u 5)
 xtile_heavy vout_heavy 0 level_heavy tile_load
 
 .tran 0.5n 4.6u
 
 .control
 set num_threads=1
-save v(vout_light) v(vout_heavy) v(en_light) v(en_heavy) v(vccd)
+save v(vout_light) v(vout_heavy) v(en_light) v(en_heavy) v(vccd) v(uv_heavy) v(xheavy.wake) v(vin)
 run
 
 * Find the enable edges
@@ -48,6 +53,15 @@ let reshort_end_s = 3.1e-6
 let relong_end_s = 4.6e-6
 let heavy_end_s = 1.6e-6
 print light_end_s reshort_end_s relong_end_s heavy_end_s
+
+* Count the later undervoltages and check the boost stays off
+meas tran step_uv_v max v(uv_heavy) from=2.7u to=3.2u
+meas tran sag_uv_v max v(uv_heavy) from=3.2u to=3.7u
+meas tran later_wake_v max v(xheavy.wake) from=1.7u to=4.6u
+meas tran sag_peak_v max v(vout_heavy) from=3.2u to=4.6u
+let later_undervoltages = (step_uv_v gt half_logic) + (sag_uv_v gt half_logic)
+let boost_rearmed = later_wake_v gt v(vin)[0]/2
+print later_undervoltages boost_rearmed
 
 * Write the outputs for the settling measurement
 wrdata wake_light.dat v(vout_light)
