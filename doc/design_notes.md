@@ -48,6 +48,7 @@ The margin of `ready` over `start_ns` is smallest at fast_hot (15 ns), because t
 | 18 uA from `vin` with the output in the window | The ov stage sat with its minus side on, which runs the output mirror at full current | Inputs swapped so both stages sit with the plus side on |
 | `wake` released 58 ns after `vout` entered the window, and the output peaked at 2.07 V in a wake | The uv tap lagged the ramp by 21 ns through 112 kohm of ladder into the gate load, and the stage was slow | 450 fF MIM across the top of the ladder, more tail and mirror current |
 | Second sequencer failed to start | libvvp can run once per process | One sequencer, and the testbench selects the regulator under test |
+| A 0.5 to 5 mA step after the wake raised the wake boost again, and its edge took 163 ns to settle to 1% at tt | `wake` was a copy of `uv`, so every later undervoltage switched the boost and its sink on `vctrl` back on | `wake` taken from a latch that sets on the first entry into the window and clears only while disabled. The step edge settles in 147 ns, and the `wake` testbench shows the boost off through a later step and a supply sag |
 | Bits printed as the raw `pass` voltage | In an ngspice control block `>` redirects output | Compare with `gt` |
 
 ## Benches

@@ -15,7 +15,9 @@ Each ladder returns to ground through an NMOS switch on `en_v`, so both ladders 
 
 Both comparators are the same stage: an NMOS pair in weak inversion with a 2.5 uA tail, diode loads and a mirror to a single-ended output with three times the diode current. Hysteresis comes from two 60 nA sinks from the bias, switched onto the side that is already winning by the output and its inverse. It is about 4 mV at `vout`. The uv stage reports `vout` inside the window and the ov stage reports `vout` under the upper threshold, so both stages sit with the same side on during normal operation and draw little output current. It also means that a parked or still unbiased stage reads as undervoltage and never as overvoltage, which keeps `wake` asserted until the bias is up.
 
-The vin-level flags are gated by `en_v` and then translated to `vccd` by a cross-coupled PMOS latch with NMOS pull-downs driven from `vin`. A sky130_fd_sc_hd__buf_2 on `vccd` drives each output. The translator has no static current and works at `vin` = 3.6 V with `vccd` = 1.6 V. `wake` is a vin-level copy of `uv`.
+The vin-level flags are gated by `en_v` and then translated to `vccd` by a cross-coupled PMOS latch with NMOS pull-downs driven from `vin`. A sky130_fd_sc_hd__buf_2 on `vccd` drives each output. The translator has no static current and works at `vin` = 3.6 V with `vccd` = 1.6 V.
+
+`wake` comes from a set-reset latch on `vin`. The latch sets when the output first enters the window after an enable, and it is cleared only by a disable (`en_vb` high), so the wake boost acts once for each enable. A later undervoltage, such as a load step or a sag of `vin` into dropout, still raises `uv` but leaves `wake` low. A second boost would sink current from `vctrl`, lower the target and hold the output below the window. The `wake` testbench checks this on its 5 mA regulator with a 0.5 to 5 mA step at 2.71 us and a sag of `vin` to 2.6 V from 3.25 to 3.55 us (rows `wake_once` and `wake_once_cases`). Note that the sag lies below the specified supply range, and no row judges the output there. In the `wake` runs of `signoff sim` on the schematic, the output falls to about 1.45 V at tt during the sag and peaks at `sag_peak_v` when `vin` returns: 1.935 V at tt, 1.793 V at slow_cold and 2.025 V at fast_hot.
 
 ### Ports
 
@@ -28,7 +30,7 @@ The vin-level flags are gated by `en_v` and then translated to `vccd` by a cross
 | `ib_comp` | input | | 1 uA into a diode-connected NMOS |
 | `en_v`, `en_vb` | input | vin | Enable and its complement |
 | `uv`, `ov` | output | vccd | Outside the window, low and high |
-| `wake` | output | vin | Copy of `uv` for the wake boost of the core |
+| `wake` | output | vin | Wake boost of the core, high from enable until the output first enters the window |
 
 While `en_v` is low, `uv` and `wake` are high, `ov` is low, and neither ladder nor the comparators draw current.
 
