@@ -9,8 +9,8 @@ vset vset_source 0 1.8
 rset_light vset_source vset_light 1k
 rset_heavy vset_source vset_heavy 1k
 
-* Enable the light regulator three times: cold, after 20 ns off, after 300 ns off
-ven_light en_light_source 0 pwl(0 0 100n 0 101n {vlogic} 1600n {vlogic} 1601n 0 1620n 0 1621n {vlogic}
+* Enable the light regulator three times: cold, after 40 ns off, after 300 ns off
+ven_light en_light_source 0 pwl(0 0 100n 0 101n {vlogic} 1600n {vlogic} 1601n 0 1640n 0 1641n {vlogic}
 + 3100n {vlogic} 3101n 0 3400n 0 3401n {vlogic})
 ren_light en_light_source en_light 50
 ven_heavy en_heavy_source 0 pwl(0 0 100n 0 101n {vlogic})

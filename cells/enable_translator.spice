@@ -5,9 +5,18 @@
 * invert en on vccd
 Xinv en vss vss vccd vccd enb sky130_fd_sc_hd__inv_2 $ smallest kit inverter with clean edges into 2 um of gate
 
+* filter the disable
+* A low pulse on en must outlast the discharge of Cf through Rf before it reaches the latch. The NOR
+* also takes en itself, so en rising releases XM2 within one gate delay and the wake is not delayed.
+XMfp slow enb vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges Cf in about 1 ns
+XMfn slow enb fr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, small against Rf
+XRf fr vss vss sky130_fd_pr__res_high_po w=0.35 l=55 $ 57 kohm
+XCf slow vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
+Xslow slow en vss vss vccd vccd disable sky130_fd_sc_hd__nor2_1 $ restores a sharp edge for XM2
+
 * pull down
 XM1 x en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats a 1 um latch PMOS within 10 ns at ss, vccd 1.6 V, vin 3.6 V, so 2.4 times what the 0.42 um latch needs
-XM2 xb enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XM1
+XM2 xb disable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XM1
 
 * hold the state on vin
 XM3 x xb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest and long, so a 0.73 V pull-down overdrive wins
