@@ -43,7 +43,7 @@ XN9 k en_v nbias vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29
 XP12 rc pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, charges the delay capacitor at 1 uA
 XP13 rd s rc vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 XN12 rd s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-XC1 rd vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, puts ready about 110 ns after enable at tt
+XC1 rd vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 fF, puts ready about 110 ns after enable at tt
 XP14 rdb rd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XN13 rdb rd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 

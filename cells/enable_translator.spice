@@ -15,17 +15,33 @@ XCf slow vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
 Xslow slow en vss vss vccd vccd disable sky130_fd_sc_hd__nor2_1 $ restores a sharp edge for XM2
 
 * pull down
-XM1 x en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats a 1 um latch PMOS within 10 ns at ss, vccd 1.6 V, vin 3.6 V, so 2.4 times what the 0.42 um latch needs
+XM1 x en arm vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats a 1 um latch PMOS within 10 ns at ss, vccd 1.6 V, vin 3.6 V, so 2.4 times what the 0.42 um latch needs
+XMarm arm armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full vin on its gate, small against XM1
 XM2 xb disable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XM1
 
 * hold the state on vin
 XM3 x xb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest and long, so a 0.73 V pull-down overdrive wins
 XM4 xb x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XM3
 
+* hold every disable for a minimum time
+* Once x rises, armed stays low until Ch has charged through Rh, so a pulse that only just passes the
+* filter still disables every block for about 25 ns, as long as a cold restart needs.
+XMhp hr xb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small against Rh
+XRh hr held vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 104 kohm
+XMhn held xb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties Ch within 2 ns of an enable
+XCh held vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 450 fF
+XMdp held_b held vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMdn held_b held vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMap1 armed x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND gate, minimum size
+XMap2 armed held_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND gate
+XMan1 armed x nand vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND gate
+XMan2 nand held_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND gate
+
 * buffer outputs
+* en_vb is taken from en_v and not from xb, so a dip of xb that does not flip the latch moves neither output.
 XM5 en_v x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gates of four blocks in about 1 ns
 XM6 en_v x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS for a centred threshold
-XM7 en_vb xb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XM5
-XM8 en_vb xb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XM6
+XM7 en_vb en_v vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XM5
+XM8 en_vb en_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XM6
 
 .ends enable_translator
