@@ -68,7 +68,7 @@ The release overshoot is the one figure that is simulated and not met, and `sign
 | `vss` | 0 V | Ground |
 | `vset` | 1.8 V | Set voltage from the chip's reference, at most 5 uA enabled and 10 nA disabled |
 | `vout` | 1.8 V | Regulated output to the tile |
-| `en` | vccd | Enable, active high |
+| `en` | vccd | Enable, active high. A low pulse of 35 ns or longer disables the regulator, and one of 10 ns or shorter is ignored |
 | `tload` | vccd | Switches the 4 mA test load on, active high |
 | `uv` | vccd | High while the output is below 0.94 times `vset`, and while disabled |
 | `ov` | vccd | High while the output is above 1.06 times `vset` |

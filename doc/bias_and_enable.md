@@ -6,6 +6,24 @@ The `enable_translator` cell turns the vccd-level `en` into `en_v` and `en_vb` o
 
 The hard case is ss at 0 C with `vccd` at 1.6 V and `vin` at 3.6 V, where the pull-downs have about 0.7 V of overdrive and the latch PMOS have 3.6 V. At that point the 1 um pull-downs still flip a latch with 1.0 um PMOS within 10 ns and fail with 1.2 um PMOS, so they give about 2.4 times the pull-down that the 0.42 um latch needs. The sf crossing is easier than ss for these devices.
 
+### Glitch filter
+
+`en` is asynchronous and can glitch, so the disable path is filtered and the enable path is not. While `en` is low, its inverse discharges a 200 fF MIM capacitor (`XCf`) through 57 kohm of res_high_po (`XRf`). The NOR `Xslow` turns on the latch pull-down `XM2` only once that node has fallen below its threshold. A rising `en` recharges the capacitor through `XMfp` and also forces the NOR low directly, so the enable edge reaches `en_v` in under 1 ns as before.
+
+A pulse that only just passes the filter must still reset every block as a full disable would. Once `x` rises, the NAND output `armed` holds the enable pull-down `XM1` off until a 450 fF capacitor (`XCh`) has charged through 104 kohm (`XRh`), so every disable lasts at least 20 ns inside the macro. `en_vb` is the inverse of `en_v` and not of `xb`, so a dip of `xb` that does not flip the latch moves neither line.
+
+The table gives the response to a single low pulse on `en`, driven through 50 ohm with 0.2 ns edges, from a development testbench of the translator alone with 60 fF on each output. The pulse width is taken between the half-supply points.
+
+| Corner | Longest pulse ignored | Shortest pulse that disables | Shortest disable at `en_v` |
+|---|---|---|---|
+| tt | 17 ns | 18 ns | 27 ns |
+| slow_cold | 30 ns | 32 ns | 35 ns |
+| fast_hot | 12 ns | 13 ns | 22 ns |
+| ss, res low, 0 C, `vin` 3.6 V, `vccd` 1.6 V | 19 ns | 20 ns | 20 ns |
+| ff, res high, 100 C, `vin` 3.0 V, `vccd` 1.95 V | 20 ns | 22 ns | 38 ns |
+
+A low pulse of 10 ns or shorter is therefore ignored, and one of 35 ns or longer disables the regulator. Between the two, the result depends on the corner, but it is always either no change or a full restart. On the whole macro at 5 mA, pulses in steps of 0.2 to 0.5 ns across the threshold left the output untouched or brought it back within 2% 513 ns (tt) or 342 ns (fast_hot) after the pulse began.
+
 ## Bias reference
 
 The `bias_reference` cell is a beta multiplier. A unit NMOS diode (`XN1`) and four unit NMOS with an 80 kohm res_high_po resistor in their source (`XN2a` to `XN2d`) set 1.0 uA per branch at tt, and a unit PMOS mirror on `pbias` closes the loop. The pair runs near weak inversion (about 0.1 V across the resistor), so the current follows the resistor and rises with temperature. Unit PMOS copies of `pbias` source the block currents.
@@ -23,9 +41,9 @@ While `en_v` is low, `XP6` pulls `pbias` to `vin` and `XN6` pulls `nbias` to gro
 
 When `en_v` rises, `s` is still high, so the weak `XN8` pulls current from `pbias` into `nbias` and the loop regenerates. `XN7`, a two-unit copy of `nbias`, then pulls `s` low against a pull-up of 1 nA at tt and 34 nA at fast_hot, which turns the kick off. The pull-up is a long PMOS behind two PMOS diodes, so it costs no large gate. The same branch holds the cell in its running state in a DC operating point with `en_v` high, so an AC analysis from the operating point sees the running reference.
 
-Once `s` is low, a unit copy of the bias charges a 72 fF MIM capacitor, and `ready` rises when that node crosses the inverter threshold. Because the charge time scales with the bias current, `ready` moves with the start-up over corners. A NOR with `en_vb` keeps `ready` low whenever the cell is disabled.
+Once `s` is low, a unit copy of the bias charges a 60 fF MIM capacitor, and `ready` rises when that node crosses the inverter threshold. Because the charge time scales with the bias current, `ready` moves with the start-up over corners. A NOR with `en_vb` keeps `ready` low whenever the cell is disabled.
 
-The current overshoots to about twice its final value before it settles, because the kick pulls `pbias` faster than the loop can follow. The decay takes most of the start-up time.
+The kick can pull `pbias` faster than the loop follows, so the current overshoots at fast corners, to 8.6 uA against a final 6.0 uA at fast_hot. At tt it peaks 9% above its final value, and at slow_cold it rises without overshoot. The start-up time is mostly this decay or, at slow_cold, the slower rise.
 
 ## Test load
 
@@ -47,10 +65,14 @@ At 27 C and tt the load is 4.01 mA.
 
 | Corner | `start_ns` | `ready_ns` | `xlate_ns` |
 |---|---|---|---|
-| tt | 48 | 110 | 0.68 |
-| slow_cold | 41 | 166 | 0.88 |
-| fast_hot | 48 | 63 | 0.58 |
-| slow_cold with `vin` at 3.6 V | 56 | 157 | 0.99 |
-| fast_hot with `vin` at 3.0 V | 36 | 68 | 0.56 |
+| tt | 18 | 114 | 0.84 |
+| slow_cold | 60 | 167 | 1.16 |
+| fast_hot | 45 | 65 | 0.74 |
+| slow_cold with `vin` at 3.6 V | 34 | 160 | 1.37 |
+| fast_hot with `vin` at 3.0 V | 34 | 71 | 0.71 |
+
+These figures come from `signoff sim signoff/ldo.toml bias_startup` on the schematic, the last two rows with `--at vdd=3.6` and `--at vdd=3.0`.
+
+`benches/en_glitch.sp` enables the whole macro with a 5 mA tile and then pulls `en` low for 10 ns at 1.2 us and for 35 ns at 2.2 us. `short_disabled` is 1 if the short pulse moved `en_v` or `en_vb` past half of `vin`, `long_disabled` is 1 if the long pulse took `en_v` below it, and `short_vout_min_v` is the lowest output in the microsecond after the short pulse. The rows `glitch_ignored`, `glitch_output` and `glitch_disables` hold them to 0, at least 1.746 V and 1. In `signoff sim` runs on the schematic, `short_vout_min_v` was 1.792 V at tt, 1.793 V at slow_cold and 1.788 V at fast_hot, the settled output at each corner.
 
 `benches/shutdown.sp` enables the whole macro for 3 us, disables it, lets the 0.1 mA tile current discharge the 100 pF output and prints `iin_na`, the mean current from `vin` and `vset` over the last microsecond. The tile current is modelled as a source that collapses below about 0.1 V, because an ideal 0.1 mA source would drive the discharged output far below ground. The row sets the temperature, so the deck sets none. With the other blocks as ideal stand-ins, these cells leak 0.8 nA at tt, 0.4 nA at slow_cold and 2.0 nA at fast_hot, all at 100 C.

@@ -10,9 +10,12 @@ Each failure met while the blocks were designed is kept here with its cause and 
 | Bias took 174 ns to reach 5% with a long tail | l=4 PMOS mirrors put about 200 fF on `pbias`, which 1 uA charges slowly | Unit devices cut to 1/2 um PMOS and 1/1 um NMOS, start-up near 50 ns |
 | `ready` rose 4 ns after enable, during a fivefold current overshoot | A 1/0.5 um kick device, and `ready` taken straight from the sense node | Kick cut to 0.42/2 um and `ready` delayed by a MIM capacitor charged from a bias copy |
 | A short disable could leave the sense node low | Only the weak pull-up raised `s`, so a re-enable saw no kick while the ready delay still read charged | `XP15` parks `s` high and `XN14` clears the delay while disabled; a re-enable after 20 ns off starts and raises `ready` as from cold |
+| The first glitch filter cut the margin of `ready` over the bias start-up at fast_hot from 15 to 0.7 ns | A rising `en` released `XM2` only after the filter node had recharged, so `en_v` and `en_vb` were both high for a few ns and the kick overshot further | The filter drives `XM2` through a NOR that also takes `en` |
+| A low pulse on `en` just long enough to pass the filter restarted the regulator in up to 1.3 us at 5 mA and tt | The disable reached `en_vb` but barely moved `en_v`, or lasted about 1 ns. `ready` fell and the wake latch cleared but set again at once, and `s` was not parked long enough, so the bias restarted without its kick | `en_vb` taken from `en_v`, and every disable held for at least 20 ns by `XCh` and `XRh`. Each pulse near the threshold is now either ignored or a full restart (513 ns at tt) |
+| `ready` came 20 ns later after that change | With `en_vb` falling together with `en_v`, the kick no longer overshoots at tt, so `s` falls later | Ready delay capacitor cut from 72 to 60 fF. The wake at 0.1 mA and tt takes 319 ns, against 326 ns before the filter |
 | `meas` in the control block failed on `{vdd}/2` | Parameters are not vectors in the control block | Thresholds taken from `v(vin)[0]` and `v(vccd)[0]` |
 
-The margin of `ready` over `start_ns` is smallest at fast_hot (15 ns), because the overshoot decays no faster there while the larger current charges the delay capacitor sooner.
+The margin of `ready` over `start_ns` is smallest at fast_hot (20 ns), because the overshoot decays no faster there while the larger current charges the delay capacitor sooner.
 
 ## Follower loop core and level shifter
 
