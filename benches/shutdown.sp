@@ -21,20 +21,33 @@ cl vout 0 100p
 vlevel level 0 0.1
 xtile vout 0 level tile_load
 
-.tran 1n 8u
-.save v(vout) i(vin) i(vset)
+.tran 1n 30u
+.save v(vout) i(vin) i(vset) i(vccd)
 
 .control
 set num_threads=1
 run
 
-* check the output came up, then average over the last microsecond
+* check the output came up and went down
 meas tran vout_on_v find v(vout) at=2.9u
-meas tran vin_avg avg i(vin) from=7u to=8u
-meas tran vset_avg avg i(vset) from=7u to=8u
-meas tran vout_off_v find v(vout) at=8u
-let iin_na = -(vin_avg + vset_avg)*1e9
-print iin_na
+meas tran vout_off_v find v(vout) at=30u
+
+* read every supply 15 us and 25 us after the disable
+* Floating nodes settle through their own leakage after a disable, so the later reading is taken as
+* the shutdown current only if the earlier one agrees with it.
+meas tran vin_early avg i(vin) from=17u to=19u
+meas tran vset_early avg i(vset) from=17u to=19u
+meas tran vin_late avg i(vin) from=27u to=29u
+meas tran vset_late avg i(vset) from=27u to=29u
+meas tran vccd_late avg i(vccd) from=27u to=29u
+let ivin_na = -vin_late*1e9
+let iset_na = -vset_late*1e9
+let iccd_na = -vccd_late*1e9
+let iin_na = ivin_na + iset_na
+let iin_early_na = -(vin_early + vset_early)*1e9
+let tail_ratio = iin_early_na / iin_na
+let iall_na = iin_na + iccd_na
+print ivin_na iset_na iccd_na iin_early_na iin_na tail_ratio iall_na
 .endc
 
 .end

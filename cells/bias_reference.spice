@@ -27,6 +27,10 @@ XP6 pbias en_v vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.
 XN6 nbias en_vb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 XP15 s en_v vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, parks the start-up sense high
 XN14 rd en_vb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, clears the ready delay
+XN15 ib_core en_vb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, parks the core mirror gates
+XN16 ib_shift en_vb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, parks the shifter mirror gates
+* The receiving diodes alone would leave both lines floating near a threshold, and the core mirrors would
+* keep drawing a decaying current for tens of microseconds after a disable.
 
 * sense the zero state
 * The pull-up runs through two diodes so that its static current stays between 1 nA (tt) and 34 nA (fast_hot) without a 200 um gate.

@@ -47,11 +47,11 @@ XRs17 vset s16 vss sky130_fd_pr__res_high_po w=0.69 l=170 $ 80 kohm unit
 
 * compare for undervoltage
 * The uv stage reports vout inside the window and the ov stage reports vout under the ov threshold, so a parked or still unbiased stage reads as undervoltage and never as overvoltage.
-Xcuv vin vss tap_uv tap_set ib_comp inside inside_b window_compare_stage
+Xcuv vin vss tap_uv tap_set ib_comp en_v inside inside_b window_compare_stage
 XMpark_uv inside en_vb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size
 
 * compare for overvoltage
-Xcov vin vss tap_set tap_ov ib_comp under under_b window_compare_stage
+Xcov vin vss tap_set tap_ov ib_comp en_v under under_b window_compare_stage
 XMpark_ov under en_v vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size
 
 * gate the flags with the enable
@@ -98,12 +98,19 @@ Xsov vccd vss ov_v ovb_v ov window_down_shift
 
 
 * comparator with hysteresis, out high while plus is above minus
-.subckt window_compare_stage vin vss plus minus bias out out_b
+.subckt window_compare_stage vin vss plus minus bias en_v out out_b
 
 * sense
 XM0 tail bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 2.5 uA tail from the 1 uA bias diode
 XM1 d1 plus tail vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 32 um2 in weak inversion, so 70 mV at the taps steers nearly all the tail
 XM2 d2 minus tail vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 32 um2 in weak inversion, so 70 mV at the taps steers nearly all the tail
+
+* park the pair at vin while disabled
+* With the bias off, the diode loads and the tail would otherwise float and settle through their own
+* subthreshold currents, which the output mirror copies for tens of microseconds after a disable.
+XMpt tail en_v vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, minimum size
+XMpd1 d1 en_v vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, minimum size
+XMpd2 d2 en_v vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, minimum size
 
 * load
 XM3 d1 d1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near weak inversion, so d1 swings little
