@@ -35,7 +35,7 @@ The `bias_reference` cell is a beta multiplier. A unit NMOS diode (`XN1`) and fo
 | `ib_comp` | sources into the comparator diode | 1.01 uA | 0.78 uA | 1.52 uA |
 | `vin` | total, outputs included | 8.0 uA | 6.2 uA | 12.0 uA |
 
-While `en_v` is low, `XP6` pulls `pbias` to `vin` and `XN6` pulls `nbias` to ground, so every mirror is off and no path from `vin` to ground is left. The start-up sense node `s` is parked high, the ready delay is cleared and `ready` is driven low.
+While `en_v` is low, `XP6` pulls `pbias` to `vin` and `XN6` pulls `nbias` to ground, so every mirror is off and no path from `vin` to ground is left. `XN15` and `XN16` pull `ib_core` and `ib_shift` to ground, because the receiving diodes alone would let both lines float near a threshold and the mirrors behind them would keep conducting. The start-up sense node `s` is parked high, the ready delay is cleared and `ready` is driven low.
 
 ### Start-up and ready
 
@@ -75,4 +75,15 @@ These figures come from `signoff sim signoff/ldo.toml bias_startup` on the schem
 
 `benches/en_glitch.sp` enables the whole macro with a 5 mA tile and then pulls `en` low for 10 ns at 1.2 us and for 35 ns at 2.2 us. `short_disabled` is 1 if the short pulse moved `en_v` or `en_vb` past half of `vin`, `long_disabled` is 1 if the long pulse took `en_v` below it, and `short_vout_min_v` is the lowest output in the microsecond after the short pulse. The rows `glitch_ignored`, `glitch_output` and `glitch_disables` hold them to 0, at least 1.746 V and 1. In `signoff sim` runs on the schematic, `short_vout_min_v` was 1.792 V at tt, 1.793 V at slow_cold and 1.788 V at fast_hot, the settled output at each corner.
 
-`benches/shutdown.sp` enables the whole macro for 3 us, disables it, lets the 0.1 mA tile current discharge the 100 pF output and prints `iin_na`, the mean current from `vin` and `vset` over the last microsecond. The tile current is modelled as a source that collapses below about 0.1 V, because an ideal 0.1 mA source would drive the discharged output far below ground. The row sets the temperature, so the deck sets none. With the other blocks as ideal stand-ins, these cells leak 0.8 nA at tt, 0.4 nA at slow_cold and 2.0 nA at fast_hot, all at 100 C.
+`benches/shutdown.sp` enables the whole macro for 3 us, disables it and lets the 0.1 mA tile discharge the 100 pF output. The tile current is modelled as a source that collapses below about 0.1 V, because an ideal 0.1 mA source would drive the discharged output far below ground. Each supply pin has its own source, so the bench reads `vin`, `vset` and `vccd` separately. Floating nodes settle through their own leakage for several microseconds after a disable, so the currents are averaged over 2 us twice, about 15 us and 25 us after the disable. `iin_na` is the later reading of `vin` and `vset` together, `tail_ratio` is the earlier reading over the later one, and `iall_na` adds `vccd`. The rows set the temperature to 100 C, so the deck sets none.
+
+| Figure at 100 C | tt | slow_cold | fast_hot | Row |
+|---|---|---|---|---|
+| `ivin_na` | 3.10 nA | 1.58 nA | 7.38 nA | |
+| `iset_na` | 0.14 nA | 0.06 nA | 0.32 nA | `shutdown_vset`, -10 to 10 nA |
+| `iccd_na` | 0.35 nA | 0.14 nA | 1.41 nA | |
+| `iin_na` | 3.24 nA | 1.64 nA | 7.70 nA | `shutdown`, at most 1000 nA |
+| `iall_na` | 3.60 nA | 1.78 nA | 9.12 nA | `shutdown_all`, at most 1000 nA |
+| `tail_ratio` | 1.07 | 1.15 | 1.01 | `shutdown_settled`, 0.8 to 1.25 |
+
+These come from `signoff sim signoff/ldo.toml shutdown` on the schematic. At slow_cold the current still falls by 15% over the 10 us between the readings.

@@ -13,6 +13,8 @@ Each failure met while the blocks were designed is kept here with its cause and 
 | The first glitch filter cut the margin of `ready` over the bias start-up at fast_hot from 15 to 0.7 ns | A rising `en` released `XM2` only after the filter node had recharged, so `en_v` and `en_vb` were both high for a few ns and the kick overshot further | The filter drives `XM2` through a NOR that also takes `en` |
 | A low pulse on `en` just long enough to pass the filter restarted the regulator in up to 1.3 us at 5 mA and tt | The disable reached `en_vb` but barely moved `en_v`, or lasted about 1 ns. `ready` fell and the wake latch cleared but set again at once, and `s` was not parked long enough, so the bias restarted without its kick | `en_vb` taken from `en_v`, and every disable held for at least 20 ns by `XCh` and `XRh`. Each pulse near the threshold is now either ignored or a full restart (513 ns at tt) |
 | `ready` came 20 ns later after that change | With `en_vb` falling together with `en_v`, the kick no longer overshoots at tt, so `s` falls later | Ready delay capacitor cut from 72 to 60 fF. The wake at 0.1 mA and tt takes 319 ns, against 326 ns before the filter |
+| 137 nA from `vin` and `vset` 5 us after a disable at 100 C and tt, falling to 17 nA at 37 us | `ib_core` and `ib_shift` floated, so the core mirrors kept conducting. Once they were parked, the comparator pairs still settled through their own leakage, because the set-voltage ladder holds one input on | `XN15` and `XN16` park both lines, and each comparator's tail and loads are held at `vin`. The bench reads 3.2 nA 25 us after the disable, within 7% of the reading 10 us earlier |
+| 11.6 nA from `vccd` while disabled at 100 C | The glitch filter's recharge PMOS was a 0.15 um core device, which leaks at high temperature with its full `vccd` across it | Thick-oxide PMOS, 0.35 nA from `vccd` |
 | `meas` in the control block failed on `{vdd}/2` | Parameters are not vectors in the control block | Thresholds taken from `v(vin)[0]` and `v(vccd)[0]` |
 
 The margin of `ready` over `start_ns` is smallest at fast_hot (20 ns), because the overshoot decays no faster there while the larger current charges the delay capacitor sooner.

@@ -32,7 +32,7 @@ The vin-level flags are gated by `en_v` and then translated to `vccd` by a cross
 | `uv`, `ov` | output | vccd | Outside the window, low and high |
 | `wake` | output | vin | Wake boost of the core, high from enable until the output first enters the window |
 
-While `en_v` is low, `uv` and `wake` are high, `ov` is low, and neither ladder nor the comparators draw current.
+While `en_v` is low, `uv` and `wake` are high, `ov` is low, and neither ladder nor the comparators draw current. Each comparator's tail and diode loads are then held at `vin` (`XMpt`, `XMpd1`, `XMpd2`). The set-voltage ladder floats up to `vset` and turns one input on, so without these switches the pair and its output mirror would settle through their own leakage for tens of microseconds after a disable.
 
 ### Results
 
