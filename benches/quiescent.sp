@@ -2,12 +2,14 @@
 .include ../cells/wake_ldo.spice
 .include include/tile_load.spice
 
-* Supplies, with ammeters on the input and the tile
+* Supplies, with ammeters on every supply pin and the tile
 vin vin_source 0 {vdd}
 vin_meter vin_source vin 0
-vccd vccd 0 {vlogic}
+vccd vccd_source 0 {vlogic}
+vccd_meter vccd_source vccd 0
 vset vset_source 0 1.8
-rset vset_source vset 1k
+rset vset_source vset_fed 1k
+vset_meter vset_fed vset 0
 
 * Enable and test load
 ven en_source 0 pwl(0 0 50n 0 51n {vlogic})
@@ -24,16 +26,26 @@ xtile tile 0 level tile_load
 .tran 0.5n 3u
 .control
 set num_threads=1
-save i(vin_meter) i(vtile_meter)
+save i(vin_meter) i(vccd_meter) i(vset_meter) i(vtile_meter)
 run
 
-* Take input less load at each load
+* Take every supply less the load at each load
 meas tran input_light avg i(vin_meter) from=1.6u to=2u
+meas tran logic_light avg i(vccd_meter) from=1.6u to=2u
+meas tran set_light avg i(vset_meter) from=1.6u to=2u
 meas tran tile_light avg i(vtile_meter) from=1.6u to=2u
 meas tran input_heavy avg i(vin_meter) from=2.6u to=3u
+meas tran logic_heavy avg i(vccd_meter) from=2.6u to=3u
+meas tran set_heavy avg i(vset_meter) from=2.6u to=3u
 meas tran tile_heavy avg i(vtile_meter) from=2.6u to=3u
-let iq_ua_p1 = (input_light - tile_light)*1e6
-let iq_ua_p2 = (input_heavy - tile_heavy)*1e6
-print iq_ua_p1 iq_ua_p2
+let iq_ua_p1 = (input_light + logic_light + set_light - tile_light)*1e6
+let iq_ua_p2 = (input_heavy + logic_heavy + set_heavy - tile_heavy)*1e6
+let vin_ua_p1 = (input_light - tile_light)*1e6
+let vin_ua_p2 = (input_heavy - tile_heavy)*1e6
+let vccd_ua_p1 = logic_light*1e6
+let vccd_ua_p2 = logic_heavy*1e6
+let vset_ua_p1 = set_light*1e6
+let vset_ua_p2 = set_heavy*1e6
+print iq_ua_p1 iq_ua_p2 vin_ua_p1 vin_ua_p2 vccd_ua_p1 vccd_ua_p2 vset_ua_p1 vset_ua_p2
 .endc
 .end
