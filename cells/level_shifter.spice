@@ -3,7 +3,7 @@
 .subckt level_shifter vin vss vset vctrl ib_shift ready
 
 * replicate the control device
-XMr vctrl gr vset vset sky130_fd_pr__pfet_g5v0d10v5 w=5 l=3 nf=4 ad=1.45 as=1.45 pd=7.32 ps=9.82 $ four of the 32 control fingers, 15 um2
+XMr vctrl gr vset vset sky130_fd_pr__pfet_g5v0d10v5 w=5 l=3 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24 $ four of the 32 control fingers, 15 um2
 
 * sink at the control density
 XMnb ib_shift ib_shift vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA reference

@@ -10,6 +10,6 @@ XR3 vout mid vss sky130_fd_pr__res_high_po w=5.73 l=29 $ same as XR1
 XR4 vout mid vss sky130_fd_pr__res_high_po w=5.73 l=29 $ same as XR1
 
 * switch to ground
-XM1 mid tload vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=58 as=58 pd=211.6 ps=231.6 $ 20 ohm at tt and 25 ohm at ss with 1.6 V gate drive, small beside the resistor
+XM1 mid tload vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ 20 ohm at tt and 25 ohm at ss with 1.6 V gate drive, small beside the resistor
 
 .ends test_load
