@@ -8,7 +8,7 @@ XN2a pbias nbias rs vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.2
 XN2b pbias nbias rs vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 XN2c pbias nbias rs vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 XN2d pbias nbias rs vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XR1 rs vss vss sky130_fd_pr__res_high_po w=0.69 l=160 $ 80 kohm sets 1.0 uA per branch at tt
+XR1 rs vss vss sky130_fd_pr__res_high_po w=0.69 l=160 $ 76 kohm sets 0.96 uA per branch at tt
 
 * mirror the branch current
 XP1 pbias pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit PMOS, short enough that pbias settles in tens of ns

@@ -7,7 +7,7 @@ XMb0 ib_comp ib_comp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.5
 XMb1 ib_comp en_vb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the bias gate, minimum size
 
 * divide the output
-XMso ground_out en_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 300 ohm, under 0.1% of the 600 kohm ladder
+XMso ground_out en_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm, under 0.2% of the 600 kohm ladder
 XRo1 o1 ground_out vss sky130_fd_pr__res_high_po w=0.69 l=106 $ 50 kohm unit, 12 units for 3 uA at 1.8 V
 XRo2 o2 o1 vss sky130_fd_pr__res_high_po w=0.69 l=106 $ 50 kohm unit
 XRo3 o3 o2 vss sky130_fd_pr__res_high_po w=0.69 l=106 $ 50 kohm unit
@@ -26,7 +26,7 @@ XRo12 vout o11 vss sky130_fd_pr__res_high_po w=0.69 l=106 $ 50 kohm unit
 XCo tap_uv vout sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 450 fF, three times the load below the tap, bottom plate on vout
 
 * divide the set voltage
-XMss ground_set en_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.3 uA only, about 1 kohm against 1.36 Mohm
+XMss ground_set en_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.3 uA only, about 4 kohm against 1.36 Mohm
 XRs1 s1 ground_set vss sky130_fd_pr__res_high_po w=0.69 l=170 $ 80 kohm unit, 17 units keep vset under 1.4 uA
 XRs2 s2 s1 vss sky130_fd_pr__res_high_po w=0.69 l=170 $ 80 kohm unit
 XRs3 s3 s2 vss sky130_fd_pr__res_high_po w=0.69 l=170 $ 80 kohm unit

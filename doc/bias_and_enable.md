@@ -26,7 +26,7 @@ A low pulse of 10 ns or shorter is therefore ignored, and one of 35 ns or longer
 
 ## Bias reference
 
-The `bias_reference` cell is a beta multiplier. A unit NMOS diode (`XN1`) and four unit NMOS with an 80 kohm res_high_po resistor in their source (`XN2a` to `XN2d`) set 1.0 uA per branch at tt, and a unit PMOS mirror on `pbias` closes the loop. The pair runs near weak inversion (about 0.1 V across the resistor), so the current follows the resistor and rises with temperature. Unit PMOS copies of `pbias` source the block currents.
+The `bias_reference` cell is a beta multiplier. A unit NMOS diode (`XN1`) and four unit NMOS with a 76 kohm res_high_po resistor in their source (`XN2a` to `XN2d`) set 0.96 uA per branch at tt, and a unit PMOS mirror on `pbias` closes the loop. The pair runs near weak inversion (73 mV across the resistor at tt), so the current follows the resistor and rises with temperature. Unit PMOS copies of `pbias` source the block currents.
 
 | Port | Direction | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
