@@ -9,9 +9,10 @@ vmeter_working vin vin_working 0
 vmeter_held vin vin_held 0
 vccd vccd 0 {vlogic}
 
-* set voltage
+* set voltage, through its own source impedance to each regulator
 vset vset_source 0 1.8
-rset vset_source vset 1k
+rset_working vset_source vset_working 1k
+rset_held vset_source vset_held 1k
 
 * enable, reset, clock and start through 50 ohm with 200 ps edges
 ven en_source 0 pwl(0 0 0.2n {vlogic})
@@ -29,12 +30,12 @@ rselect select_source select 50
 
 * working regulator with the tile
 vlevel level 0 0.1
-xworking vin_working vccd 0 vout_working vset en tload_working uv_working ov_working wake_ldo
+xworking vin_working vccd 0 vout_working vset_working en tload_working uv_working ov_working wake_ldo
 cl_working vout_working 0 100p
 xtile_working vout_working 0 level tile_load
 
 * regulator with its output held at 1.62 V
-xheld vin_held vccd 0 vout_held vset en tload_held uv_held ov_held wake_ldo
+xheld vin_held vccd 0 vout_held vset_held en tload_held uv_held ov_held wake_ldo
 cl_held vout_held 0 100p
 xtile_held vout_held 0 level tile_load
 vhold hold_source 0 1.62

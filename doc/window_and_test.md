@@ -88,7 +88,7 @@ libvvp holds global state, so only one Icarus instance can run in an ngspice pro
 
 ## Test-mode testbench
 
-`benches/test_mode.sp` holds two complete regulators. The working one carries the tile (100 pF and 0.1 mA, from the tile model in `benches/include/tile_load.spice`). The other has the same tile, and its output is also held at 1.62 V by a source through 0.1 ohm. One sequencer tests both in turn. A `select` input from the testbench routes `uv` and `ov` of the regulator under test to the sequencer through sky130_fd_sc_hd__mux2_1 cells, and gates `tload` to that regulator through and2 cells. `en` rises at t = 0, and the clock, reset, `start` and `select` are driven through 50 ohm with 200 ps edges.
+`benches/test_mode.sp` holds two complete regulators. The working one carries the tile (100 pF and 0.1 mA, from the tile model in `benches/include/tile_load.spice`). The other has the same tile, and its output is also held at 1.62 V by a source through 0.1 ohm. Each regulator takes `vset` from the 1.8 V source through its own 1 kohm, so the held regulator's set-voltage current does not shift the working one's reference. One sequencer tests both in turn. A `select` input from the testbench routes `uv` and `ov` of the regulator under test to the sequencer through sky130_fd_sc_hd__mux2_1 cells, and gates `tload` to that regulator through and2 cells. `en` rises at t = 0, and the clock, reset, `start` and `select` are driven through 50 ohm with 200 ps edges.
 
 | Time | Event |
 |---|---|
