@@ -64,6 +64,13 @@ def test_load_step_takes_the_worse_edge_in_both_orders(tmp_path, first_tau, seco
                                                  else slow * np.log(0.06 / 0.018) * 1e9, rel=0.02)
 
 
+def test_release_overshoot_is_the_peak_above_the_settled_output(tmp_path):
+    # The release lifts the output 60 mV above a settled 1.8 V
+    write_step(tmp_path, 30e-9, 60e-9, rise=0.06)
+    results = settling.load_step(tmp_path, "load_step.dat")
+    assert results["overshoot_mv"] == pytest.approx(60, rel=0.01)
+
+
 def test_load_step_with_swapped_edges_fails(tmp_path):
     write_step(tmp_path, 30e-9, 60e-9)
     (tmp_path / "run.log").write_text("step_on_s = 2e-06\nstep_off_s = 1e-06\nstep_end_s = 3e-06\n")
@@ -80,6 +87,24 @@ def test_wake_time_to_two_percent(tmp_path):
     expected = 0.5e-6 + 50e-9 * np.log(0.1 / 0.036) - 0.1e-6
     assert results["light_ns"] == pytest.approx(expected * 1e9, rel=0.01)
     assert results["peak_v"] == pytest.approx(1.8, abs=1e-3)
+
+
+def write_wake(folder, name, peak):
+    # A ramp to 1.8 V that overshoots by peak - 1.8 and returns with 50 ns
+    ramp = np.clip((TIME - 0.1e-6) / 0.4e-6, 0, 1) * 1.8
+    bump = np.where(TIME > 0.5e-6, (peak - 1.8) * np.exp(-(TIME - 0.5e-6) / 50e-9), 0)
+    np.savetxt(folder / f"{name}.dat", np.column_stack([TIME, ramp + bump]))
+
+
+@pytest.mark.parametrize("order", [["high", "low"], ["low", "high"]])
+def test_wake_peak_is_the_worse_case_in_both_orders(tmp_path, order):
+    write_wake(tmp_path, "high", 1.85)
+    write_wake(tmp_path, "low", 1.82)
+    (tmp_path / "run.log").write_text("".join(f"{name}_enable_s = 1e-07\n{name}_end_s = 3e-06\n" for name in order))
+    results = settling.wake(tmp_path, [(name, f"{name}.dat") for name in order])
+    assert results["high_peak_v"] == pytest.approx(1.85, abs=1e-3)
+    assert results["low_peak_v"] == pytest.approx(1.82, abs=1e-3)
+    assert results["peak_v"] == pytest.approx(1.85, abs=1e-3)
 
 
 def test_missing_or_garbled_inputs_fail(tmp_path, capsys):
