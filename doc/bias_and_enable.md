@@ -73,7 +73,7 @@ At 27 C and tt the load is 4.01 mA.
 
 These figures come from `signoff sim signoff/ldo.toml bias_startup` on the schematic, the last two rows with `--at vdd=3.6` and `--at vdd=3.0`.
 
-`benches/en_glitch.sp` enables the whole macro with a 5 mA tile and then pulls `en` low for 10 ns at 1.2 us and for 35 ns at 2.2 us. `short_disabled` is 1 if the short pulse moved `en_v` or `en_vb` past half of `vin`, `long_disabled` is 1 if the long pulse took `en_v` below it, and `short_vout_min_v` is the lowest output in the microsecond after the short pulse. The rows `glitch_ignored`, `glitch_output` and `glitch_disables` hold them to 0, at least 1.746 V and 1. In `signoff sim` runs on the schematic, `short_vout_min_v` was 1.792 V at tt, 1.793 V at slow_cold and 1.788 V at fast_hot, the settled output at each corner.
+`benches/en_glitch.sp` enables the whole macro with a 5 mA tile and then pulls `en` low for 10 ns at 1.2 us and for 35 ns at 2.2 us. `short_disabled` is 1 if the short pulse moved `en_v` or `en_vb` past half of `vin`, `long_disabled` is 1 if the long pulse took `en_v` below it, and `short_vout_min_v` is the lowest output in the microsecond after the short pulse. The rows `glitch_ignored`, `glitch_output` and `glitch_disables` hold them to 0, at least 1.746 V and 1. In `signoff sim` runs on the schematic, `short_vout_min_v` was 1.792 V at tt, 1.793 V at slow_cold and 1.788 V at fast_hot, the settled output at each corner. The planted fault `tests/faults/short_glitch_filter.patch` draws `XRf` at a tenth of its length, so a 10 ns pulse disables the regulator, and `signoff run signoff/ldo.toml --only faults` showed `glitch_ignored` failing with it at all three corners.
 
 `benches/shutdown.sp` enables the whole macro for 3 us, disables it and lets the 0.1 mA tile discharge the 100 pF output. The tile current is modelled as a source that collapses below about 0.1 V, because an ideal 0.1 mA source would drive the discharged output far below ground. Each supply pin has its own source, so the bench reads `vin`, `vset` and `vccd` separately. Floating nodes settle through their own leakage for several microseconds after a disable, so the currents are averaged over 2 us twice, about 15 us and 25 us after the disable. `iin_na` is the later reading of `vin` and `vset` together, `tail_ratio` is the earlier reading over the later one, and `iall_na` adds `vccd`. The rows set the temperature to 100 C, so the deck sets none.
 
