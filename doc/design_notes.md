@@ -39,6 +39,8 @@ The margin of `ready` over `start_ns` is smallest at fast_hot (20 ns), because t
 | 1.99 V re-enable peak | Grounded node `a` left the Miller capacitor charged | Node `a` shorted to `vsense` while not ready |
 | 1.735 V with mismatch at fast_hot | The sense park sat too close to the shunt threshold, so the shunt idled at 40 uA and pushed 1.2 uA into node `a` | Narrower clamp `XMcl`, long `XMni`, lowest sample now 1.756 V |
 | Release overshoot of 120 mV above the settled output | Node `a` must rise about 0.17 V on a release, and most of that comes from the output through the Miller capacitor | Shunt NMOS from `vout`, fired through a 15 ns high-pass on the output; the overshoot is 78 mV and still above the 54 mV of the `release_overshoot` row |
+| `vout_low` missed in the `regulation` testbench: 1.743 V at tt (sample 18 of 20) and 0.20 V at slow_cold (samples 18 and 20), both at 3.0 V and 5 mA | With the mismatch draws that follow the added enable-filter devices, the driver reaches its floor (`e` at 0 V, `gp` near 1.53 V) before the pass device carries 5 mA at 3.0 V, so the output recovers slowly from the step at tt and collapses at slow_cold. The same samples fail with those devices present but disconnected, and 60 samples of the design before them all passed at tt (lowest 1.757 V) | Not fixed. The loop core needs more `gp` headroom at 3.0 V and 5 mA |
+| Recovery from that collapse is slower with the wake latch (0.98 V against 1.24 V at 3.6 to 3.8 us, slow_cold sample 18) | The release shunt is held off only while `wake` is high, and `wake` now stays low after the first entry into the window, so the shunt fires on the recovery ramp and fights it | Not fixed. The shunt hold-off in the loop core would have to follow `uv` rather than `wake` |
 | Shunt driven from node `a` stayed on for 400 ns | Node `a` climbs against the output while Cm recharges | Shunt sense taken from the output instead |
 | Shunt driven from the pass gate oscillated with 10 mA peaks | Four times the signal of the output sense closed a relaxation loop through the driver | Shunt sense taken from the output instead |
 
