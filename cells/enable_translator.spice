@@ -28,7 +28,7 @@ XM4 xb x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.121
 * filter still disables every block for about 25 ns, as long as a cold restart needs.
 XMhp hr xb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small against Rh
 XRh hr held vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 104 kohm
-XMhn held xb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties Ch within 2 ns of an enable
+XMhn held xb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties Ch within 8 ns of an enable
 XCh held vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 450 fF
 XMdp held_b held vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XMdn held_b held vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
