@@ -8,7 +8,7 @@ Xinv en vss vss vccd vccd enb sky130_fd_sc_hd__inv_2 $ smallest kit inverter wit
 * filter the disable
 * A low pulse on en must outlast the discharge of Cf through Rf before it reaches the latch. The NOR
 * also takes en itself, so en rising releases XM2 within one gate delay and the wake is not delayed.
-XMfp slow enb vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ thick oxide, so it leaks under 0.1 nA at 100 C while disabled
+XMfp slow enb vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ thick oxide, because a core PMOS here leaked 11 nA from vccd at 100 C while disabled
 XMfn slow enb fr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, small against Rf
 XRf fr vss vss sky130_fd_pr__res_high_po w=0.35 l=55 $ 57 kohm
 XCf slow vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
@@ -25,7 +25,7 @@ XM4 xb x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.121
 
 * hold every disable for a minimum time
 * Once x rises, armed stays low until Ch has charged through Rh, so a pulse that only just passes the
-* filter still disables every block for about 25 ns, as long as a cold restart needs.
+* filter still disables every block for at least 20 ns.
 XMhp hr xb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small against Rh
 XRh hr held vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 104 kohm
 XMhn held xb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties Ch within 8 ns of an enable
