@@ -8,7 +8,7 @@ XN2a pbias nbias rs vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.2
 XN2b pbias nbias rs vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 XN2c pbias nbias rs vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 XN2d pbias nbias rs vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XR1 rs vss vss sky130_fd_pr__res_high_po w=0.69 l=160 $ 80 kohm sets 1.0 uA per branch at tt
+XR1 rs vss vss sky130_fd_pr__res_high_po w=0.69 l=160 $ 76 kohm sets 0.96 uA per branch at tt
 
 * mirror the branch current
 XP1 pbias pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit PMOS, short enough that pbias settles in tens of ns
@@ -27,6 +27,10 @@ XP6 pbias en_v vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.
 XN6 nbias en_vb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 XP15 s en_v vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, parks the start-up sense high
 XN14 rd en_vb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, clears the ready delay
+XN15 ib_core en_vb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, parks the core mirror gates
+XN16 ib_shift en_vb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, parks the shifter mirror gates
+* The receiving diodes alone would leave both lines floating near a threshold, and the core mirrors would
+* keep drawing a decaying current for tens of microseconds after a disable.
 
 * sense the zero state
 * The pull-up runs through two diodes so that its static current stays between 1 nA (tt) and 34 nA (fast_hot) without a 200 um gate.
@@ -43,7 +47,7 @@ XN9 k en_v nbias vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29
 XP12 rc pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, charges the delay capacitor at 1 uA
 XP13 rd s rc vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 XN12 rd s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-XC1 rd vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, puts ready about 110 ns after enable at tt
+XC1 rd vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 fF, puts ready about 110 ns after enable at tt
 XP14 rdb rd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XN13 rdb rd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 

@@ -10,9 +10,14 @@ Each failure met while the blocks were designed is kept here with its cause and 
 | Bias took 174 ns to reach 5% with a long tail | l=4 PMOS mirrors put about 200 fF on `pbias`, which 1 uA charges slowly | Unit devices cut to 1/2 um PMOS and 1/1 um NMOS, start-up near 50 ns |
 | `ready` rose 4 ns after enable, during a fivefold current overshoot | A 1/0.5 um kick device, and `ready` taken straight from the sense node | Kick cut to 0.42/2 um and `ready` delayed by a MIM capacitor charged from a bias copy |
 | A short disable could leave the sense node low | Only the weak pull-up raised `s`, so a re-enable saw no kick while the ready delay still read charged | `XP15` parks `s` high and `XN14` clears the delay while disabled; a re-enable after 20 ns off starts and raises `ready` as from cold |
+| The first glitch filter cut the margin of `ready` over the bias start-up at fast_hot from 15 to 0.7 ns | A rising `en` released `XM2` only after the filter node had recharged, so `en_v` and `en_vb` were both high for a few ns and the kick overshot further | The filter drives `XM2` through a NOR that also takes `en` |
+| A low pulse on `en` just long enough to pass the filter restarted the regulator in up to 1.3 us at 5 mA and tt | The disable reached `en_vb` but barely moved `en_v`, or lasted about 1 ns. `ready` fell and the wake latch cleared but set again at once, and `s` was not parked long enough, so the bias restarted without its kick | `en_vb` taken from `en_v`, and every disable held for at least 20 ns by `XCh` and `XRh`. Each pulse near the threshold is now either ignored or a full restart (513 ns at tt) |
+| `ready` came 20 ns later after that change | With `en_vb` falling together with `en_v`, the kick no longer overshoots at tt, so `s` falls later | Ready delay capacitor cut from 72 to 60 fF. The wake at 0.1 mA and tt takes 319 ns, against 326 ns before the filter |
+| 137 nA from `vin` and `vset` 5 us after a disable at 100 C and tt, falling to 17 nA at 37 us | `ib_core` and `ib_shift` floated, so the core mirrors kept conducting. Once they were parked, the comparator pairs still settled through their own leakage, because the set-voltage ladder holds one input on | `XN15` and `XN16` park both lines, and each comparator's tail and loads are held at `vin`. The bench reads 3.2 nA 25 us after the disable, within 7% of the reading 10 us earlier |
+| 11.6 nA from `vccd` while disabled at 100 C | The glitch filter's recharge PMOS was a 0.15 um core device, which leaks at high temperature with its full `vccd` across it | Thick-oxide PMOS, 0.35 nA from `vccd` |
 | `meas` in the control block failed on `{vdd}/2` | Parameters are not vectors in the control block | Thresholds taken from `v(vin)[0]` and `v(vccd)[0]` |
 
-The margin of `ready` over `start_ns` is smallest at fast_hot (15 ns), because the overshoot decays no faster there while the larger current charges the delay capacitor sooner.
+The margin of `ready` over `start_ns` is smallest at fast_hot (20 ns), because the overshoot decays no faster there while the larger current charges the delay capacitor sooner.
 
 ## Follower loop core and level shifter
 
@@ -38,6 +43,8 @@ The margin of `ready` over `start_ns` is smallest at fast_hot (15 ns), because t
 | 1.99 V re-enable peak | Grounded node `a` left the Miller capacitor charged | Node `a` shorted to `vsense` while not ready |
 | 1.735 V with mismatch at fast_hot | The sense park sat too close to the shunt threshold, so the shunt idled at 40 uA and pushed 1.2 uA into node `a` | Narrower clamp `XMcl`, long `XMni`, lowest sample now 1.756 V |
 | Release overshoot of 120 mV above the settled output | Node `a` must rise about 0.17 V on a release, and most of that comes from the output through the Miller capacitor | Shunt NMOS from `vout`, fired through a 15 ns high-pass on the output; the overshoot is 78 mV and still above the 54 mV of the `release_overshoot` row |
+| `vout_low` missed in the `regulation` testbench: 1.743 V at tt (sample 18 of 20) and 0.20 V at slow_cold (samples 18 and 20), both at 3.0 V and 5 mA | With the mismatch draws that follow the added enable-filter devices, the driver reaches its floor (`e` at 0 V, `gp` near 1.53 V) before the pass device carries 5 mA at 3.0 V, so the output recovers slowly from the step at tt and collapses at slow_cold. The same samples fail with those devices present but disconnected, and 60 samples of the design before them all passed at tt (lowest 1.757 V) | Not fixed. The loop core needs more `gp` headroom at 3.0 V and 5 mA |
+| Recovery from that collapse is slower with the wake latch (0.98 V against 1.24 V at 3.6 to 3.8 us, slow_cold sample 18) | The release shunt is held off only while `wake` is high, and `wake` now stays low after the first entry into the window, so the shunt fires on the recovery ramp and fights it | Not fixed. The shunt hold-off in the loop core would have to follow `uv` rather than `wake` |
 | Shunt driven from node `a` stayed on for 400 ns | Node `a` climbs against the output while Cm recharges | Shunt sense taken from the output instead |
 | Shunt driven from the pass gate oscillated with 10 mA peaks | Four times the signal of the output sense closed a relaxation loop through the driver | Shunt sense taken from the output instead |
 
@@ -64,6 +71,7 @@ These failures were found on the schematic after the driver was widened and damp
 | 18 uA from `vin` with the output in the window | The ov stage sat with its minus side on, which runs the output mirror at full current | Inputs swapped so both stages sit with the plus side on |
 | `wake` released 58 ns after `vout` entered the window, and the output peaked at 2.07 V in a wake | The uv tap lagged the ramp by 21 ns through 112 kohm of ladder into the gate load, and the stage was slow | 450 fF MIM across the top of the ladder, more tail and mirror current |
 | Second sequencer failed to start | libvvp can run once per process | One sequencer, and the testbench selects the regulator under test |
+| A 0.5 to 5 mA step after the wake raised the wake boost again, and its edge took 163 ns to settle to 1% at tt | `wake` was a copy of `uv`, so every later undervoltage switched the boost and its sink on `vctrl` back on | `wake` taken from a latch that sets on the first entry into the window and clears only while disabled. The step edge settles in 147 ns, and the `wake` testbench shows the boost off through a later step and a supply sag |
 | Bits printed as the raw `pass` voltage | In an ngspice control block `>` redirects output | Compare with `gt` |
 
 ## Benches
