@@ -86,7 +86,7 @@ def copied_rows(specification):
     """Sampled rows that need a copy without samples, leaving out those a plain row already judges."""
     plain = {bounds(row) for row in specification if "samples" not in row and not row.get("stretch")}
     return [row for row in specification
-            if "samples" in row and "statistic" not in row and bounds(row) not in plain]
+            if "samples" in row and "statistic" not in row and "at" not in row and bounds(row) not in plain]
 
 
 def judged_rows(specification, bench):
@@ -94,7 +94,8 @@ def judged_rows(specification, bench):
     copied = {row["name"] for row in copied_rows(specification)}
     names = []
     for row in specification:
-        if row["figure"].split(".", 1)[0] != bench or row.get("stretch") or "statistic" in row:
+        # A row with its own settings (at) keeps a crossing of its own, so no grid point judges it
+        if row["figure"].split(".", 1)[0] != bench or row.get("stretch") or "statistic" in row or "at" in row:
             continue
         if "samples" not in row:
             names.append(row["name"])
@@ -119,8 +120,11 @@ def limits_text(crossing, specification):
     return "\n".join(lines) + "\n"
 
 
-def parse(output, corner):
-    """Signoff's verdict of each row in one signoff sim output: (verdict, value, unit, text)."""
+def parse(output, corner, only=None):
+    """Signoff's verdict of each row in one signoff sim output: (verdict, value, unit, text).
+
+    With only, the lines of other rows are passed over.
+    """
     verdicts = {}
     for line in output.splitlines():
         if not line.startswith("row "):
@@ -128,6 +132,8 @@ def parse(output, corner):
         match = ROW.match(line)
         if not match:
             raise ValueError(f"unread row line: {line}")
+        if only is not None and match["row"] not in only:
+            continue
         status, text = match["status"], match["text"]
         if status.startswith("not measured"):
             verdicts[match["row"]] = ("ERROR", None, "", text)
@@ -153,7 +159,7 @@ def worst(verdicts):
 def judge(crossing, expected, output, code):
     """Per-row verdicts of one crossing, with every way the run can go wrong turned into ERROR."""
     try:
-        verdicts = parse(output, crossing.corner)
+        verdicts = parse(output, crossing.corner, set(expected))
     except ValueError as error:
         return {name: ("ERROR", None, "", str(error)) for name in expected}
     for name in expected:

@@ -93,6 +93,29 @@ def simulate(folder, name, text):
             raise MeasureError(f"{deck.name}: {line.strip()}")
 
 
+def open_margins(frequency, ratio):
+    """Margins of the driver loop with the output loop opened.
+
+    The ratio is then low-pass. Where it starts below unity, as with a weak pull-up at light load,
+    it is read like the band-pass ratio, at whatever crossings it has.
+    """
+    if abs(ratio[0]) > 1.0:
+        return [stability.phase_margin(frequency, ratio)]
+    return stability.band_margins(frequency, ratio)
+
+
+def driver_margin(opened, closed):
+    """Worst margin over both runs, or 180 deg with no crossing where the ratio never reaches unity.
+
+    A ratio whose magnitude stays below unity over the whole sweep cannot encircle -1, so its
+    distance from -1 is not limited by phase.
+    """
+    margins = [*opened, *closed]
+    if not margins:
+        return 180.0, None
+    return min(margins)
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -124,16 +147,20 @@ def main():
 
         # print the driver loop's margins, the worst of the open and closed output loop
         for load in ("light", "heavy"):
-            opened = stability.measure(folder / f"inner_open_{load}.dat")
+            opened = open_margins(*stability.read_ratio(folder / f"inner_open_{load}.dat"))
             closed = stability.band_margins(*stability.read_ratio(folder / f"inner_closed_{load}.dat"))
-            print(f"inner_open_pm_{load}_deg = {opened[0]:.3f}")
+            if opened:
+                print(f"inner_open_pm_{load}_deg = {min(opened)[0]:.3f}")
+            else:
+                print(f"the {load} driver ratio stays below unity with the output loop opened", file=sys.stderr)
             if closed:
                 print(f"inner_closed_pm_{load}_deg = {min(closed)[0]:.3f}")
             else:
                 print(f"the {load} driver ratio stays below unity with the output loop closed", file=sys.stderr)
-            margin, crossing = min([opened, *closed])
+            margin, crossing = driver_margin(opened, closed)
             print(f"inner_pm_{load}_deg = {margin:.3f}")
-            print(f"inner_crossing_{load}_mhz = {crossing / 1e6:.4f}")
+            if crossing is not None:
+                print(f"inner_crossing_{load}_mhz = {crossing / 1e6:.4f}")
     except MeasureError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

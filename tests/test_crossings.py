@@ -25,7 +25,8 @@ def test_corner_names_carry_every_setting():
 
 def test_rows_follow_includes():
     assert {row["name"] for row in SPECIFICATION} == {
-        "settle", "undershoot_typical", "undershoot_spread", "peak_samples", "undershoot", "undershoot_samples", "light"}
+        "settle", "undershoot_typical", "undershoot_spread", "peak_samples", "undershoot", "undershoot_samples", "light",
+        "settle_hot", "peak_hot"}
 
 
 def test_judged_rows_leave_out_stretch_and_statistic_and_rename_sampled_rows():
@@ -82,6 +83,14 @@ def test_parse_turns_an_unmeasured_row_into_an_error():
 def test_parse_fails_on_a_garbled_row(line):
     with pytest.raises(ValueError):
         crossings.parse(line, STEP_CORNER)
+
+
+def test_parse_passes_over_rows_it_does_not_judge():
+    line = "row settle_hot, met on the schematic: 150 ns (at most 200) at ss_3v0_100c_high_1v6 temp=100"
+    verdicts = crossings.parse(STEP + line + "\n", STEP_CORNER, {"settle", "undershoot"})
+    assert set(verdicts) == {"settle", "undershoot"}
+    with pytest.raises(ValueError):
+        crossings.parse(STEP + line + "\n", STEP_CORNER)
 
 
 def test_parse_fails_on_a_verdict_from_another_corner():

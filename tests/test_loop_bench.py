@@ -156,3 +156,27 @@ def test_band_pass_worst_crossing_in_either_order(rising, falling):
 
 def test_band_pass_below_unity_has_no_crossing():
     assert stability.band_margins(FREQUENCY, band_pass(0.5, 1e6, 1e8)(FREQUENCY)) == []
+
+
+def test_open_ratio_below_unity_at_low_frequency_uses_its_crossings():
+    loop = band_loop(35, 70)
+    assert [round(m) for m, _ in loop_bench.open_margins(FREQUENCY, loop)] == [35, 70]
+
+
+def test_open_ratio_above_unity_uses_the_low_pass_margin():
+    loop = 10.0 / (1 + 1j * FREQUENCY / 1e6) / (1 + 1j * FREQUENCY / 1e7)
+    margin, crossing = loop_bench.open_margins(FREQUENCY, loop)[0]
+    assert margin == pytest.approx(59.28, abs=0.3)
+    assert crossing == pytest.approx(7.815e6, rel=0.02)
+
+
+def test_driver_ratio_below_unity_everywhere_has_no_crossing():
+    weak = band_pass(0.5, 1e6, 1e8)(FREQUENCY)
+    opened = loop_bench.open_margins(FREQUENCY, weak)
+    closed = stability.band_margins(FREQUENCY, weak)
+    assert loop_bench.driver_margin(opened, closed) == (180.0, None)
+
+
+@pytest.mark.parametrize("first, second", [((40.0, 1e8), (70.0, 2e6)), ((70.0, 2e6), (40.0, 1e8))])
+def test_driver_margin_takes_the_worst_of_both_runs_in_either_order(first, second):
+    assert loop_bench.driver_margin([first], [second]) == (40.0, 1e8)

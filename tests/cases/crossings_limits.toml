@@ -30,3 +30,22 @@ unit = "V"
 samples = 10
 corners = ["tt"]
 reason = "only typical"
+
+[[spec]]
+name = "settle_hot"
+figure = "load_step.settle_ns"
+max = 200
+unit = "ns"
+at = {temp = 100}
+corners = ["tt"]
+reason = "a crossing kept as a row"
+
+[[spec]]
+name = "peak_hot"
+figure = "load_step.peak_v"
+max = 1.9
+unit = "V"
+samples = 10
+at = {temp = 100}
+corners = ["tt"]
+reason = "a sampled crossing kept as a row"
