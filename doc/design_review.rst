@@ -122,3 +122,78 @@ The landed circuit was read as netlists, benches and waveforms, and run at corne
      - medium
      - The undershoot no longer raises the wake boost (case 13). After the dip, node ``a`` had sat where the 12 uA control sink, partly in triode, balanced the Miller current, so the control current was raised to 16 uA (with the replica at 2 uA to keep the density). The step settles in 160 ns at ss, 3.0 V, 100 C and 165 ns at sf, 3.0 V, 0 C.
      - Row ``step_settle_ss_hot`` (slow_cold at 100 C) and the locked ``step_settle`` row at the ``sf_cold`` corner
+   * - 17
+     - The shutdown figure was a tail, not the leakage. ``ib_core`` and ``ib_shift`` floated while disabled, so the core mirrors kept conducting for microseconds, and the bench read 137 nA 5 us after the disable against about 3 nA settled.
+     - medium
+     - ``XN15`` and ``XN16`` park both lines, and the comparator tails and loads are held at ``vin``. The bench runs to 30 us and reads twice, about 15 and 25 us after the disable. At 100 C it reads 3.24 nA at tt, 1.64 nA at slow_cold and 7.70 nA at fast_hot.
+     - ``shutdown`` row, and project rows ``shutdown_settled`` (ratio of the two readings) and ``shutdown_all``
+   * - 18
+     - The quiescent figure omitted the ``vccd`` and ``vset`` currents, the shutdown figure omitted ``vccd``, and the disabled ``vset`` current had no row.
+     - low
+     - Every supply pin is metered in both benches. Quiescent is 195.7 uA at tt with all three pins.
+     - ``quiescent`` row, project rows ``shutdown_vset`` (10 nA either way) and ``shutdown_all``
+   * - 19
+     - Junction areas of multi-finger devices used the single-finger formula, and several size comments disagreed with the kit's models.
+     - low
+     - Every multi-finger device uses the kit's multi-finger formulas, checked by a script over every cell. ``XR1`` (75.9 kohm), ``XMso`` (1.02 kohm) and ``XMss`` (4.15 kohm) carry comments from an operating point at tt.
+     - Rereading the netlists, done in full for the junction areas and for the three named comments
+
+Review of the new driver
+------------------------
+
+The damped driver, the 16 uA control current and the 1 um pull-up were reviewed by reading the netlists and the kit's model cards, with small hand-written decks to check each suspicion. The driver had already been simulated in exploration before this review, so it was not a review before simulation. The figures are nominal schematic figures unless a sample is named, and the samples of the hand-written decks are not those of the sign-off, because the draws follow the order of the devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The first crossing run was simulated before the control current, the pull-up and the wake latch changed, so its table no longer described the netlists.
+     - high
+     - The crossings were run again on the netlists named in the corner crossings document.
+     - ``make crossings``
+   * - 21
+     - The light-load margin falls below 45 deg at 100 C with low resistors and capacitors: 34.1 deg at fs, 3.6 V, 36.2 deg at fs, 3.0 V, and 38.7 to 40.6 deg at tt, ss and ff. The control current climbs to 21 to 28 uA there, so gm_ctl/Cm comes as fast as the output pole at 0.1 mA. At fast_hot, 7 of 10 mismatch samples gave 35.6 to 45.0 deg, because the margin follows the shunt's idle current. With ``XMsa`` at 12 and 8 uA the tt crossing gave 43.3 and 49.0 deg.
+     - high
+     - Not fixed. A control sink that does not climb with temperature and low resistors, or a fixed bleed at the output with the shunt's idle current cut, within the quiescent budget.
+     - ``pm_light_mismatch`` at fast_hot, and the crossing table (both open)
+   * - 22
+     - At 0.1 mA, 100 C and low passives, ``x`` sits at 0.15 to 0.19 V, so ``XMsx`` is in triode and carries 38 to 84 uA over the crossings. The driver loop's ratio then stays below unity, and the bench stopped with an error at eight crossings.
+     - high
+     - The bench now reads a ratio that never reaches unity as 180 deg with a note, because it cannot encircle -1. The headroom of ``XMsx`` is not fixed, and no row checks it yet.
+     - ``inner_pm_light`` at the crossings (met as read), headroom open
+   * - 23
+     - At sf, 3.0 V, 100 C with low passives, one of 30 samples gave 1.7443 V at 5 mA and 5.54 uA from ``vset``. The replica and control sinks come from different bias units, one 1/2 um device for ``ib_shift`` against four for ``ib_core``.
+     - high
+     - Not fixed. Both sinks from one mirror with larger, common-centroid units.
+     - ``vout_low_sf`` runs with high passives only, so the case is open
+   * - 24
+     - At sf, 3.6 V, 0 C with high passives, the 5 mA margin is 47.4 deg nominal, and 3 of 10 samples fall below 45 deg (41.7 deg lowest). The gain-stage mirror ratio spreads from 4.07 to 5.68 because ``XMp1`` is 1 um2.
+     - medium
+     - Not fixed. ``XMp1`` and ``XMp2`` larger at the same W/L.
+     - Open
+   * - 25
+     - Quiescent current with mismatch spreads from 163 to 221 uA at tt, tracking ``ib_core``, whose 1 um2 bias units spread it from 2.97 to 5.15 uA. One sample held the shunt on.
+     - medium
+     - The sense mirror was lengthened (design notes), which removed the sample with the shunt held on. The bias units are not enlarged yet, because the first try broke the bias start-up.
+     - ``quiescent_mismatch`` (open)
+   * - 26
+     - A step between 0.1 and 5 mA is never benched. At fs, 3.0 V, 100 C with low passives, the release to 0.1 mA peaks at 1.923 V and rings down to 1.690 V about 280 ns later.
+     - medium
+     - As for cases 21 and 22.
+     - Open, no bench yet
+   * - 27
+     - At sf, 3.0 V, 0 C and 5 mA, the floor of ``gp`` is set by ``e`` reaching zero, with ``XMsa`` 63 to 83 mV from triode. The output gives way near 7 to 8 mA, so the 4.9 mA test load leaves little room for tile current during the production test.
+     - low
+     - The floor is described in the loop description. The tile load during the test is limited to the 0.1 mA floor of the tile.
+     - Open, no row
+   * - 28
+     - The n-wells of ``XMf1`` (tied to ``gp``) and ``XMc`` (tied to ``vsense``) add junction capacitance and leakage that the schematic leaves out.
+     - low
+     - None needed. The extraction supplies them.
+     - Rows judged on the extracted core
