@@ -190,7 +190,7 @@ The damped driver, the 16 uA control current and the 1 um pull-up were reviewed 
    * - 27
      - At sf, 3.0 V, 0 C and 5 mA, the floor of ``gp`` is set by ``e`` reaching zero, with ``XMsa`` 63 to 83 mV from triode. The output gives way near 7 to 8 mA, so the 4.9 mA test load leaves little room for tile current during the production test.
      - low
-     - The floor is described in the loop description. The tile load during the test is limited to the 0.1 mA floor of the tile.
+     - Not fixed. The loop description now names both floors. The tile current that the production test allows beside the test load is not stated yet.
      - Open, no row
    * - 28
      - The n-wells of ``XMf1`` (tied to ``gp``) and ``XMc`` (tied to ``vsense``) add junction capacitance and leakage that the schematic leaves out.

@@ -6,7 +6,7 @@ The `fvf_core` cell holds the regulation loop. The pass device `XMpass` is a 360
 
 The gain stage is a degenerated native NMOS (`XMn1` with 29 kohm in its source) feeding a PMOS mirror of gain four into a 22.5 kohm res_high_po load at node `e`. The native device keeps `a` inside the headroom of the control device. The stage is non-inverting, with a gain near 3 from `a` to `e`, and the 22.5 kohm load keeps the pole at `e` near 250 MHz.
 
-A PMOS flipped voltage follower drives `gp`. `XMf1` (42/0.5 um in three fingers) follows `e`, `XMsx` sinks 52 uA from its drain `x`, and `XMf2` (2/1 um) supplies `gp` from `vin`. The follower holds `gp` one source-gate voltage above `e` with a low output impedance, and `XMf2` can pull `gp` up far harder than its idle current. The follower is wide so that its source-gate voltage stays small at sf and 0 C, where `gp` must reach its lowest level for 5 mA at 3.0 V. Once the follower enters triode, `x` follows `gp`, so `gp` cannot fall below `vin` less the source-gate voltage that `XMf2` needs for 52 uA. `XMf2` is 1 um long to keep that floor well under the 5 mA level with mismatch. A 12 kohm resistor and a 1.5 pF MIM capacitor in series (`XRz`, `XCz`) from `x` to `vin` damp the driver loop, as described below.
+A PMOS flipped voltage follower drives `gp`. `XMf1` (42/0.5 um in three fingers) follows `e`, `XMsx` sinks 52 uA from its drain `x`, and `XMf2` (2/1 um) supplies `gp` from `vin`. The follower holds `gp` one source-gate voltage above `e` with a low output impedance, and `XMf2` can pull `gp` up far harder than its idle current. The follower is wide so that its source-gate voltage stays small at sf and 0 C, where `gp` must reach its lowest level for 5 mA at 3.0 V. Once the follower enters triode, `x` follows `gp`, so `gp` cannot fall below `vin` less the source-gate voltage that `XMf2` needs for 52 uA. `XMf2` is 1 um long to keep that floor well under the 5 mA level with mismatch. Below that, `gp` cannot fall below one follower source-gate voltage above `e` at zero, which sets the floor at sf, 3.0 V and 0 C. There the output gives way between 7 and 8 mA, so about 2 mA of tile current is left beside the 4.9 mA test load at most. A 12 kohm resistor and a 1.5 pF MIM capacitor in series (`XRz`, `XCz`) from `x` to `vin` damp the driver loop, as described below.
 
 Every current comes from the 4 uA that enters `ib_core` through the diode `XMnb`.
 
