@@ -1,0 +1,543 @@
+# Follower loop core layout
+
+# Every MOS terminal drops on metal2 to a metal1 track in the channel below its
+# row. A net that leaves its channel climbs to its own metal3 spine on the left,
+# and the MIM plates reach their spines on metal4. Units are um.
+
+load fvf_core
+box values 0 0 0 0
+
+# Paint and vias
+proc grid {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+proc setbox {x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via1 {x y} {
+    setbox [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    setbox [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    setbox [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    sky130::via3_draw
+}
+
+# Place a generated device by its origin
+proc place {name device x y params {angle 0}} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name {*}$params
+    select cell $name
+    set definition [instance list celldef $name]
+    delete
+    # Name each definition after its instance, because the generator's
+    # hashed names can collide and hand a later device an earlier drawing
+    cellname rename $definition ${definition}_$name
+    set definition ${definition}_$name
+    if {$angle == 0} {
+        getcell $definition child 0 0 parent [grid $x]um [grid $y]um
+    } else {
+        getcell $definition $angle child 0 0 parent [grid $x]um [grid $y]um
+    }
+    identify $name
+}
+
+# Record the geometry that the generator draws
+proc mos {name device x y w l nf {params {}}} {
+    global dev channel
+    set wf [expr {double($w) / $nf}]
+    set gtp [expr {[string match *pfet* $device] ? 0.32 : 0.275}]
+    set pitch [expr {$l + 0.29}]
+    dict set dev $name x $x
+    dict set dev $name y $y
+    dict set dev $name nf $nf
+    dict set dev $name l $l
+    dict set dev $name pitch $pitch
+    dict set dev $name gy [expr {$wf / 2.0 + $gtp}]
+    dict set dev $name rx [expr {($nf * $pitch + 1.34) / 2.0}]
+    dict set dev $name ry [expr {($wf + 2 * ($gtp + 0.165) + 1.05) / 2.0}]
+    dict set dev $name channel $channel
+    dict set dev $name bar 0
+    place $name $device $x $y [concat -spice w $w l $l nf $nf guard 1 $params]
+}
+
+proc ring_rx {device w l nf} {
+    return [expr {($nf * ($l + 0.29) + 1.34) / 2.0}]
+}
+
+proc ring_ry {device w l nf} {
+    set gtp [expr {[string match *pfet* $device] ? 0.32 : 0.275}]
+    return [expr {(double($w) / $nf + 2 * ($gtp + 0.165) + 1.05) / 2.0}]
+}
+
+# Channels of metal1 tracks, one net each
+set wide {vss vin vout}
+set ycursor 0.0
+set tracks {}
+
+proc channel {name nets} {
+    global ycursor tracks wide channel
+    set channel $name
+    set y [expr {$ycursor + 0.4}]
+    foreach net $nets {
+        set half [expr {[lsearch $wide $net] >= 0 ? 0.4 : 0.15}]
+        set y [expr {$y + $half}]
+        dict set tracks $name $net y $y
+        dict set tracks $name $net half $half
+        dict set tracks $name $net xs {}
+        set y [expr {$y + $half + 0.3}]
+    }
+    set ycursor [expr {$y + 0.3}]
+}
+
+proc track_y {name net} {
+    global tracks
+    return [dict get $tracks $name $net y]
+}
+
+proc junction {name net x} {
+    global tracks
+    set y [track_y $name $net]
+    foreach other [dict get $tracks $name $net xs] {
+        if {abs($other - $x) < 0.7} {
+            rect m2 [expr {min($x, $other)}] [expr {$y - 0.18}] [expr {max($x, $other)}] [expr {$y + 0.18}]
+        }
+    }
+    dict with tracks $name $net {lappend xs $x}
+}
+
+# Drop a terminal at (x, y) to its track
+proc drop {name net x y} {
+    set yt [track_y $name $net]
+    via1 $x $y
+    rect m2 [expr {$x - 0.1}] $yt [expr {$x + 0.1}] $y
+    via1 $x $yt
+    junction $name $net $x
+}
+
+proc column {name k} {
+    global dev
+    set d [dict get $dev $name]
+    return [expr {[dict get $d x] + ($k - [dict get $d nf] / 2.0) * [dict get $d pitch]}]
+}
+
+proc sd {name k net} {
+    global dev
+    drop [dict get $dev $name channel] $net [column $name $k] [dict get $dev $name y]
+}
+
+proc gate {name net {k 0}} {
+    global dev
+    set d [dict get $dev $name]
+    set yg [expr {[dict get $d y] - [dict get $d gy]}]
+    set half [expr {([dict get $d l] - 0.04) / 2.0}]
+    set pitch [dict get $d pitch]
+    if {![dict get $d bar] && [dict get $d nf] > 1} {
+        rect m1 [expr {[column $name 0] + $pitch / 2.0 - $half}] [expr {$yg - 0.115}] \
+            [expr {[column $name [dict get $d nf]] - $pitch / 2.0 + $half}] [expr {$yg + 0.115}]
+        dict set dev $name bar 1
+    }
+    drop [dict get $d channel] $net [expr {[column $name $k] + $pitch / 2.0}] $yg
+}
+
+proc bulk {name net} {
+    global dev
+    set d [dict get $dev $name]
+    drop [dict get $d channel] $net [expr {[dict get $d x] - [dict get $d rx]}] \
+        [expr {[dict get $d y] - [dict get $d ry] + 0.35}]
+}
+
+# Drain on even columns, source on odd ones
+proc fingers {name drain source} {
+    global dev
+    for {set k 0} {$k <= [dict get $dev $name nf]} {incr k} {
+        sd $name $k [expr {$k % 2 ? $source : $drain}]
+    }
+}
+
+# Place a row left to right; gap "share" puts two rings on one side
+proc row {x0 items} {
+    global ycursor
+    set top 0
+    foreach item $items {
+        lassign $item name device w l nf
+        set top [expr {max($top, [ring_ry $device $w $l $nf])}]
+    }
+    set y [expr {$ycursor + 0.6 + $top}]
+    set x $x0
+    set first 1
+    foreach item $items {
+        lassign $item name device w l nf gap
+        set rx [ring_rx $device $w $l $nf]
+        set x [expr {$x + $rx}]
+        mos $name $device $x $y $w $l $nf [list viagl [expr {$first ? 100 : 0}]]
+        set x [expr {$x + $rx}]
+        if {$gap eq "share"} {
+            set first 0
+        } else {
+            set x [expr {$x + $gap}]
+            set first 1
+        }
+    }
+    set ycursor [expr {$y + $top + 0.6}]
+    return $x
+}
+
+# Spines on metal3, left of the devices
+set spines {}
+set spine_x 1.0
+foreach net {vss vin en_vb en_v ready wake ib_core vctrl readyb wakeb wd wk2 wc2 cd mi s m2
+             sg db pb sd se m1 xz vsense e a x gp vout} {
+    set half [expr {[lsearch $wide $net] >= 0 ? 0.8 : 0.2}]
+    set spine_x [expr {$spine_x + $half}]
+    dict set spines $net x $spine_x
+    dict set spines $net half $half
+    dict set spines $net ys {}
+    set spine_x [expr {$spine_x + $half + 0.4}]
+}
+set x0 [expr {$spine_x + 2.0}]
+
+proc spine_x {net} {
+    global spines
+    return [dict get $spines $net x]
+}
+
+proc spine_reach {net y} {
+    global spines
+    dict with spines $net {lappend ys $y}
+}
+
+# Link a metal4 wire at height y from the spine to x
+proc link4 {net x y {half 0.25}} {
+    set xs [spine_x $net]
+    via3 $xs $y
+    rect m4 $xs [expr {$y - $half}] $x [expr {$y + $half}]
+    spine_reach $net $y
+}
+
+set nmos sky130_fd_pr__nfet_g5v0d10v5
+set pmos sky130_fd_pr__pfet_g5v0d10v5
+set nvt sky130_fd_pr__nfet_05v0_nvt
+
+# Bias mirrors on ib_core
+channel c1 {vss ib_core x a wk2 s pb wc2 wd}
+set ybase 0.0
+row $x0 [list \
+    [list XMsx $nmos 52 2 13 0.8] [list XMsa $nmos 12 2 3 0.8] \
+    [list XMnb $nmos 4 2 1 0.8] [list XMwk $nmos 20 2 5 1.5] \
+    [list XMso $nmos 23 2 5 1.5] [list XMsb $nmos 2 2 1 1.5] \
+    [list XMwc $nmos 3 2 1 1.5] [list XMwdn $nmos 0.5 2 1 1.5]]
+fingers XMsx x vss
+fingers XMsa a vss
+fingers XMnb ib_core vss
+fingers XMwk wk2 vss
+fingers XMso s vss
+fingers XMsb pb vss
+fingers XMwc wc2 vss
+fingers XMwdn wd vss
+foreach name {XMsx XMsa XMnb XMwk XMso XMsb XMwc XMwdn} {
+    gate $name ib_core
+}
+foreach name {XMsx XMsa XMnb XMwk XMso XMsb XMwc XMwdn} {
+    bulk $name vss
+}
+
+# Release shunt and its sense
+channel c2 {vss vout m2 sg db s mi readyb wd cd}
+row $x0 [list \
+    [list XMsga $nmos 4 1 1 0.8] [list XMdb $nmos 4 1 1 0.8] [list XMsgb $nmos 4 1 1 1.5] \
+    [list XMsh $nmos 50 0.5 10 1.5] [list XMds $nmos 0.5 0.5 1 1.5] \
+    [list XMni $nmos 0.42 1 1 1.5] [list XMoff5 $nmos 1 0.5 1 1.5] \
+    [list XMoff6 $nmos 2 0.5 1 1.5] [list XMcl $nvt 2 1 1 1.5]]
+fingers XMsga m2 vss
+fingers XMsgb m2 vss
+fingers XMdb db vss
+fingers XMsh vout vss
+fingers XMds s vss
+fingers XMni mi vss
+fingers XMoff5 s vss
+fingers XMoff6 s vss
+fingers XMcl cd s
+gate XMsga sg
+gate XMsgb sg
+gate XMdb db
+gate XMsh s
+gate XMsh s 5
+gate XMds s
+gate XMni s
+gate XMoff5 readyb
+gate XMoff6 wd
+gate XMcl db
+foreach name {XMsga XMdb XMsgb XMsh XMds XMni XMoff5 XMoff6 XMcl} {
+    bulk $name vss
+}
+
+# Gain stage input, wake boost and switches
+channel c3 {vss a wake wk1 ready wk2 vctrl wc1 wc2 se en_v wakeb readyb vsense m1 sd}
+row $x0 [list \
+    [list XMwk1 $nmos 10 0.5 2 0.8] [list XMwk2 $nmos 10 0.5 2 1.5] \
+    [list XMwc1 $nmos 2 0.5 1 0.8] [list XMwc2 $nmos 2 0.5 1 1.5] \
+    [list XMnen $nmos 4 0.5 1 1.5] \
+    [list XMiwn $nmos 0.5 0.5 1 0.8] [list XMin $nmos 0.5 0.5 1 1.5] \
+    [list XMoff4 $nmos 2 0.5 1 1.5] [list XMn1 $nvt 2.5 1 1 1.5]]
+fingers XMwk1 a wk1
+fingers XMwk2 wk1 wk2
+fingers XMwc1 vctrl wc1
+fingers XMwc2 wc1 wc2
+fingers XMnen se vss
+fingers XMiwn wakeb vss
+fingers XMin readyb vss
+fingers XMoff4 a vsense
+fingers XMn1 m1 sd
+gate XMwk1 wake
+gate XMwk2 ready
+gate XMwc1 wake
+gate XMwc2 ready
+gate XMnen en_v
+gate XMiwn wake
+gate XMin ready
+gate XMoff4 readyb
+gate XMn1 a
+foreach name {XMwk1 XMwk2 XMwc1 XMwc2 XMnen XMiwn XMin XMoff4 XMn1} {
+    bulk $name vss
+}
+
+# Mirrors, inverters and off switches on vin
+channel c4 {vin e m1 pb db mi a s m2 ready wake wakeb readyb wd cd x gp en_v}
+row $x0 [list \
+    [list XMp2a $pmos 4 0.5 2 share] [list XMp1 $pmos 2 0.5 1 share] [list XMp2b $pmos 4 0.5 2 0.6] \
+    [list XMpb $pmos 2 1 1 share] [list XMpg $pmos 2 1 1 0.6] \
+    [list XMpi1 $pmos 2 1 1 share] [list XMpi2 $pmos 2 1 1 0.6] \
+    [list XMp5a $pmos 2 0.5 2 share] [list XMp4 $pmos 1 0.5 1 share] [list XMp5b $pmos 2 0.5 2 0.6] \
+    [list XMoff9 $pmos 1 0.5 1 share] [list XMoff8 $pmos 1 0.5 1 share] \
+    [list XMoff7 $pmos 1 0.5 1 share] [list XMiwp $pmos 1 0.5 1 share] \
+    [list XMip $pmos 1 0.5 1 share] [list XMwdp $pmos 1 0.5 1 0.6] \
+    [list XMcs $pmos 2 0.5 1 share] [list XMoff3 $pmos 2 0.5 1 share] [list XMf2 $pmos 2 0.5 1 0.6] \
+    [list XMoff1 $pmos 4 0.5 1 share] [list XMoff2 $pmos 4 0.5 1 0.6]]
+fingers XMp2a e vin
+fingers XMp1 m1 vin
+fingers XMp2b e vin
+fingers XMpb pb vin
+fingers XMpg db vin
+fingers XMpi1 mi vin
+fingers XMpi2 a vin
+fingers XMp5a s vin
+fingers XMp4 m2 vin
+fingers XMp5b s vin
+fingers XMoff9 m1 vin
+fingers XMoff8 m2 vin
+fingers XMoff7 pb vin
+fingers XMiwp wakeb vin
+fingers XMip readyb vin
+fingers XMwdp wd vin
+fingers XMcs cd vin
+fingers XMoff3 x vin
+fingers XMf2 gp vin
+fingers XMoff1 gp vin
+fingers XMoff2 gp vin
+foreach {name net} {XMp2a m1 XMp1 m1 XMp2b m1 XMpb pb XMpg pb XMpi1 mi XMpi2 mi
+                    XMp5a m2 XMp4 m2 XMp5b m2 XMoff9 ready XMoff8 ready XMoff7 ready
+                    XMiwp wake XMip ready XMwdp wakeb XMcs readyb XMoff3 ready XMf2 x
+                    XMoff1 en_v XMoff2 ready} {
+    gate $name $net
+}
+foreach name {XMp2a XMpb XMpi1 XMp5a XMoff9 XMcs XMoff1} {
+    bulk $name vin
+}
+
+# Pass device, driver follower and the resistors
+channel c5 {vss gp x e sd se xz db sg}
+set pass_rx [ring_rx $pmos 360 0.5 24]
+set pass_ry [ring_ry $pmos 360 0.5 24]
+set xp [expr {$x0 + $pass_rx + 2.5}]
+set yp [expr {$ycursor + 0.6 + $pass_ry + 2.2}]
+mos XMpass $pmos $xp $yp 360 0.5 24 {viagl 100}
+
+# Strap the pass sources to vin and drains to vout, both halves on metal2 and metal3
+set plate 7.0
+rect m2 [expr {$xp - $pass_rx - 0.25}] [expr {$yp + 0.55}] [expr {[column XMpass 24] + 0.25}] [expr {$yp + $plate}]
+rect m2 [expr {[column XMpass 0] - 0.25}] [expr {$yp - $plate}] [expr {[column XMpass 24] + 0.25}] [expr {$yp - 0.55}]
+for {set k 0} {$k <= 24} {incr k} {
+    set x [column XMpass $k]
+    set side [expr {$k % 2 ? 1 : -1}]
+    for {set step 0} {$step < 6} {incr step} {
+        via1 $x [expr {$yp + $side * (1.0 + $step * 1.1)}]
+    }
+}
+for {set step 0} {$step < 6} {incr step} {
+    via1 [expr {$xp - $pass_rx}] [expr {$yp + 1.0 + $step * 1.1}]
+}
+for {set k 0} {$k < 24} {incr k} {
+    set x [expr {[column XMpass $k] + 0.395}]
+    foreach side {1 -1} {
+        for {set step 0} {$step < 5} {incr step} {
+            via2 $x [expr {$yp + $side * (1.3 + $step * 1.2)}]
+        }
+    }
+}
+rect m3 [expr {$xp - $pass_rx}] [expr {$yp + 0.55}] [expr {[column XMpass 24] + 0.25}] [expr {$yp + $plate}]
+rect m3 [spine_x vout] [expr {$yp - $plate}] [expr {[column XMpass 24] + 0.25}] [expr {$yp - 0.55}]
+spine_reach vout [expr {$yp - $plate / 2.0}]
+for {set k 0} {$k < 24} {incr k 2} {
+    for {set step 0} {$step < 4} {incr step} {
+        via3 [expr {[column XMpass $k] + 0.79}] [expr {$yp + 1.6 + $step * 1.5}]
+    }
+}
+rect m4 [expr {$xp - $pass_rx}] [expr {$yp + 1.0}] [expr {[column XMpass 24]}] [expr {$yp + 6.6}]
+link4 vin [expr {$xp - $pass_rx}] [expr {$yp + 3.8}] 2.8
+
+# Gate the pass device from three points along its bar
+foreach k {0 12 23} {
+    gate XMpass gp $k
+}
+
+# Guard the pass device with a substrate ring outside its well ring
+proc tap_ring {x y width height} {
+    setbox $x $y $x $y
+    tech unlock *
+    sky130::guard_ring $width $height [dict merge $sky130::ruleset \
+        [dict create plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub viagl 100]]
+    tech revert
+}
+set ring_w [expr {2 * $pass_rx + 4.0}]
+set ring_h [expr {2 * $pass_ry + 4.0}]
+#tap_ring $xp $yp $ring_w $ring_h
+drop c5 vss [expr {$xp - $ring_w / 2.0}] [expr {$yp - $ring_h / 2.0 + 0.35}]
+
+# Driver follower in its own well on gp
+set xf [expr {$xp + $ring_w / 2.0 + 2.5 + [ring_rx $pmos 42 0.5 3]}]
+mos XMf1 $pmos $xf $yp 42 0.5 3 {viagl 100}
+fingers XMf1 x gp
+gate XMf1 e
+bulk XMf1 gp
+
+# Resistors across the row, terminals staggered so that their drops clear each other
+set xb [expr {$xf + [ring_rx $pmos 42 0.5 3] + 2.5 + 19.5}]
+set yb [expr {$yp - $pass_ry + 4.0}]
+set resistors {XRhp 28.5 1.5 3.0 db sg XRs 28 0 1.0 sd se XRe 21.7 0 -1.0 e vss XRz 11.5 0 -3.0 x xz}
+foreach {name l shift dy left right} $resistors {
+    set x [expr {$xb + $shift}]
+    set y [expr {$yb + $dy}]
+    place $name sky130_fd_pr__res_high_po_0p35 $x $y [list -spice w 0.35 l $l guard 0] 90
+    set end [expr {$l / 2.0 + 1.0}]
+    drop c5 $left [expr {$x - $end}] $y
+    drop c5 $right [expr {$x + $end}] $y
+}
+tap_ring $xb $yb 38.0 10.0
+drop c5 vss [expr {$xb - 19.0}] [expr {$yb - 5.0 + 0.35}]
+set ycursor [expr {$yp + $ring_h / 2.0 + 1.0}]
+
+# Control device in two rows of sixteen fingers
+foreach {name chan} {XMca c6 XMcb c7} {
+    channel $chan {vsense a vctrl}
+    row $x0 [list [list $name $pmos 20 3 16 0]]
+    fingers $name a vsense
+    foreach k {0 8 15} {
+        gate $name vctrl $k
+    }
+    bulk $name vsense
+}
+
+# Join each channel track to its spine
+dict for {name nets} $tracks {
+    dict for {net info} $nets {
+        set xs [dict get $info xs]
+        if {[llength $xs] == 0} {
+            continue
+        }
+        set y [dict get $info y]
+        set half [dict get $info half]
+        if {[dict exists $spines $net]} {
+            set xs_spine [spine_x $net]
+            via1 $xs_spine $y
+            via2 $xs_spine $y
+            lappend xs $xs_spine
+            spine_reach $net $y
+        }
+        set xs [lsort -real $xs]
+        rect m1 [expr {[lindex $xs 0] - 0.2}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.2}] [expr {$y + $half}]
+    }
+}
+
+# Miller capacitor, three plates over the bias rows
+proc mim {name x y size} {
+    place $name sky130_fd_pr__cap_mim_m3_1 $x $y [list w $size l $size]
+}
+
+set size 29
+set ya [expr {$size / 2.0 + 1.5}]
+set xa [expr {$x0 + $size / 2.0 + 3.0}]
+set pitch [expr {$size + 2.6}]
+foreach {index name} {0 XCm1 1 XCm2 2 XCm3} {
+    set x [expr {$xa + $index * $pitch}]
+    mim $name $x $ya $size
+    rect m4 [expr {$x - $size / 2.0}] [expr {$ya + $size / 2.0 - 0.5}] [expr {$x + $size / 2.0 - 1.5}] [expr {$ya + $size / 2.0 + 1.15}]
+}
+set half [expr {$size / 2.0 + 0.93}]
+rect m3 [expr {$xa - $half}] [expr {$ya - $half}] [expr {$xa + 2 * $pitch + $half}] [expr {$ya + $half}]
+rect m3 [expr {$xa - $half - 2.0}] [expr {$ya - $half}] [expr {$xa - $half}] [expr {$ya - $half + 3.0}]
+link4 a [expr {$xa + 2 * $pitch}] [expr {$ya + $size / 2.0 + 0.8}] 0.35
+via3 [expr {$xa - $half - 1.0}] [expr {$ya - $half + 1.5}]
+link4 vsense [expr {$xa - $half - 1.0}] [expr {$ya - $half + 1.5}]
+
+# Shunt sense capacitor and driver capacitor above them
+set yc [expr {$ya + $size / 2.0 + 2.0 + 27 / 2.0 + 1.0}]
+set xcc [expr {$x0 + 8.0 + 3.0}]
+mim XCc $xcc $yc 16
+link4 vsense [expr {$xcc - 8.0 + 0.5}] [expr {$yc + 3.0}]
+rect m3 [expr {$xcc - 8.93 - 2.0}] [expr {$yc - 7.0}] [expr {$xcc - 8.93 + 0.2}] [expr {$yc - 5.0}]
+via3 [expr {$xcc - 8.93 - 1.0}] [expr {$yc - 6.0}]
+link4 sg [expr {$xcc - 8.93 - 1.0}] [expr {$yc - 6.0}]
+
+set xz [expr {$xcc + 8.93 + 3.0 + 14.43}]
+mim XCz $xz $yc 27
+rect m4 [expr {$xz - 13.5}] [expr {$yc + 13.5 - 0.5}] [expr {$xz + 12.0}] [expr {$yc + 14.6}]
+link4 xz [expr {$xz}] [expr {$yc + 14.1}]
+rect m3 [expr {$xz - 14.43 - 2.0}] [expr {$yc - 13.7}] [expr {$xz - 14.43 + 0.2}] [expr {$yc - 11.0}]
+via3 [expr {$xz - 14.43 - 1.0}] [expr {$yc - 12.5}]
+link4 vin [expr {$xz - 14.43 - 1.0}] [expr {$yc - 12.5}]
+
+# Draw the spines
+dict for {net info} $spines {
+    set ys [lsort -real [dict get $info ys]]
+    set x [dict get $info x]
+    set half [dict get $info half]
+    if {[llength $ys] == 0} {
+        set ys [list $ycursor]
+    }
+    set top [expr {max([lindex $ys end], $ycursor)}]
+    rect m3 [expr {$x - $half}] [expr {[lindex $ys 0] - 0.4}] [expr {$x + $half}] [expr {$top + 1.0}]
+    dict set spines $net top [expr {$top + 1.0}]
+}
+
+# Label the ports and the probed inner nodes on their spines
+set index 0
+foreach net {vin vss vout vsense vctrl ib_core ready en_v en_vb wake e x gp} {
+    set x [spine_x $net]
+    set y [expr {[dict get $spines $net top] - 0.3}]
+    setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $net c metal3
+    if {$index < 10} {
+        port make
+    }
+    incr index
+}
+
+# Save the cell and write the stream
+select top cell
+writeall force
+gds write fvf_core.gds
+quit -noprompt
