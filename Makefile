@@ -4,11 +4,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ldo.toml
 
-.PHONY: all deps rtl test unit signoff typical pending clean
+.PHONY: all deps rtl layout gds plot test unit signoff typical pending clean
 
 all: rtl
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -20,7 +21,7 @@ pending:
 	@echo "Open items in signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(none)"
 
-signoff: rtl pending
+signoff: rtl layout pending
 	$(SIGNOFF) run $(CONFIG)
 
 test: deps unit signoff

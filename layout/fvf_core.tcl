@@ -411,10 +411,14 @@ proc tap_ring {x y width height} {
     sky130::guard_ring $width $height [dict merge $sky130::ruleset \
         [dict create plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub viagl 100]]
     tech revert
+    # Clear the substrate fill and the fixed outline that the ring leaves in the top cell
+    setbox [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+    erase psub
+    property FIXED_BBOX ""
 }
 set ring_w [expr {2 * $pass_rx + 4.0}]
 set ring_h [expr {2 * $pass_ry + 4.0}]
-#tap_ring $xp $yp $ring_w $ring_h
+tap_ring $xp $yp $ring_w $ring_h
 drop c5 vss [expr {$xp - $ring_w / 2.0}] [expr {$yp - $ring_h / 2.0 + 0.35}]
 
 # Driver follower in its own well on gp

@@ -1,0 +1,29 @@
+# Follower loop core drawing, stream and extracted netlist
+
+LAYOUT_BUILD := build/layout
+MAGIC ?= magic
+KLAYOUT ?= klayout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: gds build/extracted/fvf_core.spice
+
+gds: $(LAYOUT_BUILD)/fvf_core.gds $(LAYOUT_BUILD)/fvf_core_lvs.spice
+
+# Magic writes the cell and its generated devices into its working folder
+$(LAYOUT_BUILD)/fvf_core.gds: layout/fvf_core.tcl
+	@mkdir -p $(LAYOUT_BUILD)
+	rm -f $(LAYOUT_BUILD)/*.mag $@
+	cd $(LAYOUT_BUILD) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/fvf_core.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@, see $(LAYOUT_BUILD)/magic.log"; exit 1; }
+
+# Drop the wire loads, which the extraction replaces with the drawn wires
+$(LAYOUT_BUILD)/fvf_core_lvs.spice: cells/fvf_core.spice
+	@mkdir -p $(LAYOUT_BUILD)
+	grep -v '^Cw_' $< > $@
+
+build/extracted/fvf_core.spice: $(LAYOUT_BUILD)/fvf_core.gds $(LAYOUT_BUILD)/fvf_core_lvs.spice signoff/fvf_core.toml
+	$(SIGNOFF) extract signoff/fvf_core.toml fvf_core
+
+plot: $(LAYOUT_BUILD)/fvf_core.gds
+	$(PYTHON) layout/plot.py
