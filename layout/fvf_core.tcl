@@ -318,25 +318,23 @@ foreach name {XMwk1 XMwk2 XMwc1 XMwc2 XMnen XMiwn XMin XMoff4 XMn1} {
 # Mirrors, inverters and off switches on vin
 channel c4 {vin e m1 pb db mi a s m2 ready wake wakeb readyb wd cd x gp en_v}
 row $x0 [list \
-    [list XMp2a $pmos 4 0.5 2 share] [list XMp1 $pmos 2 0.5 1 share] [list XMp2b $pmos 4 0.5 2 0.6] \
+    [list XMp1 $pmos 2 0.5 1 0.6] [list XMp2 $pmos 8 0.5 1 0.6] \
     [list XMpb $pmos 2 1 1 share] [list XMpg $pmos 2 1 1 0.6] \
     [list XMpi1 $pmos 2 1 1 share] [list XMpi2 $pmos 2 1 1 0.6] \
-    [list XMp5a $pmos 2 0.5 2 share] [list XMp4 $pmos 1 0.5 1 share] [list XMp5b $pmos 2 0.5 2 0.6] \
+    [list XMp4 $pmos 1 0.5 1 0.6] [list XMp5 $pmos 4 0.5 1 0.6] \
     [list XMoff9 $pmos 1 0.5 1 share] [list XMoff8 $pmos 1 0.5 1 share] \
     [list XMoff7 $pmos 1 0.5 1 share] [list XMiwp $pmos 1 0.5 1 share] \
     [list XMip $pmos 1 0.5 1 share] [list XMwdp $pmos 1 0.5 1 0.6] \
     [list XMcs $pmos 2 0.5 1 share] [list XMoff3 $pmos 2 0.5 1 share] [list XMf2 $pmos 2 0.5 1 0.6] \
     [list XMoff1 $pmos 4 0.5 1 share] [list XMoff2 $pmos 4 0.5 1 0.6]]
-fingers XMp2a e vin
 fingers XMp1 m1 vin
-fingers XMp2b e vin
+fingers XMp2 e vin
 fingers XMpb pb vin
 fingers XMpg db vin
 fingers XMpi1 mi vin
 fingers XMpi2 a vin
-fingers XMp5a s vin
 fingers XMp4 m2 vin
-fingers XMp5b s vin
+fingers XMp5 s vin
 fingers XMoff9 m1 vin
 fingers XMoff8 m2 vin
 fingers XMoff7 pb vin
@@ -348,13 +346,13 @@ fingers XMoff3 x vin
 fingers XMf2 gp vin
 fingers XMoff1 gp vin
 fingers XMoff2 gp vin
-foreach {name net} {XMp2a m1 XMp1 m1 XMp2b m1 XMpb pb XMpg pb XMpi1 mi XMpi2 mi
-                    XMp5a m2 XMp4 m2 XMp5b m2 XMoff9 ready XMoff8 ready XMoff7 ready
+foreach {name net} {XMp1 m1 XMp2 m1 XMpb pb XMpg pb XMpi1 mi XMpi2 mi
+                    XMp4 m2 XMp5 m2 XMoff9 ready XMoff8 ready XMoff7 ready
                     XMiwp wake XMip ready XMwdp wakeb XMcs readyb XMoff3 ready XMf2 x
                     XMoff1 en_v XMoff2 ready} {
     gate $name $net
 }
-foreach name {XMp2a XMpb XMpi1 XMp5a XMoff9 XMcs XMoff1} {
+foreach name {XMp1 XMpb XMpi1 XMp4 XMoff9 XMcs XMoff1} {
     bulk $name vin
 }
 
