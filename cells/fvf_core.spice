@@ -4,10 +4,10 @@
 
 * mirror the core bias
 XMnb ib_core ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 4 uA
-XMsa a ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12 uA control current
-XMsx x ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=52 l=2 nf=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ 52 uA, sets the driver bandwidth
+XMsa a ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 12 uA control current
+XMsx x ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=52 l=2 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06 $ 52 uA, sets the driver bandwidth
 XMsb pb ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA sense bias
-XMso s ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=23 l=2 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ 1.4 times the idle sense current
+XMso s ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=23 l=2 nf=5 ad=4.002 as=4.002 pd=29.34 ps=29.34 $ 1.4 times the idle sense current
 
 * pass and control devices
 XMpass vout gp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=360 l=0.5 nf=24 ad=52.2 as=56.55 pd=366.96 ps=397.54 $ 5 mA at 1.55 V source-gate, ss 0 C, 3.0 V
@@ -38,22 +38,22 @@ XMpg db pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 XMdb db db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of Msg
 XRhp db sg vss sky130_fd_pr__res_high_po w=0.35 l=28.5 $ 30 kohm, 15 ns with Cc
 XCc vsense sg sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, ten times the gate of Msg
-XMsg m2 sg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA idle
+XMsg m2 sg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4 uA idle
 XMp4 m2 m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, fast mirror node
 XMp5 s m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 uA idle
 XMcs cd readyb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
 XMcl cd db s vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parks s near 0.54 V at tt, just under the shunt threshold
 XMds s s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one hundredth of Msh
-XMsh vout s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ sinks 2 to 3 mA on a release
+XMsh vout s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ sinks 2 to 3 mA on a release
 XMni mi s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so its leakage at idle stays small
 XMpi1 mi mi vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpi2 a mi vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges Cm while the shunt conducts
 * Cc takes the output, not node a. Node a climbs against the output while Cm recharges, which would hold the shunt on.
 
 * boost during wake
-XMwk1 a wake wk1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ switch
-XMwk2 wk1 ready wk2 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ switch
-XMwk wk2 ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA
+XMwk1 a wake wk1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ switch
+XMwk2 wk1 ready wk2 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ switch
+XMwk wk2 ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 20 uA
 * The boost is held to 20 uA because wake falls about 40 ns after the output enters the window.
 * A faster ramp overshoots by that delay times its slope.
 XMwc1 vctrl wake wc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch

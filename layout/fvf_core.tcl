@@ -286,73 +286,72 @@ foreach name {XMsga XMdb XMsgb XMsh XMds XMni XMoff5 XMoff6 XMcl} {
 }
 
 # Gain stage input, wake boost and switches
-channel c3 {vss a wake wk1 ready wk2 vctrl wc1 wc2 se en_v wakeb readyb vsense m1 sd}
+channel c3 {vss a wake wk1 ready wk2 vctrl wc1 wc2 en_v wakeb readyb vsense se sd m1}
 row $x0 [list \
+    [list XMn1 $nvt 2.5 1 1 1.5] [list XMnen $nmos 4 0.5 1 1.5] \
     [list XMwk1 $nmos 10 0.5 2 0.8] [list XMwk2 $nmos 10 0.5 2 1.5] \
     [list XMwc1 $nmos 2 0.5 1 0.8] [list XMwc2 $nmos 2 0.5 1 1.5] \
-    [list XMnen $nmos 4 0.5 1 1.5] \
     [list XMiwn $nmos 0.5 0.5 1 0.8] [list XMin $nmos 0.5 0.5 1 1.5] \
-    [list XMoff4 $nmos 2 0.5 1 1.5] [list XMn1 $nvt 2.5 1 1 1.5]]
+    [list XMoff4 $nmos 2 0.5 1 1.5]]
+fingers XMn1 m1 sd
+fingers XMnen se vss
 fingers XMwk1 a wk1
 fingers XMwk2 wk1 wk2
 fingers XMwc1 vctrl wc1
 fingers XMwc2 wc1 wc2
-fingers XMnen se vss
 fingers XMiwn wakeb vss
 fingers XMin readyb vss
 fingers XMoff4 a vsense
-fingers XMn1 m1 sd
+gate XMn1 a
+gate XMnen en_v
 gate XMwk1 wake
 gate XMwk2 ready
 gate XMwc1 wake
 gate XMwc2 ready
-gate XMnen en_v
 gate XMiwn wake
 gate XMin ready
 gate XMoff4 readyb
-gate XMn1 a
-foreach name {XMwk1 XMwk2 XMwc1 XMwc2 XMnen XMiwn XMin XMoff4 XMn1} {
+foreach name {XMn1 XMnen XMwk1 XMwk2 XMwc1 XMwc2 XMiwn XMin XMoff4} {
     bulk $name vss
 }
 
 # Mirrors, inverters and off switches on vin
-channel c4 {vin e m1 pb db mi a s m2 ready wake wakeb readyb wd cd x gp en_v}
+channel c4 {vin pb db mi a s m2 ready wake wakeb readyb wd cd en_v gp x m1 e}
 row $x0 [list \
-    [list XMp1 $pmos 2 0.5 1 0.6] [list XMp2 $pmos 8 0.5 1 0.6] \
+    [list XMp1 $pmos 2 0.5 1 0.6] [list XMp2 $pmos 8 0.5 1 0.6] [list XMoff9 $pmos 1 0.5 1 0.6] \
+    [list XMf2 $pmos 2 0.5 1 share] [list XMoff3 $pmos 2 0.5 1 0.6] \
+    [list XMoff1 $pmos 4 0.5 1 share] [list XMoff2 $pmos 4 0.5 1 0.6] \
     [list XMpb $pmos 2 1 1 share] [list XMpg $pmos 2 1 1 0.6] \
     [list XMpi1 $pmos 2 1 1 share] [list XMpi2 $pmos 2 1 1 0.6] \
     [list XMp4 $pmos 1 0.5 1 0.6] [list XMp5 $pmos 4 0.5 1 0.6] \
-    [list XMoff9 $pmos 1 0.5 1 share] [list XMoff8 $pmos 1 0.5 1 share] \
-    [list XMoff7 $pmos 1 0.5 1 share] [list XMiwp $pmos 1 0.5 1 share] \
-    [list XMip $pmos 1 0.5 1 share] [list XMwdp $pmos 1 0.5 1 0.6] \
-    [list XMcs $pmos 2 0.5 1 share] [list XMoff3 $pmos 2 0.5 1 share] [list XMf2 $pmos 2 0.5 1 0.6] \
-    [list XMoff1 $pmos 4 0.5 1 share] [list XMoff2 $pmos 4 0.5 1 0.6]]
+    [list XMoff8 $pmos 1 0.5 1 share] [list XMoff7 $pmos 1 0.5 1 share] \
+    [list XMiwp $pmos 1 0.5 1 share] [list XMip $pmos 1 0.5 1 share] \
+    [list XMwdp $pmos 1 0.5 1 0.6] [list XMcs $pmos 2 0.5 1 0.6]]
 fingers XMp1 m1 vin
 fingers XMp2 e vin
+fingers XMoff9 m1 vin
+fingers XMf2 gp vin
+fingers XMoff3 x vin
+fingers XMoff1 gp vin
+fingers XMoff2 gp vin
 fingers XMpb pb vin
 fingers XMpg db vin
 fingers XMpi1 mi vin
 fingers XMpi2 a vin
 fingers XMp4 m2 vin
 fingers XMp5 s vin
-fingers XMoff9 m1 vin
 fingers XMoff8 m2 vin
 fingers XMoff7 pb vin
 fingers XMiwp wakeb vin
 fingers XMip readyb vin
 fingers XMwdp wd vin
 fingers XMcs cd vin
-fingers XMoff3 x vin
-fingers XMf2 gp vin
-fingers XMoff1 gp vin
-fingers XMoff2 gp vin
-foreach {name net} {XMp1 m1 XMp2 m1 XMpb pb XMpg pb XMpi1 mi XMpi2 mi
-                    XMp4 m2 XMp5 m2 XMoff9 ready XMoff8 ready XMoff7 ready
-                    XMiwp wake XMip ready XMwdp wakeb XMcs readyb XMoff3 ready XMf2 x
-                    XMoff1 en_v XMoff2 ready} {
+foreach {name net} {XMp1 m1 XMp2 m1 XMoff9 ready XMf2 x XMoff3 ready XMoff1 en_v XMoff2 ready
+                    XMpb pb XMpg pb XMpi1 mi XMpi2 mi XMp4 m2 XMp5 m2 XMoff8 ready XMoff7 ready
+                    XMiwp wake XMip ready XMwdp wakeb XMcs readyb} {
     gate $name $net
 }
-foreach name {XMp1 XMpb XMpi1 XMp4 XMoff9 XMcs XMoff1} {
+foreach name {XMp1 XMoff9 XMf2 XMoff1 XMpb XMpi1 XMp4 XMoff8 XMcs} {
     bulk $name vin
 }
 
@@ -512,30 +511,32 @@ rect m3 [expr {$xz - 14.43 - 2.0}] [expr {$yc - 13.7}] [expr {$xz - 14.43 + 0.2}
 via3 [expr {$xz - 14.43 - 1.0}] [expr {$yc - 12.5}]
 link4 vin [expr {$xz - 14.43 - 1.0}] [expr {$yc - 12.5}]
 
-# Draw the spines
+# Draw the spines, taking only the ports up to the top edge
+set ports {vin vss vout vsense vctrl ib_core ready en_v en_vb wake}
 dict for {net info} $spines {
     set ys [lsort -real [dict get $info ys]]
     set x [dict get $info x]
     set half [dict get $info half]
-    if {[llength $ys] == 0} {
-        set ys [list $ycursor]
+    if {[lsearch $ports $net] >= 0} {
+        set top [expr {$ycursor + 1.0}]
+        lappend ys [expr {$top - 2.0}] $top
+        set ys [lsort -real $ys]
+    } else {
+        set top [expr {[lindex $ys end] + 0.4}]
     }
-    set top [expr {max([lindex $ys end], $ycursor)}]
-    rect m3 [expr {$x - $half}] [expr {[lindex $ys 0] - 0.4}] [expr {$x + $half}] [expr {$top + 1.0}]
-    dict set spines $net top [expr {$top + 1.0}]
+    rect m3 [expr {$x - $half}] [expr {[lindex $ys 0] - 0.4}] [expr {$x + $half}] $top
+    dict set spines $net top $top
 }
 
 # Label the ports and the probed inner nodes on their spines
-set index 0
-foreach net {vin vss vout vsense vctrl ib_core ready en_v en_vb wake e x gp} {
+foreach net [concat $ports {e x gp}] {
     set x [spine_x $net]
     set y [expr {[dict get $spines $net top] - 0.3}]
     setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $net c metal3
-    if {$index < 10} {
+    if {[lsearch $ports $net] >= 0} {
         port make
     }
-    incr index
 }
 
 # Save the cell and write the stream
