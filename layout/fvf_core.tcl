@@ -199,8 +199,8 @@ proc row {x0 items} {
 # Spines on metal3, left of the devices
 set spines {}
 set spine_x 1.0
-foreach net {vss vin en_vb en_v ready wake ib_core vctrl readyb wakeb wd wk2 wc2 cd mi s m2
-             sg db pb sd se m1 xz vsense e a x gp vout} {
+foreach net {vss vin ib_core wd cd mi s m2 sg db pb wk2 wc2 xz se vsense vctrl en_vb
+             m1 sd en_v a ready e wake x readyb gp wakeb vout} {
     set half [expr {[lsearch $wide $net] >= 0 ? 0.8 : 0.2}]
     set spine_x [expr {$spine_x + $half}]
     dict set spines $net x $spine_x
@@ -233,7 +233,7 @@ set pmos sky130_fd_pr__pfet_g5v0d10v5
 set nvt sky130_fd_pr__nfet_05v0_nvt
 
 # Bias mirrors on ib_core
-channel c1 {vss ib_core x a wk2 s pb wc2 wd}
+channel c1 {ib_core wk2 s pb wc2 wd a vss x}
 set ybase 0.0
 row $x0 [list \
     [list XMsx $nmos 52 2 13 0.8] [list XMsa $nmos 12 2 3 0.8] \
@@ -316,7 +316,7 @@ foreach name {XMn1 XMnen XMwk1 XMwk2 XMwc1 XMwc2 XMiwn XMin XMoff4} {
 }
 
 # Mirrors, inverters and off switches on vin
-channel c4 {vin pb db mi a s m2 ready wake wakeb readyb wd cd en_v gp x m1 e}
+channel c4 {pb db mi a s m2 wake wakeb readyb wd cd x en_v gp ready m1 vin e}
 row $x0 [list \
     [list XMp1 $pmos 2 0.5 1 0.6] [list XMp2 $pmos 8 0.5 1 0.6] [list XMoff9 $pmos 1 0.5 1 0.6] \
     [list XMf2 $pmos 2 0.5 1 share] [list XMoff3 $pmos 2 0.5 1 0.6] \
@@ -356,7 +356,7 @@ foreach name {XMp1 XMoff9 XMf2 XMoff1 XMpb XMpi1 XMp4 XMoff8 XMcs} {
 }
 
 # Pass device, driver follower and the resistors
-channel c5 {vss gp x e sd se xz db sg}
+channel c5 {sg db xz se sd x vss e gp}
 set pass_rx [ring_rx $pmos 360 0.5 24]
 set pass_ry [ring_ry $pmos 360 0.5 24]
 set xp [expr {$x0 + $pass_rx + 2.5}]
