@@ -160,11 +160,17 @@ proc bulk {name net} {
         [expr {[dict get $d y] - [dict get $d ry] + 0.35}]
 }
 
-# Drain on even columns, source on odd ones
-proc fingers {name drain source} {
+# Drain on even columns, source on odd ones, the drain optionally up to the next channel
+proc fingers {name drain source {above ""}} {
     global dev
     for {set k 0} {$k <= [dict get $dev $name nf]} {incr k} {
-        sd $name $k [expr {$k % 2 ? $source : $drain}]
+        if {$k % 2} {
+            sd $name $k $source
+        } elseif {$above ne ""} {
+            drop $above $drain [column $name $k] [dict get $dev $name y]
+        } else {
+            sd $name $k $drain
+        }
     }
 }
 
@@ -199,8 +205,8 @@ proc row {x0 items} {
 # Spines on metal3, left of the devices
 set spines {}
 set spine_x 1.0
-foreach net {vss vin ib_core wd cd mi s m2 sg db pb wk2 wc2 xz se vsense vctrl en_vb
-             m1 sd en_v a ready e wake x readyb gp wakeb vout} {
+foreach net {vss vin wd cd mi db pb wk2 wc2 xz se vsense vctrl sg en_vb m2 ib_core s
+             wakeb m1 readyb sd a en_v e ready x wake gp vout} {
     set half [expr {[lsearch $wide $net] >= 0 ? 0.8 : 0.2}]
     set spine_x [expr {$spine_x + $half}]
     dict set spines $net x $spine_x
@@ -244,7 +250,6 @@ fingers XMsx x vss
 fingers XMsa a vss
 fingers XMnb ib_core vss
 fingers XMwk wk2 vss
-fingers XMso s vss
 fingers XMsb pb vss
 fingers XMwc wc2 vss
 fingers XMwdn wd vss
@@ -256,7 +261,8 @@ foreach name {XMsx XMsa XMnb XMwk XMso XMsb XMwc XMwdn} {
 }
 
 # Release shunt and its sense
-channel c2 {vss vout m2 sg db s mi readyb wd cd}
+channel c2 {s vout wd cd mi db sg readyb vss m2}
+fingers XMso s vss c2
 row $x0 [list \
     [list XMsga $nmos 4 1 1 0.8] [list XMdb $nmos 4 1 1 0.8] [list XMsgb $nmos 4 1 1 1.5] \
     [list XMsh $nmos 50 0.5 10 1.5] [list XMds $nmos 0.5 0.5 1 1.5] \
@@ -316,17 +322,16 @@ foreach name {XMn1 XMnen XMwk1 XMwk2 XMwc1 XMwc2 XMiwn XMin XMoff4} {
 }
 
 # Mirrors, inverters and off switches on vin
-channel c4 {pb db mi a s m2 wake wakeb readyb wd cd x en_v gp ready m1 vin e}
+channel c4 {pb db mi a s wake m2 wakeb readyb wd cd x en_v gp ready m1 vin e}
 row $x0 [list \
-    [list XMp1 $pmos 2 0.5 1 0.6] [list XMp2 $pmos 8 0.5 1 0.6] [list XMoff9 $pmos 1 0.5 1 0.6] \
+    [list XMp1 $pmos 2 0.5 1 0.6] [list XMp2 $pmos 8 0.5 1 0.6] [list XMoff9 $pmos 1 0.5 1 share] \
+    [list XMoff8 $pmos 1 0.5 1 share] [list XMp4 $pmos 1 0.5 1 0.6] [list XMp5 $pmos 4 0.5 1 0.6] \
     [list XMf2 $pmos 2 0.5 1 share] [list XMoff3 $pmos 2 0.5 1 0.6] \
-    [list XMoff1 $pmos 4 0.5 1 share] [list XMoff2 $pmos 4 0.5 1 0.6] \
     [list XMpb $pmos 2 1 1 share] [list XMpg $pmos 2 1 1 0.6] \
     [list XMpi1 $pmos 2 1 1 share] [list XMpi2 $pmos 2 1 1 0.6] \
-    [list XMp4 $pmos 1 0.5 1 0.6] [list XMp5 $pmos 4 0.5 1 0.6] \
-    [list XMoff8 $pmos 1 0.5 1 share] [list XMoff7 $pmos 1 0.5 1 share] \
-    [list XMiwp $pmos 1 0.5 1 share] [list XMip $pmos 1 0.5 1 share] \
-    [list XMwdp $pmos 1 0.5 1 0.6] [list XMcs $pmos 2 0.5 1 0.6]]
+    [list XMoff1 $pmos 4 0.5 1 share] [list XMoff2 $pmos 4 0.5 1 0.6] \
+    [list XMoff7 $pmos 1 0.5 1 share] [list XMiwp $pmos 1 0.5 1 share] \
+    [list XMip $pmos 1 0.5 1 share] [list XMwdp $pmos 1 0.5 1 0.6] [list XMcs $pmos 2 0.5 1 0.6]]
 fingers XMp1 m1 vin
 fingers XMp2 e vin
 fingers XMoff9 m1 vin
@@ -351,7 +356,7 @@ foreach {name net} {XMp1 m1 XMp2 m1 XMoff9 ready XMf2 x XMoff3 ready XMoff1 en_v
                     XMiwp wake XMip ready XMwdp wakeb XMcs readyb} {
     gate $name $net
 }
-foreach name {XMp1 XMoff9 XMf2 XMoff1 XMpb XMpi1 XMp4 XMoff8 XMcs} {
+foreach name {XMp1 XMoff9 XMp5 XMf2 XMpb XMpi1 XMoff1 XMoff7 XMcs} {
     bulk $name vin
 }
 
