@@ -205,8 +205,8 @@ proc row {x0 items} {
 # Spines on metal3, left of the devices
 set spines {}
 set spine_x 1.0
-foreach net {vss vin wd cd mi db pb wk2 wc2 xz se vsense vctrl sg en_vb m2 ib_core s
-             wakeb m1 readyb sd a en_v e ready x wake gp vout} {
+foreach net {vss vin wd cd mi db pb wk2 wc2 xz se vsense vctrl sg en_vb a sd ib_core
+             m1 wakeb m2 readyb s en_v e ready x wake gp vout} {
     set half [expr {[lsearch $wide $net] >= 0 ? 0.8 : 0.2}]
     set spine_x [expr {$spine_x + $half}]
     dict set spines $net x $spine_x
