@@ -1,9 +1,5 @@
 # Follower loop core layout
 
-# Every MOS terminal drops on metal2 to a metal1 track in the channel below its
-# row. A net that leaves its channel climbs to its own metal3 spine on the left,
-# and the MIM plates reach their spines on metal4. Units are um.
-
 load fvf_core
 box values 0 0 0 0
 
@@ -55,35 +51,36 @@ proc place {name device x y params {angle 0}} {
     identify $name
 }
 
-# Record the geometry that the generator draws
+# Half sizes of a transistor's guard ring
+proc ring_rx {device w l nf} {
+    return [expr {($nf * ($l + 0.29) + 1.34) / 2.0}]
+}
+
+proc gate_offset {device} {
+    return [expr {[string match *pfet* $device] ? 0.32 : 0.275}]
+}
+
+proc ring_ry {device w l nf} {
+    return [expr {(double($w) / $nf + 2 * ([gate_offset $device] + 0.165) + 1.05) / 2.0}]
+}
+
+# Place a transistor and record the geometry that the generator draws
 proc mos {name device x y w l nf {params {}}} {
     global dev channel
-    set wf [expr {double($w) / $nf}]
-    set gtp [expr {[string match *pfet* $device] ? 0.32 : 0.275}]
-    set pitch [expr {$l + 0.29}]
     dict set dev $name x $x
     dict set dev $name y $y
     dict set dev $name nf $nf
     dict set dev $name l $l
-    dict set dev $name pitch $pitch
-    dict set dev $name gy [expr {$wf / 2.0 + $gtp}]
-    dict set dev $name rx [expr {($nf * $pitch + 1.34) / 2.0}]
-    dict set dev $name ry [expr {($wf + 2 * ($gtp + 0.165) + 1.05) / 2.0}]
+    dict set dev $name pitch [expr {$l + 0.29}]
+    dict set dev $name gy [expr {double($w) / $nf / 2.0 + [gate_offset $device]}]
+    dict set dev $name rx [ring_rx $device $w $l $nf]
+    dict set dev $name ry [ring_ry $device $w $l $nf]
     dict set dev $name channel $channel
     dict set dev $name bar 0
     place $name $device $x $y [concat -spice w $w l $l nf $nf guard 1 $params]
 }
 
-proc ring_rx {device w l nf} {
-    return [expr {($nf * ($l + 0.29) + 1.34) / 2.0}]
-}
-
-proc ring_ry {device w l nf} {
-    set gtp [expr {[string match *pfet* $device] ? 0.32 : 0.275}]
-    return [expr {(double($w) / $nf + 2 * ($gtp + 0.165) + 1.05) / 2.0}]
-}
-
-# Channels of metal1 tracks, one net each
+# Channels of metal1 tracks, one net each, below each row
 set wide {vss vin vout}
 set ycursor 0.0
 set tracks {}
@@ -203,6 +200,9 @@ proc row {x0 items} {
 }
 
 # Spines on metal3, left of the devices
+# Quiet nets (enables, bias, supplies) sit between the signal spines, and the nodes of the gain
+# stage, driver and shunt sit nearest the devices. Wiring on e, m1, s and m2 costs phase margin
+# and release overshoot directly.
 set spines {}
 set spine_x 1.0
 foreach net {vss vin wd cd mi db pb wk2 wc2 xz se vsense vctrl sg en_vb a sd ib_core
@@ -262,6 +262,8 @@ foreach name {XMsx XMsa XMnb XMwk XMso XMsb XMwc XMwdn} {
 
 # Release shunt and its sense
 channel c2 {s vout wd cd mi db sg readyb vss m2}
+
+# Take the shunt sink's drain up to the shunt channel, which saves a long track on s
 fingers XMso s vss c2
 row $x0 [list \
     [list XMsga $nmos 4 1 1 0.8] [list XMdb $nmos 4 1 1 0.8] [list XMsgb $nmos 4 1 1 1.5] \
@@ -322,6 +324,8 @@ foreach name {XMn1 XMnen XMwk1 XMwk2 XMwc1 XMwc2 XMiwn XMin XMoff4} {
 }
 
 # Mirrors, inverters and off switches on vin
+# XMp2 and XMp5 stay single fingers as in the schematic. The kit's models give a 1 um finger a
+# different current per width than a 4 um one, and the gain and the shunt threshold were set so.
 channel c4 {pb db mi a s wake m2 wakeb readyb wd cd x en_v gp ready m1 vin e}
 row $x0 [list \
     [list XMp1 $pmos 2 0.5 1 0.6] [list XMp2 $pmos 8 0.5 1 0.6] [list XMoff9 $pmos 1 0.5 1 share] \
