@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ldo.toml
+CONFIGS := $(CONFIG) signoff/fvf_core.toml
 
 .PHONY: all deps rtl layout gds plot test unit signoff typical pending clean
 
@@ -22,7 +23,7 @@ pending:
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(none)"
 
 signoff: rtl layout pending
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: deps unit signoff
 

@@ -25,5 +25,6 @@ $(LAYOUT_BUILD)/fvf_core_lvs.spice: cells/fvf_core.spice
 build/extracted/fvf_core.spice: $(LAYOUT_BUILD)/fvf_core.gds $(LAYOUT_BUILD)/fvf_core_lvs.spice signoff/fvf_core.toml
 	$(SIGNOFF) extract signoff/fvf_core.toml fvf_core
 
+# The plot in doc/ is committed, so remake it after a layout change
 plot: $(LAYOUT_BUILD)/fvf_core.gds
-	$(PYTHON) layout/plot.py
+	$(KLAYOUT) -b -r layout/plot.py -rd gds=$< -rd png=doc/fvf_core_layout.png

@@ -2,28 +2,28 @@
 
 import os
 
-import klayout.db as db
-import klayout.lay as lay
+import pya
 
-gds = os.environ.get("GDS", "build/layout/fvf_core.gds")
-png = os.environ.get("PNG", "doc/fvf_core_layout.png")
-layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+gds = globals().get("gds", "build/layout/fvf_core.gds")
+png = globals().get("png", "doc/fvf_core_layout.png")
+colours = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 # Load the stream with the kit's colours
 if not os.path.isfile(gds):
-    raise SystemExit(f"Error: {gds}: no such file, run make layout first")
-view = lay.LayoutView()
+    raise SystemExit(f"Error: {gds}: no such file, run make gds first")
+print(f"reading {gds}")
+view = pya.LayoutView()
 view.load_layout(gds, True)
-view.load_layer_props(layers)
+view.load_layer_props(colours)
 view.max_hier()
 
-# Hide the markers that cover the drawing
-hidden = {(81, 4), (75, 20), (125, 44), (81, 23), (81, 53)}
+# Show the wells, diffusion, poly, metals and plates, and hide cuts and markers
+shown = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20),
+         (71, 20), (89, 44), (66, 13), (64, 5), (68, 5), (69, 5), (70, 5), (71, 5)}
 for node in view.each_layer():
-    if (node.source_layer, node.source_datatype) in hidden:
-        node.visible = False
+    node.visible = (node.source_layer, node.source_datatype) in shown
 
 # Write the whole cell
 view.zoom_fit()
-view.save_image(png, 1600, 1200)
+view.save_image(png, 1400, 1300)
 print(f"wrote {png}")
