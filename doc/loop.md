@@ -67,6 +67,76 @@ The `level_shifter` cell is a replica of four of the 32 control fingers (5/3 um,
 | `ib_shift` | 1 uA in, mirrored to 1.5 uA |
 | `ready` | Releases the clamp and closes the diode |
 
+## Layout
+
+`layout/fvf_core.tcl` draws the core in Magic, placing the kit's device generators and wiring them with hand-placed metal. `make layout` writes the stream to `build/layout/fvf_core.gds` and the extracted netlist to `build/extracted/fvf_core.spice`, and `make plot` redraws the plot below from the stream. The configuration `signoff/fvf_core.toml` runs DRC (the kit's KLayout deck and Magic's rules), LVS and the phase margin at 5 mA on the extracted core, with the blocks around the core simulated from their schematics. The wire loads `Cw_gp`, `Cw_a`, `Cw_vout` and `Cw_x` of the schematic stand in for wiring that the extraction now gives, so make drops them from the copy of the schematic that LVS reads (`build/layout/fvf_core_lvs.spice`).
+
+![Follower loop core layout](fvf_core_layout.png)
+
+The cell is 125.7 x 116.5 um (14,650 um2). From the bottom, the rows hold the bias mirrors, the release shunt and its sense, the gain-stage input with the wake boost and its switches, the PMOS mirrors and off switches, the pass device with the driver follower and the resistors, and the control device in two rows. Each row has a channel of metal1 tracks below it. A net that leaves its channel runs on its own metal3 spine at the left edge, and the ports reach the top edge there. The three plates of Cm lie over the two lowest rows, and `XCc` and `XCz` over the next two, on metal3 and metal4.
+
+The devices of the gain stage, the driver and the shunt sense stand at the left end of their rows, next to the spines, and the tracks and spines of `e`, `m1`, `x`, `s` and `m2` have quiet nets (enables, bias and supplies) beside them. Wiring on `e` and `m1` sets poles inside the 5 mA crossing, and wiring on `s` and `m2` delays the shunt. The design notes give the figures of the first drawing.
+
+### Matching
+
+| Group | Devices | How they are drawn |
+|---|---|---|
+| Control device | `XMc`, drawn as `XMca` and `XMcb` | 32 fingers of 1.25/3 um in two rows of 16, one above the other, all in the same orientation. Each row has its own ring on `vsense`, and its gate is tapped at both ends and in the middle |
+| Bias mirrors | `XMnb` to `XMsx`, `XMsa`, `XMwk`, `XMso`, `XMsb`, `XMwc`, `XMwdn` | One row, all 2 um long, the wide outputs in fingers close to the 4 um of `XMnb` (`XMsx` 13, `XMsa` 3, `XMwk` 5 and `XMso` 5 fingers). `XMnb` sits between the driver and control sinks and the boost and shunt sinks |
+| Gain mirror | `XMp1`, `XMp2` | Side by side in one well |
+| Shunt sense pair | `XMsg`, `XMdb` | `XMsg` in two 4 um fingers on either side of `XMdb`, a common centroid |
+| Shunt threshold | `XMp4` and `XMp5`, `XMso` against `XMnb` | `XMp4` beside `XMp5`, and `XMso` in the bias row |
+| Shunt and its diode | `XMsh`, `XMds` | Side by side, both 0.5 um long, `XMsh` in ten 5 um fingers |
+| Sense and release mirrors | `XMpb` and `XMpg`, `XMpi1` and `XMpi2` | Pairs sharing one ring side |
+| Miller capacitor | `XCm1` to `XCm3` | Three equal 29 um squares in a row on one metal3 bottom plate (`vsense`), with their metal4 top plates joined (`a`) |
+
+`XMp2` and `XMp5` stay single fingers of 8 and 4 um, as in the schematic, although unit fingers would match better. The kit's models give a 1 um finger more current per width than a 4 um one. Drawn as four 1 um fingers, `XMp5` carries its full four times `XMp4`, and the shunt idles on at 5 mA (`s` at 0.84 V instead of 0.54 V at tt). The gain from `a` to `e` and the shunt threshold were set with these widths.
+
+The replica `XMr` of the level shifter does not join the control array. It belongs to `level_shifter`, a cell with its own ports and its own LVS, and that cell is not drawn yet. Drawing it inside the array would move a device of one cell into the other and change both device lists. The mismatch runs of the `regulation` bench already treat the replica and the control device as independent devices. When the level shifter is drawn, its replica should stand at the end of the control rows with the same finger size and orientation, so that a gradient across the macro adds little to their random offset.
+
+### Guard rings and ties
+
+The pass device sits in its own n-well inside the generator's n-tap ring, which is strapped to `vin` along its left side, and a p-tap ring about 2 um outside that ties the substrate to `vss`. The follower `XMf1` has its own n-well on `gp`, 2.5 um from the pass device's rings. Every other transistor has its generator ring, an n-tap on `vin` or on its source for the PMOS devices and a p-tap on `vss` for the NMOS devices. The four resistors share one p-tap ring on `vss`.
+
+### Ports and labels
+
+Every port is labelled on metal3 at the top edge of its spine. The inner nets `e`, `x` and `gp` are labelled on metal3 at the top of their own spines, without a port, so the extracted netlist keeps their names and the `stability` bench can find the follower between `e` and `gp`.
+
+| Port | Layer | Use |
+|---|---|---|
+| `vin`, `vss` | metal3, 1.6 um spines | Supplies |
+| `vout` | metal3, 1.6 um spine | Pass-device drain, joined to the drain strap on metal3 |
+| `vsense` | metal3 | Control-device source and the bottom plate of Cm |
+| `vctrl` | metal3 | Control gate |
+| `ib_core` | metal3 | Bias input |
+| `ready`, `en_v`, `en_vb`, `wake` | metal3 | Control inputs (`en_vb` has no connection inside the core) |
+
+### Extracted figures
+
+The phase margin at 5 mA is the row of `signoff/fvf_core.toml`. The schematic figures come from `signoff sim signoff/ldo.toml stability --corner C` and the extracted ones from `signoff sim signoff/fvf_core.toml stability --corner C`. The row figures on the extracted core were confirmed by `signoff run signoff/fvf_core.toml`, which passed.
+
+| Figure | Netlist | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Phase margin at 5 mA | Schematic | 62.2 deg | 61.2 deg | 70.3 deg |
+| Phase margin at 5 mA | Extracted core | 56.2 deg | 52.6 deg | 64.8 deg |
+| Phase margin at 0.1 mA | Schematic | 56.6 deg | 66.9 deg | 55.2 deg |
+| Phase margin at 0.1 mA | Extracted core | 58.9 deg | 69.9 deg | 57.7 deg |
+
+The load step is not a row of the drawn configuration, but its bench is listed there, so you can run it on the extracted core with `signoff sim signoff/fvf_core.toml load_step --corner C`. The schematic figures come from `signoff sim signoff/ldo.toml load_step --corner C`.
+
+| Figure | Limit | Netlist | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| Undershoot | at most 300 mV | Schematic | 185 mV | 195 mV | 218 mV |
+| Undershoot | at most 300 mV | Extracted core | 197 mV | 217 mV | 227 mV |
+| Release peak | at most 1.908 V | Schematic | 1.888 V | 1.893 V | 1.894 V |
+| Release peak | at most 1.908 V | Extracted core | 1.914 V | 1.933 V | 1.913 V |
+| Release overshoot | at most 54 mV | Schematic | 96 mV | 101 mV | 103 mV |
+| Release overshoot | at most 54 mV | Extracted core | 122 mV | 143 mV | 120 mV |
+| Settling, worse edge | at most 200 ns | Schematic | 168 ns | 205 ns | 169 ns |
+| Settling, worse edge | at most 200 ns | Extracted core | 207 ns | 243 ns | 192 ns |
+
+On the extracted core the release peak is above 1.908 V at every corner, and the step settles too slowly at tt and slow_cold. The 61 fF of wiring on `s` and 27 fF on `m2` delay the shunt, and the wiring on `vctrl` (95 fF, mostly to `vsense` and `a`) and on `a` slows the recovery after the step. With the wiring capacitors of the core removed from the extracted netlist, the figures at tt and slow_cold come back to within 5 ns and 1 mV of the schematic's. These rows stay on the schematic until `signoff/ldo.toml` takes the layout.
+
 ## Operating point
 
 The specification figures of the loop (phase margin, load step, wake, regulation) are in the results table of the README, from the sign-off run.
@@ -111,6 +181,8 @@ The project's wake bench disables the light regulator for 20 ns and for 300 ns w
 With `a` grounded, the Miller capacitor holds the output voltage, so the released gain stage drives the pass device fully on until the output has lifted `a` into its range. With `a` shorted to `vsense` the capacitor is empty, the pass device starts off and `a` is pulled down by the sink, so the output dips to about 1.5 V and recovers from below.
 
 ## Open items
+
+On the extracted core the release peak and the step settling miss their rows (see Layout), and the schematic settles in 205 ns at slow_cold since the wide devices were split into their drawn fingers (200 ns before).
 
 The release overshoot is 78 mV at tt, 92 mV at slow_cold and 80 mV at fast_hot in the sign-off run. The 1.908 V limit holds for the simulated outputs, but not for an output that settles at the upper limit of 1.854 V.
 
