@@ -37,6 +37,18 @@ The margin of `ready` over `start_ns` is smallest at fast_hot (15 ns), because t
 | Shunt driven from node `a` stayed on for 400 ns | Node `a` climbs against the output while Cm recharges | Shunt sense taken from the output instead |
 | Shunt driven from the pass gate oscillated with 10 mA peaks | Four times the signal of the output sense closed a relaxation loop through the driver | Shunt sense taken from the output instead |
 
+## Follower loop core layout
+
+The figures in this table come from the extracted core at tt.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Cell outline reached 205 um, far outside the drawing | The kit's guard-ring routine sets a fixed bounding box on the top cell, in the wrong units | The box is cleared after each ring, with the substrate fill that the routine paints inside it |
+| Shunt idled on at 5 mA, with `s` at 0.82 V instead of 0.54 V | `XMp5` was drawn as four 1 um fingers and `XMp2` as four 2 um fingers, and the kit's models give narrow fingers more current per width, so both mirrors gained | `XMp2` and `XMp5` drawn as single fingers, as in the schematic |
+| 33 deg at 5 mA (41 deg once the mirrors were fixed) | `m1` and `e` ran from spines at the left edge to devices at the far end of their rows, beside `x` and `m1`, with every spine running to the top edge | Gain-stage, driver and shunt devices at the left end of their rows, quiet nets between their tracks and spines, and inner spines stopped at their last tap; 56 deg |
+| Release overshoot of 135 mV | About 100 fF of wiring on `s` and 52 fF on `m2` delay the shunt | Shunt sink's drain taken up to the shunt channel and the shunt spines moved next to the devices, 122 mV; still above the schematic's 96 mV |
+| Step settling of 207 ns | Wiring on `vctrl` (95 fF) and on `a` slows the recovery after the step, and the schematic already settled in 205 ns at slow_cold | Open |
+
 ## Window comparator and test sequencer
 
 | Failure | Cause | Fix |
