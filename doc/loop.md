@@ -23,14 +23,14 @@ The `stability` bench (`measure/loop_bench.py`) measures this loop by Tian's met
 
 The smaller of the two is printed as `inner_pm_light_deg` and `inner_pm_heavy_deg`. With the output loop opened, the ratio gains phase between 1 and 100 kHz through the paths that reach the follower's gate from the output, so a margin above 180 deg is folded back to the angle from -1.
 
-The figures below are from `signoff sim signoff/ldo.toml stability` at each corner, on the schematic.
+The figures below are from `signoff sim signoff/ldo.toml stability` at each corner, on the schematic with the wide devices split into their drawn fingers.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Regulation loop margin at 0.1 / 5 mA | 56.2 / 62.2 deg | 66.5 / 61.1 deg | 59.4 / 69.8 deg |
-| Regulation loop crossing at 0.1 / 5 mA | 4.9 / 51 MHz | 5.3 / 38 MHz | 4.5 / 45 MHz |
-| Driver loop, output loop open, 0.1 / 5 mA | 114.7 / 120.4 deg | 105.0 / 134.7 deg | 130.0 / 138.5 deg |
-| Driver loop, output loop closed, 0.1 / 5 mA | 99.5 / 63.2 deg | 92.0 / 73.7 deg | 62.3 / 70.0 deg |
+| Regulation loop margin at 0.1 / 5 mA | 56.6 / 62.2 deg | 66.9 / 61.2 deg | 55.2 / 70.3 deg |
+| Regulation loop crossing at 0.1 / 5 mA | 4.9 / 51 MHz | 5.3 / 37 MHz | 4.5 / 45 MHz |
+| Driver loop, output loop open, 0.1 / 5 mA | 112.1 / 119.3 deg | 103.7 / 137.7 deg | 130.0 / 134.0 deg |
+| Driver loop, output loop closed, 0.1 / 5 mA | 98.1 / 62.7 deg | 91.1 / 73.9 deg | 61.6 / 69.2 deg |
 
 At fast_hot and 0.1 mA the closed ratio reaches unity only near the regulation loop's own crossing (4 to 7 MHz), where the closed output loop peaks, and stays below unity near 100 MHz.
 
