@@ -4,14 +4,14 @@
 
 * mirror the core bias
 XMnb ib_core ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 4 uA
-XMsa a ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 12 uA control current
+XMsa a ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 16 uA control current, slews a at 3 mV/ns against Cm after a load step
 XMsx x ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=52 l=2 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06 $ 52 uA, sets the driver bandwidth
 XMsb pb ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA sense bias
 XMso s ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=23 l=2 nf=5 ad=4.002 as=4.002 pd=29.34 ps=29.34 $ 1.4 times the idle sense current
 
 * pass and control devices
 XMpass vout gp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=360 l=0.5 nf=24 ad=52.2 as=56.55 pd=366.96 ps=397.54 $ 5 mA at 1.55 V source-gate, ss 0 C, 3.0 V
-XMc a vctrl vsense vsense sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 nf=32 ad=5.8 as=6.16 pd=49.28 ps=52.36 $ 120 um2, gm/I near 8.5 at 12 uA
+XMc a vctrl vsense vsense sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 nf=32 ad=5.8 as=6.16 pd=49.28 ps=52.36 $ 120 um2, gm/I near 8 at 16 uA
 XCm1 a vsense sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ three plates make 5.1 pF
 XCm2 a vsense sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCm3 a vsense sky130_fd_pr__cap_mim_m3_1 w=29 l=29
@@ -26,7 +26,7 @@ XRe e vss vss sky130_fd_pr__res_high_po w=0.35 l=21.7 $ 22.5 kohm, keeps the e p
 
 * drive the pass gate
 XMf1 x e gp gp sky130_fd_pr__pfet_g5v0d10v5 w=42 l=0.5 nf=3 ad=8.12 as=8.12 pd=57.16 ps=57.16 $ follower, wide for gp headroom at sf 0 C
-XMf2 gp x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up, small gate on x
+XMf2 gp x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up, long so that it needs a large source-gate voltage for the 52 uA, and gp can fall further
 XRz x xz vss sky130_fd_pr__res_high_po w=0.35 l=11.5 $ 12 kohm, damps the driver loop near 120 MHz
 XCz xz vin sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF
 * The driver loop (f1, x, f2, gp) peaks near 100 MHz inside the output loop. Rz and Cz hold x to a resistive
