@@ -242,12 +242,12 @@ set nvt sky130_fd_pr__nfet_05v0_nvt
 channel c1 {ib_core wk2 s pb wc2 wd a vss x}
 set ybase 0.0
 row $x0 [list \
-    [list XMsx $nmos 52 2 13 0.8] [list XMsa $nmos 12 2 3 0.8] \
+    [list XMsx $nmos 52 2 13 0.8] [list XMsa $nmos 16 2 4 0.8] \
     [list XMnb $nmos 4 2 1 0.8] [list XMwk $nmos 20 2 5 1.5] \
     [list XMso $nmos 23 2 5 1.5] [list XMsb $nmos 2 2 1 1.5] \
     [list XMwc $nmos 3 2 1 1.5] [list XMwdn $nmos 0.5 2 1 1.5]]
 fingers XMsx x vss
-fingers XMsa a vss
+fingers XMsa vss a
 fingers XMnb ib_core vss
 fingers XMwk wk2 vss
 fingers XMsb pb vss
@@ -330,7 +330,7 @@ channel c4 {pb db mi a s wake m2 wakeb readyb wd cd x en_v gp ready m1 vin e}
 row $x0 [list \
     [list XMp1 $pmos 2 0.5 1 0.6] [list XMp2 $pmos 8 0.5 1 0.6] [list XMoff9 $pmos 1 0.5 1 share] \
     [list XMoff8 $pmos 1 0.5 1 share] [list XMp4 $pmos 1 0.5 1 0.6] [list XMp5 $pmos 4 0.5 1 0.6] \
-    [list XMf2 $pmos 2 0.5 1 share] [list XMoff3 $pmos 2 0.5 1 0.6] \
+    [list XMf2 $pmos 2 1 1 share] [list XMoff3 $pmos 2 0.5 1 0.6] \
     [list XMpb $pmos 2 1 1 share] [list XMpg $pmos 2 1 1 0.6] \
     [list XMpi1 $pmos 2 1 1 share] [list XMpi2 $pmos 2 1 1 0.6] \
     [list XMoff1 $pmos 4 0.5 1 share] [list XMoff2 $pmos 4 0.5 1 0.6] \
