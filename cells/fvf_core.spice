@@ -87,10 +87,4 @@ XMoff9 m1 ready vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0
 * Moff4 opens as readyb falls, well before ready rises far enough to release gp through Moff2.
 * Moff7 to Moff9 park the sense and gain mirrors, which otherwise multiply their leakage by 16 while disabled.
 
-* wire loads
-Cw_gp gp vss 30f $ 150 um of met1 along the pass-device fingers
-Cw_a a vss 10f $ 50 um of met1 from the control drain to the gain stage
-Cw_vout vout vss 40f $ 200 um of met3 output bus across the pass device
-Cw_x x vss 10f $ 50 um of met1 from the follower to the pull-up gate
-
 .ends fvf_core

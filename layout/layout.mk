@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: gds build/extracted/fvf_core.spice
 
-gds: $(LAYOUT_BUILD)/fvf_core.gds $(LAYOUT_BUILD)/fvf_core_lvs.spice
+gds: $(LAYOUT_BUILD)/fvf_core.gds
 
 # Magic writes the cell and its generated devices into its working folder
 $(LAYOUT_BUILD)/fvf_core.gds: layout/fvf_core.tcl
@@ -17,12 +17,7 @@ $(LAYOUT_BUILD)/fvf_core.gds: layout/fvf_core.tcl
 		|| { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@, see $(LAYOUT_BUILD)/magic.log"; exit 1; }
 
-# Drop the wire loads, which the extraction replaces with the drawn wires
-$(LAYOUT_BUILD)/fvf_core_lvs.spice: cells/fvf_core.spice
-	@mkdir -p $(LAYOUT_BUILD)
-	grep -v '^Cw_' $< > $@
-
-build/extracted/fvf_core.spice: $(LAYOUT_BUILD)/fvf_core.gds $(LAYOUT_BUILD)/fvf_core_lvs.spice signoff/fvf_core.toml
+build/extracted/fvf_core.spice: $(LAYOUT_BUILD)/fvf_core.gds cells/fvf_core.spice signoff/fvf_core.toml
 	$(SIGNOFF) extract signoff/fvf_core.toml fvf_core
 
 # The plot in doc/ is committed, so remake it after a layout change
