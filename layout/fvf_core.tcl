@@ -206,7 +206,7 @@ proc row {x0 items} {
 set spines {}
 set spine_x 1.0
 foreach net {vss vin wd cd mi db pb wk2 wc2 xz se vsense vctrl sg en_vb a sd ib_core
-             m1 wakeb m2 readyb s en_v e ready x wake gp vout} {
+             wakeb m2 readyb s en_v ready x wake gp vout} {
     set half [expr {[lsearch $wide $net] >= 0 ? 0.8 : 0.2}]
     set spine_x [expr {$spine_x + $half}]
     dict set spines $net x $spine_x
@@ -294,14 +294,13 @@ foreach name {XMsga XMdb XMsgb XMsh XMds XMni XMoff5 XMoff6 XMcl} {
 }
 
 # Gain stage input, wake boost and switches
-channel c3 {vss a wake wk1 ready wk2 vctrl wc1 wc2 en_v wakeb readyb vsense se sd m1}
+channel c3 {vss a wake wk1 ready wk2 vctrl wc1 wc2 en_v wakeb readyb vsense se sd}
 row $x0 [list \
     [list XMn1 $nvt 2.5 1 1 1.5] [list XMnen $nmos 4 0.5 1 1.5] \
     [list XMwk1 $nmos 10 0.5 2 0.8] [list XMwk2 $nmos 10 0.5 2 1.5] \
     [list XMwc1 $nmos 2 0.5 1 0.8] [list XMwc2 $nmos 2 0.5 1 1.5] \
     [list XMiwn $nmos 0.5 0.5 1 0.8] [list XMin $nmos 0.5 0.5 1 1.5] \
     [list XMoff4 $nmos 2 0.5 1 1.5]]
-fingers XMn1 m1 sd
 fingers XMnen se vss
 fingers XMwk1 a wk1
 fingers XMwk2 wk1 wk2
@@ -326,7 +325,10 @@ foreach name {XMn1 XMnen XMwk1 XMwk2 XMwc1 XMwc2 XMiwn XMin XMoff4} {
 # Mirrors, inverters and off switches on vin
 # XMp2 and XMp5 stay single fingers as in the schematic. The kit's models give a 1 um finger a
 # different current per width than a 4 um one, and the gain and the shunt threshold were set so.
-channel c4 {pb db mi a s wake m2 wakeb readyb wd cd x en_v gp ready m1 vin e}
+channel c4 {pb db mi a s wake m2 wakeb readyb wd cd x en_v gp ready m1 vin}
+
+# Take the gain stage's input drain straight up to its mirror, and keep m1 off the spines
+fingers XMn1 m1 sd c4
 row $x0 [list \
     [list XMp1 $pmos 2 0.5 1 0.6] [list XMp2 $pmos 8 0.5 1 0.6] [list XMoff9 $pmos 1 0.5 1 share] \
     [list XMoff8 $pmos 1 0.5 1 share] [list XMp4 $pmos 1 0.5 1 0.6] [list XMp5 $pmos 4 0.5 1 0.6] \
@@ -337,7 +339,6 @@ row $x0 [list \
     [list XMoff7 $pmos 1 0.5 1 share] [list XMiwp $pmos 1 0.5 1 share] \
     [list XMip $pmos 1 0.5 1 share] [list XMwdp $pmos 1 0.5 1 0.6] [list XMcs $pmos 2 0.5 1 0.6]]
 fingers XMp1 m1 vin
-fingers XMp2 e vin
 fingers XMoff9 m1 vin
 fingers XMf2 gp vin
 fingers XMoff3 x vin
@@ -366,6 +367,9 @@ foreach name {XMp1 XMoff9 XMp5 XMf2 XMpb XMpi1 XMoff1 XMoff7 XMcs} {
 
 # Pass device, driver follower and the resistors
 channel c5 {sg db xz se sd x vss e gp}
+
+# Take the mirror output straight up to the follower and its load
+fingers XMp2 e vin c5
 set pass_rx [ring_rx $pmos 360 0.5 24]
 set pass_ry [ring_ry $pmos 360 0.5 24]
 set xp [expr {$x0 + $pass_rx + 2.5}]
@@ -538,7 +542,7 @@ dict for {net info} $spines {
 }
 
 # Label the ports and the probed inner nodes on their spines
-foreach net [concat $ports {e x gp}] {
+foreach net [concat $ports {x gp}] {
     set x [spine_x $net]
     set y [expr {[dict get $spines $net top] - 0.3}]
     setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -547,6 +551,12 @@ foreach net [concat $ports {e x gp}] {
         port make
     }
 }
+
+# Label the gain-stage output on its track, for it has no spine
+set y [track_y c5 e]
+set x [expr {[column XMp2 0] + 1.0}]
+setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+label e c metal1
 
 # Save the cell and write the stream
 select top cell
