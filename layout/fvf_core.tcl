@@ -206,7 +206,7 @@ proc row {x0 items} {
 set spines {}
 set spine_x 1.0
 foreach net {vss vin wd cd mi db pb wk2 wc2 xz se vsense vctrl sg en_vb a sd ib_core
-             wakeb m2 readyb s en_v ready x wake gp vout} {
+             wakeb readyb en_v ready x wake gp vout} {
     set half [expr {[lsearch $wide $net] >= 0 ? 0.8 : 0.2}]
     set spine_x [expr {$spine_x + $half}]
     dict set spines $net x $spine_x
@@ -239,12 +239,12 @@ set pmos sky130_fd_pr__pfet_g5v0d10v5
 set nvt sky130_fd_pr__nfet_05v0_nvt
 
 # Bias mirrors on ib_core
-channel c1 {ib_core wk2 s pb wc2 wd a vss x}
+channel c1 {ib_core wk2 pb wc2 wd a vss x}
 set ybase 0.0
 row $x0 [list \
-    [list XMsx $nmos 52 2 13 0.8] [list XMsa $nmos 16 2 4 0.8] \
-    [list XMnb $nmos 4 2 1 0.8] [list XMwk $nmos 20 2 5 1.5] \
-    [list XMso $nmos 23 2 5 1.5] [list XMsb $nmos 2 2 1 1.5] \
+    [list XMsx $nmos 52 2 13 0.8] [list XMso $nmos 23 2 5 0.8] \
+    [list XMnb $nmos 4 2 1 0.8] [list XMsa $nmos 16 2 4 0.8] \
+    [list XMwk $nmos 20 2 5 1.5] [list XMsb $nmos 2 2 1 1.5] \
     [list XMwc $nmos 3 2 1 1.5] [list XMwdn $nmos 0.5 2 1 1.5]]
 fingers XMsx x vss
 fingers XMsa vss a
@@ -253,25 +253,31 @@ fingers XMwk wk2 vss
 fingers XMsb pb vss
 fingers XMwc wc2 vss
 fingers XMwdn wd vss
-foreach name {XMsx XMsa XMnb XMwk XMso XMsb XMwc XMwdn} {
+foreach name {XMsx XMso XMnb XMsa XMwk XMsb XMwc XMwdn} {
     gate $name ib_core
 }
-foreach name {XMsx XMsa XMnb XMwk XMso XMsb XMwc XMwdn} {
+foreach name {XMsx XMso XMnb XMsa XMwk XMsb XMwc XMwdn} {
     bulk $name vss
 }
 
 # Release shunt and its sense
-channel c2 {s vout wd cd mi db sg readyb vss m2}
+# The sense mirror XMp4 and XMp5 stands in this row, between the sense pair and the shunt, so
+# that m2 and s stay inside one channel. Their wiring delays the shunt and sets the release peak.
+channel c2 {s vout wd cd mi db sg readyb ready vss vin m2}
 
 # Take the shunt sink's drain up to the shunt channel, which saves a long track on s
 fingers XMso s vss c2
 row $x0 [list \
-    [list XMsga $nmos 4 1 1 0.8] [list XMdb $nmos 4 1 1 0.8] [list XMsgb $nmos 4 1 1 1.5] \
+    [list XMsga $nmos 4 1 1 0.8] [list XMdb $nmos 4 1 1 0.8] [list XMsgb $nmos 4 1 1 2.5] \
+    [list XMoff8 $pmos 1 0.5 1 share] [list XMp4 $pmos 1 0.5 1 share] [list XMp5 $pmos 4 0.5 1 2.5] \
     [list XMsh $nmos 50 0.5 10 1.5] [list XMds $nmos 0.5 0.5 1 1.5] \
     [list XMni $nmos 0.42 1 1 1.5] [list XMoff5 $nmos 1 0.5 1 1.5] \
     [list XMoff6 $nmos 2 0.5 1 1.5] [list XMcl $nvt 2 1 1 1.5]]
 fingers XMsga m2 vss
 fingers XMsgb m2 vss
+fingers XMoff8 m2 vin
+fingers XMp4 m2 vin
+fingers XMp5 s vin
 fingers XMdb db vss
 fingers XMsh vout vss
 fingers XMds s vss
@@ -289,9 +295,13 @@ gate XMni s
 gate XMoff5 readyb
 gate XMoff6 wd
 gate XMcl db
+gate XMoff8 ready
+gate XMp4 m2
+gate XMp5 m2
 foreach name {XMsga XMdb XMsgb XMsh XMds XMni XMoff5 XMoff6 XMcl} {
     bulk $name vss
 }
+bulk XMoff8 vin
 
 # Gain stage input, wake boost and switches
 channel c3 {vss a wake wk1 ready wk2 vctrl wc1 wc2 en_v wakeb readyb vsense se sd}
@@ -325,13 +335,12 @@ foreach name {XMn1 XMnen XMwk1 XMwk2 XMwc1 XMwc2 XMiwn XMin XMoff4} {
 # Mirrors, inverters and off switches on vin
 # XMp2 and XMp5 stay single fingers as in the schematic. The kit's models give a 1 um finger a
 # different current per width than a 4 um one, and the gain and the shunt threshold were set so.
-channel c4 {pb db mi a s wake m2 wakeb readyb wd cd x en_v gp ready m1 vin}
+channel c4 {pb db mi a wake wakeb readyb wd cd x en_v gp ready m1 vin}
 
 # Take the gain stage's input drain straight up to its mirror, and keep m1 off the spines
 fingers XMn1 m1 sd c4
 row $x0 [list \
-    [list XMp1 $pmos 2 0.5 1 0.6] [list XMp2 $pmos 8 0.5 1 0.6] [list XMoff9 $pmos 1 0.5 1 share] \
-    [list XMoff8 $pmos 1 0.5 1 share] [list XMp4 $pmos 1 0.5 1 0.6] [list XMp5 $pmos 4 0.5 1 0.6] \
+    [list XMp1 $pmos 2 0.5 1 0.6] [list XMp2 $pmos 8 0.5 1 0.6] [list XMoff9 $pmos 1 0.5 1 0.6] \
     [list XMf2 $pmos 2 1 1 share] [list XMoff3 $pmos 2 0.5 1 0.6] \
     [list XMpb $pmos 2 1 1 share] [list XMpg $pmos 2 1 1 0.6] \
     [list XMpi1 $pmos 2 1 1 share] [list XMpi2 $pmos 2 1 1 0.6] \
@@ -348,20 +357,17 @@ fingers XMpb pb vin
 fingers XMpg db vin
 fingers XMpi1 mi vin
 fingers XMpi2 a vin
-fingers XMp4 m2 vin
-fingers XMp5 s vin
-fingers XMoff8 m2 vin
 fingers XMoff7 pb vin
 fingers XMiwp wakeb vin
 fingers XMip readyb vin
 fingers XMwdp wd vin
 fingers XMcs cd vin
 foreach {name net} {XMp1 m1 XMp2 m1 XMoff9 ready XMf2 x XMoff3 ready XMoff1 en_v XMoff2 ready
-                    XMpb pb XMpg pb XMpi1 mi XMpi2 mi XMp4 m2 XMp5 m2 XMoff8 ready XMoff7 ready
+                    XMpb pb XMpg pb XMpi1 mi XMpi2 mi XMoff7 ready
                     XMiwp wake XMip ready XMwdp wakeb XMcs readyb} {
     gate $name $net
 }
-foreach name {XMp1 XMoff9 XMp5 XMf2 XMpb XMpi1 XMoff1 XMoff7 XMcs} {
+foreach name {XMp1 XMoff9 XMf2 XMpb XMpi1 XMoff1 XMoff7 XMcs} {
     bulk $name vin
 }
 
