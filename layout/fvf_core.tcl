@@ -289,7 +289,6 @@ gate XMsga sg
 gate XMsgb sg
 gate XMdb db
 gate XMsh s
-gate XMsh s 5
 gate XMds s
 gate XMni s
 gate XMoff5 readyb
@@ -447,7 +446,7 @@ bulk XMf1 gp
 # Resistors across the row, terminals staggered so that their drops clear each other
 set xb [expr {$xf + [ring_rx $pmos 42 0.5 3] + 2.5 + 19.5}]
 set yb [expr {$yp - $pass_ry + 4.0}]
-set resistors {XRhp 28.5 1.5 3.0 db sg XRs 28 0 1.0 sd se XRe 21.7 0 -1.0 e vss XRz 11.5 0 -3.0 x xz}
+set resistors {XRhp 28.5 1.5 3.0 sg db XRs 28 0 1.0 sd se XRe 21.7 0 -1.0 e vss XRz 11.5 0 -3.0 x xz}
 foreach {name l shift dy left right} $resistors {
     set x [expr {$xb + $shift}]
     set y [expr {$yb + $dy}]
