@@ -263,10 +263,12 @@ foreach name {XMsx XMso XMnb XMsa XMwk XMsb XMwc XMwdn} {
 # Release shunt and its sense
 # The sense mirror XMp4 and XMp5 stands in this row, between the sense pair and the shunt, so
 # that m2 and s stay inside one channel. Their wiring delays the shunt and sets the release peak.
-channel c2 {s vout wd cd mi db sg readyb ready vss vin m2}
+# Node s takes the top track, next to the devices, and the shunt sink below joins it through
+# one jumper, because the sink's drains come up from the bias row.
+channel c2 {sink vout wd cd mi db sg readyb ready vss vin m2 s}
 
 # Take the shunt sink's drain up to the shunt channel, which saves a long track on s
-fingers XMso s vss c2
+fingers XMso sink vss c2
 row $x0 [list \
     [list XMsga $nmos 4 1 1 0.8] [list XMdb $nmos 4 1 1 0.8] [list XMsgb $nmos 4 1 1 2.5] \
     [list XMoff8 $pmos 1 0.5 1 share] [list XMp4 $pmos 1 0.5 1 share] [list XMp5 $pmos 4 0.5 1 2.5] \
@@ -301,6 +303,11 @@ foreach name {XMsga XMdb XMsgb XMsh XMds XMni XMoff5 XMoff6 XMcl} {
     bulk $name vss
 }
 bulk XMoff8 vin
+
+# Join the sink track to s in the gap between XMds and XMni
+set x [expr {([dict get $dev XMds x] + [dict get $dev XMds rx] + [dict get $dev XMni x] - [dict get $dev XMni rx]) / 2.0}]
+drop c2 sink $x [track_y c2 s]
+junction c2 s $x
 
 # Gain stage input, wake boost and switches
 channel c3 {vss a wake wk1 ready wk2 vctrl wc1 wc2 en_v wakeb readyb vsense se sd}
