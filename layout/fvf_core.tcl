@@ -265,16 +265,16 @@ foreach name {XMsx XMso XMnb XMsa XMwk XMsb XMwc XMwdn} {
 # that m2 and s stay inside one channel. Their wiring delays the shunt and sets the release peak.
 # Node s takes the top track, next to the devices, and the shunt sink below joins it through
 # one jumper, because the sink's drains come up from the bias row.
-channel c2 {sink vout wd cd mi db sg readyb ready vss vin m2 s}
+channel c2 {sink vout wd cd mi db sg readyb vss vin ready m2 s}
 
 # Take the shunt sink's drain up to the shunt channel, which saves a long track on s
 fingers XMso sink vss c2
 row $x0 [list \
     [list XMsga $nmos 4 1 1 0.8] [list XMdb $nmos 4 1 1 0.8] [list XMsgb $nmos 4 1 1 2.5] \
     [list XMoff8 $pmos 1 0.5 1 share] [list XMp4 $pmos 1 0.5 1 share] [list XMp5 $pmos 4 0.5 1 2.5] \
-    [list XMsh $nmos 50 0.5 10 1.5] [list XMds $nmos 0.5 0.5 1 1.5] \
     [list XMni $nmos 0.42 1 1 1.5] [list XMoff5 $nmos 1 0.5 1 1.5] \
-    [list XMoff6 $nmos 2 0.5 1 1.5] [list XMcl $nvt 2 1 1 1.5]]
+    [list XMoff6 $nmos 2 0.5 1 1.5] [list XMcl $nvt 2 1 1 1.5] \
+    [list XMds $nmos 0.5 0.5 1 1.5] [list XMsh $nmos 50 0.5 10 1.5]]
 fingers XMsga m2 vss
 fingers XMsgb m2 vss
 fingers XMoff8 m2 vin
@@ -304,8 +304,8 @@ foreach name {XMsga XMdb XMsgb XMsh XMds XMni XMoff5 XMoff6 XMcl} {
 }
 bulk XMoff8 vin
 
-# Join the sink track to s in the gap between XMds and XMni
-set x [expr {([dict get $dev XMds x] + [dict get $dev XMds rx] + [dict get $dev XMni x] - [dict get $dev XMni rx]) / 2.0}]
+# Join the sink track to s in the gap between XMcl and XMds
+set x [expr {([dict get $dev XMcl x] + [dict get $dev XMcl rx] + [dict get $dev XMds x] - [dict get $dev XMds rx]) / 2.0}]
 drop c2 sink $x [track_y c2 s]
 junction c2 s $x
 
