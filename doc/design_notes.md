@@ -43,7 +43,7 @@ The margin of `ready` over `start_ns` is smallest at fast_hot (15 ns), because t
 
 ## Follower loop core layout
 
-The figures in this table come from the extracted core at tt.
+The figures in this table come from the extracted core, at tt unless a row names another corner. The rows from the release peak of 1.923 V onwards come from `signoff sim signoff/ldo.toml load_step --corner slow_cold` and `signoff sim signoff/ldo.toml stability --corner sf_cold`.
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -51,7 +51,13 @@ The figures in this table come from the extracted core at tt.
 | Shunt idled on at 5 mA, with `s` at 0.82 V instead of 0.54 V | `XMp5` was drawn as four 1 um fingers and `XMp2` as four 2 um fingers, and the kit's models give narrow fingers more current per width, so both mirrors gained | `XMp2` and `XMp5` drawn as single fingers, as in the schematic |
 | 33 deg at 5 mA (41 deg once the mirrors were fixed) | `m1` and `e` ran from spines at the left edge to devices at the far end of their rows, beside `x` and `m1`, with every spine running to the top edge | Gain-stage, driver and shunt devices at the left end of their rows, quiet nets between their tracks and spines, and inner spines stopped at their last tap; 56 deg |
 | Release overshoot of 135 mV | About 100 fF of wiring on `s` and 52 fF on `m2` delay the shunt | Shunt sink's drain taken up to the shunt channel and the shunt spines moved next to the devices, 122 mV; still above the schematic's 96 mV |
-| Step settling of 207 ns | Wiring on `vctrl` (95 fF) and on `a` slows the recovery after the step, and the schematic already settled in 205 ns at slow_cold | Open |
+| Step settling of 207 ns, 243 ns at slow_cold | Wiring on `vctrl` (95 fF) and on `a` slows the recovery after the step, and the schematic already settled in 205 ns at slow_cold | Control current raised to 16 uA in the schematic (see the loop notes above); 123 ns, and 156 ns at slow_cold |
+| Release peak 1.923 V at slow_cold and 5 mA margin of 45.3 deg at sf_cold, once `XMsa` was drawn at 16 uA and `XMf2` at 1 um | `e` and `m1` ran out to spines at the left edge and back (24 and 17 fF), which lowers the gain-stage poles | Drain of `XMn1` taken straight up to its mirror's channel and drain of `XMp2` straight up to the follower's channel, with no spine for either net (17 and 9 fF); 1.918 V, 51.5 deg |
+| Release peak 1.918 V at slow_cold | `s` and `m2` ran from the shunt row over spines to `XMp4` and `XMp5` in the PMOS row, and the shunt sink's drain sat at the far end of the bias row (61 and 27 fF) | `XMp4`, `XMp5` and `XMoff8` placed in the shunt row between the sense pair and the shunt, `XMso` placed beside `XMsx` (46 and 13 fF); 1.910 V |
+| Release peak 1.910 V at slow_cold | The shunt gate was tapped at two points, and `sg` ran to the far end of `XRhp` | One tap on the shunt gate, and `XRhp` turned round (`s` 44 fF); 1.909 V |
+| Release peak 1.909 V at slow_cold | The drops of `s` crossed the whole shunt channel under the bottom plate of Cm, which is `vsense` on metal3, so 12 of the 44 fF on `s` went to `vsense` | `s` moved to the top track of the shunt channel, next to its devices, with the shunt sink's drains on a track of their own at the bottom, joined to `s` by one jumper (35 fF); 1.907 V |
+| Release peak 1.907 V at slow_cold | The small devices on `s` sat on both sides of the shunt | `XMni`, `XMoff5`, `XMoff6`, `XMcl` and `XMds` gathered between the sense mirror and the shunt, with `XMds` beside `XMsh` (34 fF); 1.9071 V |
+| hvntm.2 spacing in DRC | Rings shared between the NMOS of the sense pair leave two hvntm edges 0.7 um apart or less | Sense pair kept in rings of its own with a 0.8 um gap |
 
 ## Window comparator and test sequencer
 
