@@ -3,12 +3,14 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ldo.toml
+CONFIGS := $(CONFIG) signoff/fvf_core.toml
 
-.PHONY: all deps rtl test unit signoff typical crossings pending clean
+.PHONY: all deps rtl layout gds plot test unit signoff typical crossings pending clean
 
 all: rtl
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -20,8 +22,8 @@ pending:
 	@echo "Open items in signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(none)"
 
-signoff: rtl pending
-	$(SIGNOFF) run $(CONFIG)
+signoff: rtl layout pending
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: deps unit signoff
 
