@@ -23,16 +23,16 @@ The `stability` bench (`measure/loop_bench.py`) measures this loop by Tian's met
 
 The smaller of the two is printed as `inner_pm_light_deg` and `inner_pm_heavy_deg`. With the output loop opened, the ratio gains phase between 1 and 100 kHz through the paths that reach the follower's gate from the output, so a margin above 180 deg is folded back to the angle from -1.
 
-The figures below are from `signoff sim signoff/ldo.toml stability` at each corner, on the schematic with the wide devices split into their drawn fingers.
+The figures below are from `signoff sim signoff/ldo.toml stability --corner C --schematic` at each corner, on the schematic with the wide devices split into their drawn fingers. The Layout section gives the same figures on the extracted core.
 
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| Regulation loop margin at 0.1 / 5 mA | 56.6 / 62.2 deg | 66.9 / 61.2 deg | 55.2 / 70.3 deg |
-| Regulation loop crossing at 0.1 / 5 mA | 4.9 / 51 MHz | 5.3 / 37 MHz | 4.5 / 45 MHz |
-| Driver loop, output loop open, 0.1 / 5 mA | 112.1 / 119.3 deg | 103.7 / 137.7 deg | 130.0 / 134.0 deg |
-| Driver loop, output loop closed, 0.1 / 5 mA | 98.1 / 62.7 deg | 91.1 / 73.9 deg | 61.6 / 69.2 deg |
+| Figure | tt | slow_cold | fast_hot | sf_cold |
+|---|---|---|---|---|
+| Regulation loop margin at 0.1 / 5 mA | 52.0 / 61.4 deg | 62.6 / 59.4 deg | 48.9 / 69.5 deg | 64.7 / 57.2 deg |
+| Regulation loop crossing at 0.1 / 5 mA | 5.2 / 54 MHz | 5.5 / 49 MHz | 4.6 / 45 MHz | 5.6 / 46 MHz |
+| Driver loop, output loop open, 0.1 / 5 mA | 121.1 / 127.4 deg | 129.0 / 130.5 deg | 133.9 / 118.3 deg | 130.5 / 131.1 deg |
+| Driver loop, output loop closed, 5 mA | 67.1 deg | 63.3 deg | 91.3 deg | 60.2 deg |
 
-At fast_hot and 0.1 mA the closed ratio reaches unity only near the regulation loop's own crossing (4 to 7 MHz), where the closed output loop peaks, and stays below unity near 100 MHz.
+At 0.1 mA the closed ratio stays below unity at every corner, so the open ratio alone sets the light-load driver margin.
 
 ## Release shunt
 
@@ -69,23 +69,29 @@ The `level_shifter` cell is a replica of four of the 32 control fingers (5/3 um,
 
 ## Layout
 
-`layout/fvf_core.tcl` draws the core in Magic, placing the kit's device generators and wiring them with hand-placed metal. `make layout` writes the stream to `build/layout/fvf_core.gds` and the extracted netlist to `build/extracted/fvf_core.spice`, and `make plot` redraws the plot below from the stream. The configuration `signoff/fvf_core.toml` runs DRC (the kit's KLayout deck and Magic's rules), LVS and the phase margin at 5 mA on the extracted core, with the blocks around the core simulated from their schematics. The wire loads `Cw_gp`, `Cw_a`, `Cw_vout` and `Cw_x` of the schematic stand in for wiring that the extraction now gives, so make drops them from the copy of the schematic that LVS reads (`build/layout/fvf_core_lvs.spice`).
+`layout/fvf_core.tcl` draws the core in Magic, placing the kit's device generators and wiring them with hand-placed metal. `make layout` writes the stream to `build/layout/fvf_core.gds` and the extracted netlist to `build/extracted/fvf_core.spice`, and `make plot` redraws the plot below from the stream. The configuration `signoff/fvf_core.toml` runs DRC (the kit's KLayout deck and Magic's rules), LVS and the phase margin at 5 mA on the extracted core, with the blocks around the core simulated from their schematics. The schematic `cells/fvf_core.spice` carries no wire loads of its own, because the extraction gives the wiring, so LVS reads it as it is. `signoff/ldo.toml` names the same stream for `fvf_core`, so every row there that binds the core (load step, stability and the model match) is simulated on the extracted core, and `signoff sim signoff/ldo.toml BENCH --schematic` runs the schematic instead. The stream must be built (`make layout`) before either configuration runs.
 
 ![Follower loop core layout](fvf_core_layout.png)
 
-The cell is 125.7 x 116.5 um (14,650 um2). From the bottom, the rows hold the bias mirrors, the release shunt and its sense, the gain-stage input with the wake boost and its switches, the PMOS mirrors and off switches, the pass device with the driver follower and the resistors, and the control device in two rows. Each row has a channel of metal1 tracks below it. A net that leaves its channel runs on its own metal3 spine at the left edge, and the ports reach the top edge there. The three plates of Cm lie over the two lowest rows, and `XCc` and `XCz` over the next two, on metal3 and metal4.
+The cell is 122.5 x 115.8 um (14,190 um2). From the bottom, the rows hold the bias mirrors, the release shunt with its sense pair and sense mirror, the gain-stage input with the wake boost and its switches, the PMOS mirrors and off switches, the pass device with the driver follower and the resistors, and the control device in two rows. Each row has a channel of metal1 tracks below it. A net that leaves its channel runs on its own metal3 spine at the left edge, and the ports reach the top edge there. The three plates of Cm lie over the two lowest rows, and `XCc` and `XCz` over the next two, on metal3 and metal4.
 
-The devices of the gain stage, the driver and the shunt sense stand at the left end of their rows, next to the spines, and the tracks and spines of `e`, `m1`, `x`, `s` and `m2` have quiet nets (enables, bias and supplies) beside them. Wiring on `e` and `m1` sets poles inside the 5 mA crossing, and wiring on `s` and `m2` delays the shunt. The design notes give the figures of the first drawing.
+The nets that set the release peak and the loop's poles are kept off the spines:
+
+- The drain of `XMn1` goes straight up to the mirror channel above it, and the drain of `XMp2` straight up to the follower's channel, so `m1` and `e` have no spine.
+- The sense mirror `XMp4`, `XMp5` and its switch `XMoff8` stand in the shunt row between the sense pair and the shunt, so `m2` and `s` stay inside the shunt channel. `s` takes the channel's top track, next to its devices. The drains of the shunt sink `XMso`, which come up from the bias row, take the bottom track, and one jumper joins the two.
+- The small devices on `s` (`XMni`, `XMoff5`, `XMoff6`, `XMcl`, `XMds`) stand together between the sense mirror and the shunt, and the shunt gate is tapped once.
+
+The extracted wiring is then 17 fF on `e`, 9 fF on `m1`, 34 fF on `s` and 13 fF on `m2`. The design notes give the figures of each step.
 
 ### Matching
 
 | Group | Devices | How they are drawn |
 |---|---|---|
 | Control device | `XMc`, drawn as `XMca` and `XMcb` | 32 fingers of 1.25/3 um in two rows of 16, one above the other, all in the same orientation. Each row has its own ring on `vsense`, and its gate is tapped at both ends and in the middle |
-| Bias mirrors | `XMnb` to `XMsx`, `XMsa`, `XMwk`, `XMso`, `XMsb`, `XMwc`, `XMwdn` | One row, all 2 um long, the wide outputs in fingers close to the 4 um of `XMnb` (`XMsx` 13, `XMsa` 3, `XMwk` 5 and `XMso` 5 fingers). `XMnb` sits between the driver and control sinks and the boost and shunt sinks |
+| Bias mirrors | `XMnb` to `XMsx`, `XMsa`, `XMwk`, `XMso`, `XMsb`, `XMwc`, `XMwdn` | One row, all 2 um long, the wide outputs in fingers close to the 4 um of `XMnb` (`XMsx` 13, `XMsa` 4, `XMwk` 5 and `XMso` 5 fingers). `XMnb` sits between the driver and shunt sinks and the control and boost sinks |
 | Gain mirror | `XMp1`, `XMp2` | Side by side in one well |
 | Shunt sense pair | `XMsg`, `XMdb` | `XMsg` in two 4 um fingers on either side of `XMdb`, a common centroid |
-| Shunt threshold | `XMp4` and `XMp5`, `XMso` against `XMnb` | `XMp4` beside `XMp5`, and `XMso` in the bias row |
+| Shunt threshold | `XMp4` and `XMp5`, `XMso` against `XMnb` | `XMp4` beside `XMp5` in one well in the shunt row, and `XMso` beside `XMnb` in the bias row |
 | Shunt and its diode | `XMsh`, `XMds` | Side by side, both 0.5 um long, `XMsh` in ten 5 um fingers |
 | Sense and release mirrors | `XMpb` and `XMpg`, `XMpi1` and `XMpi2` | Pairs sharing one ring side |
 | Miller capacitor | `XCm1` to `XCm3` | Three equal 29 um squares in a row on one metal3 bottom plate (`vsense`), with their metal4 top plates joined (`a`) |
@@ -100,7 +106,7 @@ The pass device sits in its own n-well inside the generator's n-tap ring, which 
 
 ### Ports and labels
 
-Every port is labelled on metal3 at the top edge of its spine. The inner nets `e`, `x` and `gp` are labelled on metal3 at the top of their own spines, without a port, so the extracted netlist keeps their names and the `stability` bench can find the follower between `e` and `gp`.
+Every port is labelled on metal3 at the top edge of its spine. The inner nets `x` and `gp` are labelled on metal3 at the top of their own spines, and `e` on its metal1 track in the follower's channel, all without a port, so the extracted netlist keeps their names and the `stability` bench can find the follower between `e` and `gp`.
 
 | Port | Layer | Use |
 |---|---|---|
@@ -113,29 +119,30 @@ Every port is labelled on metal3 at the top edge of its spine. The inner nets `e
 
 ### Extracted figures
 
-The phase margin at 5 mA is the row of `signoff/fvf_core.toml`. The schematic figures come from `signoff sim signoff/ldo.toml stability --corner C` and the extracted ones from `signoff sim signoff/fvf_core.toml stability --corner C`. The row figures on the extracted core were confirmed by `signoff run signoff/fvf_core.toml`, which passed.
+The figures below come from `signoff sim signoff/ldo.toml BENCH --corner C` on the extracted core and from the same command with `--schematic` on the schematic, one bench and one corner at a time. The blocks around the core are schematics in both. The phase margin at 5 mA on the extracted core was also confirmed by `signoff run signoff/fvf_core.toml`, which passed (54.7 deg at slow_cold is its worst).
 
-| Figure | Netlist | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Phase margin at 5 mA | Schematic | 62.2 deg | 61.2 deg | 70.3 deg |
-| Phase margin at 5 mA | Extracted core | 56.2 deg | 52.6 deg | 64.8 deg |
-| Phase margin at 0.1 mA | Schematic | 56.6 deg | 66.9 deg | 55.2 deg |
-| Phase margin at 0.1 mA | Extracted core | 58.9 deg | 69.9 deg | 57.7 deg |
+| Figure | Limit | Netlist | tt | slow_cold | fast_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| Phase margin at 0.1 mA | at least 45 deg | Schematic | 52.0 deg | 62.6 deg | 48.9 deg | 64.7 deg |
+| Phase margin at 0.1 mA | at least 45 deg | Extracted core | 53.8 deg | 65.5 deg | 50.6 deg | 67.3 deg |
+| Phase margin at 5 mA | at least 45 deg | Schematic | 61.4 deg | 59.4 deg | 69.5 deg | 57.2 deg |
+| Phase margin at 5 mA | at least 45 deg | Extracted core | 60.4 deg | 54.7 deg | 68.3 deg | 51.6 deg |
+| Driver loop margin at 0.1 mA | at least 45 deg | Schematic | 121.1 deg | 129.0 deg | 133.9 deg | 130.5 deg |
+| Driver loop margin at 0.1 mA | at least 45 deg | Extracted core | 118.6 deg | 125.7 deg | 142.1 deg | 127.6 deg |
+| Driver loop margin at 5 mA | at least 45 deg | Schematic | 67.1 deg | 63.3 deg | 91.3 deg | 60.2 deg |
+| Driver loop margin at 5 mA | at least 45 deg | Extracted core | 63.1 deg | 55.7 deg | 101.5 deg | 53.7 deg |
+| Undershoot | at most 300 mV | Schematic | 181 mV | 182 mV | 222 mV | 184 mV |
+| Undershoot | at most 300 mV | Extracted core | 187 mV | 191 mV | 228 mV | 195 mV |
+| Release peak | at most 1.908 V | Schematic | 1.880 V | 1.885 V | 1.889 V | 1.879 V |
+| Release peak | at most 1.908 V | Extracted core | 1.897 V | 1.907 V | 1.901 V | 1.896 V |
+| Release overshoot | at most 54 mV | Schematic | 92 mV | 96 mV | 100 mV | 92 mV |
+| Release overshoot | at most 54 mV | Extracted core | 108 mV | 122 mV | 110 mV | 107 mV |
+| Settling, worse edge | at most 200 ns | Schematic | 120 ns | 149 ns | 163 ns | 167 ns |
+| Settling, worse edge | at most 200 ns | Extracted core | 123 ns | 156 ns | 184 ns | 165 ns |
 
-The load step is not a row of the drawn configuration, but its bench is listed there, so you can run it on the extracted core with `signoff sim signoff/fvf_core.toml load_step --corner C`. The schematic figures come from `signoff sim signoff/ldo.toml load_step --corner C`.
+The same runs give the crossing rows of `signoff/ldo.toml`. At slow_cold with 3.6 V the 5 mA margin is 55.0 deg on the schematic and 55.9 deg on the extracted core, and at slow_cold and 100 C the step settles in 159 ns on the schematic and 161 ns on the extracted core.
 
-| Figure | Limit | Netlist | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| Undershoot | at most 300 mV | Schematic | 185 mV | 195 mV | 218 mV |
-| Undershoot | at most 300 mV | Extracted core | 197 mV | 217 mV | 227 mV |
-| Release peak | at most 1.908 V | Schematic | 1.888 V | 1.893 V | 1.894 V |
-| Release peak | at most 1.908 V | Extracted core | 1.914 V | 1.933 V | 1.913 V |
-| Release overshoot | at most 54 mV | Schematic | 96 mV | 101 mV | 103 mV |
-| Release overshoot | at most 54 mV | Extracted core | 122 mV | 143 mV | 120 mV |
-| Settling, worse edge | at most 200 ns | Schematic | 168 ns | 205 ns | 169 ns |
-| Settling, worse edge | at most 200 ns | Extracted core | 207 ns | 243 ns | 192 ns |
-
-On the extracted core the release peak is above 1.908 V at every corner, and the step settles too slowly at tt and slow_cold. The 61 fF of wiring on `s` and 27 fF on `m2` delay the shunt, and the wiring on `vctrl` (95 fF, mostly to `vsense` and `a`) and on `a` slows the recovery after the step. With the wiring capacitors of the core removed from the extracted netlist, the figures at tt and slow_cold come back to within 5 ns and 1 mV of the schematic's. These rows stay on the schematic until `signoff/ldo.toml` takes the layout.
+Every row but the release overshoot holds on the extracted core at the four corners. The release peak at slow_cold is the closest, 1.907 V against 1.908 V (1.9071 V in the run). It is 22 mV above the schematic's, and most of the difference is the shunt's own wiring. In development runs at slow_cold with capacitors taken out of the extracted netlist, removing those of `m2` (13 fF) lowered the peak to 1.901 V and the coupling of `s` to `vss` (15 fF) to 1.903 V, and removing those of `sg` (77 fF) lowered it by about 4 mV. About 10 fF of `s` and `m2` couple to the bottom plate of Cm, which covers the shunt row, and 48 fF of `sg` belong to the bottom plate of `XCc` and what lies under it.
 
 ## Operating point
 
@@ -182,9 +189,9 @@ With `a` grounded, the Miller capacitor holds the output voltage, so the release
 
 ## Open items
 
-On the extracted core the release peak and the step settling miss their rows (see Layout), and the schematic settles in 205 ns at slow_cold since the wide devices were split into their drawn fingers (200 ns before).
+On the extracted core the release peak at slow_cold meets its row by less than 1 mV (see Layout).
 
-The release overshoot is 78 mV at tt, 92 mV at slow_cold and 80 mV at fast_hot in the sign-off run. The 1.908 V limit holds for the simulated outputs, but not for an output that settles at the upper limit of 1.854 V.
+The release overshoot is 108 to 122 mV on the extracted core and 92 to 100 mV on the schematic (see Layout). The 1.908 V limit holds for the simulated outputs, but not for an output that settles at the upper limit of 1.854 V. Layout alone cannot close it, because the schematic misses it too. The overshoot comes from node `a`, which must rise about 0.17 V on a release, mostly through Cm from the output, so the fix is in the circuit: a shunt that fires earlier or sinks more (a larger `XMsh` or `XMp5` to `XMp4` ratio, at the cost of its idle current at fast_hot), or a faster recharge of Cm through the release mirror `XMpi2`.
 
 Several plan figures are not met, although the specification rows that they serve are. The gain from `a` to `gp` is near 3, not 4.5, because a higher gain costs the heavy-load margin with this pass device. The wake boost is 20 uA at tt, about 15 uA at slow_cold, not 35 uA. The core draws more than the 112 uA of the budget, mostly because of the shunt sense and the 52 uA driver current.
 
