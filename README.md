@@ -24,7 +24,7 @@ The wake regulator is a capless low-dropout regulator for SKY130, delivered as a
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/ldo.toml` (the `make test` command) on the schematic netlists of every block, with the kit's transistor models and the sequencer's RTL in Icarus. The loop core is drawn (`layout/`), but `signoff/ldo.toml` still simulates its schematic, so none of them comes from an extracted layout. The drawn core has its own configuration, `signoff/fvf_core.toml`, whose DRC, LVS and phase margin at 5 mA on the extracted core pass (52.6 deg at slow_cold is its worst); the loop description gives its figures. The output rows take the worst of 20 mismatch samples at each corner. The corners are tt (3.3 V, 27 C, `vccd` 1.8 V), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high, `vccd` 1.6 V) and fast_hot (ff, 3.6 V, 100 C, low, `vccd` 1.95 V).
+Every figure below comes from one run of `signoff run signoff/ldo.toml` (the `make test` command) on the schematic netlists of every block, with the kit's transistor models and the sequencer's RTL in Icarus. That run simulated the schematic of the loop core, so none of them comes from an extracted layout. `signoff/ldo.toml` now names the drawn core (`layout/`), so its load-step and stability rows are judged on the extracted core, and the loop description (Layout) gives those figures at each corner. The drawn core also has its own configuration, `signoff/fvf_core.toml`, whose DRC, LVS and phase margin at 5 mA on the extracted core pass (54.7 deg at slow_cold is its worst). The output rows take the worst of 20 mismatch samples at each corner. The corners are tt (3.3 V, 27 C, `vccd` 1.8 V), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high, `vccd` 1.6 V) and fast_hot (ff, 3.6 V, 100 C, low, `vccd` 1.95 V).
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The plots below come from the tt runs of the same sign-off run, drawn by `python
 
 ![Return ratio at tt](doc/loop_gain_tt.png)
 
-The release overshoot is the one figure that is simulated and not met, and `signoff/pending` lists it with every part that is not built yet: the Verilog-A model, the sequencer's own bench and its OpenROAD flow, the load-step and stability rows on the drawn loop core, the runs at the corner crossings and the planted faults.
+The release overshoot is the one figure that is simulated and not met, and `signoff/pending` lists it with every part that is not built yet: the Verilog-A model, the sequencer's own bench and its OpenROAD flow, the runs at the corner crossings and the planted faults.
 
 ## Ports
 

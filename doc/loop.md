@@ -191,7 +191,7 @@ With `a` grounded, the Miller capacitor holds the output voltage, so the release
 
 On the extracted core the release peak at slow_cold meets its row by less than 1 mV (see Layout).
 
-The release overshoot is 108 to 122 mV on the extracted core and 92 to 100 mV on the schematic (see Layout). The 1.908 V limit holds for the simulated outputs, but not for an output that settles at the upper limit of 1.854 V. Layout alone cannot close it, because the schematic misses it too. The overshoot comes from node `a`, which must rise about 0.17 V on a release, mostly through Cm from the output, so the fix is in the circuit: a shunt that fires earlier or sinks more (a larger `XMsh` or `XMp5` to `XMp4` ratio, at the cost of its idle current at fast_hot), or a faster recharge of Cm through the release mirror `XMpi2`.
+The release overshoot is 108 to 122 mV on the extracted core and 92 to 100 mV on the schematic (see Layout). The 1.908 V limit holds for the simulated outputs, but not for an output that settles at the upper limit of 1.854 V. The schematic misses it too, so it needs a change of the circuit rather than of the layout.
 
 Several plan figures are not met, although the specification rows that they serve are. The gain from `a` to `gp` is near 3, not 4.5, because a higher gain costs the heavy-load margin with this pass device. The wake boost is 20 uA at tt, about 15 uA at slow_cold, not 35 uA. The core draws more than the 112 uA of the budget, mostly because of the shunt sense and the 52 uA driver current.
 
