@@ -180,7 +180,7 @@ The damped driver, the 16 uA control current and the 1 um pull-up were reviewed 
    * - 25
      - Quiescent current with mismatch spreads from 163 to 221 uA at tt, tracking ``ib_core``, whose 1 um2 bias units spread it from 2.97 to 5.15 uA. One sample held the shunt on.
      - medium
-     - The sense mirror was lengthened (design notes), which removed the sample with the shunt held on. The bias units are not enlarged yet, because the first try broke the bias start-up.
+     - Not mended. Three larger or weaker sense mirrors each removed the sample with the shunt held on and raised the release peak over its row (design notes). The bias units are not enlarged yet, because the first try broke the bias start-up.
      - ``quiescent_mismatch`` (open)
    * - 26
      - A step between 0.1 and 5 mA is never benched. At fs, 3.0 V, 100 C with low passives, the release to 0.1 mA peaks at 1.923 V and rings down to 1.690 V about 280 ns later.

@@ -33,7 +33,7 @@ The margin of `ready` over `start_ns` is smallest at fast_hot (20 ns), because t
 | Load step settled in 214 ns at sf, 3.0 V, 0 C | After the dip, node `a` sat where the 12 uA of `XMsa`, partly in triode, balanced the Miller current, so the output climbed at about 1.3 mV/ns | Control current raised to 16 uA and the replica to 2 uA, so the density still matches; 178 ns there and 163 ns at ss, 3.0 V, 100 C, with 4.5 uA more quiescent current |
 | 39 deg at 5 mA at ss, 3.6 V, 0 C | A 480 um pass device, tried first for the slow load step, raised the heavy-load crossing from 56 to 73 MHz | Pass device kept at 360 um |
 | With mismatch, 1.666 V at slow_cold and 1.057 V at sf, 3.0 V, 0 C at 5 mA (sample 8) | Once `XMf1` enters triode, `x` follows `gp`, so the gate cannot fall below `vin` less the source-gate voltage that the 2/0.5 um pull-up `XMf2` needs for the 52 uA of `XMsx`. That floor sat about 10 mV under the 5 mA gate level at sf and 0 C, and the threshold mismatch of the small pull-up was enough to cross it | `XMf2` lengthened to 1 um, lowest of 20 samples now 1.760 V at sf and 1.768 V at slow_cold; the driver loop's margin rose, and the 5 mA margin at tt fell from 62 to 60 deg |
-| The release shunt idled at 152 uA in one of 20 mismatch samples at tt, and the quiescent current read 322 uA | The shunt gate `s` is parked by `XMcl` only while `XMso` sinks more than `XMp5` sources. The 1/0.5 and 4/0.5 um sense mirror `XMp4`, `XMp5` mismatched enough to reverse that, and the excess flowed into the 1/100 diode of the shunt mirror | Sense mirror drawn 2/1 and 8/1 um, so the highest of 20 samples is 217 uA, spread by the bias reference. Shrinking `XMp5` to 12 uA instead also cured it but raised the release overshoot at tt from 90 to 115 mV |
+| The release shunt idled at 152 uA in one of 20 mismatch samples at tt, and the quiescent current read 322 uA | The shunt gate `s` is parked by `XMcl` only while `XMso` sinks more than `XMp5` sources. The 1/0.5 and 4/0.5 um sense mirror `XMp4`, `XMp5` mismatched enough to reverse that, and the excess flowed into the 1/100 diode of the shunt mirror | Not mended. Three tries each cured the sample and cost the release peak: `XMp5` at 12 uA raised the schematic overshoot at tt from 90 to 115 mV, a 2/1 and 8/1 um mirror gave 1.918 V and a 1.5/0.75 and 6/0.75 um mirror 1.9105 V on the extracted core at slow_cold, over the 1.908 V row. The mirror stays at 1/0.5 and 4/0.5 um |
 | 219 uA quiescent at tt | Halving the gain-stage resistors to 15 kohm raised both driver margins but doubled the gain-stage current | Resistors kept at 29 and 22.5 kohm |
 | Driver margin fell | A capacitor across the degeneration resistor raised the regulation loop's crossing into the driver loop's band | Capacitor left out |
 | 151 uA from `vin` while disabled | The native clamp conducts at zero gate voltage | PMOS switch in its drain |
