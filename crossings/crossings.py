@@ -27,7 +27,7 @@ SIMULATED = ["cells", "benches", "measure", "rtl", "signoff", "crossings/crossin
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 SUPPLIES = [3.0, 3.6]
 TEMPERATURES = [0.0, 100.0]
-WORKERS = 2
+WORKERS = 6
 
 # passive end and vccd of each bench
 ENDS = {
@@ -188,7 +188,7 @@ def simulate(crossing, expected, sources=None, resume=False):
     folder = BUILD / "runs" / f"{crossing.bench}_{crossing.corner}"
     log = BUILD / "logs" / f"{crossing.bench}_{crossing.corner}.log"
     command = ["signoff", "sim", CONFIG, "-D", f"crossing={crossing.corner}", crossing.bench,
-               "--corner", crossing.corner, "--samples", "0", "--out", os.path.relpath(folder, ROOT), "-j", "1"]
+               "--corner", crossing.corner, "--schematic", "--samples", "0", "--out", os.path.relpath(folder, ROOT), "-j", "1"]
 
     # take a finished run on the same sources and limits from its log
     limits = (BUILD / "limits" / f"{crossing.corner}.limits.toml").read_text()

@@ -4,7 +4,7 @@ The three sign-off corners pair slow transistors with high resistors and capacit
 
 ## Running the crossings
 
-`make crossings` runs 244 crossings, two at a time, each as one `signoff sim` call of one bench at one corner with one ngspice thread. It takes about 70 minutes of simulation, so about 40 minutes on two cores, and then rewrites the Results section of this page. It refuses to start while anything under `cells`, `benches`, `measure`, `rtl`, `signoff` or `crossings` is uncommitted, so that the page names the netlists that were simulated.
+`make crossings` runs every crossing, six at a time, each as one `signoff sim --schematic` call of one bench at one corner with one ngspice thread, so the core is simulated from its schematic even where the sign-off uses its layout. It takes about 70 minutes of simulation, so about 15 minutes on six cores, and then rewrites the Results section of this page. It refuses to start while anything under `cells`, `benches`, `measure`, `rtl`, `signoff` or `crossings` is uncommitted, so that the page names the netlists that were simulated.
 
 | Command | Use |
 |---|---|
