@@ -30,7 +30,7 @@ test: deps unit signoff
 typical: deps rtl
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 
-# Outside CI: each block's shortest bench at every corner crossing, about 40 minutes on two cores
+# Outside CI: each block's shortest bench at every corner crossing, about 15 minutes on six cores
 # CROSSINGS=--resume takes the crossings already run on the same sources from their logs
 crossings: deps rtl
 	$(PYTHON) crossings/crossings.py $(CROSSINGS)
