@@ -24,30 +24,36 @@ The wake regulator is a capless low-dropout regulator for SKY130, delivered as a
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/ldo.toml` (the `make test` command) on the schematic netlists of every block, with the kit's transistor models and the sequencer's RTL in Icarus. That run simulated the schematic of the loop core, so none of them comes from an extracted layout. `signoff/ldo.toml` now names the drawn core (`layout/`), so its load-step and stability rows are judged on the extracted core, and the loop description (Layout) gives those figures at each corner. The drawn core also has its own configuration, `signoff/fvf_core.toml`, whose DRC, LVS and phase margin at 5 mA on the extracted core pass (54.7 deg at slow_cold is its worst). The output rows take the worst of 20 mismatch samples at each corner. The corners are tt (3.3 V, 27 C, `vccd` 1.8 V), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high, `vccd` 1.6 V) and fast_hot (ff, 3.6 V, 100 C, low, `vccd` 1.95 V).
+Every figure below comes from one clean-clone run of `.ci/run` (`make test`), which took 1215 s on 8 cores. The load-step and stability rows simulate the extracted layout of the loop core (`layout/fvf_core.tcl`) with the other blocks from their schematics, and every other row simulates the schematic netlists of every block, with the kit's transistor models and the sequencer's RTL in Icarus. The output rows take the worst of 20 mismatch samples at each corner. The corners are tt (3.3 V, 27 C, `vccd` 1.8 V), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high, `vccd` 1.6 V), fast_hot (ff, 3.6 V, 100 C, low, `vccd` 1.95 V) and sf_cold (sf, 3.0 V, 0 C, high, `vccd` 1.6 V), a crossing corner of the project.
 
-| Figure | Limit | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| Lowest output, 0.1 to 5 mA, 3.0 to 3.6 V, mismatch | at least 1.746 V | 1.768 V | 1.771 V | 1.756 V | `regulation` |
-| Highest output, same sweep | at most 1.854 V | 1.813 V | 1.817 V | 1.807 V | `regulation` |
-| Set-voltage input current | at most 5 uA | 2.92 uA | 2.48 uA | 3.79 uA | `regulation` |
-| Undershoot, 0.5 to 5 mA in 10 ns | at most 300 mV | 141 mV | 169 mV | 156 mV | `load_step` |
-| Settling to 1%, worse edge | at most 200 ns | 119 ns | 164 ns | 110 ns | `load_step` |
-| Release peak, 5 to 0.5 mA | at most 1.908 V | 1.869 V | 1.886 V | 1.867 V | `load_step` |
-| Release overshoot above the settled output | at most 54 mV | 78 mV | 92 mV | 80 mV | `load_step` (not met) |
-| Phase margin at 0.1 mA | at least 45 deg | 68.1 deg | 75.5 deg | 71.2 deg | `stability` |
-| Phase margin at 5 mA | at least 45 deg | 50.1 deg | 58.7 deg | 59.0 deg | `stability` |
-| Wake to within 2%, 0.1 mA | at most 1000 ns | 467 ns | 515 ns | 345 ns | `wake` |
-| Wake to within 2%, 5 mA | at most 1000 ns | 469 ns | 662 ns | 330 ns | `wake` |
-| Highest output in a wake or re-enable | at most 1.908 V | 1.797 V | 1.797 V | 1.805 V | `wake` |
-| Bias start-up to within 5% | at most 400 ns | 48 ns | 41 ns | 48 ns | `bias_startup` |
-| Quiescent current, worse of 0.1 and 5 mA | at most 200 uA | 166 uA | | | `quiescent` |
-| Disabled current at 100 C | at most 1000 nA | 137 nA | 136 nA | 134 nA | `shutdown` |
-| Test bit, working regulator | 1 | 1 | 1 | 1 | `test_mode` |
-| Test bit, output held at 1.62 V | 0 | 0 | 0 | 0 | `test_mode` |
-| Test-load current | 3.0 to 4.9 mA | 3.96 mA | 3.52 mA | 4.40 mA | `test_mode` |
-| Whole circuit, worst output error | at most 3% | 0.55% | 0.52% | 0.97% | `system` |
-| Supply rejection at 100 kHz, 5 mA (stretch) | at least 30 dB | 38.5 dB | | | `supply_rejection` |
+| Figure | Limit | tt | slow_cold | fast_hot | sf_cold | Netlist | Bench |
+|---|---|---|---|---|---|---|---|
+| Lowest output, 0.1 to 5 mA, 3.0 to 3.6 V, mismatch | at least 1.746 V | 1.761 V | 1.759 V | 1.761 V | 1.758 V (1.751 V at 100 C) | schematic | `regulation` |
+| Highest output, same sweep | at most 1.854 V | 1.812 V | 1.807 V | 1.822 V | 1.810 V | schematic | `regulation` |
+| Set-voltage input current | at most 5 uA | 3.50 uA | 2.96 uA | 4.59 uA | 2.83 uA | schematic | `regulation` |
+| Undershoot, 0.5 to 5 mA in 10 ns | at most 300 mV | 187 mV | 191 mV | 228 mV | 195 mV | extracted core | `load_step` |
+| Settling to 1%, worse edge | at most 200 ns | 123 ns | 156 ns | 184 ns | 165 ns | extracted core | `load_step` |
+| Release peak, 5 to 0.5 mA | at most 1.908 V | 1.897 V | 1.907 V | 1.901 V | 1.896 V | extracted core | `load_step` |
+| Release overshoot above the settled output | at most 54 mV | 108 mV | 122 mV | 110 mV | 107 mV | extracted core | `load_step` (not met) |
+| Phase margin at 0.1 mA | at least 45 deg | 53.8 deg | 65.5 deg | 50.6 deg | 67.3 deg | extracted core | `stability` |
+| Phase margin at 5 mA | at least 45 deg | 60.4 deg | 54.6 deg | 68.3 deg | 51.6 deg | extracted core | `stability` |
+| Driver loop margin at 0.1 mA | at least 45 deg | 118.6 deg | 125.7 deg | 142.1 deg | 127.6 deg | extracted core | `stability` |
+| Driver loop margin at 5 mA | at least 45 deg | 63.0 deg | 55.7 deg | 101.5 deg | 53.7 deg | extracted core | `stability` |
+| Wake to within 2%, 0.1 mA | at most 1000 ns | 530 ns | 704 ns | 380 ns | 737 ns | schematic | `wake` |
+| Wake to within 2%, 5 mA | at most 1000 ns | 507 ns | 724 ns | 319 ns | 774 ns | schematic | `wake` |
+| Highest output in a wake or re-enable | at most 1.908 V | 1.819 V | 1.804 V | 1.851 V | 1.802 V | schematic | `wake` |
+| Bias start-up to within 5% | at most 400 ns | 22 ns | 64 ns | 36 ns | 38 ns | schematic | `bias_startup` |
+| Quiescent current, all supply pins | at most 200 uA | 194.9 uA | | | | schematic | `quiescent` |
+| Disabled current at 100 C, all supply pins | at most 1000 nA | 3.8 nA | 2.0 nA | 9.3 nA | 14.6 nA | schematic | `shutdown` |
+| Disabled `vset` current at 100 C | at most 10 nA | 0.14 nA | 0.06 nA | 0.32 nA | 0.69 nA | schematic | `shutdown` |
+| Output after a 10 ns low pulse on `en` | at least 1.746 V | 1.787 V | 1.783 V | 1.789 V | 1.783 V | schematic | `en_glitch` |
+| Test bit, working regulator | 1 | 1 | 1 | 1 | 1 | schematic | `test_mode` |
+| Test bit, output held at 1.62 V | 0 | 0 | 0 | 0 | 0 | schematic | `test_mode` |
+| Test-load current | 3.0 to 4.9 mA | 3.97 mA | 3.52 mA | 4.45 mA | 3.59 mA | schematic | `test_mode` |
+| Whole circuit, worst output error | at most 3% | 1.01% | 1.54% | 1.51% | 1.18% | schematic | `system` |
+| Supply rejection at 100 kHz, 5 mA (stretch) | at least 30 dB | 36.6 dB | | | | schematic | `supply_rejection` |
+
+The drawn core's own configuration, `signoff/fvf_core.toml`, passes DRC with the kit's KLayout deck and Magic's rules, LVS, its planted layout fault and its 5 mA margin on the extracted core. The mismatch rows of the corner crossings document and the crossing rows with their own supply or temperature are judged in the same run, and the rows that are not met stand in `signoff/pending` with their figures.
 
 The plots below come from the tt runs of the same sign-off run, drawn by `python3 measure/plots.py build/signoff/ldo/spec` from the tables that the benches leave in their run folders.
 
@@ -57,7 +63,7 @@ The plots below come from the tt runs of the same sign-off run, drawn by `python
 
 ![Return ratio at tt](doc/loop_gain_tt.png)
 
-The release overshoot is the one figure that is simulated and not met, and `signoff/pending` lists it with every part that is not built yet: the Verilog-A model, the sequencer's own bench and its OpenROAD flow, the runs at the corner crossings and the planted faults.
+The release overshoot and eight mismatch rows are simulated and not met. `signoff/pending` lists them with their figures, with the crossing and review cases that are not mended yet, and with every part that is not built yet: the Verilog-A model, the sequencer's own bench and its OpenROAD flow, and two planted faults.
 
 ## Ports
 

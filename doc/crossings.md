@@ -453,4 +453,4 @@ Each run takes about the same time at every process in the crossing logs (13 s f
 | `quiescent` | 78 s | 20 x 8 s = 160 s |
 | `test_mode` | 302 s | 10 x 3 x 50 s = 1500 s |
 
-The samples add about 3200 s of CPU time, about 7 minutes on 8 cores. With the nominal runs at three corners and the 60 samples of the output rows (about 1000 s), the whole of CI is estimated at about 9 minutes of simulation on 8 cores, under the 30 minutes allowed. This is an estimate from single runs, not a timed CI run.
+The samples add about 3200 s of CPU time, about 7 minutes on 8 cores. With the nominal runs at three corners and the 60 samples of the output rows (about 1000 s), the whole of CI is estimated at about 9 minutes of simulation on 8 cores, under the 30 minutes allowed. One clean-clone run of `.ci/run` afterwards took 1215 s on 8 cores, 1153 s of it in the regulator's rows.
