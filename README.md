@@ -63,7 +63,7 @@ The plots below come from the tt runs of the same sign-off run, drawn by `python
 
 ![Return ratio at tt](doc/loop_gain_tt.png)
 
-The release overshoot and eight mismatch rows are simulated and not met. `signoff/pending` lists them with their figures, with the crossing and review cases that are not mended yet, and with every part that is not built yet: the Verilog-A model, the sequencer's own bench and its OpenROAD flow, and two planted faults.
+The release overshoot and seven mismatch rows are simulated and not met. `signoff/pending` lists them with their figures, with the crossing and review cases that are not mended yet, and with every part that is not built yet: the Verilog-A model, the sequencer's own bench and its OpenROAD flow, and two planted faults.
 
 ## Ports
 
