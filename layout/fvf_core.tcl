@@ -255,8 +255,6 @@ fingers XMwc wc2 vss
 fingers XMwdn wd vss
 foreach name {XMsx XMso XMnb XMsa XMwk XMsb XMwc XMwdn} {
     gate $name ib_core
-}
-foreach name {XMsx XMso XMnb XMsa XMwk XMsb XMwc XMwdn} {
     bulk $name vss
 }
 

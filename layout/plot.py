@@ -25,5 +25,5 @@ for node in view.each_layer():
 
 # Write the whole cell
 view.zoom_fit()
-view.save_image(png, 1400, 1300)
+view.save_image(png, 800, 740)
 print(f"wrote {png}")
