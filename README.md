@@ -24,13 +24,13 @@ The wake regulator is a capless low-dropout regulator for SKY130, delivered as a
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (`make test`), which took 1215 s on 8 cores. The load-step and stability rows simulate the extracted layout of the loop core (`layout/fvf_core.tcl`) with the other blocks from their schematics, and every other row simulates the schematic netlists of every block, with the kit's transistor models and the sequencer's RTL in Icarus. The output rows take the worst of 20 mismatch samples at each corner. The corners are tt (3.3 V, 27 C, `vccd` 1.8 V), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high, `vccd` 1.6 V), fast_hot (ff, 3.6 V, 100 C, low, `vccd` 1.95 V) and sf_cold (sf, 3.0 V, 0 C, high, `vccd` 1.6 V), a crossing corner of the project.
+Every figure below comes from a clean-clone run of `.ci/run` (`make test`) on 8 cores, which took 1215 s, and a second run at 1351 s gave the same figures. Every bench that holds the loop core simulates its extracted layout (`layout/fvf_core.tcl`) with the other blocks from their schematic netlists, and `bias_startup`, which holds only the enable translator and the bias reference, simulates schematics alone. All use the kit's transistor models, and the sequencer's RTL runs in Icarus. The output rows take the worst of 20 mismatch samples at each corner. The corners are tt (3.3 V, 27 C, `vccd` 1.8 V), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high, `vccd` 1.6 V), fast_hot (ff, 3.6 V, 100 C, low, `vccd` 1.95 V) and sf_cold (sf, 3.0 V, 0 C, high, `vccd` 1.6 V), a crossing corner of the project.
 
 | Figure | Limit | tt | slow_cold | fast_hot | sf_cold | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| Lowest output, 0.1 to 5 mA, 3.0 to 3.6 V, mismatch | at least 1.746 V | 1.761 V | 1.759 V | 1.761 V | 1.758 V (1.751 V at 100 C) | schematic | `regulation` |
-| Highest output, same sweep | at most 1.854 V | 1.812 V | 1.807 V | 1.822 V | 1.810 V | schematic | `regulation` |
-| Set-voltage input current | at most 5 uA | 3.50 uA | 2.96 uA | 4.59 uA | 2.83 uA | schematic | `regulation` |
+| Lowest output, 0.1 to 5 mA, 3.0 to 3.6 V, mismatch | at least 1.746 V | 1.761 V | 1.759 V | 1.761 V | 1.758 V (1.751 V at 100 C) | extracted core | `regulation` |
+| Highest output, same sweep | at most 1.854 V | 1.812 V | 1.807 V | 1.822 V | 1.810 V | extracted core | `regulation` |
+| Set-voltage input current | at most 5 uA | 3.50 uA | 2.96 uA | 4.59 uA | 2.83 uA | extracted core | `regulation` |
 | Undershoot, 0.5 to 5 mA in 10 ns | at most 300 mV | 187 mV | 191 mV | 228 mV | 195 mV | extracted core | `load_step` |
 | Settling to 1%, worse edge | at most 200 ns | 123 ns | 156 ns | 184 ns | 165 ns | extracted core | `load_step` |
 | Release peak, 5 to 0.5 mA | at most 1.908 V | 1.897 V | 1.907 V | 1.901 V | 1.896 V | extracted core | `load_step` |
@@ -39,19 +39,19 @@ Every figure below comes from one clean-clone run of `.ci/run` (`make test`), wh
 | Phase margin at 5 mA | at least 45 deg | 60.4 deg | 54.6 deg | 68.3 deg | 51.6 deg | extracted core | `stability` |
 | Driver loop margin at 0.1 mA | at least 45 deg | 118.6 deg | 125.7 deg | 142.1 deg | 127.6 deg | extracted core | `stability` |
 | Driver loop margin at 5 mA | at least 45 deg | 63.0 deg | 55.7 deg | 101.5 deg | 53.7 deg | extracted core | `stability` |
-| Wake to within 2%, 0.1 mA | at most 1000 ns | 530 ns | 704 ns | 380 ns | 737 ns | schematic | `wake` |
-| Wake to within 2%, 5 mA | at most 1000 ns | 507 ns | 724 ns | 319 ns | 774 ns | schematic | `wake` |
-| Highest output in a wake or re-enable | at most 1.908 V | 1.819 V | 1.804 V | 1.851 V | 1.802 V | schematic | `wake` |
+| Wake to within 2%, 0.1 mA | at most 1000 ns | 530 ns | 704 ns | 380 ns | 737 ns | extracted core | `wake` |
+| Wake to within 2%, 5 mA | at most 1000 ns | 507 ns | 724 ns | 319 ns | 774 ns | extracted core | `wake` |
+| Highest output in a wake or re-enable | at most 1.908 V | 1.819 V | 1.804 V | 1.851 V | 1.802 V | extracted core | `wake` |
 | Bias start-up to within 5% | at most 400 ns | 22 ns | 64 ns | 36 ns | 38 ns | schematic | `bias_startup` |
-| Quiescent current, all supply pins | at most 200 uA | 194.9 uA | | | | schematic | `quiescent` |
-| Disabled current at 100 C, all supply pins | at most 1000 nA | 3.8 nA | 2.0 nA | 9.3 nA | 14.6 nA | schematic | `shutdown` |
-| Disabled `vset` current at 100 C | at most 10 nA | 0.14 nA | 0.06 nA | 0.32 nA | 0.69 nA | schematic | `shutdown` |
-| Output after a 10 ns low pulse on `en` | at least 1.746 V | 1.787 V | 1.783 V | 1.789 V | 1.783 V | schematic | `en_glitch` |
-| Test bit, working regulator | 1 | 1 | 1 | 1 | 1 | schematic | `test_mode` |
-| Test bit, output held at 1.62 V | 0 | 0 | 0 | 0 | 0 | schematic | `test_mode` |
-| Test-load current | 3.0 to 4.9 mA | 3.97 mA | 3.52 mA | 4.45 mA | 3.59 mA | schematic | `test_mode` |
-| Whole circuit, worst output error | at most 3% | 1.01% | 1.54% | 1.51% | 1.18% | schematic | `system` |
-| Supply rejection at 100 kHz, 5 mA (stretch) | at least 30 dB | 36.6 dB | | | | schematic | `supply_rejection` |
+| Quiescent current, all supply pins | at most 200 uA | 194.9 uA | | | | extracted core | `quiescent` |
+| Disabled current at 100 C, all supply pins | at most 1000 nA | 3.8 nA | 2.0 nA | 9.3 nA | 14.6 nA | extracted core | `shutdown` |
+| Disabled `vset` current at 100 C | at most 10 nA | 0.14 nA | 0.06 nA | 0.32 nA | 0.69 nA | extracted core | `shutdown` |
+| Output after a 10 ns low pulse on `en` | at least 1.746 V | 1.787 V | 1.783 V | 1.789 V | 1.783 V | extracted core | `en_glitch` |
+| Test bit, working regulator | 1 | 1 | 1 | 1 | 1 | extracted core | `test_mode` |
+| Test bit, output held at 1.62 V | 0 | 0 | 0 | 0 | 0 | extracted core | `test_mode` |
+| Test-load current | 3.0 to 4.9 mA | 3.97 mA | 3.52 mA | 4.45 mA | 3.59 mA | extracted core | `test_mode` |
+| Whole circuit, worst output error | at most 3% | 1.01% | 1.54% | 1.51% | 1.18% | extracted core | `system` |
+| Supply rejection at 100 kHz, 5 mA (stretch) | at least 30 dB | 36.6 dB | | | | extracted core | `supply_rejection` |
 
 The drawn core's own configuration, `signoff/fvf_core.toml`, passes DRC with the kit's KLayout deck and Magic's rules, LVS, its planted layout fault and its 5 mA margin on the extracted core. The mismatch rows of the corner crossings document and the crossing rows with their own supply or temperature are judged in the same run, and the rows that are not met stand in `signoff/pending` with their figures.
 
