@@ -8,7 +8,7 @@ ren en_source en 1k
 
 * translator and reference
 xenable en vccd vin 0 en_v en_vb enable_translator
-xbias vin 0 en_v en_vb ready ib_core ib_shift ib_comp bias_reference
+xbias vin 0 en_v en_vb ready ib_core ib_comp bias_reference
 cw_en_v en_v 0 20f
 cw_en_vb en_vb 0 20f
 cw_ready ready 0 20f
@@ -16,16 +16,13 @@ cw_ready ready 0 20f
 * receiving diodes behind ammeters
 vcore ib_core core_in 0
 xcore core_in core_in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vshift ib_shift shift_in 0
-xshift shift_in shift_in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vcomp ib_comp comp_in 0
 xcomp comp_in comp_in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_core ib_core 0 15f
-cw_shift ib_shift 0 15f
 cw_comp ib_comp 0 15f
 
 .tran 0.1n 1.5u
-.save v(en) v(en_v) v(ready) v(vin) v(vccd) i(vcore) i(vshift) i(vcomp) i(vin)
+.save v(en) v(en_v) v(ready) v(vin) v(vccd) i(vcore) i(vcomp) i(vin)
 
 .control
 set num_threads=1
@@ -36,7 +33,6 @@ let half_logic = v(vccd)[0]/2
 let half_supply = v(vin)[0]/2
 meas tran t_enable when v(en)=half_logic rise=1
 meas tran core_final avg i(vcore) from=1.3u to=1.5u
-meas tran shift_final avg i(vshift) from=1.3u to=1.5u
 meas tran comp_final avg i(vcomp) from=1.3u to=1.5u
 meas tran supply_final avg i(vin) from=1.3u to=1.5u
 
@@ -53,10 +49,9 @@ wrdata startup.dat i(vcore)
 let ready_ns = (t_ready - t_enable)*1e9
 let xlate_ns = (t_en_v - t_enable)*1e9
 let core_ua = core_final*1e6
-let shift_ua = shift_final*1e6
 let comp_ua = comp_final*1e6
 let supply_ua = -supply_final*1e6
-print ready_ns xlate_ns core_ua shift_ua comp_ua supply_ua
+print ready_ns xlate_ns core_ua comp_ua supply_ua
 .endc
 
 .end

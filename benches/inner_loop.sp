@@ -13,8 +13,8 @@ vtload tload 0 0
 
 * leaf cells wired as the top level, with the driver loop broken inside the core
 xenable en vccd vin 0 en_v en_vb enable_translator
-xbias vin 0 en_v en_vb ready ib_core ib_shift ib_comp bias_reference
-xshift vin 0 vset vctrl ib_shift ready level_shifter
+xbias vin 0 en_v en_vb ready ib_core ib_comp bias_reference
+xshift vin 0 vset vctrl ready level_shifter
 xcore vin 0 vdrive vsense vctrl ib_core ready en_v en_vb wake fvf_core
 xload vdrive tload 0 test_load
 xwindow vin vccd 0 vdrive vset ib_comp en_v en_vb uv ov wake window_comparator
@@ -22,7 +22,6 @@ xwindow vin vccd 0 vdrive vset ib_comp en_v en_vb uv ov wake window_comparator
 * wire loads as in the top level
 Cw_vctrl vctrl 0 20f $ 100 um of met1 from the shifter to the control gate
 Cw_ib_core ib_core 0 15f $ 80 um of met1 across the macro
-Cw_ib_shift ib_shift 0 15f $ 80 um of met1 across the macro
 Cw_ib_comp ib_comp 0 15f $ 80 um of met1 across the macro
 Cw_ready ready 0 20f $ 100 um of met1 to the shifter and core
 Cw_wake wake 0 20f $ 100 um of met1 from the window to the core
@@ -41,6 +40,10 @@ Rhold vdrive hold 1meg
 Chold hold 0 1k
 Ehold vsense 0 vol='v(hold) + outer_closed * (v(vdrive) - v(hold))'
 
+
+* start the operating point from the enabled state
+* Without these guesses the solver can settle with the enable translator and the bias both off.
+.nodeset v(en_v)={vdd} v(en_vb)=0 v(ready)={vdd} v(xbias.s)=0
 .save v(xcore.gp) v(xcore.gp_follower) i(v.xcore.vbreak) v(vdrive)
 
 .control

@@ -23,10 +23,18 @@ vlevel level 0 pwl(0 0.1 2u 0.1 2.01u 5)
 vtile_meter vout tile 0
 xtile tile 0 level tile_load
 
+* Copy of the release shunt, driven with its gate and drain voltages, to read its idle current
+* The extracted core renames its devices, so the shunt's own current cannot be saved. The copy
+* takes its own mismatch draw, which is small beside that of the gate level that it follows.
+eshunt_gate shunt_gate 0 xdut.xcore.s 0 1
+eshunt_drain shunt_drain 0 vout 0 1
+vshunt_meter shunt_drain shunt_in 0
+xshunt_copy shunt_in shunt_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+
 .tran 0.5n 3u
 .control
 set num_threads=1
-save i(vin_meter) i(vccd_meter) i(vset_meter) i(vtile_meter)
+save i(vin_meter) i(vccd_meter) i(vset_meter) i(vtile_meter) i(vshunt_meter)
 run
 
 * Take every supply less the load at each load
@@ -46,6 +54,11 @@ let vccd_ua_p1 = logic_light*1e6
 let vccd_ua_p2 = logic_heavy*1e6
 let vset_ua_p1 = set_light*1e6
 let vset_ua_p2 = set_heavy*1e6
+meas tran shunt_light avg i(vshunt_meter) from=1.6u to=2u
+meas tran shunt_heavy avg i(vshunt_meter) from=2.6u to=3u
+let shunt_idle_ua_p1 = shunt_light*1e6
+let shunt_idle_ua_p2 = shunt_heavy*1e6
+print shunt_idle_ua_p1 shunt_idle_ua_p2
 print iq_ua_p1 iq_ua_p2 vin_ua_p1 vin_ua_p2 vccd_ua_p1 vccd_ua_p2 vset_ua_p1 vset_ua_p2
 .endc
 .end

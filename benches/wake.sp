@@ -6,8 +6,10 @@
 vin vin 0 {vdd}
 vccd vccd 0 {vlogic}
 vset vset_source 0 1.8
-rset_light vset_source vset_light 1k
-rset_heavy vset_source vset_heavy 1k
+rset_light vset_source vset_light_fed 1k
+vset_light_meter vset_light_fed vset_light 0
+rset_heavy vset_source vset_heavy_fed 1k
+vset_heavy_meter vset_heavy_fed vset_heavy 0
 
 * Enable the light regulator three times: cold, after 40 ns off, after 300 ns off
 ven_light en_light_source 0 pwl(0 0 100n 0 101n {vlogic} 1600n {vlogic} 1601n 0 1640n 0 1641n {vlogic}
@@ -19,7 +21,7 @@ rtload_light tload_light 0 10k
 rtload_heavy tload_heavy 0 10k
 
 * Take the heavy regulator out of the window twice after its wake
-* The tile steps from 0.5 to 5 mA at 2.71 us, and the supply sags to 2.6 V from 3.25 to 3.55 us,
+* The tile steps from 0.1 to 5 mA at 2.71 us, and the supply sags to 2.6 V from 3.25 to 3.55 us,
 * where the pass device drops out. Neither may bring the wake boost back.
 vin_heavy vin_heavy 0 pwl(0 {vdd} 3.2u {vdd} 3.25u 2.6 3.55u 2.6 3.6u {vdd})
 
@@ -30,7 +32,7 @@ vlevel_light level_light 0 0.1
 xtile_light vout_light 0 level_light tile_load
 xheavy vin_heavy vccd 0 vout_heavy vset_heavy en_heavy tload_heavy uv_heavy ov_heavy wake_ldo
 cload_heavy vout_heavy 0 100p
-vlevel_heavy level_heavy 0 pwl(0 5 2.2u 5 2.21u 0.5 2.7u 0.5 2.71u 5)
+vlevel_heavy level_heavy 0 pwl(0 5 2.2u 5 2.21u 0.1 2.7u 0.1 2.71u 5)
 xtile_heavy vout_heavy 0 level_heavy tile_load
 
 .tran 0.5n 4.6u
@@ -38,6 +40,7 @@ xtile_heavy vout_heavy 0 level_heavy tile_load
 .control
 set num_threads=1
 save v(vout_light) v(vout_heavy) v(en_light) v(en_heavy) v(vccd) v(uv_heavy) v(xheavy.wake) v(vin)
++ i(vset_light_meter) i(vset_heavy_meter)
 run
 
 * Find the enable edges
@@ -62,6 +65,19 @@ meas tran sag_peak_v max v(vout_heavy) from=3.2u to=4.6u
 let later_undervoltages = (step_uv_v gt half_logic) + (sag_uv_v gt half_logic)
 let boost_rearmed = later_wake_v gt v(vin)[0]/2
 print later_undervoltages boost_rearmed
+
+* Take the highest set-voltage current over every wake and re-enable
+meas tran vset_light_max max i(vset_light_meter) from=0 to=4.6u
+meas tran vset_light_min min i(vset_light_meter) from=0 to=4.6u
+meas tran vset_heavy_max max i(vset_heavy_meter) from=0 to=2.2u
+meas tran vset_heavy_min min i(vset_heavy_meter) from=0 to=2.2u
+let vset_light_top = abs(vset_light_max)
+let vset_light_bottom = abs(vset_light_min)
+let vset_heavy_top = abs(vset_heavy_max)
+let vset_heavy_bottom = abs(vset_heavy_min)
+compose vset_extremes values vset_light_top vset_light_bottom vset_heavy_top vset_heavy_bottom
+let vset_peak_ua = vecmax(vset_extremes)*1e6
+print vset_peak_ua
 
 * Write the outputs for the settling measurement
 wrdata wake_light.dat v(vout_light)

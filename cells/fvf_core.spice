@@ -3,11 +3,16 @@
 .subckt fvf_core vin vss vout vsense vctrl ib_core ready en_v en_vb wake
 
 * mirror the core bias
+* Units are 4/2 um at 4 uA, and a four-unit output differs from its unit by 3.3% of current (one sigma,
+* kit mismatch model). 4/4 um units cut that to 1.7% but doubled the gate charge on ib_core and
+* delayed the wake by 200 to 300 ns at sf_cold.
 XMnb ib_core ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 4 uA
 XMsa a ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 16 uA control current, slews a at 3 mV/ns against Cm after a load step
+XMrs vctrl ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA, sets the level shifter's replica at the control density
+XMbl vout ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=2 nf=5 ad=2.436 as=2.436 pd=18.54 ps=18.54 $ 14 uA minimum load, holds the 0.1 mA margin at 100 C
 XMsx x ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=52 l=2 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06 $ 52 uA, sets the driver bandwidth
 XMsb pb ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA sense bias
-XMso s ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=23 l=2 nf=5 ad=4.002 as=4.002 pd=29.34 ps=29.34 $ 1.4 times the idle sense current
+XMso s ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=21.5 l=2 nf=5 ad=3.741 as=3.741 pd=27.54 ps=27.54 $ 1.65 times the idle current of Mp5, 5.3 sigma of the sense chain's mismatch
 
 * pass and control devices
 XMpass vout gp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=360 l=0.5 nf=24 ad=52.2 as=56.55 pd=366.96 ps=397.54 $ 5 mA at 1.55 V source-gate, ss 0 C, 3.0 V
@@ -18,11 +23,11 @@ XCm3 a vsense sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * amplify from a to e
 XMn1 m1 a sd vss sky130_fd_pr__nfet_05v0_nvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ low threshold keeps a inside the control headroom
-XRs sd se vss sky130_fd_pr__res_high_po w=0.35 l=28 $ 29 kohm, sets the gain stage near 3
+XRs sd se vss sky130_fd_pr__res_high_po w=0.35 l=32.3 $ 33.5 kohm, sets the gain stage near 3
 XMnen se en_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, small against Rs
 XMp1 m1 m1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, so the mirror stays fast at 3 uA
 XMp2 e m1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times the input current
-XRe e vss vss sky130_fd_pr__res_high_po w=0.35 l=21.7 $ 22.5 kohm, keeps the e pole near 250 MHz
+XRe e vss vss sky130_fd_pr__res_high_po w=0.35 l=25.1 $ 26 kohm, keeps the e pole near 220 MHz and the light-load stage current near 50 uA
 
 * drive the pass gate
 XMf1 x e gp gp sky130_fd_pr__pfet_g5v0d10v5 w=42 l=0.5 nf=3 ad=8.12 as=8.12 pd=57.16 ps=57.16 $ follower, wide for gp headroom at sf 0 C
@@ -33,14 +38,14 @@ XCz xz vin sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF
 * load there, so the driver loop falls through unity with about 65 deg instead of 30 deg.
 
 * sense a release at the output
-XMpb pb pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
-XMpg db pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
-XMdb db db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of Msg
+XMpb pb pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA, 4 um long for matching
+XMpg db pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
+XMdb db db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of Msg, 4.7% sigma of ratio against it
 XRhp db sg vss sky130_fd_pr__res_high_po w=0.35 l=28.5 $ 30 kohm, 15 ns with Cc
 XCc vsense sg sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, ten times the gate of Msg
-XMsg m2 sg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4 uA idle
-XMp4 m2 m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, fast mirror node
-XMp5 s m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 uA idle
+XMsg m2 sg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4 uA idle, 2 um long for matching
+XMp4 m2 m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um long, 7.2% sigma of ratio against Mp5; 0.5 um gave 16%
+XMp5 s m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12.6 uA idle, 3.2 times Mp4
 XMcs cd readyb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
 XMcl cd db s vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parks s near 0.54 V at tt, just under the shunt threshold
 XMds s s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one hundredth of Msh

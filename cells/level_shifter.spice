@@ -1,14 +1,13 @@
 * Control gate level shifter
 
-.subckt level_shifter vin vss vset vctrl ib_shift ready
+.subckt level_shifter vin vss vset vctrl ready
 
 * replicate the control device
 XMr vctrl gr vset vset sky130_fd_pr__pfet_g5v0d10v5 w=5 l=3 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24 $ four of the 32 control fingers, 15 um2
 
-* sink at the control density
-XMnb ib_shift ib_shift vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA reference
-XMns vctrl ib_shift vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA, one eighth of the control current
-* One eighth rather than one twentieth, because 0.6 uA leaves vctrl at about 80 kohm against 0.36 pF of control gate.
+* The 2 uA sink that sets the replica's density is XMrs in fvf_core, in the same mirror bank as the control sink,
+* so the two currents match to 1.1% (one sigma). One eighth rather than one twentieth of the control current,
+* because 0.6 uA leaves vctrl at about 80 kohm against 0.36 pF of control gate.
 
 * invert ready
 XMip readyb ready vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter

@@ -4,10 +4,10 @@
 
 * enable and bias
 xenable en vccd vin vss en_v en_vb enable_translator
-xbias vin vss en_v en_vb ready ib_core ib_shift ib_comp bias_reference
+xbias vin vss en_v en_vb ready ib_core ib_comp bias_reference
 
 * regulation loop
-xshift vin vss vset vctrl ib_shift ready level_shifter
+xshift vin vss vset vctrl ready level_shifter
 xcore vin vss vout vout vctrl ib_core ready en_v en_vb wake fvf_core
 
 * test load and window
@@ -17,7 +17,6 @@ xwindow vin vccd vss vout vset ib_comp en_v en_vb uv ov wake window_comparator
 * wire loads
 Cw_vctrl vctrl vss 20f $ 100 um of met1 from the shifter to the control gate
 Cw_ib_core ib_core vss 15f $ 80 um of met1 across the macro
-Cw_ib_shift ib_shift vss 15f $ 80 um of met1 across the macro
 Cw_ib_comp ib_comp vss 15f $ 80 um of met1 across the macro
 Cw_ready ready vss 20f $ 100 um of met1 to the shifter and core
 Cw_wake wake vss 20f $ 100 um of met1 from the window to the core

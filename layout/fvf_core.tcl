@@ -32,6 +32,12 @@ proc via3 {x y} {
     sky130::via3_draw
 }
 
+# Fill a box with cuts of one via layer, for the paths that carry milliamperes
+proc cuts {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    sky130::${layer}_draw
+}
+
 # Place a generated device by its origin
 proc place {name device x y params {angle 0}} {
     box values 0 0 0 0
@@ -76,6 +82,7 @@ proc mos {name device x y w l nf {params {}}} {
     dict set dev $name rx [ring_rx $device $w $l $nf]
     dict set dev $name ry [ring_ry $device $w $l $nf]
     dict set dev $name channel $channel
+    dict set dev $name device $device
     dict set dev $name bar 0
     place $name $device $x $y [concat -spice w $w l $l nf $nf guard 1 $params]
 }
@@ -85,12 +92,15 @@ set wide {vss vin vout}
 set ycursor 0.0
 set tracks {}
 
-proc channel {name nets} {
+proc channel {name nets {heavy {}}} {
     global ycursor tracks wide channel
     set channel $name
     set y [expr {$ycursor + 0.4}]
     foreach net $nets {
         set half [expr {[lsearch $wide $net] >= 0 ? 0.4 : 0.15}]
+        if {[dict exists $heavy $net]} {
+            set half [dict get $heavy $net]
+        }
         set y [expr {$y + $half}]
         dict set tracks $name $net y $y
         dict set tracks $name $net half $half
@@ -103,6 +113,11 @@ proc channel {name nets} {
 proc track_y {name net} {
     global tracks
     return [dict get $tracks $name $net y]
+}
+
+proc track_half {name net} {
+    global tracks
+    return [dict get $tracks $name $net half]
 }
 
 proc junction {name net x} {
@@ -125,6 +140,22 @@ proc drop {name net x y} {
     junction $name $net $x
 }
 
+# Drop a source or drain strip to its track with cuts along both ends, for milliampere paths
+proc heavy_drop {name k net {half 0.25}} {
+    global dev
+    set d [dict get $dev $name]
+    set x [column $name $k]
+    set y [dict get $d y]
+    set reach [expr {[dict get $d gy] - [gate_offset [dict get $d device]] - 0.3}]
+    set chan [dict get $d channel]
+    set yt [track_y $chan $net]
+    set track_half [track_half $chan $net]
+    cuts via1 [expr {$x - 0.13}] [expr {$y - $reach}] [expr {$x + 0.13}] [expr {$y + $reach}]
+    rect m2 [expr {$x - $half}] [expr {$yt - $track_half + 0.05}] [expr {$x + $half}] [expr {$y + $reach + 0.05}]
+    cuts via1 [expr {$x - $half + 0.05}] [expr {$yt - $track_half + 0.1}] [expr {$x + $half - 0.05}] [expr {$yt + $track_half - 0.1}]
+    junction $chan $net $x
+}
+
 proc column {name k} {
     global dev
     set d [dict get $dev $name]
@@ -136,7 +167,8 @@ proc sd {name k net} {
     drop [dict get $dev $name channel] $net [column $name $k] [dict get $dev $name y]
 }
 
-proc gate {name net {k 0}} {
+# Join the gate contacts of a multi-finger device on one metal1 bar, and return its height
+proc gate_bar {name} {
     global dev
     set d [dict get $dev $name]
     set yg [expr {[dict get $d y] - [dict get $d gy]}]
@@ -147,7 +179,24 @@ proc gate {name net {k 0}} {
             [expr {[column $name [dict get $d nf]] - $pitch / 2.0 + $half}] [expr {$yg + 0.115}]
         dict set dev $name bar 1
     }
-    drop [dict get $d channel] $net [expr {[column $name $k] + $pitch / 2.0}] $yg
+    return $yg
+}
+
+proc gate {name net {k 0}} {
+    global dev
+    set yg [gate_bar $name]
+    set x [expr {[column $name $k] + [dict get $dev $name pitch] / 2.0}]
+    drop [dict get $dev $name channel] $net $x $yg
+}
+
+# Tap a gate on metal1 straight down to the top track of its channel, where metal2 is taken
+proc gate_down {name net {k 0}} {
+    global dev
+    set yg [gate_bar $name]
+    set chan [dict get $dev $name channel]
+    set x [expr {[column $name $k] + [dict get $dev $name pitch] / 2.0}]
+    rect m1 [expr {$x - 0.115}] [track_y $chan $net] [expr {$x + 0.115}] $yg
+    junction $chan $net $x
 }
 
 proc bulk {name net} {
@@ -203,11 +252,15 @@ proc row {x0 items} {
 # Quiet nets (enables, bias, supplies) sit between the signal spines, and the nodes of the gain
 # stage, driver and shunt sit nearest the devices. Wiring on e, m1, s and m2 costs phase margin
 # and release overshoot directly.
+# The supply and output spines are sized for the pass device's 10 mA with the test load on, and
+# for the shunt's 3 mA peaks, at half the kit's current density.
 set spines {}
 set spine_x 1.0
+set off_spine {}
+set spine_half {vss 1.2 vin 1.6 vout 1.6}
 foreach net {vss vin wd cd mi db pb wk2 wc2 xz se vsense vctrl sg en_vb a sd ib_core
              wakeb readyb en_v ready x wake gp vout} {
-    set half [expr {[lsearch $wide $net] >= 0 ? 0.8 : 0.2}]
+    set half [expr {[dict exists $spine_half $net] ? [dict get $spine_half $net] : 0.2}]
     set spine_x [expr {$spine_x + $half}]
     dict set spines $net x $spine_x
     dict set spines $net half $half
@@ -228,8 +281,14 @@ proc spine_reach {net y} {
 
 # Link a metal4 wire at height y from the spine to x
 proc link4 {net x y {half 0.25}} {
+    global spines
     set xs [spine_x $net]
-    via3 $xs $y
+    set width [expr {[dict get $spines $net half] - 0.1}]
+    if {$half > 1.0} {
+        cuts via3 [expr {$xs - $width}] [expr {$y - $half + 0.1}] [expr {$xs + $width}] [expr {$y + $half - 0.1}]
+    } else {
+        via3 $xs $y
+    }
     rect m4 $xs [expr {$y - $half}] $x [expr {$y + $half}]
     spine_reach $net $y
 }
@@ -238,22 +297,28 @@ set nmos sky130_fd_pr__nfet_g5v0d10v5
 set pmos sky130_fd_pr__pfet_g5v0d10v5
 set nvt sky130_fd_pr__nfet_05v0_nvt
 
-# Bias mirrors on ib_core
-channel c1 {ib_core wk2 pb wc2 wd a vss x}
-set ybase 0.0
+# Bias mirrors on ib_core, in two rows of 4/2 um units
+# The unit XMnb stands in the upper row between the replica sink and the shunt sink, over the middle
+# of the driver sink. The control sink XMsa stands at the left end, which keeps node a short.
+channel c1 {ib_core pb wc2 wd vss x}
 row $x0 [list \
-    [list XMsx $nmos 52 2 13 0.8] [list XMso $nmos 23 2 5 0.8] \
-    [list XMnb $nmos 4 2 1 0.8] [list XMsa $nmos 16 2 4 0.8] \
-    [list XMwk $nmos 20 2 5 1.5] [list XMsb $nmos 2 2 1 1.5] \
-    [list XMwc $nmos 3 2 1 1.5] [list XMwdn $nmos 0.5 2 1 1.5]]
+    [list XMsx $nmos 52 2 13 0.8] [list XMsb $nmos 2 2 1 0.8] \
+    [list XMwc $nmos 3 2 1 0.8] [list XMwdn $nmos 0.5 2 1 0.8]]
 fingers XMsx x vss
-fingers XMsa vss a
-fingers XMnb ib_core vss
-fingers XMwk wk2 vss
 fingers XMsb pb vss
 fingers XMwc wc2 vss
 fingers XMwdn wd vss
-foreach name {XMsx XMso XMnb XMsa XMwk XMsb XMwc XMwdn} {
+
+channel c1b {ib_core wk2 vout vss vctrl a}
+row $x0 [list \
+    [list XMsa $nmos 16 2 4 0.8] [list XMrs $nmos 2 2 1 0.8] [list XMnb $nmos 4 2 1 0.8] \
+    [list XMso $nmos 21.5 2 5 0.8] [list XMbl $nmos 14 2 5 0.8] [list XMwk $nmos 20 2 5 0.8]]
+fingers XMsa vss a
+fingers XMrs vctrl vss
+fingers XMnb ib_core vss
+fingers XMbl vout vss
+fingers XMwk wk2 vss
+foreach name {XMsx XMsb XMwc XMwdn XMsa XMrs XMnb XMso XMbl XMwk} {
     gate $name ib_core
     bulk $name vss
 }
@@ -263,13 +328,13 @@ foreach name {XMsx XMso XMnb XMsa XMwk XMsb XMwc XMwdn} {
 # that m2 and s stay inside one channel. Their wiring delays the shunt and sets the release peak.
 # Node s takes the top track, next to the devices, and the shunt sink below joins it through
 # one jumper, because the sink's drains come up from the bias row.
-channel c2 {sink vout wd cd mi db sg readyb vss vin ready m2 s}
+channel c2 {sink vout wd cd mi db sg readyb vss vin ready m2 s} {vout 1.2 vss 1.2}
 
 # Take the shunt sink's drain up to the shunt channel, which saves a long track on s
 fingers XMso sink vss c2
 row $x0 [list \
-    [list XMsga $nmos 4 1 1 0.8] [list XMdb $nmos 4 1 1 0.8] [list XMsgb $nmos 4 1 1 2.5] \
-    [list XMoff8 $pmos 1 0.5 1 share] [list XMp4 $pmos 1 0.5 1 share] [list XMp5 $pmos 4 0.5 1 2.5] \
+    [list XMsga $nmos 4 2 1 0.8] [list XMdb $nmos 4 2 1 0.8] [list XMsgb $nmos 4 2 1 2.5] \
+    [list XMoff8 $pmos 1 0.5 1 share] [list XMp4 $pmos 1 1 1 share] [list XMp5 $pmos 4 1 1 2.5] \
     [list XMni $nmos 0.42 1 1 1.5] [list XMoff5 $nmos 1 0.5 1 1.5] \
     [list XMoff6 $nmos 2 0.5 1 1.5] [list XMcl $nvt 2 1 1 1.5] \
     [list XMds $nmos 0.5 0.5 1 1.5] [list XMsh $nmos 50 0.5 10 1.5]]
@@ -279,16 +344,21 @@ fingers XMoff8 m2 vin
 fingers XMp4 m2 vin
 fingers XMp5 s vin
 fingers XMdb db vss
-fingers XMsh vout vss
 fingers XMds s vss
 fingers XMni mi vss
 fingers XMoff5 s vss
 fingers XMoff6 s vss
 fingers XMcl cd s
+
+# Take the shunt's release current to wide tracks through cuts along each strip
+for {set k 0} {$k <= 10} {incr k} {
+    heavy_drop XMsh $k [expr {$k % 2 ? "vss" : "vout"}]
+}
+
 gate XMsga sg
 gate XMsgb sg
 gate XMdb db
-gate XMsh s
+gate_down XMsh s
 gate XMds s
 gate XMni s
 gate XMoff5 readyb
@@ -336,6 +406,13 @@ foreach name {XMn1 XMnen XMwk1 XMwk2 XMwc1 XMwc2 XMiwn XMin XMoff4} {
     bulk $name vss
 }
 
+# Take the replica sink's drain up to this row's vctrl track on metal2, just left of the rows, so
+# that the vctrl spine does not run down beside the sg and vsense spines
+set x [expr {$x0 - 1.0}]
+drop c1b vctrl $x [track_y c3 vctrl]
+junction c3 vctrl $x
+lappend off_spine c1b:vctrl
+
 # Mirrors, inverters and off switches on vin
 # XMp2 and XMp5 stay single fingers as in the schematic. The kit's models give a 1 um finger a
 # different current per width than a 4 um one, and the gain and the shunt threshold were set so.
@@ -346,7 +423,7 @@ fingers XMn1 m1 sd c4
 row $x0 [list \
     [list XMp1 $pmos 2 0.5 1 0.6] [list XMp2 $pmos 8 0.5 1 0.6] [list XMoff9 $pmos 1 0.5 1 0.6] \
     [list XMf2 $pmos 2 1 1 share] [list XMoff3 $pmos 2 0.5 1 0.6] \
-    [list XMpb $pmos 2 1 1 share] [list XMpg $pmos 2 1 1 0.6] \
+    [list XMpb $pmos 2 4 1 share] [list XMpg $pmos 2 4 1 0.6] \
     [list XMpi1 $pmos 2 1 1 share] [list XMpi2 $pmos 2 1 1 0.6] \
     [list XMoff1 $pmos 4 0.5 1 share] [list XMoff2 $pmos 4 0.5 1 0.6] \
     [list XMoff7 $pmos 1 0.5 1 share] [list XMiwp $pmos 1 0.5 1 share] \
@@ -386,35 +463,35 @@ set xp [expr {$x0 + $pass_rx + 2.5}]
 set yp [expr {$ycursor + 0.6 + $pass_ry + 2.2}]
 mos XMpass $pmos $xp $yp 360 0.5 24 {viagl 100}
 
-# Strap the pass sources to vin and drains to vout, both halves on metal2 and metal3
+# Strap every source and drain strip on metal2 along its whole length, so that no strip carries
+# its finger's current past the cuts. Sources rise to the vin plate over the upper half and
+# drains to the vout plate under the lower half, both on metal3.
 set plate 7.0
-rect m2 [expr {$xp - $pass_rx - 0.25}] [expr {$yp + 0.55}] [expr {[column XMpass 24] + 0.25}] [expr {$yp + $plate}]
-rect m2 [expr {[column XMpass 0] - 0.25}] [expr {$yp - $plate}] [expr {[column XMpass 24] + 0.25}] [expr {$yp - 0.55}]
+set reach [expr {360.0 / 24 / 2.0 - 0.3}]
 for {set k 0} {$k <= 24} {incr k} {
     set x [column XMpass $k]
-    set side [expr {$k % 2 ? 1 : -1}]
-    for {set step 0} {$step < 6} {incr step} {
-        via1 $x [expr {$yp + $side * (1.0 + $step * 1.1)}]
+    cuts via1 [expr {$x - 0.13}] [expr {$yp - $reach}] [expr {$x + 0.13}] [expr {$yp + $reach}]
+    rect m2 [expr {$x - 0.23}] [expr {$yp - $reach - 0.1}] [expr {$x + 0.23}] [expr {$yp + $reach + 0.1}]
+    if {$k % 2} {
+        cuts via2 [expr {$x - 0.14}] [expr {$yp + 0.9}] [expr {$x + 0.14}] [expr {$yp + $plate - 0.3}]
+    } else {
+        cuts via2 [expr {$x - 0.14}] [expr {$yp - $plate + 0.3}] [expr {$x + 0.14}] [expr {$yp - 0.9}]
     }
 }
-for {set step 0} {$step < 6} {incr step} {
-    via1 [expr {$xp - $pass_rx}] [expr {$yp + 1.0 + $step * 1.1}]
-}
-for {set k 0} {$k < 24} {incr k} {
-    set x [expr {[column XMpass $k] + 0.395}]
-    foreach side {1 -1} {
-        for {set step 0} {$step < 5} {incr step} {
-            via2 $x [expr {$yp + $side * (1.3 + $step * 1.2)}]
-        }
-    }
-}
+
+# Tie the well ring's left side to the vin plate
+set x [expr {$xp - $pass_rx}]
+cuts via1 [expr {$x - 0.13}] [expr {$yp + 0.9}] [expr {$x + 0.13}] [expr {$yp + $plate - 0.3}]
+rect m2 [expr {$x - 0.23}] [expr {$yp + 0.8}] [expr {$x + 0.23}] [expr {$yp + $plate - 0.2}]
+cuts via2 [expr {$x - 0.14}] [expr {$yp + 0.9}] [expr {$x + 0.14}] [expr {$yp + $plate - 0.3}]
+
+# Plates on metal3, and the vin plate fed from metal4 through cuts between the columns
 rect m3 [expr {$xp - $pass_rx}] [expr {$yp + 0.55}] [expr {[column XMpass 24] + 0.25}] [expr {$yp + $plate}]
 rect m3 [spine_x vout] [expr {$yp - $plate}] [expr {[column XMpass 24] + 0.25}] [expr {$yp - 0.55}]
 spine_reach vout [expr {$yp - $plate / 2.0}]
-for {set k 0} {$k < 24} {incr k 2} {
-    for {set step 0} {$step < 4} {incr step} {
-        via3 [expr {[column XMpass $k] + 0.79}] [expr {$yp + 1.6 + $step * 1.5}]
-    }
+for {set k 0} {$k < 24} {incr k} {
+    set x [expr {[column XMpass $k] + 0.395}]
+    cuts via3 [expr {$x - 0.16}] [expr {$yp + 1.3}] [expr {$x + 0.16}] [expr {$yp + 6.3}]
 }
 rect m4 [expr {$xp - $pass_rx}] [expr {$yp + 1.0}] [expr {[column XMpass 24]}] [expr {$yp + 6.6}]
 link4 vin [expr {$xp - $pass_rx}] [expr {$yp + 3.8}] 2.8
@@ -451,7 +528,7 @@ bulk XMf1 gp
 # Resistors across the row, terminals staggered so that their drops clear each other
 set xb [expr {$xf + [ring_rx $pmos 42 0.5 3] + 2.5 + 19.5}]
 set yb [expr {$yp - $pass_ry + 4.0}]
-set resistors {XRhp 28.5 1.5 3.0 sg db XRs 28 0 1.0 sd se XRe 21.7 0 -1.0 e vss XRz 11.5 0 -3.0 x xz}
+set resistors {XRhp 28.5 0.5 3.0 sg db XRs 32.3 0 1.0 sd se XRe 25.1 0.5 -1.0 e vss XRz 11.5 0 -3.0 x xz}
 foreach {name l shift dy left right} $resistors {
     set x [expr {$xb + $shift}]
     set y [expr {$yb + $dy}]
@@ -460,8 +537,8 @@ foreach {name l shift dy left right} $resistors {
     drop c5 $left [expr {$x - $end}] $y
     drop c5 $right [expr {$x + $end}] $y
 }
-tap_ring $xb $yb 38.0 10.0
-drop c5 vss [expr {$xb - 19.0}] [expr {$yb - 5.0 + 0.35}]
+tap_ring $xb $yb 40.0 10.0
+drop c5 vss [expr {$xb - 20.0}] [expr {$yb - 5.0 + 0.35}]
 set ycursor [expr {$yp + $ring_h / 2.0 + 1.0}]
 
 # Control device in two rows of sixteen fingers
@@ -484,10 +561,18 @@ dict for {name nets} $tracks {
         }
         set y [dict get $info y]
         set half [dict get $info half]
-        if {[dict exists $spines $net]} {
+        if {[dict exists $spines $net] && [lsearch $off_spine $name:$net] < 0} {
             set xs_spine [spine_x $net]
-            via1 $xs_spine $y
-            via2 $xs_spine $y
+            if {$half > 1.0} {
+                set width [expr {[dict get $spines $net half] - 0.15}]
+                foreach layer {via1 via2} {
+                    cuts $layer [expr {$xs_spine - $width}] [expr {$y - $half + 0.15}] \
+                        [expr {$xs_spine + $width}] [expr {$y + $half - 0.15}]
+                }
+            } else {
+                via1 $xs_spine $y
+                via2 $xs_spine $y
+            }
             lappend xs $xs_spine
             spine_reach $net $y
         }
@@ -518,7 +603,7 @@ via3 [expr {$xa - $half - 1.0}] [expr {$ya - $half + 1.5}]
 link4 vsense [expr {$xa - $half - 1.0}] [expr {$ya - $half + 1.5}]
 
 # Shunt sense capacitor and driver capacitor above them
-set yc [expr {$ya + $size / 2.0 + 2.0 + 27 / 2.0 + 1.0}]
+set yc [expr {[track_y c3 vss] + 1.0 + 27 / 2.0}]
 set xcc [expr {$x0 + 8.0 + 3.0}]
 mim XCc $xcc $yc 16
 link4 vsense [expr {$xcc - 8.0 + 0.5}] [expr {$yc + 3.0}]

@@ -1,0 +1,5 @@
+# Sequencer through the OpenROAD flow
+
+.PHONY: flow
+flow:
+	$(PYTHON) flow/sequencer_flow.py

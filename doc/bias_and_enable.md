@@ -26,24 +26,46 @@ A low pulse of 10 ns or shorter is therefore ignored, and one of 35 ns or longer
 
 ## Bias reference
 
-The `bias_reference` cell is a beta multiplier. A unit NMOS diode (`XN1`) and four unit NMOS with a 76 kohm res_high_po resistor in their source (`XN2a` to `XN2d`) set 0.96 uA per branch at tt, and a unit PMOS mirror on `pbias` closes the loop. The pair runs near weak inversion (73 mV across the resistor at tt), so the current follows the resistor and rises with temperature. Unit PMOS copies of `pbias` source the block currents.
+The `bias_reference` cell is a beta multiplier. A unit NMOS diode (`XN1`) and eight unit NMOS with a 140 kohm res_high_po resistor in their source (`XN2a` to `XN2h`) set 0.95 uA per branch at tt, and a unit PMOS mirror on `pbias` closes the loop. The current follows the resistor and rises with temperature. Unit PMOS copies of `pbias` source the block currents.
 
-| Port | Direction | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| `ib_core` | sources into the core diode | 4.02 uA | 3.09 uA | 6.04 uA |
-| `ib_shift` | sources into the shifter diode | 1.01 uA | 0.78 uA | 1.52 uA |
-| `ib_comp` | sources into the comparator diode | 1.01 uA | 0.78 uA | 1.52 uA |
-| `vin` | total, outputs included | 8.0 uA | 6.2 uA | 12.0 uA |
+| Port | Direction | tt | slow_cold | fast_hot | sf_cold |
+|---|---|---|---|---|---|
+| `ib_core` | sources into the core diode | 3.81 uA | 2.90 uA | 6.02 uA | 2.79 uA |
+| `ib_comp` | sources into the comparator diode | 0.94 uA | 0.72 uA | 1.50 uA | 0.70 uA |
 
-While `en_v` is low, `XP6` pulls `pbias` to `vin` and `XN6` pulls `nbias` to ground, so every mirror is off and no path from `vin` to ground is left. `XN15` and `XN16` pull `ib_core` and `ib_shift` to ground, because the receiving diodes alone would let both lines float near a threshold and the mirrors behind them would keep conducting. The start-up sense node `s` is parked high, the ready delay is cleared and `ready` is driven low.
+The figures come from `signoff sim signoff/ldo.toml bias_startup` at each corner (schematic).
+
+### Matching
+
+Every current in the macro scales with `ib_core`, so its spread over mismatch sets the spread of the quiescent current and of every loop figure. The kit's thick-oxide devices mismatch mostly through their subthreshold parameters (voff and nfactor), whose effect falls as the overdrive rises, so unit area alone does little and length does most. The table gives the spread of the current ratio of two devices in the kit's mismatch model, one standard deviation over 200 pairs at the current named, from a development testbench that places the pairs as separate instances, with the same model files and mismatch switch as the sign-off runs.
+
+| Pair | Current | Sigma of the ratio |
+|---|---|---|
+| NMOS 1/1 um (first unit) | 1 uA | 15.4% |
+| NMOS 2/6 um (unit now) | 1 uA | 2.6% |
+| PMOS 1/2 um (first unit) | 1 uA | 7.8% |
+| PMOS 1/6 um (unit now) | 1 uA | 2.4% |
+| NMOS 4/2 um, one unit to four (core bank) | 4 uA | 3.3% |
+| NMOS 4/4 um, one unit to four | 4 uA | 1.7% |
+
+The pair's offset enters the current through the voltage across the resistor, so the ratio of 8, which raises that voltage, reduces its effect. One hundred instances of the cell at tt in one run give `ib_core` a mean of 3.83 uA and a standard deviation of 4.2% of the mean, against 12.6% for the first cell with 1 um2 units.
+
+Longer units were tried. 4/8 um NMOS and 2/8 um PMOS units gave 2.7%, but the larger gates slowed the start-up to 600 ns at tt and moved `ready` 100 ns later, and the wake at 5 mA then missed its 1 us row at sf_cold. 2/6 um and 1/6 um units are the compromise, and the spread stays above the 3% that the plan asked for.
+
+While `en_v` is low, `XP6` pulls `pbias` to `vin` and `XN6` pulls `nbias` to ground, so every mirror is off and no path from `vin` to ground is left. `XN15` pulls `ib_core` to ground, because the receiving diode alone would let the line float near a threshold and the mirrors behind it would keep conducting. The start-up sense node `s` is parked high, the ready delay is cleared and `ready` is driven low.
 
 ### Start-up and ready
 
-When `en_v` rises, `s` is still high, so the weak `XN8` pulls current from `pbias` into `nbias` and the loop regenerates. `XN7`, a two-unit copy of `nbias`, then pulls `s` low against a pull-up of 1 nA at tt and 34 nA at fast_hot, which turns the kick off. The pull-up is a long PMOS behind two PMOS diodes, so it costs no large gate. The same branch holds the cell in its running state in a DC operating point with `en_v` high, so an AC analysis from the operating point sees the running reference.
+When `en_v` rises, `s` is still high, so the weak `XN8` pulls current from `pbias` into `nbias` and the loop regenerates. `XN7`, a unit copy of `nbias`, then pulls `s` low against a pull-up of a few tens of nA, which turns the kick off. The pull-up is a 4 um PMOS behind two PMOS diodes. It also raises `s` within a few hundred nanoseconds when `en_v` is high while the loop is off, as in a DC operating point or a supply that comes up with `en` already high, so the cell always leaves its zero state. With a 20 um pull-up the DC operating point of the whole regulator settled in the zero state in some mismatch samples at slow_cold.
 
-Once `s` is low, a unit copy of the bias charges a 60 fF MIM capacitor, and `ready` rises when that node crosses the inverter threshold. Because the charge time scales with the bias current, `ready` moves with the start-up over corners. A NOR with `en_vb` keeps `ready` low whenever the cell is disabled.
+Once `s` is low, a unit copy of the bias charges a 40 fF MIM capacitor, and `ready` rises when that node crosses the inverter threshold. Because the charge time scales with the bias current, `ready` moves with the start-up over corners. A NOR with `en_vb` keeps `ready` low whenever the cell is disabled.
 
-The kick can pull `pbias` faster than the loop follows, so the current overshoots at fast corners, to 8.6 uA against a final 6.0 uA at fast_hot. At tt it peaks 9% above its final value, and at slow_cold it rises without overshoot. The start-up time is mostly this decay or, at slow_cold, the slower rise.
+| Figure | tt | slow_cold | fast_hot | sf_cold |
+|---|---|---|---|---|
+| `ready` after `en` | 81 ns | 137 ns | 53 ns | 114 ns |
+| `ib_core` within 5% (row `bias_startup`, at most 400 ns) | 189 ns | 121 ns | 205 ns | 195 ns |
+
+`ready` comes before the bias has settled within 5%, because the kick overshoots and the decay of that overshoot sets the start-up time. The core runs with up to about 30% more current for the first 100 ns after `ready`, which speeds the wake ramp.
 
 ## Test load
 

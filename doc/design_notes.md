@@ -63,7 +63,7 @@ These failures were found on the schematic after the driver was widened and damp
 
 ## Follower loop core layout
 
-The figures in this table come from the extracted core, at tt unless a row names another corner. The rows from the release peak of 1.923 V onwards come from `signoff sim signoff/ldo.toml load_step --corner slow_cold` and `signoff sim signoff/ldo.toml stability --corner sf_cold`.
+The figures in this table come from the extracted core, at tt unless a row names another corner. The rows from the release peak of 1.923 V onwards come from `signoff sim signoff/ldo.toml load_step --corner slow_cold` and `signoff sim signoff/ldo.toml stability --corner sf_cold`, the current-path row from the same `load_step` command and `stability` at tt, and the last row from `load_step` at slow_cold and `stability` at fast_hot.
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -78,6 +78,11 @@ The figures in this table come from the extracted core, at tt unless a row names
 | Release peak 1.909 V at slow_cold | The drops of `s` crossed the whole shunt channel under the bottom plate of Cm, which is `vsense` on metal3, so 12 of the 44 fF on `s` went to `vsense` | `s` moved to the top track of the shunt channel, next to its devices, with the shunt sink's drains on a track of their own at the bottom, joined to `s` by one jumper (35 fF); 1.907 V |
 | Release peak 1.907 V at slow_cold | The small devices on `s` sat on both sides of the shunt | `XMni`, `XMoff5`, `XMoff6`, `XMcl` and `XMds` gathered between the sense mirror and the shunt, with `XMds` beside `XMsh` (34 fF); 1.9071 V |
 | hvntm.2 spacing in DRC | Rings shared between the NMOS of the sense pair leave two hvntm edges 0.7 um apart or less | Sense pair kept in rings of its own with a 0.8 um gap |
+| The pass device's whole current, 10 mA with the test load on, reached it from the `vin` spine through one via3 cut rated 0.48 mA at 90 C, and the vin and vout spines (1.6 um, 10.9 mA) ran at 92% of their rating. The shunt's 3 mA peaks ran through 0.8 um metal1 tracks (2.2 mA) and single via1 cuts (0.29 mA) | Every link was drawn with the single-cut via procedures, and a capacitance-only extraction shows no current density | Paths sized to half of the LEF's 90 C ratings (Current paths in the loop description): a 91-cut via3 array at the spine, 3.2 um vin and vout spines, via1 and metal2 along every pass strip, 2.4 um shunt tracks and cut arrays on each shunt strip. Release peak at slow_cold 1.9072 V, and every margin at tt within 1 deg of its value before |
+| m2.2 spacing in DRC at the shunt's gate tap | The 0.5 um metal2 drops of the shunt's strips leave 0.29 um gaps, too narrow for a gate drop between them | Shunt gate tapped on metal1 straight down to the `s` track, which lies directly under the row |
+| One bias row of 4 um long units would be about 165 um long, 40 um wider than the cell | The bank's units went from 2 to 4 um long, and the 13 fingers of `XMsx` alone take 57 um | Bank drawn in two rows in one orientation, `XMsa`, `XMrs`, `XMnb` and `XMso` side by side in the upper row over `XMsx` |
+| `vctrl` wiring rose from 93 to 109 fF, 5.7 fF of it to `sg`, once the replica sink `XMrs` stood in the bias bank | The `vctrl` spine ran down from the gain-stage row to the bank beside the `sg` and `vsense` spines | Drain of `XMrs` taken up on a metal2 riser just left of the rows to the wake sink's `vctrl` track; 104 fF, 3.9 fF of it to `sg` |
+| Release peak 1.958 V at slow_cold and light-load margin 44.9 deg at fast_hot on the extracted core, with the 4 um bias bank and the resized shunt sense | The schematic misses both too, 1.939 V and 43.5 deg (`--schematic` runs of the same benches) | Not fixed. The drawing adds 18 mV to the peak, and the schematic must come under about 1.890 V for the drawn core to meet 1.908 V |
 
 ## Window comparator and test sequencer
 
@@ -92,6 +97,9 @@ The figures in this table come from the extracted core, at tt unless a row names
 | Second sequencer failed to start | libvvp can run once per process | One sequencer, and the testbench selects the regulator under test |
 | A 0.5 to 5 mA step after the wake raised the wake boost again, and its edge took 163 ns to settle to 1% at tt | `wake` was a copy of `uv`, so every later undervoltage switched the boost and its sink on `vctrl` back on | `wake` taken from a latch that sets on the first entry into the window and clears only while disabled. The step edge settles in 147 ns, and the `wake` testbench shows the boost off through a later step and a supply sag |
 | Bits printed as the raw `pass` voltage | In an ngspice control block `>` redirects output | Compare with `gt` |
+| The first model co-simulation ran to the end with `busy` never rising | `build/rtl/test_sequencer.vvp` was not built, and ngspice only warned ("Unable to open input file", mismatched port counts) | The `sequencer` bench fails on either message and on a run with no `busy` pulse |
+| The flow's final timing session stopped with signal 11 | `sta::max_fanout_violation_count` crashed in a session of its own with no fanout limit set | The fanout count is taken from the flow's own final report (`finish__timing__drv__max_fanout`) |
+| A sequencer scenario with `.tran 0.1n 3.6u` took 5 min instead of 20 s | With no maximum step given, ngspice limits the step to the 0.1 ns print step, and wrote 114,000 points | `.tran 0.1n 3.6u 0 0.5n` in `benches/sequencer.sp`, with the same edge times to within 0.5 ns |
 
 ## Benches
 
@@ -100,3 +108,15 @@ The figures in this table come from the extracted core, at tt unless a row names
 | The system bench failed with "This VVP simulation has already run and can not be reused" | With `.meas` lines in the netlist and `run` in the control block, ngspice in batch mode ran the transient twice, and Icarus cannot start a second time in one process | Every measurement sits in the control block after `run` |
 | A hand-run load-step deck put the output 54 mV high at sf and 0 C | Plain ngspice bins a multi-finger device by its total width, so the 40 um control device and the 5 um replica, both with 1.25 um fingers, took sf parameters 80 mV of threshold apart. The sign-off runs ngspice in the kit's compatibility mode (hsa), which bins by finger width | Hand-run decks get a `.spiceinit` with `set ngbehavior=hsa`, as in the kit's own start-up file |
 | A 0.1 mA tile source drove a cold or disabled output below ground | An ideal current source keeps drawing at 0 V | The tile model `benches/include/tile_load.spice` fades its current below about 0.3 V |
+
+## Verilog-A model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The model's load step hung at the step edge | The second pole was written as a capacitance that followed the pass current, and ngspice cut the time step without end | The pole time sets the conductance of the gate node, whose capacitance is fixed |
+| The model failed to load with "OSDI setup_model" | A fitted parameter (`quiescent_per_load`, negative at tt) lay outside its declared range | The range allows the quiescent current to fall with load |
+| Node `a` slewed at half the sink that the core mirrors, and the fitted gm/I came out near 3 per volt | The control gate follows the sense pin through its 0.36 pF by about 0.77 and relaxes in about 20 ns, so a fast dip hardly turns the control device off at first | The model holds a control node with that coupling and relaxation, both read from the transistors' step, and the control device follows the square law. The fitted sink is 17 to 18 uA at tt |
+| A re-enable 40 ns after a disable took 1003 ns in the model at 5 mA | The undervoltage flag fell back with the comparator's delay while disabled, so the latch saw the window at once and the boost never came | While disabled `uv` is forced high within 1 ns, as the transistors gate it |
+| The model's cold wake ran 240 ns ahead of the transistors' | The driver needs about 90 ns after ready to pull the pass gate down from `vin`, which the model did not hold | `pass_delay`, read from ready to 20% of the output in the transistors' wake |
+| The open-loop slew deck stopped with "Timestep too small" at 1 ps in the comparator's bias at tt, and at slow_cold it started from the zero state, which the fit caught as a 71% misfit | The operating point through the inductor and capacitor of the loop break failed and fell back to a transient one | The sense pin is driven by a buffer of the output low-passed at 1 ms, which closes the loop at DC without either part; the deck also runs in 5 s instead of 17 s |
+| The planted fault on the ready-delay capacitor moved `ready` by 35 ns only | With the long bias devices the ready delay follows the bias start-up more than its capacitor | The fault halves the core bias instead, which slows the slew of node `a` and the boost |

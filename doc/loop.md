@@ -69,31 +69,33 @@ The `level_shifter` cell is a replica of four of the 32 control fingers (5/3 um,
 
 ## Layout
 
-`layout/fvf_core.tcl` draws the core in Magic, placing the kit's device generators and wiring them with hand-placed metal. `make layout` writes the stream to `build/layout/fvf_core.gds` and the extracted netlist to `build/extracted/fvf_core.spice`, and `make plot` redraws the plot below from the stream. The configuration `signoff/fvf_core.toml` runs DRC (the kit's KLayout deck and Magic's rules), LVS and the phase margin at 5 mA on the extracted core, with the blocks around the core simulated from their schematics. The schematic `cells/fvf_core.spice` carries no wire loads of its own, because the extraction gives the wiring, so LVS reads it as it is. `signoff/ldo.toml` names the same stream for `fvf_core`, so every row there that binds the core (load step, stability and the model match) is simulated on the extracted core, and `signoff sim signoff/ldo.toml BENCH --schematic` runs the schematic instead. The stream must be built (`make layout`) before either configuration runs.
+`layout/fvf_core.tcl` draws the core in Magic, placing the kit's device generators and wiring them with hand-placed metal. `make layout` writes the stream to `build/layout/fvf_core.gds` and the extracted netlist to `build/extracted/fvf_core.spice`, and `make plot` redraws the plot below from the stream. The configuration `signoff/fvf_core.toml` runs DRC (the kit's KLayout deck and Magic's rules), LVS and the phase margin at 5 mA on the extracted core, with the blocks around the core simulated from their schematics. The schematic `cells/fvf_core.spice` carries no wire loads of its own, because the extraction gives the wiring, so LVS reads it as it is. `signoff/ldo.toml` names the same stream for `fvf_core`, so every row there that binds the core (load step, stability and the model match) is simulated on the extracted core, and `signoff sim signoff/ldo.toml BENCH --schematic` runs the schematic instead. The stream must be built (`make layout`) before either configuration runs. On the present drawing, `signoff run signoff/fvf_core.toml --only drawn -j 1` passes DRC with both decks, LVS and extraction.
 
 ![Follower loop core layout](fvf_core_layout.png)
 
-The cell is 122.5 x 115.8 um (14,190 um2). From the bottom, the rows hold the bias mirrors, the release shunt with its sense pair and sense mirror, the gain-stage input with the wake boost and its switches, the PMOS mirrors and off switches, the pass device with the driver follower and the resistors, and the control device in two rows. Each row has a channel of metal1 tracks below it. A net that leaves its channel runs on its own metal3 spine at the left edge, and the ports reach the top edge there. The three plates of Cm lie over the two lowest rows, and `XCc` and `XCz` over the next two, on metal3 and metal4.
+The cell is 126.5 x 130.0 um (16,443 um2). From the bottom, the rows hold the bias mirrors in two rows, the release shunt with its sense pair and sense mirror, the gain-stage input with the wake boost and its switches, the PMOS mirrors and off switches, the pass device with the driver follower and the resistors, and the control device in two rows. Each row has a channel of metal1 tracks below it. A net that leaves its channel runs on its own metal3 spine at the left edge, and the ports reach the top edge there. The three plates of Cm lie over the two bias rows, and `XCc` and `XCz` over the gain-stage and PMOS rows, on metal3 and metal4.
 
 The nets that set the release peak and the loop's poles are kept off the spines:
 
 - The drain of `XMn1` goes straight up to the mirror channel above it, and the drain of `XMp2` straight up to the follower's channel, so `m1` and `e` have no spine.
-- The sense mirror `XMp4`, `XMp5` and its switch `XMoff8` stand in the shunt row between the sense pair and the shunt, so `m2` and `s` stay inside the shunt channel. `s` takes the channel's top track, next to its devices. The drains of the shunt sink `XMso`, which come up from the bias row, take the bottom track, and one jumper joins the two.
+- The sense mirror `XMp4`, `XMp5` and its switch `XMoff8` stand in the shunt row between the sense pair and the shunt, so `m2` and `s` stay inside the shunt channel. `s` takes the channel's top track, next to its devices. The drains of the shunt sink `XMso`, which come up from the upper bias row, take the bottom track, and one jumper joins the two.
 - The small devices on `s` (`XMni`, `XMoff5`, `XMoff6`, `XMcl`, `XMds`) stand together between the sense mirror and the shunt, and the shunt gate is tapped once.
+- The replica sink `XMrs` reaches `vctrl` on a metal2 riser just left of the rows, which lands on the wake sink's `vctrl` track in the gain-stage channel. The `vctrl` spine therefore does not run down beside the `sg` and `vsense` spines.
 
-The extracted wiring is then 17 fF on `e`, 9 fF on `m1`, 34 fF on `s` and 13 fF on `m2`. The design notes give the figures of each step.
+The extracted wiring is then 17 fF on `e`, 9 fF on `m1`, 31 fF on `s`, 11 fF on `m2`, 79 fF on `sg`, 68 fF on `x` and 104 fF on `vctrl`. The `x` track runs along the 57 um of the driver sink's drains. The design notes give the figures of each step.
 
 ### Matching
 
 | Group | Devices | How they are drawn |
 |---|---|---|
 | Control device | `XMc`, drawn as `XMca` and `XMcb` | 32 fingers of 1.25/3 um in two rows of 16, one above the other, all in the same orientation. Each row has its own ring on `vsense`, and its gate is tapped at both ends and in the middle |
-| Bias mirrors | `XMnb` to `XMsx`, `XMsa`, `XMwk`, `XMso`, `XMsb`, `XMwc`, `XMwdn` | One row, all 2 um long, the wide outputs in fingers close to the 4 um of `XMnb` (`XMsx` 13, `XMsa` 4, `XMwk` 5 and `XMso` 5 fingers). `XMnb` sits between the driver and shunt sinks and the control and boost sinks |
+| Bias mirrors | `XMnb` to `XMsa`, `XMrs`, `XMsx`, `XMso`, `XMbl`, `XMwk`, `XMsb`, `XMwc`, `XMwdn` | Two rows, one above the other, all 4 um long and in the same orientation, the wide outputs in fingers of the 4 um of `XMnb` (`XMsx` 13, `XMsa` 4, `XMwk` 5, `XMbl` 2, and `XMso` 5 of 4.3 um). The upper row holds `XMsa`, `XMrs`, `XMnb`, `XMso`, `XMbl` and `XMwk` from the left, and the lower row `XMsx` under them, then `XMsb`, `XMwc` and `XMwdn`. One row would be about 165 um long |
+| Replica and control sinks | `XMrs` against `XMsa` | Side by side at the left end of the upper bias row, next to `XMnb` |
 | Gain mirror | `XMp1`, `XMp2` | Side by side in one well |
-| Shunt sense pair | `XMsg`, `XMdb` | `XMsg` in two 4 um fingers on either side of `XMdb`, a common centroid |
-| Shunt threshold | `XMp4` and `XMp5`, `XMso` against `XMnb` | `XMp4` beside `XMp5` in one well in the shunt row, and `XMso` beside `XMnb` in the bias row |
+| Shunt sense pair | `XMsg`, `XMdb` | `XMsg` in two 4/2 um fingers on either side of `XMdb` (4/2 um), a common centroid |
+| Shunt threshold | `XMp4` and `XMp5`, `XMso` against `XMnb` | `XMp4` (1/1 um) beside `XMp5` (4/1 um) in one well in the shunt row, and `XMso` beside `XMnb` in the upper bias row |
 | Shunt and its diode | `XMsh`, `XMds` | Side by side, both 0.5 um long, `XMsh` in ten 5 um fingers |
-| Sense and release mirrors | `XMpb` and `XMpg`, `XMpi1` and `XMpi2` | Pairs sharing one ring side |
+| Sense and release mirrors | `XMpb` and `XMpg` (2/4 um), `XMpi1` and `XMpi2` (2/1 um) | Pairs sharing one ring side |
 | Miller capacitor | `XCm1` to `XCm3` | Three equal 29 um squares in a row on one metal3 bottom plate (`vsense`), with their metal4 top plates joined (`a`) |
 
 `XMp2` and `XMp5` stay single fingers of 8 and 4 um, as in the schematic, although unit fingers would match better. The kit's models give a 1 um finger more current per width than a 4 um one. Drawn as four 1 um fingers, `XMp5` carries its full four times `XMp4`, and the shunt idles on at 5 mA (`s` at 0.84 V instead of 0.54 V at tt). The gain from `a` to `e` and the shunt threshold were set with these widths.
@@ -104,14 +106,48 @@ The replica `XMr` of the level shifter does not join the control array. It belon
 
 The pass device sits in its own n-well inside the generator's n-tap ring, which is strapped to `vin` along its left side, and a p-tap ring about 2 um outside that ties the substrate to `vss`. The follower `XMf1` has its own n-well on `gp`, 2.5 um from the pass device's rings. Every other transistor has its generator ring, an n-tap on `vin` or on its source for the PMOS devices and a p-tap on `vss` for the NMOS devices. The four resistors share one p-tap ring on `vss`.
 
+### Current paths
+
+The pass device carries 5 mA in use and up to 10 mA with the test load on (4.9 mA of test load beside the 5 mA tile), and the release shunt carries peaks of 2 to 3 mA. Every path that carries these currents is held to half of the kit's average-current rating at 90 C, taken from the DCCURRENTDENSITY entries of the kit's technology LEF for the sky130_fd_sc_hd library. The RMS ratings of the metals (ACCURRENTDENSITY) are more than twice the average ones, so the shunt's pulses are judged against the average ratings too. A strip is one source or drain column of a device, which carries the current of two fingers, and the cut counts were read from the stream.
+
+| Net | Path | Current | Drawn | Rating at 90 C | Ratio |
+|---|---|---|---|---|---|
+| `vin` | Port to the pass device's link, metal3 spine | 10 mA | 3.2 um | 21.8 mA | 0.46 |
+| `vin` | Spine to the metal4 link, via3 | 10 mA | 91 cuts | 43.7 mA | 0.23 |
+| `vin` | Link across the spines, metal4 | 10 mA | 5.6 um | 38.1 mA | 0.26 |
+| `vin` | Metal4 to the metal3 source plate, via3 | 10 mA | 288 cuts | 138 mA | 0.07 |
+| `vin` | Source plate, metal3 | 10 mA | 6.45 um | 43.9 mA | 0.23 |
+| `vin` | Source plate to one source strip, via2 | 0.83 mA | 14 cuts | 6.72 mA | 0.12 |
+| `vin` | Source strip below its lowest via2, metal2 | 0.47 mA | 0.46 um | 1.29 mA | 0.36 |
+| `vin` | Source strip to the device, via1 | 0.83 mA | 45 cuts | 13.1 mA | 0.06 |
+| `vin`, `vout` | Device contacts of one pass strip, mcon (generator) | 0.83 mA | 41 cuts | 14.8 mA | 0.06 |
+| `vout` | Device to one drain strip, via1 | 0.83 mA | 45 cuts | 13.1 mA | 0.06 |
+| `vout` | Drain strip above its highest via2, metal2 | 0.47 mA | 0.46 um | 1.29 mA | 0.36 |
+| `vout` | Drain strip to the drain plate, via2 | 0.83 mA | 14 cuts | 6.72 mA | 0.12 |
+| `vout` | Drain plate to the spine, metal3 | 10 mA | 6.45 um | 43.9 mA | 0.23 |
+| `vout` | Spine to the port, metal3 | 10 mA | 3.2 um | 21.8 mA | 0.46 |
+| `vout` | Spine to the shunt channel's track, via2 and via1 | 3 mA | 35 and 54 cuts | 16.8 and 15.7 mA | 0.18 and 0.19 |
+| `vout` | Shunt channel track, metal1 | 3 mA | 2.4 um | 6.72 mA | 0.45 |
+| `vout`, `vss` | Track to one shunt strip's drop, via1 | 0.6 mA | 7 cuts | 2.03 mA | 0.30 |
+| `vout`, `vss` | Drop to one shunt strip, metal2 | 0.6 mA | 0.5 um | 1.40 mA | 0.43 |
+| `vout`, `vss` | Drop to the strip, via1 along the strip | 0.6 mA | 13 cuts | 3.77 mA | 0.16 |
+| `vout`, `vss` | Device contacts of one shunt strip, mcon (generator) | 0.6 mA | 14 cuts | 5.04 mA | 0.12 |
+| `vss` | Shunt channel track, metal1 | 3 mA | 2.4 um | 6.72 mA | 0.45 |
+| `vss` | Track to the spine, via1 and via2 | 3 mA | 36 and 25 cuts | 10.4 and 12.0 mA | 0.29 and 0.25 |
+| `vss` | Spine to the port, metal3, with the core's own 0.2 mA | 3.2 mA | 2.4 um | 16.3 mA | 0.20 |
+
+The ratings are 2.8 mA/um for metal1 and metal2, 6.8 mA/um for metal3 and metal4, and 0.36, 0.29, 0.48 and 0.48 mA a cut for mcon, via1, via2 and via3. The LEF gives none for local interconnect and its contacts, which the generator draws along the whole of every strip.
+
+Each pass strip has via1 cuts and metal2 along its whole length, so no 0.23 um metal1 strip carries a finger's current past its cuts. The source strips rise to the metal3 plate on `vin` over the upper half of the device, and the drain strips to the plate on `vout` under the lower half. The shunt's strips drop on 0.5 um metal2 to the two wide tracks of the shunt channel, and its gate is tapped on metal1 straight down to the `s` track, because no metal2 gap between the wide drops is wide enough.
+
 ### Ports and labels
 
 Every port is labelled on metal3 at the top edge of its spine. The inner nets `x` and `gp` are labelled on metal3 at the top of their own spines, and `e` on its metal1 track in the follower's channel, all without a port, so the extracted netlist keeps their names and the `stability` bench can find the follower between `e` and `gp`.
 
 | Port | Layer | Use |
 |---|---|---|
-| `vin`, `vss` | metal3, 1.6 um spines | Supplies |
-| `vout` | metal3, 1.6 um spine | Pass-device drain, joined to the drain strap on metal3 |
+| `vin`, `vss` | metal3, 3.2 and 2.4 um spines | Supplies |
+| `vout` | metal3, 3.2 um spine | Pass-device drain, joined to the drain plate on metal3 |
 | `vsense` | metal3 | Control-device source and the bottom plate of Cm |
 | `vctrl` | metal3 | Control gate |
 | `ib_core` | metal3 | Bias input |
@@ -119,30 +155,30 @@ Every port is labelled on metal3 at the top edge of its spine. The inner nets `x
 
 ### Extracted figures
 
-The figures below come from `signoff sim signoff/ldo.toml BENCH --corner C` on the extracted core and from the same command with `--schematic` on the schematic, one bench and one corner at a time. The blocks around the core are schematics in both. The phase margin at 5 mA on the extracted core was also confirmed by `signoff run signoff/fvf_core.toml`, which passed (54.7 deg at slow_cold is its worst).
+The figures below come from `signoff sim signoff/ldo.toml BENCH --corner C` on the extracted core and from the same command with `--schematic` on the schematic, one bench and one corner at a time, with the 4 um bias bank and the resized shunt sense in both. The blocks around the core are schematics. Only these runs were made on the present drawing, and an empty cell was not run.
 
-| Figure | Limit | Netlist | tt | slow_cold | fast_hot | sf_cold |
-|---|---|---|---|---|---|---|
-| Phase margin at 0.1 mA | at least 45 deg | Schematic | 52.0 deg | 62.6 deg | 48.9 deg | 64.7 deg |
-| Phase margin at 0.1 mA | at least 45 deg | Extracted core | 53.8 deg | 65.5 deg | 50.6 deg | 67.3 deg |
-| Phase margin at 5 mA | at least 45 deg | Schematic | 61.4 deg | 59.4 deg | 69.5 deg | 57.2 deg |
-| Phase margin at 5 mA | at least 45 deg | Extracted core | 60.4 deg | 54.7 deg | 68.3 deg | 51.6 deg |
-| Driver loop margin at 0.1 mA | at least 45 deg | Schematic | 121.1 deg | 129.0 deg | 133.9 deg | 130.5 deg |
-| Driver loop margin at 0.1 mA | at least 45 deg | Extracted core | 118.6 deg | 125.7 deg | 142.1 deg | 127.6 deg |
-| Driver loop margin at 5 mA | at least 45 deg | Schematic | 67.1 deg | 63.3 deg | 91.3 deg | 60.2 deg |
-| Driver loop margin at 5 mA | at least 45 deg | Extracted core | 63.1 deg | 55.7 deg | 101.5 deg | 53.7 deg |
-| Undershoot | at most 300 mV | Schematic | 181 mV | 182 mV | 222 mV | 184 mV |
-| Undershoot | at most 300 mV | Extracted core | 187 mV | 191 mV | 228 mV | 195 mV |
-| Release peak | at most 1.908 V | Schematic | 1.880 V | 1.885 V | 1.889 V | 1.879 V |
-| Release peak | at most 1.908 V | Extracted core | 1.897 V | 1.907 V | 1.901 V | 1.896 V |
-| Release overshoot | at most 54 mV | Schematic | 92 mV | 96 mV | 100 mV | 92 mV |
-| Release overshoot | at most 54 mV | Extracted core | 108 mV | 122 mV | 110 mV | 107 mV |
-| Settling, worse edge | at most 200 ns | Schematic | 120 ns | 149 ns | 163 ns | 167 ns |
-| Settling, worse edge | at most 200 ns | Extracted core | 123 ns | 156 ns | 184 ns | 165 ns |
+| Figure | Limit | Netlist | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| Phase margin at 0.1 mA | at least 45 deg | Extracted core | 57.7 deg | | 44.9 deg |
+| Phase margin at 0.1 mA | at least 45 deg | Schematic | | | 43.5 deg |
+| Phase margin at 5 mA | at least 45 deg | Extracted core | 60.3 deg | | 69.0 deg |
+| Phase margin at 5 mA | at least 45 deg | Schematic | | | 70.0 deg |
+| Driver loop margin at 0.1 mA | at least 45 deg | Extracted core | 122.9 deg | | 133.6 deg |
+| Driver loop margin at 0.1 mA | at least 45 deg | Schematic | | | 131.4 deg |
+| Driver loop margin at 5 mA | at least 45 deg | Extracted core | 61.5 deg | | 98.3 deg |
+| Driver loop margin at 5 mA | at least 45 deg | Schematic | | | 89.6 deg |
+| Undershoot | at most 300 mV | Extracted core | | 191.8 mV | |
+| Undershoot | at most 300 mV | Schematic | | 183.1 mV | |
+| Release peak | at most 1.908 V | Extracted core | | 1.958 V | |
+| Release peak | at most 1.908 V | Schematic | | 1.939 V | |
+| Release overshoot | at most 54 mV | Extracted core | | 150.4 mV | |
+| Release overshoot | at most 54 mV | Schematic | | 130.1 mV | |
+| Settling, worse edge | at most 200 ns | Extracted core | | 160.9 ns | |
+| Settling, worse edge | at most 200 ns | Schematic | | 151.5 ns | |
 
-The same runs give the crossing rows of `signoff/ldo.toml`. At slow_cold with 3.6 V the 5 mA margin is 55.0 deg on the schematic and 55.9 deg on the extracted core, and at slow_cold and 100 C the step settles in 159 ns on the schematic and 161 ns on the extracted core.
+The light-load margin at fast_hot and the release peak at slow_cold miss their rows on the extracted core, and the schematic misses both as well, so neither is a fault of the drawing. The drawing adds 18 mV to the release peak at slow_cold, and at fast_hot the extracted core has 1.4 deg more light-load margin than the schematic.
 
-Every row but the release overshoot holds on the extracted core at the four corners. The release peak at slow_cold is the closest, 1.907 V against 1.908 V (1.9071 V in the run). It is 22 mV above the schematic's, and most of the difference is the shunt's own wiring. In development runs at slow_cold with capacitors taken out of the extracted netlist, removing those of `m2` (13 fF) lowered the peak to 1.901 V and the coupling of `s` to `vss` (15 fF) to 1.903 V, and removing those of `sg` (77 fF) lowered it by about 4 mV. About 10 fF of `s` and `m2` couple to the bottom plate of Cm, which covers the shunt row, and 48 fF of `sg` belong to the bottom plate of `XCc` and what lies under it.
+Capacitance on the shunt's nodes sets most of the difference between the two release peaks. In development runs at slow_cold on the earlier drawing, with capacitors taken out of the extracted netlist, the peak fell by 6 mV without those of `m2` (13 fF), by 4 mV without the coupling of `s` to `vss` (15 fF) and by about 4 mV without those of `sg` (77 fF).
 
 ## Operating point
 

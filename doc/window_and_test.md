@@ -111,3 +111,66 @@ The figures below come from the sign-off run, with every block at transistor lev
 | `load_ma` | 3.96 | 3.52 | 4.40 |
 
 The testbench simulates 4.3 us in about 50 s on one core with every block at transistor level.
+
+## Sequencer testbench
+
+`benches/sequencer.py` is the `sequencer` bench of signoff. It runs the RTL through `d_cosim` around the Verilog-A model of the regulator (`wake_ldo_model`, compiled by `make model`), so its figures come from the model and not from transistors. The deck is `benches/sequencer.sp`. It holds one model with the 100 pF tile at 0.1 mA, one sequencer from `benches/include/test_sequencer.spice`, and a source that can hold the output through 0.1 ohm. The clock, reset and `start` are driven through 50 ohm with 200 ps edges, and `en` rises at t = 0. Because libvvp runs only once in a process, each scenario runs in its own ngspice, two at a time.
+
+| Scenario | Stimulus | Expected |
+|---|---|---|
+| `working` | `start` at 1.0 us | One run, `pass` high |
+| `held_low` | Output held at 1.62 V (10% low) | One run, `uv` high at the end, `pass` low |
+| `held_high` | Output held at 1.98 V (10% high) | One run, `ov` high at the end, `pass` low |
+| `start_while_busy` | `start` at 1.0, 1.5 and 2.3 us | The second `start` is ignored, two complete runs that pass, `done` cleared by the third `start` |
+| `reset_in_run` | `rst_n` low from 1.5 to 1.6 us, `start` at 1.0 and 2.0 us | The first run is cut, every output falls before the next clock edge and stays low, the second run passes |
+
+The script writes the outputs with `wrdata`, and `measure/sequencer_checks.py` finds their edges with hysteresis between 30 and 70% of `vccd` and counts clock edges between them. A complete run must give the cycle counts below, and no output may sit between the two thresholds 5 ns before any clock edge after reset.
+
+| Interval | Clock cycles |
+|---|---|
+| Rising edge of `start` to `busy` high | 3 |
+| `busy` high | 48 |
+| `busy` rising to `tload` rising | 16 |
+| `tload` high | 16 |
+| `start` to `done` cleared | 3 |
+
+`done` and `pass` must change at the same clock edge as the fall of `busy`. Each scenario states its expected figures in the script, and `failures` counts the figures that differ. A missing or unreadable table, an ngspice error, a missing Icarus image or a run that stops early makes the script exit non-zero, so the bench then gives no figure.
+
+Note that the Icarus bridge of `d_cosim` hands an unknown output to ngspice as 0, so the co-simulation cannot see a register that is left out of the reset. The reset test covers that case.
+
+## Reset test
+
+`rtl/bench/reset_tb.sv` drives the sequencer in Icarus alone. It asserts `rst_n` while every other input, the clock included, is unknown, then clocks unknown data through the held reset, makes the inputs known, releases reset and runs the sequencer. It resets a run half way with known inputs, and again with every input unknown. After each step it prints the four outputs, and `measure/reset_test.py` counts every output that is not 0 or 1 (`reset_unknowns`). The parser fails on a missing, repeated or extra line, and on totals that disagree with the lines. `make reset-test` builds and runs it, and the `sequencer` bench prints its count.
+
+## Sequencer flow
+
+`flow/sequencer_flow.py` takes `rtl/test_sequencer.sv` through the OpenROAD flow in `$FLOW_HOME` on sky130hd with `flow/config.mk` and `flow/constraint.sdc`. The flow works in `build/flow`, which the script empties first, so the flow's own tree stays clean. `make flow` runs it, and the `sequencer_flow` bench of signoff runs the same script.
+
+| Setting | Value |
+|---|---|
+| Clock | 20 ns (50 MHz), 0.2 ns setup and 0.05 ns hold uncertainty |
+| Derate | 0.95 early and 1.05 late on every cell and net |
+| Die and core | 60 x 60 um, core 5 to 55 um, placement density 0.60 |
+| Corners | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) |
+| Port budgets | 4 ns in and out, 0 ns minimum, against the mean clock arrival |
+| Ports | driven by sky130_fd_sc_hd__buf_2, 5 fF load |
+
+The stock repair after the clock tree is skipped, and `flow/post_cts.tcl` reads the SDC again against the built tree before it repairs setup and hold with a margin of 0.1 ns. After the flow, the script runs the flow's KLayout DRC and then `flow/final_timing.tcl`, which reads the routed database with its extracted parasitics at both corners, sources the same SDC and writes back the constraints that the session holds. `period_ns` and `derate_pct` are read from that written SDC, and the script fails if removing the derate does not raise every slack. `violations` is the sum of the detailed router's violations, the KLayout DRC count, antenna violations, and slew, capacitance and fanout violations. Any missing report makes the script exit non-zero.
+
+## Results of the sequencer's checks
+
+The figures below come from `signoff sim signoff/ldo.toml sequencer --corner tt --out build/seq_run` and `signoff sim signoff/ldo.toml sequencer_flow --corner tt --out build/flow_run`. The first runs the RTL around the regulator model, and the second times the routed layout with parasitics extracted by OpenRCX.
+
+| Figure | Limit | Value |
+|---|---|---|
+| `sequencer.failures` (81 checks) | at most 0 | 0 |
+| `sequencer.reset_unknowns` | at most 0 | 0 |
+| `sequencer_flow.period_ns` | at most 20 | 20 |
+| `sequencer_flow.derate_pct` | at least 5 | 5 |
+| `sequencer_flow.setup_slack_ns`, slow corner | at least 0 | 13.877 |
+| `sequencer_flow.hold_slack_ns`, fast corner | at least 0 | 0.159 |
+| `sequencer_flow.violations` | at most 0 | 0 |
+
+The worst setup path is the recovery check from `rst_n`, and the worst hold path runs from an input port into a synchroniser through a hold buffer. The setup slack is 15.067 ns at the fast corner and the hold slack 0.632 ns at the slow corner. The flow took 92 s. One co-simulation took 20 s alone, and the whole `sequencer` bench took 6 min while the machine was loaded by other runs.
+
+The planted fault `tests/faults/pass_not_reset.patch` leaves `pass` out of the reset. On a patched copy of the project, the same `signoff sim` command gives `reset_unknowns` = 5 and `failures` = 0, so the `logic_reset` row fails and the co-simulation does not see the fault.
