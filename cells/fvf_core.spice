@@ -12,7 +12,7 @@ XMrs vctrl ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=
 XMbl vout ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=2 nf=5 ad=2.436 as=2.436 pd=18.54 ps=18.54 $ 14 uA minimum load, holds the 0.1 mA margin at 100 C
 XMsx x ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=52 l=2 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06 $ 52 uA, sets the driver bandwidth
 XMsb pb ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA sense bias
-XMso s ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=21.5 l=2 nf=5 ad=3.741 as=3.741 pd=27.54 ps=27.54 $ 1.65 times the idle current of Mp5, 5.3 sigma of the sense chain's mismatch
+XMso s ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=2 nf=5 ad=3.828 as=3.828 pd=28.14 ps=28.14 $ 1.56 times the idle current of Mp5, 5.2 sigma of the sense chain's mismatch
 
 * pass and control devices
 XMpass vout gp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=360 l=0.5 nf=24 ad=52.2 as=56.55 pd=366.96 ps=397.54 $ 5 mA at 1.55 V source-gate, ss 0 C, 3.0 V
@@ -44,8 +44,8 @@ XMdb db db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=
 XRhp db sg vss sky130_fd_pr__res_high_po w=0.35 l=28.5 $ 30 kohm, 15 ns with Cc
 XCc vsense sg sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, ten times the gate of Msg
 XMsg m2 sg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4 uA idle, 2 um long for matching
-XMp4 m2 m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um long, 7.2% sigma of ratio against Mp5; 0.5 um gave 16%
-XMp5 s m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12.6 uA idle, 3.2 times Mp4
+XMp4 m2 m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 um long, 3.3% sigma of ratio against Mp5; 0.5 um gave 16%
+XMp5 s m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12.4 uA idle, 3.3 times Mp4
 XMcs cd readyb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
 XMcl cd db s vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parks s near 0.54 V at tt, just under the shunt threshold
 XMds s s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one hundredth of Msh

@@ -312,7 +312,7 @@ fingers XMwdn wd vss
 channel c1b {ib_core wk2 vout vss vctrl a}
 row $x0 [list \
     [list XMsa $nmos 16 2 4 0.8] [list XMrs $nmos 2 2 1 0.8] [list XMnb $nmos 4 2 1 0.8] \
-    [list XMso $nmos 21.5 2 5 0.8] [list XMbl $nmos 14 2 5 0.8] [list XMwk $nmos 20 2 5 0.8]]
+    [list XMso $nmos 22 2 5 0.8] [list XMbl $nmos 14 2 5 0.8] [list XMwk $nmos 20 2 5 0.8]]
 fingers XMsa vss a
 fingers XMrs vctrl vss
 fingers XMnb ib_core vss
@@ -334,7 +334,7 @@ channel c2 {sink vout wd cd mi db sg readyb vss vin ready m2 s} {vout 1.2 vss 1.
 fingers XMso sink vss c2
 row $x0 [list \
     [list XMsga $nmos 4 2 1 0.8] [list XMdb $nmos 4 2 1 0.8] [list XMsgb $nmos 4 2 1 2.5] \
-    [list XMoff8 $pmos 1 0.5 1 share] [list XMp4 $pmos 1 1 1 share] [list XMp5 $pmos 4 1 1 2.5] \
+    [list XMoff8 $pmos 1 0.5 1 share] [list XMp4 $pmos 1 2 1 share] [list XMp5 $pmos 4 2 1 2.5] \
     [list XMni $nmos 0.42 1 1 1.5] [list XMoff5 $nmos 1 0.5 1 1.5] \
     [list XMoff6 $nmos 2 0.5 1 1.5] [list XMcl $nvt 2 1 1 1.5] \
     [list XMds $nmos 0.5 0.5 1 1.5] [list XMsh $nmos 50 0.5 10 1.5]]

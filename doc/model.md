@@ -125,4 +125,4 @@ A run takes about 1.6 CPU minutes at each corner, most of it in the transistor s
 
 ## Planted fault
 
-`tests/faults/half_core_bias.patch` moves the drains of two of the four core bias units in `cells/bias_reference.spice` to `ib_comp`. The core then runs on half its bias, node `a` slews at half the rate, and the boost is halved. The fit follows the transistors, and the model's worst wake in the duty pattern rises above 1000 ns, so the `model_wake` row fails.
+`tests/faults/half_core_bias.patch` moves the drains of two of the four core bias units in `cells/bias_reference.spice` to `ib_comp`. The core then runs on half its bias, node `a` slews at half the rate, and the boost is halved. The fit follows the transistors, and the model's worst wake in the duty pattern rises from 802 to 1404 ns at slow_cold and from 785 to 1464 ns at sf_cold, so the `model_wake` row fails there. At tt (876 ns) and fast_hot (440 ns) it stays under 1000 ns. These figures come from the same command on a copy of the tree with the patch applied.
