@@ -19,6 +19,10 @@ cload vout 0 100p
 vlevel level 0 5
 xtile vout 0 level tile_load
 
+* start the operating point from the enabled state
+* Without these guesses the solver can settle with the enable translator and the bias both off.
+.nodeset v(xdut.en_v)={vdd} v(xdut.en_vb)=0 v(xdut.ready)={vdd} v(xdut.xbias.s)=0
+
 .control
 set num_threads=1
 save v(vout)
@@ -28,5 +32,6 @@ ac dec 20 1k 100meg
 meas ac ripple_gain find vdb(vout) at=1e5
 let psrr_db = -ripple_gain
 print psrr_db
+wrdata supply_rejection.dat v(vout)
 .endc
 .end

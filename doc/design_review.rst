@@ -197,3 +197,53 @@ The damped driver, the 16 uA control current and the 1 um pull-up were reviewed 
      - low
      - None needed. The extraction supplies them.
      - Rows judged on the extracted core
+
+Review of the drawn core
+------------------------
+
+The drawn core was run from a clean clone and again at corner crossings on the extracted core. The fixes below were simulated with ``signoff sim`` on the extracted core unless a row says schematic, and the whole set is judged by the sign-off run. The loop currents were reworked without changing the architecture: the same reference, mirrors, shunt and driver, resized, with one sink moved and one load added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The light-load margin falls under 45 deg at 100 C with low passives, 34.4 deg at fs, 3.6 V, ``vccd`` 1.6 V, because the control current climbs there while the light-load output pole falls.
+     - high
+     - A 14 uA minimum load ``XMbl`` from the core's mirror bank raises the light-load output pole. At fast_hot the margin is 47 deg. The worst crossing was not made a fifth corner, because the locked ``pm_light`` row would then run there and could only be listed open as a whole, hiding the four corners where it is met. The crossing stays open in the list with its figure.
+     - ``pm_light`` at the four corners, ``pm_light_mismatch``, the crossing run (open: ``crossing_pm_light``)
+   * - 30
+     - ``ib_core`` spread from 2.97 to 5.15 uA over mismatch at tt, half the samples exceeded 200 uA, and one held the release shunt on.
+     - high
+     - The reference's units are 2/6 um NMOS and 1/6 um PMOS with a ratio of 8, and ``ib_core`` spreads by 4.2% (one sigma over 100 instances), against 12.6%. Longer units reached 2.7% but delayed the wake beyond 1 us. The replica's sink ``XMrs`` now sits in the core's bank beside the control sink. The shunt's sense chain was lengthened and its sink sized for 5.2 standard deviations of the chain's computed mismatch (Follower loop core and level shifter, Release shunt).
+     - ``quiescent_mismatch`` and ``shunt_idle`` (every corner, 15 samples), ``vset_current_mismatch``
+   * - 31
+     - The pass device took all of its current through one via3 cut, and the shunt's milliamperes ran through 0.8 um metal1 and single vias.
+     - high
+     - Via arrays and widths from the kit's technology LEF on every milliampere path, at most 0.46 of the 90 C rating, with a table in the core's description.
+     - The current-path table, DRC and LVS of the drawn core
+   * - 32
+     - ``vset`` draws 33.8 uA at ``ready`` and up to 8 uA for 300 ns in every wake, against the port table's 5 uA.
+     - medium
+     - The peak is stated in the port table (60 uA at most, for the first tens of nanoseconds after ``ready``), and a row holds it. The wake's sink on ``vctrl`` is still fed through the replica.
+     - ``vset_wake_peak``
+   * - 33
+     - ``make typical`` stopped on a fresh clone because it did not build the layout.
+     - medium
+     - The target builds the sequencer, the layout and the model, and ``.ci/run`` runs ``make typical`` before ``make test``.
+     - ``.ci/run``
+   * - 34
+     - Re-enables after 40 and 300 ns off had figures but no rows.
+     - medium
+     - Rows at every corner.
+     - ``wake_reshort``, ``wake_relong``
+   * - 35
+     - The release peak exceeded 1.908 V at several crossings, and the overshoot row had no analysis.
+     - low
+     - The analysis is in the core's description (Follower loop core and level shifter, Release overshoot). It shows that 54 mV needs a loop crossing near 130 MHz at the release, or a shunt that takes the whole step within about 1 ns, neither of which fits the 200 uA quiescent limit. ``release_overshoot`` carries its three recorded attempts as out of reach. The shunt's five-sigma idle margin raised the release peak to about 1.95 V, and ``release_peak`` stays open with that figure.
+     - ``release_overshoot`` (out of reach), ``release_peak`` (open)

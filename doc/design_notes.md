@@ -120,3 +120,23 @@ The figures in this table come from the extracted core, at tt unless a row names
 | The model's cold wake ran 240 ns ahead of the transistors' | The driver needs about 90 ns after ready to pull the pass gate down from `vin`, which the model did not hold | `pass_delay`, read from ready to 20% of the output in the transistors' wake |
 | The open-loop slew deck stopped with "Timestep too small" at 1 ps in the comparator's bias at tt, and at slow_cold it started from the zero state, which the fit caught as a 71% misfit | The operating point through the inductor and capacitor of the loop break failed and fell back to a transient one | The sense pin is driven by a buffer of the output low-passed at 1 ms, which closes the loop at DC without either part; the deck also runs in 5 s instead of 17 s |
 | The planted fault on the ready-delay capacitor moved `ready` by 35 ns only | With the long bias devices the ready delay follows the bias start-up more than its capacitor | The fault halves the core bias instead, which slows the slew of node `a` and the boost |
+
+## Bias matching, the shunt's idle margin and the light-load margin
+
+The figures come from `signoff sim` runs of single benches, on the extracted core unless a row says schematic, and from development testbenches of device pairs and of the bias cell in the kit's mismatch model.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| `ib_core` spread by 12.6% (one sigma, 40 instances of the bias cell at tt), and half the quiescent samples exceeded 200 uA | 1/1 um NMOS and 1/2 um PMOS units, whose current ratios spread by 15% and 8% in the kit's mismatch model, which acts through voff and nfactor and fades only with overdrive, so with length | 2/6 um NMOS and 1/6 um PMOS units with a ratio of 8, 4.2% |
+| Start-up took 600 ns and the current overshot 2.6 times with 4/8 um NMOS and 2/8 um PMOS units (2.7%) | Five times the gate charge on `nbias` and `pbias` at 1 uA, and a kick that stops before the loop regenerates | Shorter units, the 2/6 and 1/6 um compromise, 120 to 205 ns |
+| The `stability` bench found the whole regulator off in its operating point at slow_cold, in the nominal run and in some mismatch samples | gmin and source stepping failed, and the transient operating point started with `en_v` high, so `s` was never parked high and the 20 um pull-up could not raise it | 4 um pull-up on `s`, and `.nodeset` guesses for the enable lines, `ready` and `s` in both loop decks |
+| Wake at sf_cold took 976 to 1041 ns with 4/4 um bank units | Twice the gate charge on `ib_core`, so the driver sink could not pull `gp` down until 350 ns after `ready` | Bank kept at 4/2 um units, 740 to 810 ns |
+| The shunt's idle margin was about two standard deviations | The 1/0.5 and 4/0.5 um sense mirror spread by 16%, which width does not improve | Mirror at 1/2 and 4/2 um (3.3%), sense pair and bias lengthened, sink at 1.56 times the mirrored current, 5.2 sigma of the chain |
+| Release peak rose from 1.907 to about 1.95 V | The longer mirror and the higher threshold delay the shunt | Not fixed, open with its figure |
+| Light-load margin at fast_hot fell to 43.5 deg (schematic) | With the higher threshold the shunt no longer idles near conduction, and its idle current had raised the light-load output pole | 14 uA minimum load `XMbl` from the bank, and the gain-stage resistors raised to 26 and 33.5 kohm to pay for it in quiescent current, 47 deg |
+| Feeding the native clamp from `vout` instead of `vin` lowered that margin to 42.5 deg (schematic) | Not traced | Clamp kept on `vin` |
+| Halving the sense currents to pay for a 20 uA load left 3.5 sigma of idle margin | The sense mirror spreads by 11.7% at 2 uA against 7.2% at 4 uA | Sense currents kept |
+| Wake peak 2.0 V at fast_hot with a 26 uA boost | The ramp outran the 40 ns delay of `wake` | Boost kept at 20 uA |
+| An extra 2 uA on `ib_core` until `ready`, to charge the bank faster, slowed the bias start-up to 650 to 800 ns | Eight more units on `pbias` | Not used |
+| `wake_once_cases` read one later undervoltage at tt | The 0.5 to 5 mA step no longer took the output out of the window for long enough for the comparator | The bench steps from 0.1 to 5 mA |
+| `quiescent_mismatch` reached 209 uA at tt with an 18 uA load and 3.8 uA of bias | The load and the gain stage together | 14 uA load and a 4% longer reference resistor |

@@ -4,13 +4,15 @@
 
 The `fvf_core` cell holds the regulation loop. The pass device `XMpass` is a 360/0.5 um g5v0d10v5 PMOS in 24 fingers, which carries 5 mA with 1.2 V across it at slow_cold when its gate is 1.55 V below `vin`. The control device `XMc` (40/3 um in 32 fingers of 1.25 um, 120 um2) has its source on `vsense`, its gate on `vctrl` and its drain on node `a`, where `XMsa` sinks 16 uA. At that current it runs at a gm/I of about 8 per volt at tt, and `XMsa` can slew node `a` against the Miller capacitor at about 3 mV/ns after a load step. Three 29 x 29 um MIM plates (`XCm1` to `XCm3`, 5.1 pF) form the Miller capacitor from `vsense` to `a`.
 
-The gain stage is a degenerated native NMOS (`XMn1` with 29 kohm in its source) feeding a PMOS mirror of gain four into a 22.5 kohm res_high_po load at node `e`. The native device keeps `a` inside the headroom of the control device. The stage is non-inverting, with a gain near 3 from `a` to `e`, and the 22.5 kohm load keeps the pole at `e` near 250 MHz.
+The gain stage is a degenerated native NMOS (`XMn1` with 33.5 kohm in its source) feeding a PMOS mirror of gain four into a 26 kohm res_high_po load at node `e`. The native device keeps `a` inside the headroom of the control device. The stage is non-inverting, with a gain near 3 from `a` to `e`, and the 26 kohm load keeps the pole at `e` near 220 MHz. At light load `e` sits highest, and the load then carries about 50 uA, the largest share of the quiescent current. The first 22.5 kohm load carried 60 uA.
 
 A PMOS flipped voltage follower drives `gp`. `XMf1` (42/0.5 um in three fingers) follows `e`, `XMsx` sinks 52 uA from its drain `x`, and `XMf2` (2/1 um) supplies `gp` from `vin`. The follower holds `gp` one source-gate voltage above `e` with a low output impedance, and `XMf2` can pull `gp` up far harder than its idle current. The follower is wide so that its source-gate voltage stays small at sf and 0 C, where `gp` must reach its lowest level for 5 mA at 3.0 V. Once the follower enters triode, `x` follows `gp`, so `gp` cannot fall below `vin` less the source-gate voltage that `XMf2` needs for 52 uA. `XMf2` is 1 um long to keep that floor well under the 5 mA level with mismatch. Below that, `gp` cannot fall below one follower source-gate voltage above `e` at zero, which sets the floor at sf, 3.0 V and 0 C. There the output gives way between 7 and 8 mA, so about 2 mA of tile current is left beside the 4.9 mA test load at most. A 12 kohm resistor and a 1.5 pF MIM capacitor in series (`XRz`, `XCz`) from `x` to `vin` damp the driver loop, as described below.
 
-Every current comes from the 4 uA that enters `ib_core` through the diode `XMnb`.
+Every current comes from the 3.8 uA that enters `ib_core` through the diode `XMnb` (4/2 um). The bank holds the control sink `XMsa`, the replica's sink `XMrs`, the driver sink `XMsx`, the shunt's sense bias and sink, the wake boost and a minimum load `XMbl` of 14 uA on `vout`. A four-unit output of the bank differs from its unit by 3.3% of current (one sigma in the kit's mismatch model). Units of 4/4 um halve that, but they double the gate charge on `ib_core`, which the bias must supply before the driver sink can pull the pass gate down, and the wake at sf_cold then took 976 to 1041 ns instead of 740 to 810 ns.
 
-Note that res_high_po is about 350 ohm per square at tt in the PDK's ngspice models, so the 30 kohm load is 29 um long at w = 0.35.
+The minimum load raises the light-load output pole. Without it the light-load margin at fast_hot is 43 deg, because the release shunt no longer idles near its threshold (Release shunt).
+
+Note that res_high_po is about 350 ohm per square at tt in the PDK's ngspice models, so the 26 kohm load is 25 um long at w = 0.35.
 
 ## Driver loop
 
@@ -23,7 +25,7 @@ The `stability` bench (`measure/loop_bench.py`) measures this loop by Tian's met
 
 The smaller of the two is printed as `inner_pm_light_deg` and `inner_pm_heavy_deg`. With the output loop opened, the ratio gains phase between 1 and 100 kHz through the paths that reach the follower's gate from the output, so a margin above 180 deg is folded back to the angle from -1.
 
-The figures below are from `signoff sim signoff/ldo.toml stability --corner C --schematic` at each corner, on the schematic with the wide devices split into their drawn fingers. The Layout section gives the same figures on the extracted core.
+The figures below were taken before the bias reference, the bank and the gain-stage resistors were resized, and the sign-off run gives the present ones. They are from `signoff sim signoff/ldo.toml stability --corner C --schematic` at each corner, on the schematic with the wide devices split into their drawn fingers. The Layout section gives the same figures on the extracted core.
 
 | Figure | tt | slow_cold | fast_hot | sf_cold |
 |---|---|---|---|---|
@@ -38,9 +40,38 @@ At 0.1 mA the closed ratio stays below unity at every corner, so the open ratio 
 
 A release from 5 to 0.5 mA needs `gp` to rise by about 0.45 V, so node `a` must rise by 0.17 V, and most of that comes from the output through the Miller capacitor. The output therefore overshoots however fast the driver is. The shunt `XMsh` (50/0.5 um NMOS from `vout`) takes part of the excess charge.
 
-The shunt senses the output through a 0.5 pF capacitor `XCc` and a 30 kohm resistor `XRhp` to a diode reference, a 15 ns high-pass. `XMsg`, twice the reference diode, idles at 4 uA and feeds a mirror of gain four into node `s`. `XMso` sinks 1.4 times the idle current from `s`, so the shunt conducts only after the output has risen by about 12 mV within 15 ns. The native clamp `XMcl` parks `s` at about 0.54 V at tt, just under the shunt threshold, which saves the time to charge the shunt gate from ground. The excess over the threshold flows into the diode `XMds`, one hundredth of the shunt, so `s` stays a low-impedance node and the shunt path adds no integrator to the loop. A copy of that current (`XMni`, `XMpi1`, `XMpi2`) pushes node `a` up while the shunt conducts, which recharges the Miller capacitor faster than the control device alone.
+The shunt senses the output through a 0.5 pF capacitor `XCc` and a 30 kohm resistor `XRhp` to a diode reference, a 15 ns high-pass. `XMsg`, twice the reference diode, idles at 4 uA and feeds a mirror of gain 3.3 into node `s`. `XMso` sinks 1.56 times the mirrored idle current from `s`, so the shunt conducts only once the output has risen fast enough to lift that current by 56%. The native clamp `XMcl` parks `s` below the shunt threshold, which saves the time to charge the shunt gate from ground. The excess over the threshold flows into the diode `XMds`, one hundredth of the shunt, so `s` stays a low-impedance node and the shunt path adds no integrator to the loop. A copy of that current (`XMni`, `XMpi1`, `XMpi2`) pushes node `a` up while the shunt conducts, which recharges the Miller capacitor faster than the control device alone.
 
-The shunt idles at 1 uA at tt and 16 uA at fast_hot.
+### Idle margin
+
+The shunt stays off while the mirrored sense current is below the sink's. Mismatch moves the ratio of the two, and a sample in which the mirror wins holds `s` on and the shunt idles at hundreds of microamperes, as one sample of the first drawing did (502 uA). Each pair in the chain was simulated alone in the kit's mismatch model (200 pairs at its own current, separate instances), and the ratio of the sink to the mirror output must exceed one by at least five standard deviations of the whole chain.
+
+| Pair | Devices | Sigma of the current ratio |
+|---|---|---|
+| Sense mirror | `XMp4` 1/2 um, `XMp5` 4/2 um, 4 uA | 3.3% |
+| Sense device and its diode | `XMsg` 8/2 um, `XMdb` 4/2 um, 2 uA | 4.7% |
+| Sense bias mirror | `XMpb`, `XMpg` 2/4 um, 2 uA | 2.6% |
+| Sense bias sink | `XMsb` 2/2 um against `XMnb` 4/2 um | 4.9% |
+| Shunt sink | `XMso` 22/2 um against `XMnb` | 3.2% |
+| Whole chain, root sum of squares | | 8.6% |
+
+The nominal ratio of the sink to the mirror output is 1.56 at tt (19.5 against 12.4 uA, schematic operating point), and ln 1.56 is 5.2 times 8.6%. The first sense mirror was 1/0.5 and 4/0.5 um, whose ratio alone spread by 16%, so its margin of 1.4 was about two standard deviations. The narrow PMOS do not improve with width at 0.5 um, only with length.
+
+The row `shunt_idle` reads the shunt's current at 0.1 and 5 mA in every mismatch sample at every corner, through a copy of the shunt driven with its gate and drain voltages, because the extracted core renames its devices. It is about 1 uA at tt.
+
+The margin costs speed. The longer mirror and the larger threshold let the output rise further before the shunt conducts, so the release peak rose from 1.907 to about 1.95 V on the extracted core at slow_cold, and the light-load margin at fast_hot, which the shunt's idle current used to raise, is now held by the minimum load.
+
+## Release overshoot
+
+The row `release_overshoot` asks that the output peak no more than 54 mV above its settled value after a release from 5 to 0.5 mA in 10 ns, so that a part settled at 1.854 V still stays under 1.908 V. The figures below show why this loop cannot meet it within the quiescent limit.
+
+While the load falls, the pass device keeps sourcing until the loop has raised `gp`, and the 100 pF takes the difference. If the pass current follows the load with a first-order lag of time constant tau, the excess charge is the step times tau, so 54 mV with a 4.5 mA step needs tau of at most 54 mV x 100 pF / 4.5 mA = 1.2 ns, a closed-loop bandwidth of about 130 MHz. The loop crosses at 45 to 54 MHz at 5 mA (tau near 3 ns, about 130 mV) and at about 5 MHz at 0.1 mA, and it slows as the load falls, so the estimate is a lower bound. Without a shunt the first circuit overshot by 120 mV at tt.
+
+A crossing of 130 MHz at 5 mA needs 2.5 times the loop gain and a gate pole above 260 MHz, which with about 0.5 pF on `gp` asks for a driver output resistance of 1.2 kohm and an `e` node 2.5 times faster. The driver and the gain stage would need about 2.5 times their 52 and 50 uA, so the quiescent current would exceed 200 uA by about 150 uA.
+
+A shunt must instead take the whole 4.5 mA within about 1 ns of the release. Its sense must first see the output rise far enough to clear a threshold five standard deviations above its idle point, about 15 mV of output for the weak-inversion sense device, which the release reaches after about 0.3 ns. The shunt gate must then move by 0.3 to 0.4 V with about 0.15 pF on it, which at the sense chain's 12 to 40 uA takes 1 to 4 ns. Doing it in 0.5 ns needs about 100 uA in the sense chain, half of the quiescent limit.
+
+Three attempts are recorded in the design notes: a shunt fired through a high-pass on the output (120 to 78 mV on the first circuit at tt, 108 to 122 mV on the first drawn core, and about 140 to 150 mV with the five-sigma idle margin), a shunt driven from node `a`, which stayed on for 400 ns because `a` climbs while the Miller capacitor recharges, and a shunt driven from the pass gate, which oscillated with 10 mA peaks. The row is therefore marked out of reach and stays printed with its figure. The release peak itself (`release_peak`, 1.908 V) is open at about 1.95 V, because the idle margin of the shunt raised it.
 
 ## Wake
 
@@ -58,13 +89,12 @@ Note that a re-enable is a full restart. The pass device stays off until `ready`
 
 ## Level shifter
 
-The `level_shifter` cell is a replica of four of the 32 control fingers (5/3 um, 15 um2) fed from `vset`, with a 2 uA sink mirrored from `ib_shift`. The replica therefore runs at the density of the control device, and `vctrl` sits one source-gate voltage below `vset`. While `ready` is low, `XMclamp` holds `vctrl` at ground, `XMdiode` opens the diode connection and `XMpark` ties the replica gate to `vset`, so `vset` supplies no current.
+The `level_shifter` cell is a replica of four of the 32 control fingers (5/3 um, 15 um2) fed from `vset`. Its 2 uA sink `XMrs` sits in the core's bank beside the control sink `XMsa`, so the replica runs at the density of the control device with the matching of one bank, and `vctrl` sits one source-gate voltage below `vset`. While `ready` is low, `XMclamp` holds `vctrl` at ground, `XMdiode` opens the diode connection and `XMpark` ties the replica gate to `vset`, so `vset` supplies no current.
 
 | Port | Use |
 |---|---|
-| `vset` | Replica source, 2 uA at tt |
-| `vctrl` | Replica drain and gate, to the control gate |
-| `ib_shift` | 1 uA in, mirrored to 2 uA |
+| `vset` | Replica source, 2 uA at tt, up to about 40 uA for the first tens of nanoseconds after `ready` |
+| `vctrl` | Replica drain and gate, to the control gate and the sink in the core |
 | `ready` | Releases the clamp and closes the diode |
 
 ## Layout
@@ -89,11 +119,11 @@ The extracted wiring is then 17 fF on `e`, 9 fF on `m1`, 31 fF on `s`, 11 fF on 
 | Group | Devices | How they are drawn |
 |---|---|---|
 | Control device | `XMc`, drawn as `XMca` and `XMcb` | 32 fingers of 1.25/3 um in two rows of 16, one above the other, all in the same orientation. Each row has its own ring on `vsense`, and its gate is tapped at both ends and in the middle |
-| Bias mirrors | `XMnb` to `XMsa`, `XMrs`, `XMsx`, `XMso`, `XMbl`, `XMwk`, `XMsb`, `XMwc`, `XMwdn` | Two rows, one above the other, all 4 um long and in the same orientation, the wide outputs in fingers of the 4 um of `XMnb` (`XMsx` 13, `XMsa` 4, `XMwk` 5, `XMbl` 2, and `XMso` 5 of 4.3 um). The upper row holds `XMsa`, `XMrs`, `XMnb`, `XMso`, `XMbl` and `XMwk` from the left, and the lower row `XMsx` under them, then `XMsb`, `XMwc` and `XMwdn`. One row would be about 165 um long |
+| Bias mirrors | `XMnb` to `XMsa`, `XMrs`, `XMsx`, `XMso`, `XMbl`, `XMwk`, `XMsb`, `XMwc`, `XMwdn` | Two rows, one above the other, all 2 um long and in the same orientation, the wide outputs in fingers close to the 4 um of `XMnb` (`XMsx` 13, `XMsa` 4, `XMwk` 5, `XMbl` 5 of 2.8 um, and `XMso` 5 of 4.4 um). The upper row holds `XMsa`, `XMrs`, `XMnb`, `XMso`, `XMbl` and `XMwk` from the left, and the lower row `XMsx` under them, then `XMsb`, `XMwc` and `XMwdn` |
 | Replica and control sinks | `XMrs` against `XMsa` | Side by side at the left end of the upper bias row, next to `XMnb` |
 | Gain mirror | `XMp1`, `XMp2` | Side by side in one well |
 | Shunt sense pair | `XMsg`, `XMdb` | `XMsg` in two 4/2 um fingers on either side of `XMdb` (4/2 um), a common centroid |
-| Shunt threshold | `XMp4` and `XMp5`, `XMso` against `XMnb` | `XMp4` (1/1 um) beside `XMp5` (4/1 um) in one well in the shunt row, and `XMso` beside `XMnb` in the upper bias row |
+| Shunt threshold | `XMp4` and `XMp5`, `XMso` against `XMnb` | `XMp4` (1/2 um) beside `XMp5` (4/2 um) in one well in the shunt row, and `XMso` beside `XMnb` in the upper bias row |
 | Shunt and its diode | `XMsh`, `XMds` | Side by side, both 0.5 um long, `XMsh` in ten 5 um fingers |
 | Sense and release mirrors | `XMpb` and `XMpg` (2/4 um), `XMpi1` and `XMpi2` (2/1 um) | Pairs sharing one ring side |
 | Miller capacitor | `XCm1` to `XCm3` | Three equal 29 um squares in a row on one metal3 bottom plate (`vsense`), with their metal4 top plates joined (`a`) |
@@ -155,30 +185,7 @@ Every port is labelled on metal3 at the top edge of its spine. The inner nets `x
 
 ### Extracted figures
 
-The figures below come from `signoff sim signoff/ldo.toml BENCH --corner C` on the extracted core and from the same command with `--schematic` on the schematic, one bench and one corner at a time, with the 4 um bias bank and the resized shunt sense in both. The blocks around the core are schematics. Only these runs were made on the present drawing, and an empty cell was not run.
-
-| Figure | Limit | Netlist | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| Phase margin at 0.1 mA | at least 45 deg | Extracted core | 57.7 deg | | 44.9 deg |
-| Phase margin at 0.1 mA | at least 45 deg | Schematic | | | 43.5 deg |
-| Phase margin at 5 mA | at least 45 deg | Extracted core | 60.3 deg | | 69.0 deg |
-| Phase margin at 5 mA | at least 45 deg | Schematic | | | 70.0 deg |
-| Driver loop margin at 0.1 mA | at least 45 deg | Extracted core | 122.9 deg | | 133.6 deg |
-| Driver loop margin at 0.1 mA | at least 45 deg | Schematic | | | 131.4 deg |
-| Driver loop margin at 5 mA | at least 45 deg | Extracted core | 61.5 deg | | 98.3 deg |
-| Driver loop margin at 5 mA | at least 45 deg | Schematic | | | 89.6 deg |
-| Undershoot | at most 300 mV | Extracted core | | 191.8 mV | |
-| Undershoot | at most 300 mV | Schematic | | 183.1 mV | |
-| Release peak | at most 1.908 V | Extracted core | | 1.958 V | |
-| Release peak | at most 1.908 V | Schematic | | 1.939 V | |
-| Release overshoot | at most 54 mV | Extracted core | | 150.4 mV | |
-| Release overshoot | at most 54 mV | Schematic | | 130.1 mV | |
-| Settling, worse edge | at most 200 ns | Extracted core | | 160.9 ns | |
-| Settling, worse edge | at most 200 ns | Schematic | | 151.5 ns | |
-
-The light-load margin at fast_hot and the release peak at slow_cold miss their rows on the extracted core, and the schematic misses both as well, so neither is a fault of the drawing. The drawing adds 18 mV to the release peak at slow_cold, and at fast_hot the extracted core has 1.4 deg more light-load margin than the schematic.
-
-Capacitance on the shunt's nodes sets most of the difference between the two release peaks. In development runs at slow_cold on the earlier drawing, with capacitors taken out of the extracted netlist, the peak fell by 6 mV without those of `m2` (13 fF), by 4 mV without the coupling of `s` to `vss` (15 fF) and by about 4 mV without those of `sg` (77 fF).
+The sign-off run simulates the extracted core in every bench but `bias_startup`, and its figures are in the results table of the README and in the datasheet. In development runs of `signoff sim signoff/ldo.toml BENCH --corner C` with and without `--schematic`, the drawing added 18 to 20 mV to the release peak at slow_cold and about 1.5 to 5 deg to the light-load margin at fast_hot. Capacitance on the shunt's nodes sets most of the difference between the two release peaks. In development runs at slow_cold on an earlier drawing, with capacitors taken out of the extracted netlist, the peak fell by 6 mV without those of `m2` (13 fF), by 4 mV without the coupling of `s` to `vss` (15 fF) and by about 4 mV without those of `sg` (77 fF).
 
 ## Operating point
 
@@ -225,12 +232,8 @@ With `a` grounded, the Miller capacitor holds the output voltage, so the release
 
 ## Open items
 
-On the extracted core the release peak at slow_cold meets its row by less than 1 mV (see Layout).
+The release overshoot is out of reach (Release overshoot), and the release peak is open at about 1.95 V on the extracted core, because the shunt's five-sigma idle margin delays it (Release shunt, Idle margin).
 
-The release overshoot is 108 to 122 mV on the extracted core and 92 to 100 mV on the schematic (see Layout). The 1.908 V limit holds for the simulated outputs, but not for an output that settles at the upper limit of 1.854 V. The schematic misses it too, so it needs a change of the circuit rather than of the layout.
+The light-load margin at the crossing fs, 3.6 V, 100 C with low passives and `vccd` at 1.6 V stays under 45 deg (about 40 deg on the schematic). The minimum load raised it from 34 deg, and a larger load would exceed the quiescent limit with mismatch. The crossing run gives the figures (Corner crossings and mismatch).
 
-Several plan figures are not met, although the specification rows that they serve are. The gain from `a` to `gp` is near 3, not 4.5, because a higher gain costs the heavy-load margin with this pass device. The wake boost is 20 uA at tt, about 15 uA at slow_cold, not 35 uA. The core draws more than the 112 uA of the budget, mostly because of the shunt sense and the 52 uA driver current.
-
-The light-load margin at fast_hot depends on the shunt. With the threshold at 1.7 instead of 1.4 times the idle current the shunt idles at 5 uA instead of 16 uA, the light-load crossing falls from 6.4 to 5.5 MHz, close to gm_ctl/Cm (3.8 MHz there), and the margin falls from 71 to 54 deg.
-
-In the sign-off run, 20 mismatch samples kept the output between 1.768 and 1.813 V at tt, 1.771 and 1.817 V at slow_cold and 1.756 and 1.807 V at fast_hot, with a sigma near 10 mV. The replica and the control device are matched finger for finger, and the shunt threshold depends on the match of `XMsg` to `XMdb` and of `XMp5` to `XMso`. The load-step, stability, wake and quiescent rows also run with mismatch now, and at tt the release peak (1.921 V) and the quiescent current (215.6 uA) miss their limits in some samples (Corner crossings and mismatch, Mismatch).
+Several plan figures are not met, although the specification rows that they serve are. The gain from `a` to `gp` is near 3, not 4.5, because a higher gain costs the heavy-load margin with this pass device. The wake boost is 20 uA at tt, not 35 uA. The core draws more than the 112 uA of the budget, mostly because of the gain stage at light load, the shunt sense and the 52 uA driver current. The bias spreads by 4.2% over mismatch, not the 3% of the plan (Enable, bias and test-load cells, Bias reference).
