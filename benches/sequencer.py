@@ -106,7 +106,7 @@ def compose(header, cell, parameters):
     composed = [lines[0], f".include {header}", cell]
     for line in lines[1:]:
         if line.startswith(".include include/test_sequencer.spice"):
-            composed.append(WRAPPER.read_text().replace("$ROOT", str(ROOT)))
+            composed.append(WRAPPER.read_text().replace("$ROOT", "@ROOT@"))
         elif line.startswith(".include include/"):
             composed.append(f".include {ROOT / 'benches' / line.split()[1]}")
         elif line.startswith(".param"):
@@ -125,7 +125,9 @@ def simulate(folder, name, text):
     """Run one scenario in its own ngspice, because libvvp runs once in a process."""
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
-    (run_folder / "sequencer.sp").write_text(text)
+    # ngspice lowercases the co-simulation's arguments, so the image is named by a relative path
+    root = os.path.relpath(ROOT, run_folder)
+    (run_folder / "sequencer.sp").write_text(text.replace("@ROOT@", root))
     print(f"running {name}", file=sys.stderr)
     result = subprocess.run(["ngspice", "-b", "sequencer.sp"], cwd=run_folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
