@@ -2,6 +2,7 @@
 """Datasheet plots from the tables that a signoff run leaves in its bench folders."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -56,6 +57,52 @@ def loop_gain(run, corner, out):
     fig.savefig(out / f"loop_gain_{corner}.png")
 
 
+REGULATION_POINTS = {"vout_p2": (0.1, 3.0), "vout_p3": (5.0, 3.0), "vout_p4": (5.0, 3.6), "vout_p5": (0.1, 3.6)}
+CORNERS = ("tt", "slow_cold", "fast_hot", "sf_cold")
+
+
+def printed_figures(log, names):
+    """The figures NAME = value that an ngspice run printed, each exactly once."""
+    if not log.is_file():
+        raise MeasureError(f"there is no run log {log}")
+    found = {}
+    for line in log.read_text().splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise MeasureError(f"{log} prints {match.group(1)} twice")
+            found[match.group(1)] = float(match.group(2))
+    missing = sorted(set(names) - set(found))
+    if missing:
+        raise MeasureError(f"{log} does not print {', '.join(missing)}")
+    return found
+
+
+def regulation(run, corner, out):
+    fig, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for name in CORNERS:
+        points = printed_figures(run / "regulation" / name / "run.log", REGULATION_POINTS)
+        for supply, style in ((3.0, "-o"), (3.6, "--s")):
+            pairs = sorted((load, points[key]) for key, (load, level) in REGULATION_POINTS.items() if level == supply)
+            loads, levels = zip(*pairs)
+            axis.plot(loads, levels, style, markersize=4, label=f"{name}, {supply} V")
+    axis.axhspan(1.746, 1.854, color="0.93", label="1.8 V within 3%")
+    axis.set(xlabel="load (mA)", ylabel="vout (V)", title="Load and line regulation, nominal devices", ylim=(1.74, 1.86))
+    axis.legend(fontsize=6, ncol=2)
+    fig.tight_layout()
+    fig.savefig(out / "regulation.png")
+
+
+def supply_rejection(run, corner, out):
+    frequency, (vout,) = read_table(run / "supply_rejection" / corner / "supply_rejection.dat", 1, complex_values=True)
+    fig, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.semilogx(frequency, -20 * np.log10(np.abs(vout)))
+    axis.axvline(1e5, color="0.5", linewidth=0.8)
+    axis.set(xlabel="frequency (Hz)", ylabel="supply rejection (dB)", title=f"Supply rejection at 5 mA, {corner}")
+    fig.tight_layout()
+    fig.savefig(out / f"supply_rejection_{corner}.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="the spec folder of a signoff run, e.g. build/signoff/ldo/spec")
@@ -63,7 +110,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("doc"))
     options = parser.parse_args(argv)
     try:
-        for plot in (wake, load_step, loop_gain):
+        for plot in (wake, load_step, loop_gain, regulation, supply_rejection):
             print(f"plotting {plot.__name__} at {options.corner}", file=sys.stderr)
             plot(options.run, options.corner, options.out)
     except MeasureError as error:

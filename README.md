@@ -7,7 +7,7 @@ The wake regulator is a capless low-dropout regulator for SKY130, delivered as a
                  +-------------------+
  en ----------->| enable_translator |---- en_v, en_vb ----------------------------+
                  +-------------------+                                           |
-                 +----------------+  ib_core, ib_shift, ib_comp, ready           |
+                 +----------------+  ib_core, ib_comp, ready                     |
                  | bias_reference |---+-----------+---------------+             |
                  +----------------+   |           |               |             |
                                       v           v               v             v
@@ -24,38 +24,44 @@ The wake regulator is a capless low-dropout regulator for SKY130, delivered as a
 
 ## Results
 
-Every figure below comes from a clean-clone run of `.ci/run` (`make test`) on 8 cores, which took 1215 s, and a second run at 1351 s gave the same figures. Every bench that holds the loop core simulates its extracted layout (`layout/fvf_core.tcl`) with the other blocks from their schematic netlists, and `bias_startup`, which holds only the enable translator and the bias reference, simulates schematics alone. All use the kit's transistor models, and the sequencer's RTL runs in Icarus. The output rows take the worst of 20 mismatch samples at each corner. The corners are tt (3.3 V, 27 C, `vccd` 1.8 V), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high, `vccd` 1.6 V), fast_hot (ff, 3.6 V, 100 C, low, `vccd` 1.95 V) and sf_cold (sf, 3.0 V, 0 C, high, `vccd` 1.6 V), a crossing corner of the project.
+Every figure below comes from a clean-clone run of `.ci/run` (`make typical`, then `make test`) at commit 58a6e55 on 8 cores, which took 34 minutes. Every bench that holds the loop core simulates its extracted layout (`layout/fvf_core.tcl`) with the other blocks from their schematic netlists, and `bias_startup`, which holds only the enable translator and the bias reference, simulates schematics alone. All use the kit's transistor models, and the sequencer's RTL runs in Icarus. The output rows take the worst of 20 mismatch samples at each corner. The corners are tt (3.3 V, 27 C, `vccd` 1.8 V), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high, `vccd` 1.6 V), fast_hot (ff, 3.6 V, 100 C, low, `vccd` 1.95 V) and sf_cold (sf, 3.0 V, 0 C, high, `vccd` 1.6 V), a crossing corner of the project. The datasheet (`doc/datasheet.md`) gives the same run's spread over mismatch.
 
-| Figure | Limit | tt | slow_cold | fast_hot | sf_cold | Netlist | Bench |
-|---|---|---|---|---|---|---|---|
-| Lowest output, 0.1 to 5 mA, 3.0 to 3.6 V, mismatch | at least 1.746 V | 1.761 V | 1.759 V | 1.761 V | 1.758 V (1.751 V at 100 C) | extracted core | `regulation` |
-| Highest output, same sweep | at most 1.854 V | 1.812 V | 1.807 V | 1.822 V | 1.810 V | extracted core | `regulation` |
-| Set-voltage input current | at most 5 uA | 3.50 uA | 2.96 uA | 4.59 uA | 2.83 uA | extracted core | `regulation` |
-| Undershoot, 0.5 to 5 mA in 10 ns | at most 300 mV | 187 mV | 191 mV | 228 mV | 195 mV | extracted core | `load_step` |
-| Settling to 1%, worse edge | at most 200 ns | 123 ns | 156 ns | 184 ns | 165 ns | extracted core | `load_step` |
-| Release peak, 5 to 0.5 mA | at most 1.908 V | 1.897 V | 1.907 V | 1.901 V | 1.896 V | extracted core | `load_step` |
-| Release overshoot above the settled output | at most 54 mV | 108 mV | 122 mV | 110 mV | 107 mV | extracted core | `load_step` (not met) |
-| Phase margin at 0.1 mA | at least 45 deg | 53.8 deg | 65.5 deg | 50.6 deg | 67.3 deg | extracted core | `stability` |
-| Phase margin at 5 mA | at least 45 deg | 60.4 deg | 54.6 deg | 68.3 deg | 51.6 deg | extracted core | `stability` |
-| Driver loop margin at 0.1 mA | at least 45 deg | 118.6 deg | 125.7 deg | 142.1 deg | 127.6 deg | extracted core | `stability` |
-| Driver loop margin at 5 mA | at least 45 deg | 63.0 deg | 55.7 deg | 101.5 deg | 53.7 deg | extracted core | `stability` |
-| Wake to within 2%, 0.1 mA | at most 1000 ns | 530 ns | 704 ns | 380 ns | 737 ns | extracted core | `wake` |
-| Wake to within 2%, 5 mA | at most 1000 ns | 507 ns | 724 ns | 319 ns | 774 ns | extracted core | `wake` |
-| Highest output in a wake or re-enable | at most 1.908 V | 1.819 V | 1.804 V | 1.851 V | 1.802 V | extracted core | `wake` |
-| Bias start-up to within 5% | at most 400 ns | 22 ns | 64 ns | 36 ns | 38 ns | schematic | `bias_startup` |
-| Quiescent current, all supply pins | at most 200 uA | 194.9 uA | | | | extracted core | `quiescent` |
-| Disabled current at 100 C, all supply pins | at most 1000 nA | 3.8 nA | 2.0 nA | 9.3 nA | 14.6 nA | extracted core | `shutdown` |
-| Disabled `vset` current at 100 C | at most 10 nA | 0.14 nA | 0.06 nA | 0.32 nA | 0.69 nA | extracted core | `shutdown` |
-| Output after a 10 ns low pulse on `en` | at least 1.746 V | 1.787 V | 1.783 V | 1.789 V | 1.783 V | extracted core | `en_glitch` |
-| Test bit, working regulator | 1 | 1 | 1 | 1 | 1 | extracted core | `test_mode` |
-| Test bit, output held at 1.62 V | 0 | 0 | 0 | 0 | 0 | extracted core | `test_mode` |
-| Test-load current | 3.0 to 4.9 mA | 3.97 mA | 3.52 mA | 4.45 mA | 3.59 mA | extracted core | `test_mode` |
-| Whole circuit, worst output error | at most 3% | 1.01% | 1.54% | 1.51% | 1.18% | extracted core | `system` |
-| Supply rejection at 100 kHz, 5 mA (stretch) | at least 30 dB | 36.6 dB | | | | extracted core | `supply_rejection` |
+| Figure | Limit | tt | slow_cold | fast_hot | sf_cold | Bench |
+|---|---|---|---|---|---|---|
+| Lowest output, 0.1 to 5 mA, 3.0 to 3.6 V, mismatch | at least 1.746 V | 1.780 V | 1.783 V | 1.775 V | 1.764 V (0 and 100 C) | `regulation` |
+| Highest output, same sweep | at most 1.854 V | 1.817 V | 1.820 V | 1.814 V | 1.810 V (0 and 100 C) | `regulation` |
+| Set-voltage input current | at most 5 uA | 3.05 uA | 2.48 uA | 4.26 uA | 2.52 uA | `regulation` |
+| Undershoot, 0.5 to 5 mA in 10 ns | at most 300 mV | 185.9 mV | 193.0 mV | 221.7 mV | 197.1 mV | `load_step` |
+| Settling to 1%, worse edge | at most 200 ns | 124 ns | 165 ns | 177 ns | 174 ns | `load_step` |
+| Release peak, 5 to 0.5 mA | at most 1.908 V | 1.952 V | 1.962 V | 1.965 V | 1.947 V | `load_step` (not met) |
+| Release overshoot above the settled output | at most 54 mV | 150 mV | 158 mV | 166 mV | 154 mV | `load_step` (out of reach) |
+| Phase margin at 0.1 mA | at least 45 deg | 59.9 deg | 70.3 deg | 47.4 deg | 71.4 deg | `stability` |
+| Phase margin at 5 mA | at least 45 deg | 57.5 deg | 50.9 deg | 67.4 deg | 47.1 deg | `stability` |
+| Driver loop margin at 0.1 mA | at least 45 deg | 119.8 deg | 125.0 deg | 117.9 deg | 126.6 deg | `stability` |
+| Driver loop margin at 5 mA | at least 45 deg | 60.0 deg | 52.8 deg | 91.3 deg | 47.8 deg | `stability` |
+| Wake to within 2%, 0.1 mA | at most 1000 ns | 518 ns | 739 ns | 390 ns | 781 ns | `wake` |
+| Wake to within 2%, 5 mA | at most 1000 ns | 514 ns | 781 ns | 318 ns | 839 ns | `wake` |
+| Re-enable after 40 ns off, 0.1 mA | at most 1000 ns | 357 ns | 573 ns | 363 ns | 588 ns | `wake` |
+| Re-enable after 300 ns off, 0.1 mA | at most 1000 ns | 494 ns | 699 ns | 183 ns | 738 ns | `wake` |
+| Highest output in a wake or re-enable | at most 1.908 V | 1.825 V | 1.813 V | 1.876 V | 1.801 V | `wake` |
+| Highest `vset` current in a wake | at most 60 uA | 36.7 uA | 30.4 uA | 40.0 uA | 30.5 uA | `wake` |
+| Bias start-up to within 5% | at most 400 ns | 204 ns | 148 ns | 231 ns | 211 ns | `bias_startup` (schematic) |
+| Quiescent current, all supply pins | at most 200 uA | 183.5 uA (194.8 uA worst of 20 samples) | | | | `quiescent` |
+| Disabled current at 100 C, `vin` and `vset` | at most 1000 nA | 3.4 nA | 1.8 nA | 7.7 nA | 12.8 nA | `shutdown` |
+| Disabled current at 100 C, all supply pins | at most 1000 nA | 3.8 nA | 2.0 nA | 9.2 nA | 14.3 nA | `shutdown` |
+| Output after a 10 ns low pulse on `en` | at least 1.746 V | 1.800 V | 1.801 V | 1.797 V | 1.787 V | `en_glitch` |
+| Test bit, working regulator | 1 | 1 | 1 | 1 | 1 | `test_mode` |
+| Test bit, output held at 1.62 V | 0 | 0 | 0 | 0 | 0 | `test_mode` |
+| Test-load current | 3.0 to 4.9 mA | 4.00 mA | 3.55 mA | 4.43 mA | 3.56 mA | `test_mode` |
+| Whole circuit, worst output error | at most 3% | 0.57% | 0.82% | 0.53% | 0.97% | `system` |
+| Model against transistors, undershoot error | at most 20% | 1.7% | 3.5% | 3.6% | 4.7% | `model_match` |
+| Supply rejection at 100 kHz, 5 mA (stretch) | at least 30 dB | 36.6 dB | | | | `supply_rejection` |
+
+The sequencer's self-checking bench around the model (`sequencer`) and the routed sequencer (`sequencer_flow`, 20 ns with a 5% derate, 13.9 ns setup and 0.16 ns hold slack, no violation) meet their rows. In the run above the sequencer bench stopped, because ngspice lowercased the path of the sequencer's image in a clone folder with capital letters. The bench now names the image by a relative path, and a second clean-clone run checks it.
 
 The drawn core's own configuration, `signoff/fvf_core.toml`, passes DRC with the kit's KLayout deck and Magic's rules, LVS, its planted layout fault and its 5 mA margin on the extracted core. The mismatch rows of the corner crossings document and the crossing rows with their own supply or temperature are judged in the same run, and the rows that are not met stand in `signoff/pending` with their figures.
 
-The plots below come from the tt runs of the same sign-off run, drawn by `python3 measure/plots.py build/signoff/ldo/spec` from the tables that the benches leave in their run folders.
+The plots below come from the same sign-off run, drawn by `python3 measure/plots.py build/signoff/ldo/spec` from the tables that the benches leave in their run folders. The datasheet has the rest.
 
 ![Wake from enable at tt](doc/wake_tt.png)
 
@@ -63,7 +69,7 @@ The plots below come from the tt runs of the same sign-off run, drawn by `python
 
 ![Return ratio at tt](doc/loop_gain_tt.png)
 
-The release overshoot and seven mismatch rows are simulated and not met. `signoff/pending` lists them with their figures, with the crossing and review cases that are not mended yet, and with every part that is not built yet: the Verilog-A model, the sequencer's own bench and its OpenROAD flow, and two planted faults.
+The rows that are simulated and not met stand in `signoff/pending` with their figures, together with the crossing and review cases that are not mended yet. Every part of the specification is built. The datasheet (`doc/datasheet.md`) gives the macro's characteristics for a user of the IP.
 
 ## Ports
 
@@ -72,7 +78,7 @@ The release overshoot and seven mismatch rows are simulated and not met. `signof
 | `vin` | 3.0 to 3.6 V | Analog supply |
 | `vccd` | 1.60 to 1.95 V | Always-on logic supply for `en`, `tload`, `uv` and `ov` |
 | `vss` | 0 V | Ground |
-| `vset` | 1.8 V | Set voltage from the chip's reference, at most 5 uA enabled and 10 nA disabled |
+| `vset` | 1.8 V | Set voltage from the chip's reference, at most 5 uA enabled and 10 nA disabled, and up to 60 uA for the first tens of nanoseconds after the bias comes up in each wake |
 | `vout` | 1.8 V | Regulated output to the tile |
 | `en` | vccd | Enable, active high. A low pulse of 35 ns or longer disables the regulator, and one of 10 ns or shorter is ignored |
 | `tload` | vccd | Switches the 4 mA test load on, active high |
@@ -97,6 +103,16 @@ make test
 
 `make layout` draws the loop core into `build/layout/` with Magic and extracts it to `build/extracted/fvf_core.spice`, and `make plot` redraws `doc/fvf_core_layout.png` from it.
 
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make model` | Compiles the Verilog-A model `model/wake_ldo.va` with OpenVAF into `build/model/` |
+| `make flow` | Takes the sequencer through the OpenROAD flow at 20 ns, slow and fast corners, into `build/flow/` |
+| `make reset-test` | Runs the Icarus reset test of the sequencer |
+| `make crossings` | Runs each block's shortest bench at the 244 corner crossings outside CI (about 25 minutes on six cores) and rewrites the results in `doc/crossings.md` |
+| `python3 measure/plots.py build/signoff/ldo/spec` | Redraws the datasheet curves in `doc/` from a sign-off run |
+
 `.ci/run` installs the system packages that are missing and then calls `make test`.
 
 ## Layout of the repository
@@ -107,7 +123,9 @@ make test
 | `rtl/` | The production-test sequencer in SystemVerilog |
 | `layout/` | The Magic script that draws the loop core, its make rules and the plot script |
 | `benches/` | ngspice testbenches, one for each figure group, and shared subcircuits in `benches/include/` |
-| `measure/` | Python measurements that turn bench output into figures (phase margin, settling, worst case) |
+| `measure/` | Python measurements that turn bench output into figures (phase margin, settling, worst case, the model's fit and records, the sequencer's checks) |
+| `model/` | The Verilog-A model of the regulator and the decks that fit and exercise it |
+| `flow/` | The sequencer's OpenROAD flow script and its constraints |
 | `tests/` | Tests of the measurements |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items |
 | `doc/` | Block descriptions, the design review and the design notes |

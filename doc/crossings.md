@@ -4,7 +4,7 @@ The three sign-off corners pair slow transistors with high resistors and capacit
 
 ## Running the crossings
 
-`make crossings` runs every crossing, six at a time, each as one `signoff sim --schematic` call of one bench at one corner with one ngspice thread, so the core is simulated from its schematic even where the sign-off uses its layout. It takes about 70 minutes of simulation, so about 15 minutes on six cores, and then rewrites the Results section of this page. It refuses to start while anything under `cells`, `benches`, `measure`, `rtl`, `signoff` or `crossings` is uncommitted, so that the page names the netlists that were simulated.
+`make crossings` runs every crossing, six at a time, each as one `signoff sim --schematic` call of one bench at one corner with one ngspice thread, so the core is simulated from its schematic even where the sign-off uses its layout. It takes about 140 minutes of simulation, so about 25 minutes on six cores, and then rewrites the Results section of this page. It refuses to start while anything under `cells`, `benches`, `measure`, `rtl`, `signoff` or `crossings` is uncommitted, so that the page names the netlists that were simulated.
 
 | Command | Use |
 |---|---|
@@ -44,16 +44,19 @@ The four failures that the first circuit review found at the landed schematic we
 
 The typical-passive figures are schematic figures from the run in the Results section. The output figure is the lowest over 0.1 to 5 mA and both supply ends.
 
-## Rerun on the current netlists
+## Rerun on the final netlists
 
-The Results section below comes from run `crossings-e5ad1df`, which simulated the netlists before the control current was raised to 16 uA, the driver pull-up was lengthened to 1 um and the wake boost was latched. `make crossings` was started again at commit 8b36fc6 and stopped after the `regulation` and `load_step` benches, 80 of 244 crossings, so it did not rewrite the page. Its logs give these schematic figures:
+The Results section below comes from run `crossings-a549fb6`, on the netlists with the matched bias reference, the five-sigma shunt sense and the minimum load. Every crossing was run. The failures, and what became of each:
 
-| Bench | Crossings | Result |
+| Failure | Crossings | What became of it |
 |---|---|---|
-| `regulation` | 40 | Every row met. Lowest output 1.769 V (sf, 3.0 V, 100 C, low passives), highest 1.798 V, highest `vset` current 4.91 uA (ss, 3.6 V, 100 C, low) |
-| `load_step` | 40 | `release_overshoot` missed at all 40, already open. `release_peak` missed at fs, 3.0 V, 100 C with 1.90895 V (high passives) and 1.90812 V (low). Settling at most 174.5 ns (sf, 3.6 V, 100 C, high), undershoot at most 232 mV |
+| `pm_light` under 45 deg | tt, ss and fs at 100 C with low passives (39.8 deg at worst, fs, 3.6 V) | Open as `crossing_pm_light` in `signoff/pending` (review case 29) |
+| `pm_heavy` 42.8 deg | sf, 3.6 V, 0 C, high passives | Open as `gain_mirror_matching` (review case 24). The same run shows as "no verdict" at sf, 3.0 V, 0 C, because the row `pm_heavy_ss_high_vin` moves that crossing to 3.6 V |
+| `vset_wake_peak` 62 to 67 uA | tt, ff, sf and fs at 3.6 V and 0 C with low passives, and fs with high passives | Open as `crossing_vset_wake_peak` |
+| `wake_once_cases` reads 1 | eleven crossings at 3.0 V and 100 C or at 3.6 V and 0 C | Open as `crossing_wake_once_cases`. The boost stayed off (`wake_once` met everywhere), but the load step did not leave the window there, so only the supply sag tested it |
+| `release_peak`, `release_overshoot` | all 42 | Already open, 1.91 to 1.975 V and 116.5 to 166 mV |
 
-The `stability`, `wake`, `bias_startup` and `test_mode` benches were not rerun. A review of the new driver ran the stability bench at every crossing on the current netlists with its own decks, and found the light-load margin under 45 deg at eight crossings at 100 C with low passives, 34.1 deg at worst (fs, 3.6 V). That is case 21 of the design review.
+Every other row of `regulation`, `load_step`, `stability`, `wake`, `bias_startup` and `test_mode` is met at every crossing, including the wake within 1 us and the output within 3%.
 
 ## Results
 

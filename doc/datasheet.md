@@ -1,0 +1,131 @@
+# Wake regulator datasheet
+
+The wake regulator is a capless low-dropout regulator for SKY130. It brings a power-gated accelerator tile up from a 3.0 to 3.6 V supply to 1.8 V within 1 us of enable and holds it at 0.1 to 5 mA, with no capacitor beyond the tile's own 100 pF. The loop is a flipped voltage follower whose gain is raised by a non-inverting stage, with a Miller capacitor from the output to that stage's input. A production-test sequencer steps a built-in test load and reads a window comparator as a pass or fail bit.
+
+Every figure in this datasheet names the run that made it. Unless a row says otherwise, it comes from the sign-off run `signoff run signoff/ldo.toml` of a clean clone (the run of `.ci/run`), in which every bench that holds the loop core simulates its extracted layout and the other blocks their schematics, with the kit's transistor models. Figures marked "model" come from the Verilog-A model fitted in the same run.
+
+## Block diagram
+
+```
+ en ──> enable_translator ──> en_v, en_vb ─────────────────────────────┐
+        bias_reference ──> ib_core, ib_comp, ready                     │
+ vset ─> level_shifter ──> vctrl ──> fvf_core ──> vout ──┬──> tile, 100 pF, 0.1 to 5 mA
+                                     (pass, control,     │
+                                      gain stage, driver,│
+                                      Cm, release shunt) │
+ tload ──────────────────────────────> test_load <───────┤
+ uv, ov <───────────────────────────── window_comparator <┘
+ clk, rst_n, start ──> test_sequencer ──> tload, busy, done, pass
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| `vin` | supply | 3.0 to 3.6 V | Analog supply |
+| `vccd` | supply | 1.60 to 1.95 V | Always-on logic supply for `en`, `tload`, `uv` and `ov` |
+| `vss` | ground | 0 V | Ground |
+| `vset` | input | 1.8 V | Set voltage from the chip's reference |
+| `vout` | output | 1.8 V | Regulated output to the tile |
+| `en` | input | `vccd` | Enable, active high |
+| `tload` | input | `vccd` | Switches the 4 mA test load on, active high |
+| `uv` | output | `vccd` | High while the output is below 0.94 times `vset`, and while disabled |
+| `ov` | output | `vccd` | High while the output is above 1.06 times `vset` |
+
+The sequencer (`rtl/test_sequencer.sv`) is delivered as RTL for the chip's logic, with the pins `clk`, `rst_n`, `start`, `uv`, `ov`, `tload`, `busy`, `done` and `pass`.
+
+## Operating conditions
+
+| Condition | Minimum | Maximum |
+|---|---|---|
+| `vin` | 3.0 V | 3.6 V |
+| `vccd` | 1.60 V | 1.95 V |
+| `vset` | 1.8 V, driven through at most 1 kohm | |
+| Load current | 0.1 mA | 5 mA |
+| Output capacitance | 100 pF (the tile's own) | |
+| Temperature | 0 C | 100 C |
+
+The sign-off corners are tt (3.3 V, 27 C, `vccd` 1.8 V), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high, `vccd` 1.6 V), fast_hot (ff, 3.6 V, 100 C, low, `vccd` 1.95 V) and sf_cold (sf, 3.0 V, 0 C, high, `vccd` 1.6 V). The corner crossings outside CI (Corner crossings and mismatch) cover every process at both supply and temperature ends.
+
+## Electrical characteristics
+
+The table gives the lowest and highest figure over the four corners, and over the mismatch samples where the row has them, and the typical figure at tt with nominal devices. All come from the sign-off run of commit 58a6e55 on a clean clone. The loop core is simulated from its extracted layout in every row but the bias start-up, which holds only the enable translator and the bias reference.
+
+| Parameter | Conditions | Minimum | Typical | Maximum | Limit |
+|---|---|---|---|---|---|
+| Output voltage | 0.1 to 5 mA, 3.0 to 3.6 V, 20 mismatch samples at tt, slow_cold and fast_hot | 1.775 V | 1.80 V | 1.820 V | 1.746 to 1.854 V |
+| Output voltage | the same at sf, 3.0 V, 0 and 100 C | 1.764 V | | 1.810 V | 1.746 to 1.854 V |
+| `vset` current, enabled | over load and supply, 20 mismatch samples | 2.29 uA | 3.05 uA | 4.49 uA | 5 uA |
+| `vset` current, highest in a wake | cold wake and both re-enables | 30.4 uA | 36.7 uA | 40.0 uA | 60 uA (stated) |
+| Undershoot, 0.5 to 5 mA in 10 ns | 100 pF, 15 mismatch samples | 176.5 mV | 185.9 mV | 226.5 mV | 300 mV |
+| Settling to 1%, worse edge | the same step and release | 115 ns | 124 ns | 181 ns | 200 ns |
+| Release peak, 5 to 0.5 mA in 10 ns | 15 mismatch samples | 1.927 V | 1.952 V | 1.981 V | 1.908 V, not met |
+| Release overshoot above the settled output | the same | 150 mV | 150 mV | 166 mV | 54 mV, out of reach |
+| Phase margin at 0.1 mA | 100 pF, 15 mismatch samples | 44.2 deg | 59.9 deg | 72.7 deg | 45 deg (nominal met, one sample not) |
+| Phase margin at 5 mA | 100 pF, 15 mismatch samples | 41.4 deg | 57.5 deg | 68.4 deg | 45 deg (nominal met, one sample not) |
+| Driver loop margin at 0.1 mA | 15 mismatch samples | 112.3 deg | 119.8 deg | | 45 deg |
+| Driver loop margin at 5 mA | 15 mismatch samples | 40.5 deg | 60.0 deg | | 45 deg (nominal met, one sample not) |
+| Wake, enable to within 2% | 0.1 mA, 10 mismatch samples | 376 ns | 518 ns | 781 ns | 1000 ns |
+| Wake, enable to within 2% | 5 mA, 10 mismatch samples | 314 ns | 514 ns | 861 ns | 1000 ns |
+| Re-enable after 40 ns off | 0.1 mA, output charged | 357 ns | 357 ns | 588 ns | 1000 ns |
+| Re-enable after 300 ns off | 0.1 mA | 183 ns | 494 ns | 738 ns | 1000 ns |
+| Highest output in a wake or re-enable | 10 mismatch samples | 1.797 V | 1.825 V | 1.890 V | 1.908 V |
+| Bias start-up to within 5% | from the zero state, schematic | 148 ns | 204 ns | 231 ns | 400 ns |
+| Quiescent current, all supply pins | tt, worse of 0.1 and 5 mA, 20 mismatch samples | 175.3 uA | 183.5 uA | 194.8 uA | 200 uA |
+| Disabled current, `vin` and `vset` | 100 C | 1.8 nA | 3.4 nA | 12.8 nA | 1000 nA |
+| Disabled current, all supply pins | 100 C | 2.0 nA | 3.8 nA | 14.3 nA | 1000 nA |
+| Disabled `vset` current | 100 C | 0.06 nA | 0.14 nA | 0.69 nA | 10 nA |
+| Release shunt idle current | 0.1 and 5 mA, 15 mismatch samples at each corner | 0.04 uA | | 22.1 uA (fast_hot) | 10 uA, missed at fast_hot |
+| Test-load current | output regulated | 3.55 mA | 4.00 mA | 4.43 mA | 3.0 to 4.9 mA |
+| Output after a 10 ns low pulse on `en` | 5 mA | 1.787 V | 1.800 V | | 1.746 V |
+| Whole circuit, worst output error | wake, load steps and a production test | 0.53% | 0.57% | 0.97% | 3% |
+| Supply rejection | 100 kHz, 5 mA, tt | | 36.6 dB | | 30 dB (stretch) |
+| Model against transistors, undershoot | each corner | 1.7% | 1.7% | 4.7% | 20% |
+
+The production-test bit reads 1 on a working regulator and 0 with the output held 10% low at every corner and in every mismatch sample. The sequencer's bench around the model passes all 81 of its checks with no unknown output after reset, and the routed sequencer has 13.9 ns of setup and 0.16 ns of hold slack at its slow and fast corners with a 5% derate, with no routing or rule violation.
+
+## Timing
+
+| Event | Figure |
+|---|---|
+| Enable to bias within 5% | 148 to 231 ns (`ready` follows 53 to 137 ns after `en`) |
+| Enable to output within 2%, 0.1 and 5 mA | 318 to 839 ns at the four corners, 861 ns in the worst mismatch sample |
+| Re-enable after 40 ns and 300 ns off, to within 2% | 183 to 738 ns |
+| Shortest low pulse on `en` that disables | 35 ns. A pulse of 10 ns or shorter is ignored, and one in between either is ignored or causes a full restart |
+| Test sequence | 48 clock cycles after the synchronised `start` edge (about 1 us at 50 MHz), then `done` with `pass` valid |
+
+`en` is asynchronous. A disable lasts at least 20 ns inside the macro, and a re-enable is a full restart: the pass device stays off until the bias is up again, so the output sags at the tile current for a few hundred nanoseconds and then ramps back from below.
+
+## Application
+
+Bring `vin` and `vccd` up before `en`, or hold `en` low until both are up. The bias starts on the rising edge of `en`. It also leaves its zero state with `en` already high, but then more slowly, and the 1 us wake is specified from the edge.
+
+Drive `vset` from a low-impedance reference. It draws up to 5 uA in steady state, and about 30 to 40 uA for the first tens of nanoseconds after `ready` in each wake, because the replica charges the control gate. At 3.6 V and 0 C with low passives it reached 62 to 67 uA in the crossing run, above the 60 uA that this datasheet states.
+
+In test mode the sequencer waits 16 cycles, samples, turns the 4 mA test load on, waits 16 cycles, samples, turns it off, waits 16 cycles and samples again. `pass` is high when all three samples were inside the window. Keep the tile current low during the test. At sf, 3.0 V and 0 C the output gives way between 7 and 8 mA in total, so at most about 2 mA of tile current is left beside the test load there. That allowance is not yet held by a row.
+
+The release peak after a fast load drop is the weak point of the macro. A release from 5 to 0.5 mA in 10 ns lifts the output about 140 to 160 mV above its settled value, to about 1.95 V, for a few nanoseconds. Tiles whose devices cannot take that should keep their current steps slower.
+
+## Layout
+
+The follower loop core is drawn (`layout/fvf_core.tcl`, 126.5 x 130.0 um, 16,443 um2) and passes DRC with the kit's KLayout deck and Magic's rules, and LVS. Its ports are labelled on metal3 at the top edge. Every path that carries milliamperes is sized to at most half of the kit's current-density rating at 90 C (Follower loop core and level shifter, Current paths). The other blocks are schematics and are not drawn yet.
+
+![Follower loop core layout](fvf_core_layout.png)
+
+## Model
+
+`model/wake_ldo.va` is a Verilog-A model of the whole macro with the same pins, compiled by `make model` with OpenVAF into `build/model/wake_ldo.osdi`. Load it in ngspice with `pre_osdi` inside `.control`, or with `osdi` in `.spiceinit`, and instantiate it as `N1 vin vccd vss vout vset en tload uv ov reg` with `.model reg wake_ldo_model`. Its defaults give a typical part. The `model_match` bench fits its parameters from block simulations of the transistors at each corner (Verilog-A model of the regulator). It matches the extracted core's load-step undershoot within 1.7 to 4.7% and runs duty-cycled wakes and a thousand cycles of a 50 MHz load in seconds. It has no release shunt, so it overstates the release peak by 20 to 50 mV.
+
+## Curves
+
+The curves are drawn by `python3 measure/plots.py build/signoff/ldo/spec` from the tables of the sign-off run named above.
+
+![Load and line regulation](regulation.png)
+
+![Load step at tt](load_step_tt.png)
+
+![Wake at tt](wake_tt.png)
+
+![Loop gain at tt](loop_gain_tt.png)
+
+![Supply rejection at tt](supply_rejection_tt.png)
