@@ -3,6 +3,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -125,9 +126,9 @@ def simulate(folder, name, text):
     """Run one scenario in its own ngspice, because libvvp runs once in a process."""
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
-    # ngspice lowercases the co-simulation's arguments, so the image is named by a relative path
-    root = os.path.relpath(ROOT, run_folder)
-    (run_folder / "sequencer.sp").write_text(text.replace("@ROOT@", root))
+    # ngspice lowercases the co-simulation's arguments, so the image is copied beside the deck
+    shutil.copy(IMAGE, run_folder / IMAGE.name)
+    (run_folder / "sequencer.sp").write_text(text.replace(f"@ROOT@/build/rtl/{IMAGE.name}", IMAGE.name))
     print(f"running {name}", file=sys.stderr)
     result = subprocess.run(["ngspice", "-b", "sequencer.sp"], cwd=run_folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
