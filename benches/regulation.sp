@@ -20,7 +20,8 @@ cload vout 0 100p
 vlevel level 0 pwl(0 0.1 2.6u 0.1 2.61u 5 3.8u 5 3.81u 0.1)
 xtile vout 0 level tile_load
 
-.tran 0.5n 4.4u
+* A 2 ns step ceiling moves the settled averages by less than 0.02 mV from a 0.5 ns one (tt) in a third of the time.
+.tran 2n 4.4u
 .control
 set num_threads=1
 save v(vout) i(vset_meter)

@@ -3,7 +3,8 @@
 .subckt test_sequencer vccd vss clk rst_n start uv ov tload busy done pass
 
 * buffer the inputs
-Xin_clk clk vss vss vccd vccd clk_buf sky130_fd_sc_hd__buf_2
+* The clock enters the event domain without a transistor buffer. Such a buffer's fast internal edges
+* set about a quarter of the test-mode bench's time steps, and the clock's own load is not under test.
 Xin_rst rst_n vss vss vccd vccd rst_n_buf sky130_fd_sc_hd__buf_2
 Xin_start start vss vss vccd vccd start_buf sky130_fd_sc_hd__buf_2
 Xin_uv uv vss vss vccd vccd uv_buf sky130_fd_sc_hd__buf_2
@@ -11,7 +12,7 @@ Xin_ov ov vss vss vccd vccd ov_buf sky130_fd_sc_hd__buf_2
 
 * cross into the event domain
 * The threshold sits at half of vccd, and 20 ps stands for the wire to the first flop.
-Ain [clk_buf rst_n_buf start_buf uv_buf ov_buf] [clk_d rst_n_d start_d uv_d ov_d] sequencer_in
+Ain [clk rst_n_buf start_buf uv_buf ov_buf] [clk_d rst_n_d start_d uv_d ov_d] sequencer_in
 .model sequencer_in adc_bridge (in_low={0.5*vlogic} in_high={0.5*vlogic} rise_delay=20p fall_delay=20p)
 
 * run the RTL in Icarus
