@@ -52,6 +52,8 @@ The pair's offset enters the current through the voltage across the resistor, so
 
 Longer units were tried. 4/8 um NMOS and 2/8 um PMOS units gave 2.7%, but the larger gates slowed the start-up to 600 ns at tt and moved `ready` 100 ns later, and the wake at 5 mA then missed its 1 us row at sf_cold. 2/6 um and 1/6 um units are the compromise, and the spread stays above the 3% that the plan asked for.
 
+The replica's sink `XMrs` sits in the core's bank beside the control sink `XMsa`, so the set-voltage current and the output follow one bank. At sf, 3.0 V and 100 C with low passives and `vccd` at 1.6 V, where one of 30 samples of the schematic once gave 1.7443 V and 5.54 uA (design review, case 23), 30 mismatch samples of the `regulation` testbench on the extracted core now give a lowest output of 1.757 V (sample 4, 1.777 V nominal) and a set-voltage current of 4.14 to 4.60 uA (4.37 uA nominal), against 1.746 V and 5 uA. The run is `signoff sim CONFIG regulation --corner sf_3v0_100c_low_1v6 --samples 30 -j 2` on commit 3f89836, where CONFIG includes `signoff/ldo.toml` and a limits file outside the project that adds the crossing as a corner and holds rows with the `vout_low` and `vset_current` limits at 30 samples.
+
 While `en_v` is low, `XP6` pulls `pbias` to `vin` and `XN6` pulls `nbias` to ground, so every mirror is off and no path from `vin` to ground is left. `XN15` pulls `ib_core` to ground, because the receiving diode alone would let the line float near a threshold and the mirrors behind it would keep conducting. The start-up sense node `s` is parked high, the ready delay is cleared and `ready` is driven low.
 
 ### Start-up and ready

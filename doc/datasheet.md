@@ -49,7 +49,7 @@ The sign-off corners are tt (3.3 V, 27 C, `vccd` 1.8 V), slow_cold (ss, 3.0 V, 0
 
 ## Electrical characteristics
 
-The table gives the lowest and highest figure over the four corners, and over the mismatch samples where the row has them, and the typical figure at tt with nominal devices. All come from the sign-off run of commit 58a6e55 on a clean clone. The loop core is simulated from its extracted layout in every row but the bias start-up, which holds only the enable translator and the bias reference.
+The table gives the lowest and highest figure over the four corners, and over the mismatch samples where the row has them, and the typical figure at tt with nominal devices. All come from the sign-off run of commit 58a6e55 on a clean clone, except the light-load step and the tile current beside the test load, which come from `signoff sim signoff/ldo.toml light_step --corner tt,slow_cold,fast_hot,sf_cold` and the same command for `test_headroom` on commit 3f89836 with nominal devices. The loop core is simulated from its extracted layout in every row but the bias start-up, which holds only the enable translator and the bias reference.
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Limit |
 |---|---|---|---|---|---|
@@ -61,6 +61,11 @@ The table gives the lowest and highest figure over the four corners, and over th
 | Settling to 1%, worse edge | the same step and release | 115 ns | 124 ns | 181 ns | 200 ns |
 | Release peak, 5 to 0.5 mA in 10 ns | 15 mismatch samples | 1.927 V | 1.952 V | 1.981 V | 1.908 V, not met |
 | Release overshoot above the settled output | the same | 150 mV | 150 mV | 166 mV | 54 mV, out of reach |
+| Lowest output, 0.1 to 5 mA in 10 ns | 100 pF | 1.512 V | 1.563 V | 1.563 V | 1.5 V |
+| Undershoot, 0.1 to 5 mA in 10 ns | 100 pF | 238.7 mV | 238.7 mV | 288.7 mV | 300 mV |
+| Release peak, 5 to 0.1 mA in 10 ns | 100 pF | 1.959 V | 1.966 V | 1.980 V | 1.908 V, not met |
+| Lowest output after that release | about 260 ns after the edge | 1.708 V | 1.728 V | 1.754 V | 1.5 V |
+| Settling to 1%, 0.1 and 5 mA, worse edge | the release, the step settles in 108 to 200 ns | 330 ns | 330 ns | 422 ns | 200 ns, not met |
 | Phase margin at 0.1 mA | 100 pF, 15 mismatch samples | 44.2 deg | 59.9 deg | 72.7 deg | 45 deg (nominal met, one sample not) |
 | Phase margin at 5 mA | 100 pF, 15 mismatch samples | 41.4 deg | 57.5 deg | 68.4 deg | 45 deg (nominal met, one sample not) |
 | Driver loop margin at 0.1 mA | 15 mismatch samples | 112.3 deg | 119.8 deg | | 45 deg |
@@ -77,6 +82,7 @@ The table gives the lowest and highest figure over the four corners, and over th
 | Disabled `vset` current | 100 C | 0.06 nA | 0.14 nA | 0.69 nA | 10 nA |
 | Release shunt idle current | 0.1 and 5 mA, 15 mismatch samples at each corner | 0.04 uA | | 22.1 uA (fast_hot) | 10 uA, missed at fast_hot |
 | Test-load current | output regulated | 3.55 mA | 4.00 mA | 4.43 mA | 3.0 to 4.9 mA |
+| Tile current beside the test load | output at 1.746 V or above, tile ramped at 2 mA/us | 4.56 mA | 13.7 mA | 21.9 mA | 1 mA (stated) |
 | Output after a 10 ns low pulse on `en` | 5 mA | 1.787 V | 1.800 V | | 1.746 V |
 | Whole circuit, worst output error | wake, load steps and a production test | 0.53% | 0.57% | 0.97% | 3% |
 | Supply rejection | 100 kHz, 5 mA, tt | | 36.6 dB | | 30 dB (stretch) |
@@ -102,7 +108,7 @@ Bring `vin` and `vccd` up before `en`, or hold `en` low until both are up. The b
 
 Drive `vset` from a low-impedance reference. It draws up to 5 uA in steady state, and about 30 to 40 uA for the first tens of nanoseconds after `ready` in each wake, because the replica charges the control gate. At 3.6 V and 0 C with low passives it reached 62 to 67 uA in the crossing run, above the 60 uA that this datasheet states.
 
-In test mode the sequencer waits 16 cycles, samples, turns the 4 mA test load on, waits 16 cycles, samples, turns it off, waits 16 cycles and samples again. `pass` is high when all three samples were inside the window. Keep the tile current low during the test. At sf, 3.0 V and 0 C the output gives way between 7 and 8 mA in total, so at most about 2 mA of tile current is left beside the test load there. That allowance is not yet held by a row.
+In test mode the sequencer waits 16 cycles, samples, turns the 4 mA test load on, waits 16 cycles, samples, turns it off, waits 16 cycles and samples again. `pass` is high when all three samples were inside the window. Keep the tile current at 1 mA or less while the test load is on, or the output can leave the window and the bit reads fail on a working part. The `test_headroom` bench turns the test load on and ramps the tile current at 2 mA/us until the output falls below 1.746 V. The four corners allow 4.56 mA (sf_cold) or more with nominal devices, and 4.10 mA in the worst of 10 mismatch samples at sf_cold. The lowest figures come at sf and 3.0 V with low passives and `vccd` at 1.6 V, 2.93 mA at 0 C and 2.92 mA at 100 C, and with mismatch at 100 C they spread from 1.58 to 3.36 mA over 10 samples, because a sample that regulates 20 mV low has that much less to lose. The nominal crossing figures come from `signoff sim crossings/crossings.toml -D crossing=sf_3v0_100c_low_1v6 test_headroom --corner sf_3v0_100c_low_1v6` (and `sf_3v0_0c_low_1v6`), and the mismatch figures from `signoff sim` with `--samples 10` and a configuration outside the project that gives the row samples at that corner. The row `test_load_tile_ma` holds the 1 mA at every corner.
 
 The release peak after a fast load drop is the weak point of the macro. A release from 5 to 0.5 mA in 10 ns lifts the output about 140 to 160 mV above its settled value, to about 1.95 V, for a few nanoseconds. Tiles whose devices cannot take that should keep their current steps slower.
 

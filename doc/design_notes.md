@@ -140,3 +140,15 @@ The figures come from `signoff sim` runs of single benches, on the extracted cor
 | An extra 2 uA on `ib_core` until `ready`, to charge the bank faster, slowed the bias start-up to 650 to 800 ns | Eight more units on `pbias` | Not used |
 | `wake_once_cases` read one later undervoltage at tt | The 0.5 to 5 mA step no longer took the output out of the window for long enough for the comparator | The bench steps from 0.1 to 5 mA |
 | `quiescent_mismatch` reached 209 uA at tt with an 18 uA load and 3.8 uA of bias | The load and the gain stage together | 14 uA load and a 4% longer reference resistor |
+
+## Light-load step and test-load headroom
+
+The figures come from `signoff sim signoff/ldo.toml light_step` and `test_headroom` at the four corners with nominal devices, on the extracted core, and from the same benches at crossings through a configuration that adds the crossing as a corner.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Release from 5 to 0.1 mA peaked at 1.959 to 1.980 V at the four corners and 2.007 V at fs, 3.0 V, 100 C, low passives | The shunt's delay that holds `release_peak` open, with a step of 4.9 mA instead of 4.5 mA | Not fixed, `light_release_peak` open |
+| The same release settled to 1% in 330 to 422 ns, 454 ns at that crossing | After the peak the output falls back at about 1 V/us, the 0.1 mA load on 100 pF, and then dips 50 to 90 mV under its settled value about 260 ns after the edge before the loop catches it | Not fixed, `light_step_settle` open |
+| The 0.1 to 5 mA step undershot by 297.5 mV at fs, 3.0 V, 100 C, low passives, 2.5 mV inside the limit | Not traced. The light-load margin is under 45 deg at that crossing too (41.5 deg in the crossing run) | Not fixed; the row is met at the four corners, 288.7 mV at most (fast_hot) |
+| The first headroom ramp, to 12 mA, never left the window at tt | tt holds the output to 13.7 mA of tile current and fast_hot to 21.9 mA | Ramp to 28 mA at 2 mA/us |
+| Tile current beside the test load only 1.58 mA in one of 10 mismatch samples at sf, 3.0 V, 100 C, low passives (2.92 mA nominal) | That sample regulates at 1.762 V, so it leaves the window after 16 mV of droop, and the low resistors raise the test load | The datasheet allows 1 mA, and `test_load_tile_ma` holds it at every corner |
