@@ -31,7 +31,7 @@ XRe e vss vss sky130_fd_pr__res_high_po w=0.35 l=25.1 $ 26 kohm, keeps the e pol
 
 * drive the pass gate
 XMf1 x e gp gp sky130_fd_pr__pfet_g5v0d10v5 w=42 l=0.5 nf=3 ad=8.12 as=8.12 pd=57.16 ps=57.16 $ follower, wide for gp headroom at sf 0 C
-XMf2 gp x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up, long so that it needs a large source-gate voltage for the 52 uA, and gp can fall further
+XMf2 gp x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pull-up, 1 um long for a low gate floor at 5 mA, 3 um wide to keep XMsx out of triode at 0.1 mA and 100 C
 XRz x xz vss sky130_fd_pr__res_high_po w=0.35 l=11.5 $ 12 kohm, damps the driver loop near 120 MHz
 XCz xz vin sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF
 * The driver loop (f1, x, f2, gp) peaks near 100 MHz inside the output loop. Rz and Cz hold x to a resistive

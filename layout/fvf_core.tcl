@@ -422,7 +422,7 @@ channel c4 {pb db mi a wake wakeb readyb wd cd x en_v gp ready m1 vin}
 fingers XMn1 m1 sd c4
 row $x0 [list \
     [list XMp1 $pmos 2 0.5 1 0.6] [list XMp2 $pmos 8 0.5 1 0.6] [list XMoff9 $pmos 1 0.5 1 0.6] \
-    [list XMf2 $pmos 2 1 1 share] [list XMoff3 $pmos 2 0.5 1 0.6] \
+    [list XMf2 $pmos 3 1 1 share] [list XMoff3 $pmos 2 0.5 1 0.6] \
     [list XMpb $pmos 2 4 1 share] [list XMpg $pmos 2 4 1 0.6] \
     [list XMpi1 $pmos 2 1 1 share] [list XMpi2 $pmos 2 1 1 0.6] \
     [list XMoff1 $pmos 4 0.5 1 share] [list XMoff2 $pmos 4 0.5 1 0.6] \
