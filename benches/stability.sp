@@ -40,7 +40,7 @@ Iprobe 0 vsense dc 0 ac {iprobe_ac}
 * start the operating point from the enabled state
 * Without these guesses the solver can settle with the enable translator and the bias both off.
 .nodeset v(en_v)={vdd} v(en_vb)=0 v(ready)={vdd} v(xbias.s)=0
-.save v(vdrive) v(vsense) i(Vprobe) v(ready)
+.save v(vdrive) v(vsense) i(Vprobe) v(ready) v(xcore.x)
 
 .control
 set num_threads=1
@@ -49,7 +49,8 @@ set num_threads=1
 op
 let vout_op_light = v(vdrive)
 let ready_op_light = v(ready)
-print vout_op_light ready_op_light
+let driver_sink_light_v = v(xcore.x)
+print vout_op_light ready_op_light driver_sink_light_v
 ac dec 40 1k 10G
 alterparam vprobe_ac=0
 alterparam iprobe_ac=1

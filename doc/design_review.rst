@@ -161,22 +161,22 @@ The damped driver, the 16 uA control current and the 1 um pull-up were reviewed 
      - The light-load margin falls below 45 deg at 100 C with low resistors and capacitors: 34.1 deg at fs, 3.6 V, 36.2 deg at fs, 3.0 V, and 38.7 to 40.6 deg at tt, ss and ff. The control current climbs to 21 to 28 uA there, so gm_ctl/Cm comes as fast as the output pole at 0.1 mA. At fast_hot, 7 of 10 mismatch samples gave 35.6 to 45.0 deg, because the margin follows the shunt's idle current. With ``XMsa`` at 12 and 8 uA the tt crossing gave 43.3 and 49.0 deg.
      - high
      - Not fixed. A control sink that does not climb with temperature and low resistors, or a fixed bleed at the output with the shunt's idle current cut, within the quiescent budget.
-     - ``pm_light_mismatch`` at fast_hot, and the crossing table (both open)
+     - ``pm_light`` at the corner fs_hot (fs, 3.6 V, 100 C, low passives, open at about 41 deg), ``pm_light_mismatch`` (open)
    * - 22
      - At 0.1 mA, 100 C and low passives, ``x`` sits at 0.15 to 0.19 V, so ``XMsx`` is in triode and carries 38 to 84 uA over the crossings. The driver loop's ratio then stays below unity, and the bench stopped with an error at eight crossings.
      - high
      - The bench now reads a ratio that never reaches unity as 180 deg with a note, because it cannot encircle -1. The headroom of ``XMsx`` is not fixed, and no row checks it yet.
-     - ``inner_pm_light`` at the crossings (met as read), headroom open
+     - ``driver_sink_headroom`` at every corner and ``driver_sink_headroom_low_vin`` at fs_hot and 3.0 V, met once ``XMf2`` was widened to 3/1 um
    * - 23
      - At sf, 3.0 V, 100 C with low passives, one of 30 samples gave 1.7443 V at 5 mA and 5.54 uA from ``vset``. The replica and control sinks come from different bias units, one 1/2 um device for ``ib_shift`` against four for ``ib_core``.
      - high
      - Not fixed. Both sinks from one mirror with larger, common-centroid units.
-     - ``vout_low_sf`` runs with high passives only, so the case is open
+     - The 30-sample rerun at the crossing on the extracted core, 1.757 V lowest (bias and enable description); ``vout_low_sf`` at sf_cold
    * - 24
      - At sf, 3.6 V, 0 C with high passives, the 5 mA margin is 47.4 deg nominal, and 3 of 10 samples fall below 45 deg (41.7 deg lowest). The gain-stage mirror ratio spreads from 4.07 to 5.68 because ``XMp1`` is 1 um2.
      - medium
-     - Not fixed. ``XMp1`` and ``XMp2`` larger at the same W/L.
-     - Open
+     - A mirror of twice the area lost as much nominal margin to the pole at ``m1`` as it gained in spread (design notes). The 3/1 um pull-up raised the 5 mA margins instead, and the crossing is kept as a row.
+     - ``pm_heavy_sf_high_vin`` (met), ``pm_heavy_mismatch`` (open)
    * - 25
      - Quiescent current with mismatch spreads from 163 to 221 uA at tt, tracking ``ib_core``, whose 1 um2 bias units spread it from 2.97 to 5.15 uA. One sample held the shunt on.
      - medium
@@ -186,12 +186,12 @@ The damped driver, the 16 uA control current and the 1 um pull-up were reviewed 
      - A step between 0.1 and 5 mA is never benched. At fs, 3.0 V, 100 C with low passives, the release to 0.1 mA peaks at 1.923 V and rings down to 1.690 V about 280 ns later.
      - medium
      - As for cases 21 and 22.
-     - Open, no bench yet
+     - ``light_step`` rows at every corner; the release's peak and settling are open
    * - 27
      - At sf, 3.0 V, 0 C and 5 mA, the floor of ``gp`` is set by ``e`` reaching zero, with ``XMsa`` 63 to 83 mV from triode. The output gives way near 7 to 8 mA, so the 4.9 mA test load leaves little room for tile current during the production test.
      - low
      - Not fixed. The loop description now names both floors. The tile current that the production test allows beside the test load is not stated yet.
-     - Open, no row
+     - ``test_load_tile_ma`` (1 mA, stated in the datasheet)
    * - 28
      - The n-wells of ``XMf1`` (tied to ``gp``) and ``XMc`` (tied to ``vsense``) add junction capacitance and leakage that the schematic leaves out.
      - low
@@ -215,8 +215,8 @@ The drawn core was run from a clean clone and again at corner crossings on the e
    * - 29
      - The light-load margin falls under 45 deg at 100 C with low passives, 34.4 deg at fs, 3.6 V, ``vccd`` 1.6 V, because the control current climbs there while the light-load output pole falls.
      - high
-     - A 14 uA minimum load ``XMbl`` from the core's mirror bank raises the light-load output pole. At fast_hot the margin is 47 deg. The worst crossing was not made a fifth corner, because the locked ``pm_light`` row would then run there and could only be listed open as a whole, hiding the four corners where it is met. The crossing stays open in the list with its figure.
-     - ``pm_light`` at the four corners, ``pm_light_mismatch``, the crossing run (open: ``crossing_pm_light``)
+     - A 14 uA minimum load ``XMbl`` from the core's mirror bank raises the light-load output pole. At fast_hot the margin is 47 deg. The worst crossing is the fifth corner fs_hot, where the locked ``pm_light`` row stands open at about 41 deg on the extracted core. The analysis and the attempts are in the core's description (Light-load margin and settling) and the design notes.
+     - ``pm_light`` at the five corners with fs_hot (open there), ``pm_light_mismatch`` (open)
    * - 30
      - ``ib_core`` spread from 2.97 to 5.15 uA over mismatch at tt, half the samples exceeded 200 uA, and one held the release shunt on.
      - high

@@ -93,6 +93,17 @@ def simulate(folder, name, text):
             raise MeasureError(f"{deck.name}: {line.strip()}")
 
 
+def read_figure(text, name):
+    """The value that a deck printed as "name = value", once."""
+    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise MeasureError(f"{name} printed {len(values)} times, expected once")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise MeasureError(f"{name} = {values[0]} is not a number") from None
+
+
 def open_margins(frequency, ratio):
     """Margins of the driver loop with the output loop opened.
 
@@ -138,6 +149,10 @@ def main():
         # run the regulation loop, then the driver loop
         simulate(folder, "outer", compose(OUTER_DECK, header, netlist))
         simulate(folder, "inner", compose(INNER_DECK, header, broken_netlist))
+
+        # print the driver sink's drain voltage at light load, its headroom
+        sink = read_figure((folder / "outer.log").read_text(), "driver_sink_light_v")
+        print(f"driver_sink_light_v = {sink:.4f}")
 
         # print the regulation loop's margins
         for load in ("light", "heavy"):

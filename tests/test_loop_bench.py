@@ -180,3 +180,20 @@ def test_driver_ratio_below_unity_everywhere_has_no_crossing():
 @pytest.mark.parametrize("first, second", [((40.0, 1e8), (70.0, 2e6)), ((70.0, 2e6), (40.0, 1e8))])
 def test_driver_margin_takes_the_worst_of_both_runs_in_either_order(first, second):
     assert loop_bench.driver_margin([first], [second]) == (40.0, 1e8)
+
+
+def test_printed_figure_is_read():
+    log = "vout_op_light = 1.80\nready_op_light = 3.3\ndriver_sink_light_v = 4.9106e-01\n"
+    assert loop_bench.read_figure(log, "driver_sink_light_v") == pytest.approx(0.49106)
+    assert loop_bench.read_figure(log, "vout_op_light") == pytest.approx(1.80)
+
+
+@pytest.mark.parametrize("log", [
+    "vout_op_light = 1.80\n",
+    "driver_sink_light_v = 0.49\ndriver_sink_light_v = 0.51\n",
+    "driver_sink_light_v = nan-ish\n",
+    "",
+])
+def test_missing_repeated_or_garbled_figure_fails(log):
+    with pytest.raises(MeasureError):
+        loop_bench.read_figure(log, "driver_sink_light_v")

@@ -6,7 +6,7 @@ The `fvf_core` cell holds the regulation loop. The pass device `XMpass` is a 360
 
 The gain stage is a degenerated native NMOS (`XMn1` with 33.5 kohm in its source) feeding a PMOS mirror of gain four into a 26 kohm res_high_po load at node `e`. The native device keeps `a` inside the headroom of the control device. The stage is non-inverting, with a gain near 3 from `a` to `e`, and the 26 kohm load keeps the pole at `e` near 220 MHz. At light load `e` sits highest, and the load then carries about 50 uA, the largest share of the quiescent current. The first 22.5 kohm load carried 60 uA.
 
-A PMOS flipped voltage follower drives `gp`. `XMf1` (42/0.5 um in three fingers) follows `e`, `XMsx` sinks 52 uA from its drain `x`, and `XMf2` (2/1 um) supplies `gp` from `vin`. The follower holds `gp` one source-gate voltage above `e` with a low output impedance, and `XMf2` can pull `gp` up far harder than its idle current. The follower is wide so that its source-gate voltage stays small at sf and 0 C, where `gp` must reach its lowest level for 5 mA at 3.0 V. Once the follower enters triode, `x` follows `gp`, so `gp` cannot fall below `vin` less the source-gate voltage that `XMf2` needs for 52 uA. `XMf2` is 1 um long to keep that floor well under the 5 mA level with mismatch. Below that, `gp` cannot fall below one follower source-gate voltage above `e` at zero, which sets the floor at sf, 3.0 V and 0 C. There the output gives way between 7 and 8 mA, so about 2 mA of tile current is left beside the 4.9 mA test load at most. A 12 kohm resistor and a 1.5 pF MIM capacitor in series (`XRz`, `XCz`) from `x` to `vin` damp the driver loop, as described below.
+A PMOS flipped voltage follower drives `gp`. `XMf1` (42/0.5 um in three fingers) follows `e`, `XMsx` sinks 52 uA from its drain `x`, and `XMf2` (3/1 um) supplies `gp` from `vin`. The follower holds `gp` one source-gate voltage above `e` with a low output impedance, and `XMf2` can pull `gp` up far harder than its idle current. The follower is wide so that its source-gate voltage stays small at sf and 0 C, where `gp` must reach its lowest level for 5 mA at 3.0 V. Once the follower enters triode, `x` follows `gp`, so `gp` cannot fall below `vin` less the source-gate voltage that `XMf2` needs for 52 uA. `XMf2` is 1 um long to keep that floor well under the 5 mA level with mismatch. It is 3 um wide so that at 0.1 mA, where the follower carries the sink current with little source-gate voltage, `x` stays high enough to hold `XMsx` out of triode. At 2 um, `x` fell to 0.16 V at fs, 3.0 V, 100 C with low passives, against a saturation voltage of 0.23 V, and the row `driver_sink_headroom` now holds `x` at 0.3 V or more. Below the pull-up's floor, `gp` cannot fall below one follower source-gate voltage above `e` at zero, which sets the floor at sf, 3.0 V and 0 C. The tile current that the production test allows beside the test load follows from both floors (datasheet, Application). A 12 kohm resistor and a 1.5 pF MIM capacitor in series (`XRz`, `XCz`) from `x` to `vin` damp the driver loop, as described below.
 
 Every current comes from the 3.8 uA that enters `ib_core` through the diode `XMnb` (4/2 um). The bank holds the control sink `XMsa`, the replica's sink `XMrs`, the driver sink `XMsx`, the shunt's sense bias and sink, the wake boost and a minimum load `XMbl` of 14 uA on `vout`. A four-unit output of the bank differs from its unit by 3.3% of current (one sigma in the kit's mismatch model). Units of 4/4 um halve that, but they double the gate charge on `ib_core`, which the bias must supply before the driver sink can pull the pass gate down, and the wake at sf_cold then took 976 to 1041 ns instead of 740 to 810 ns.
 
@@ -60,6 +60,16 @@ The nominal ratio of the sink to the mirror output is 1.56 at tt (19.5 against 1
 The row `shunt_idle` reads the shunt's current at 0.1 and 5 mA in every mismatch sample at every corner, through a copy of the shunt driven with its gate and drain voltages, because the extracted core renames its devices. It is about 1 uA at tt.
 
 The margin costs speed. The longer mirror and the larger threshold let the output rise further before the shunt conducts, so the release peak rose from 1.907 to about 1.95 V on the extracted core at slow_cold, and the light-load margin at fast_hot, which the shunt's idle current used to raise, is now held by the minimum load.
+
+## Light-load margin and settling
+
+At 0.1 mA the loop has two poles that matter. Node `a` integrates the control device's current on the Miller capacitor, and the loop returns to its setting with the rate gm/Cm of `XMc`, about 2 pi times 4 to 5 MHz. The output pole at 0.1 mA is the pass device's transconductance at the load current, multiplied by the gain stage, over the 100 pF. The margin at 0.1 mA is set by the ratio of the two. In weak inversion both transconductances scale with current over the thermal voltage, so the ratio is the control current over the total light load, 0.1 mA, the 14 uA minimum load and whatever the release shunt bleeds. The control current comes from `ib_core`, which rises by about a third from 27 to 100 C and again with low resistors, while the 0.1 mA does not. The margin therefore falls at 100 C with low passives: 48 deg at fast_hot and 41 deg at fs_hot on the extracted core.
+
+The same rate gm/Cm sets how fast the output returns after the 0.5 to 5 mA step. The tail has a time constant of Cm/gm, about 40 ns, and 1% settling takes about 4.6 of them, which is where `step_settle` sits at sf_cold (170 to 175 ns against 200 ns). Lowering gm/Cm by a quarter, which fs_hot needs, stretches the tail past 200 ns (a third more Miller capacitance gave 232 ns). Raising the output pole instead takes load current: 10 uA more minimum load bought 2 deg, and the quiescent current with mismatch has 5 uA left at tt. A gain stage whose gain rises at light load (degenerated by native diodes) raised the margin at fs_hot to 80 deg on the schematic, but it lifted node `a` to within 0.3 V of `vsense` at fast_hot, and the margin then spread from 41 to 62 deg over the mismatch samples. The attempts are recorded in `doc/attempts` and summarized in the design notes.
+
+At 100 C the release shunt conducts 6 to 22 uA below its threshold, because the clamp parks `s` where the fast NMOS already conducts in weak inversion. That bleed raises the output pole at fast_hot, and each clamp that cut it (to under 1.5 uA) took the light-load margin at fast_hot from 46 to between 39 and 41 deg. The bleed is therefore kept, and `shunt_idle` stays open at fast_hot.
+
+A release from 5 to 0.1 mA turns the pass device fully off. The output falls back from its peak only at the rate of the 0.1 mA and the minimum load on 100 pF, about 1.2 V/us, while node `a` returns at the control current over Cm. The output then dips about 60 mV under its setting some 240 ns after the edge, and the loop, which crosses near 5 MHz, settles it in 300 to 420 ns. Settling within 200 ns would need that crossing about twice as high, which the light-load margin forbids.
 
 ## Release overshoot
 
@@ -234,6 +244,6 @@ With `a` grounded, the Miller capacitor holds the output voltage, so the release
 
 The release overshoot is out of reach (Release overshoot), and the release peak is open at about 1.95 V on the extracted core, because the shunt's five-sigma idle margin delays it (Release shunt, Idle margin).
 
-The light-load margin at the crossing fs, 3.6 V, 100 C with low passives and `vccd` at 1.6 V stays under 45 deg (about 40 deg on the schematic). The minimum load raised it from 34 deg, and a larger load would exceed the quiescent limit with mismatch. The crossing run gives the figures (Corner crossings and mismatch).
+The light-load margin at the corner fs_hot (fs, 3.6 V, 100 C, low passives, `vccd` 1.6 V) stays under 45 deg, at about 41 deg on the extracted core (Light-load margin and settling). The corner was added to the sign-off so that the locked row `pm_light` is judged there and stands open with its figure. The shunt's idle current at fast_hot, the settling and peak of the 0.1 to 5 mA step and the mismatch samples of the margins stay open for the same reasons.
 
 Several plan figures are not met, although the specification rows that they serve are. The gain from `a` to `gp` is near 3, not 4.5, because a higher gain costs the heavy-load margin with this pass device. The wake boost is 20 uA at tt, not 35 uA. The core draws more than the 112 uA of the budget, mostly because of the gain stage at light load, the shunt sense and the 52 uA driver current. The bias spreads by 4.2% over mismatch, not the 3% of the plan (Enable, bias and test-load cells, Bias reference).
