@@ -21,11 +21,11 @@ vrst rst_source 0 pwl(0 0 100n 0 100.2n {vlogic})
 rrst rst_source rst_n 50
 vclk clk_source 0 pulse(0 {vlogic} 10n 200p 200p 9.8n 20n)
 rclk clk_source clk 50
-vstart start_source 0 pwl(0 0 1.5u 0 1.5002u {vlogic} 1.6u {vlogic} 1.6002u 0 3.0u 0 3.0002u {vlogic} 3.1u {vlogic} 3.1002u 0)
+vstart start_source 0 pwl(0 0 1.2u 0 1.2002u {vlogic} 1.3u {vlogic} 1.3002u 0 2.5u 0 2.5002u {vlogic} 2.6u {vlogic} 2.6002u 0)
 rstart start_source start 50
 
 * regulator under test: 0 selects the working one, 1 the one held low
-vselect select_source 0 pwl(0 0 2.8u 0 2.8002u {vlogic})
+vselect select_source 0 pwl(0 0 2.4u 0 2.4002u {vlogic})
 rselect select_source select 50
 
 * working regulator with the tile
@@ -50,7 +50,7 @@ xgate_held select tload 0 0 vccd vccd tload_held sky130_fd_sc_hd__and2_1
 * sequencer
 xsequencer vccd 0 clk rst_n start uv ov tload busy done pass test_sequencer
 
-.tran 1n 4.3u
+.tran 1n 3.7u
 
 .control
 set num_threads=1
@@ -58,10 +58,10 @@ save v(tload_working) v(done) v(pass) i(vmeter_working)
 run
 
 * read the bit of each run while done is high
-meas tran done_working find v(done) at=2.7u
-meas tran pass_working find v(pass) at=2.7u
-meas tran done_held find v(done) at=4.25u
-meas tran pass_held find v(pass) at=4.25u
+meas tran done_working find v(done) at=2.35u
+meas tran pass_working find v(pass) at=2.35u
+meas tran done_held find v(done) at=3.65u
+meas tran pass_held find v(pass) at=3.65u
 let bit_working = -1
 if done_working gt 0.8
   let bit_working = pass_working gt 0.8
