@@ -18,12 +18,15 @@ ren_light en_light_source en_light 50
 ven_heavy en_heavy_source 0 pwl(0 0 100n 0 101n {vlogic})
 ren_heavy en_heavy_source en_heavy 50
 rtload_light tload_light 0 10k
-rtload_heavy tload_heavy 0 10k
 
 * Take the heavy regulator out of the window twice after its wake
-* The tile steps from 0.1 to 5 mA at 2.71 us, and the supply sags to 2.6 V from 3.25 to 3.55 us,
-* where the pass device drops out. Neither may bring the wake boost back.
-vin_heavy vin_heavy 0 pwl(0 {vdd} 3.2u {vdd} 3.25u 2.6 3.55u 2.6 3.6u {vdd})
+* The tile steps from 0.1 to 5 mA at 2.7 us with the test load on beside it for 200 ns, and the supply sags
+* to 2.3 V from 3.25 to 3.55 us, where the regulator drops out. Neither may bring the wake boost back.
+* The window comparator flags an excursion only once it has lasted about 40 ns. The tile step alone left the
+* window for about 45 ns at 3.6 V and 0 C, and a sag to 2.6 V for 35 to 75 ns at 3.0 V, so both are made larger.
+vtload_heavy tload_heavy_source 0 pwl(0 0 2.7u 0 2.701u {vlogic} 2.9u {vlogic} 2.901u 0)
+rtload_heavy tload_heavy_source tload_heavy 50
+vin_heavy vin_heavy 0 pwl(0 {vdd} 3.2u {vdd} 3.25u 2.3 3.55u 2.3 3.6u {vdd})
 
 * Regulators and tiles
 xlight vin vccd 0 vout_light vset_light en_light tload_light uv_light ov_light wake_ldo
@@ -58,11 +61,16 @@ let heavy_end_s = 1.6e-6
 print light_end_s reshort_end_s relong_end_s heavy_end_s
 
 * Count the later undervoltages and check the boost stays off
+* Each flag counts only if uv was low as its disturbance began, so that one long excursion cannot count twice.
+meas tran step_start_uv_v find v(uv_heavy) at=2.7u
 meas tran step_uv_v max v(uv_heavy) from=2.7u to=3.2u
+meas tran sag_start_uv_v find v(uv_heavy) at=3.2u
 meas tran sag_uv_v max v(uv_heavy) from=3.2u to=3.7u
 meas tran later_wake_v max v(xheavy.wake) from=1.7u to=4.6u
 meas tran sag_peak_v max v(vout_heavy) from=3.2u to=4.6u
-let later_undervoltages = (step_uv_v gt half_logic) + (sag_uv_v gt half_logic)
+let step_counted = (step_start_uv_v lt half_logic) * (step_uv_v gt half_logic)
+let sag_counted = (sag_start_uv_v lt half_logic) * (sag_uv_v gt half_logic)
+let later_undervoltages = step_counted + sag_counted
 let boost_rearmed = later_wake_v gt v(vin)[0]/2
 print later_undervoltages boost_rearmed
 

@@ -13,11 +13,19 @@ XMr vctrl gr vset vset sky130_fd_pr__pfet_g5v0d10v5 w=5 l=3 nf=4 ad=0.725 as=1.0
 XMip readyb ready vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XMin readyb ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* slow the rise of the diode gate
+* The replica gate draws its channel charge from vset as it falls. Switched straight from ready, the gate fell
+* 1.7 V in under 1 ns and vset peaked at 67 uA, so dg takes about 20 ns to rise half way and falls at once with readyb.
+XMdr dg vss ready vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up from ready
+XMdoff dg readyb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XMdcap vss dg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 25 fF on dg
+
 * close the diode once ready
-XMdiode gr ready vctrl vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, gate 2.5 V above vctrl
+XMdiode gr dg vctrl vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, gate 2.5 V above vctrl
 
 * park the replica while not ready
-XMpark gr ready vset vset sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+* The park follows dg rather than ready, so on a disable it closes only after the diode has opened.
+XMpark gr dg vset vset sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 XMclamp vctrl readyb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 
 .ends level_shifter

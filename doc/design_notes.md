@@ -164,3 +164,16 @@ The figures come from `signoff sim` runs with `--schematic` on a scratch copy of
 | `pm_heavy_mismatch` and `inner_pm_heavy_mismatch` under 45 deg in one slow_cold sample of the extracted core | A sample whose gain stage runs hot at 5 mA | Not fixed beyond the pull-up. 40 kohm in the gain stage's source: 60.7 deg at slow_cold, but `pm_light` 42.9 deg at fast_hot. Gain mirror at twice the area: worst sample 46.5 against 46.7 deg |
 | `shunt_idle` 10.4 uA nominal and up to 22 uA with mismatch at fast_hot | The clamp parks `s` where the shunt conducts in weak inversion at 100 C | Not fixed. A clamp at 1/2 um or 1.5/1.5 um cut it to under 1.5 uA, and `pm_light` at fast_hot fell to 39.2 and 40.6 deg. With a 24 uA minimum load beside the first clamp, 41.0 deg |
 | `light_step_settle` 296 ns at tt, 386 ns at fast_hot | The pass device is off after a release to 0.1 mA, and the loop crosses near 5 MHz | Not fixed. Half the recharge current `XMpi2`: 299 ns. `XMsa` at 20 uA: 282 ns and a 30 mV higher peak. Miller plates at 26 um: 277 ns and 38.5 deg at fast_hot |
+
+## Level shifter current in a wake and the wake testbench's later cases
+
+The corner figures come from `signoff sim signoff/ldo.toml wake --corner C --samples 0` (extracted core, other blocks from their schematics). The crossing figures come from the same bench with `--schematic` at the 40 crossings of the `wake` grid of `crossings/crossings.py`, run one at a time through limits files written as that script writes them, and the durations out of the window from a development deck that holds the 5 mA regulator of the `wake` testbench alone.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| `vset` drew 62.0 to 67.2 uA in a wake at 3.6 V and 0 C on the schematic (tt, ff, sf and fs with low passives, fs with high), over the 60 uA of the port table | `ready` closed the replica's diode in under 1 ns while `XMclamp` still held `vctrl` at ground, so the replica gate fell by 1.7 V at once and drew its channel charge from `vset`. Charging `vctrl` itself took under 15 uA | Diode switch driven by `dg`, which a weak pull-up from `ready` raises over about 20 ns. 19.6 to 27.9 uA at the five corners and 17.0 to 33.5 uA at the 40 crossings |
+| A 100 kohm resistor in the diode connection, tried first, held `vset` to 11 to 16 uA at the corners, but the light-load margin at fast_hot fell from 47.4 to 46.0 deg (46.7 deg with 50 kohm) | With the 45 fF of replica gate, the resistor puts a pole near 35 MHz into the diode loop, which raises the impedance of `vctrl` near the light-load crossing | Resistor removed. The slow `dg` leaves no resistance in the loop, and `pm_light` reads 48.26 deg at fast_hot with either drive |
+| With `dg` taken from an inverter of `readyb` with a 0.42/10 or 0.42/20 um pull-up, a disable drew 58 or 66 uA at fs, 3.6 V, 0 C | The long pull-up's gate slowed `readyb`, so the park, still driven by `ready`, closed while the diode conducted, and `vset` fed the clamp through both switches | Pull-up fed from `ready` with its gate at ground, and the park driven by `dg`, so it closes after the diode has opened |
+| A 0.42/20 um pull-up from `ready` delayed the re-enables by up to 31 ns at the crossings | At sf, 3.0 V, 0 C, `dg` took about 25 ns to close the diode after `ready`, so `vctrl` and the loop started later | Pull-up shortened to 10 um. Against the same netlists with the diode driven by `ready`, the re-enables move by -1 to +13 ns at 14 crossings and -1 to +7 ns at the five corners, and the cold wakes by -6 to +2 ns. The exception is `wake_relong` at fs, 3.0 V, 0 C, low passives (273 to 386 ns), where the output dips after the wake to within 1 mV of the edge of the 2% band, so a shift of under a millivolt moves the figure by about 110 ns |
+| `wake_once_cases` read 1 at eleven crossings, where the tile step (3.6 V and 0 C) or the sag (3.0 V) raised no undervoltage | The comparator raises `uv` only once the output has been out of the window for about 40 ns. The 0.1 to 5 mA step left the window for 42 to 45 ns at 3.6 V and 0 C, and at 3.0 V the loop still regulates at 2.6 V, so the sag dipped out for 35 to 75 ns | Test load switched on beside the step for 200 ns, and the sag taken to 2.3 V. The output now stays out of the window for at least 69 ns after the step and 187 ns in the sag at those crossings and the corners, and the count is 2 at all 40 crossings |
+| During the sag to 2.3 V the output of the 5 mA regulator falls to between 0.003 and 0.12 V at every point of the development deck at 0 C, at tt and at the slow corners, and to 1.17 to 1.48 V at the fast corners and crossings at 100 C | Not traced. `ready` stays at `vin` through the sag (checked at tt and at fs, 3.0 V, 100 C, low passives), so the bias is not lost. The sag is below the specified supply range, and no row judges the output in it | None needed. `wake_once` stays 0 at every corner and crossing |

@@ -101,11 +101,20 @@ Note that a re-enable is a full restart. The pass device stays off until `ready`
 
 The `level_shifter` cell is a replica of four of the 32 control fingers (5/3 um, 15 um2) fed from `vset`. Its 2 uA sink `XMrs` sits in the core's bank beside the control sink `XMsa`, so the replica runs at the density of the control device with the matching of one bank, and `vctrl` sits one source-gate voltage below `vset`. While `ready` is low, `XMclamp` holds `vctrl` at ground, `XMdiode` opens the diode connection and `XMpark` ties the replica gate to `vset`, so `vset` supplies no current.
 
+The diode switch and the park are driven by the node `dg` rather than by `ready`. The weak pull-up `XMdr` (0.42/10 um, gate at ground) raises `dg` from `ready` against about 25 fF of `XMdcap`, and takes about 20 ns to bring it half way at tt, while `XMdoff` pulls `dg` down as soon as `readyb` rises. After `ready`, the replica gate therefore falls from `vset` over about 10 ns, and the channel charge that it draws from `vset` is spread over that time. Driven straight from `ready`, the gate fell by 1.7 V in under 1 ns, and `vset` peaked at 62 to 67 uA at 3.6 V and 0 C with low passives in the crossing run on the schematic. On a disable, the park closes only once `dg` has opened the diode, so `vset` never feeds the clamp through both switches. The highest `vset` current now flows for about a nanosecond as `ready` falls, while the clamp discharges `vctrl` and the park recharges the replica gate.
+
+| Highest `vset` current in a wake | tt | slow_cold | fast_hot | sf_cold | fs_hot | 40 crossings |
+|---|---|---|---|---|---|---|
+| Diode driven by `dg` | 22.5 uA | 19.6 uA | 27.9 uA | 22.8 uA | 24.5 uA | 17.0 to 33.5 uA |
+| Diode driven by `ready` | 36.7 uA | 30.4 uA | 40.0 uA | 30.5 uA | 39.6 uA | 33.0 to 67.2 uA (run `crossings-a549fb6`) |
+
+The corner figures of both rows come from `signoff sim signoff/ldo.toml wake --corner C --samples 0` on the present netlists, with the extracted core and the other blocks from their schematics. The crossing figures come from the same bench with `--schematic` at each crossing of the `wake` grid of `crossings/crossings.py`, with `vccd` at 1.6 V. Note that the extracted core lowers the peak. With the diode driven by `ready`, a development run of the same bench at the corner fs_hot moved to 0 C (fs, 3.6 V, low passives) read 47.1 uA on the extracted core, where the schematic crossing read 67.2 uA. The slower diode moves the wake times by a few nanoseconds and leaves the loop margins unchanged (`pm_light` 48.26 deg at fast_hot with either drive).
+
 | Port | Use |
 |---|---|
-| `vset` | Replica source, 2 uA at tt, up to about 40 uA for the first tens of nanoseconds after `ready` |
+| `vset` | Replica source, 2 uA at tt, up to about 20 uA for about 10 ns after `ready` rises, and up to about 35 uA for about a nanosecond as it falls |
 | `vctrl` | Replica drain and gate, to the control gate and the sink in the core |
-| `ready` | Releases the clamp and closes the diode |
+| `ready` | Releases the clamp and, through `dg`, closes the diode |
 
 ## Layout
 
