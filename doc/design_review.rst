@@ -230,7 +230,7 @@ The drawn core was run from a clean clone and again at corner crossings on the e
    * - 32
      - ``vset`` draws 33.8 uA at ``ready`` and up to 8 uA for 300 ns in every wake, against the port table's 5 uA.
      - medium
-     - The peak is stated in the port table (60 uA at most, for the first tens of nanoseconds after ``ready``), and a row holds it. The wake's sink on ``vctrl`` is still fed through the replica.
+     - The peak is stated in the port table (60 uA at most, for the first tens of nanoseconds after ``ready``), and a row holds it. The crossings then found 62 to 67 uA at 3.6 V and 0 C with low passives, a spike of under 1 ns as ``ready`` closed the replica's diode while ``vctrl`` was still clamped. The diode switch now follows a gate that rises over about 20 ns, and the peak is 20 to 28 uA at the corners and at most 33.5 uA over the 40 wake crossings. The wake's sink on ``vctrl`` is still fed through the replica.
      - ``vset_wake_peak``
    * - 33
      - ``make typical`` stopped on a fresh clone because it did not build the layout.

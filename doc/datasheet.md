@@ -45,48 +45,49 @@ The sequencer (`rtl/test_sequencer.sv`) is delivered as RTL for the chip's logic
 | Output capacitance | 100 pF (the tile's own) | |
 | Temperature | 0 C | 100 C |
 
-The sign-off corners are tt (3.3 V, 27 C, `vccd` 1.8 V), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high, `vccd` 1.6 V), fast_hot (ff, 3.6 V, 100 C, low, `vccd` 1.95 V) and sf_cold (sf, 3.0 V, 0 C, high, `vccd` 1.6 V). The corner crossings outside CI (Corner crossings and mismatch) cover every process at both supply and temperature ends.
+The sign-off corners are tt (3.3 V, 27 C, `vccd` 1.8 V), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high, `vccd` 1.6 V), fast_hot (ff, 3.6 V, 100 C, low, `vccd` 1.95 V), sf_cold (sf, 3.0 V, 0 C, high, `vccd` 1.6 V) and fs_hot (fs, 3.6 V, 100 C, low, `vccd` 1.6 V). The last two are crossings that the project added, where the 5 mA and the 0.1 mA margins were lowest. The corner crossings outside CI (Corner crossings and mismatch) cover every process at both supply and temperature ends.
 
 ## Electrical characteristics
 
-The table gives the lowest and highest figure over the four corners, and over the mismatch samples where the row has them, and the typical figure at tt with nominal devices. All come from the sign-off run of commit 58a6e55 on a clean clone, except the light-load step and the tile current beside the test load, which come from `signoff sim signoff/ldo.toml light_step --corner tt,slow_cold,fast_hot,sf_cold` and the same command for `test_headroom` on commit 3f89836 with nominal devices. The loop core is simulated from its extracted layout in every row but the bias start-up, which holds only the enable translator and the bias reference.
+The table gives the lowest and highest figure over the five corners, and over the mismatch samples where the row has them, and the typical figure at tt with nominal devices. All come from the sign-off run of commit 29166b5 on a clean clone (`.ci/run`). The loop core is simulated from its extracted layout in every row but the bias start-up, which holds only the enable translator and the bias reference.
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Limit |
 |---|---|---|---|---|---|
-| Output voltage | 0.1 to 5 mA, 3.0 to 3.6 V, 20 mismatch samples at tt, slow_cold and fast_hot | 1.775 V | 1.80 V | 1.820 V | 1.746 to 1.854 V |
-| Output voltage | the same at sf, 3.0 V, 0 and 100 C | 1.764 V | | 1.810 V | 1.746 to 1.854 V |
-| `vset` current, enabled | over load and supply, 20 mismatch samples | 2.29 uA | 3.05 uA | 4.49 uA | 5 uA |
-| `vset` current, highest in a wake | cold wake and both re-enables | 30.4 uA | 36.7 uA | 40.0 uA | 60 uA (stated) |
-| Undershoot, 0.5 to 5 mA in 10 ns | 100 pF, 15 mismatch samples | 176.5 mV | 185.9 mV | 226.5 mV | 300 mV |
-| Settling to 1%, worse edge | the same step and release | 115 ns | 124 ns | 181 ns | 200 ns |
-| Release peak, 5 to 0.5 mA in 10 ns | 15 mismatch samples | 1.927 V | 1.952 V | 1.981 V | 1.908 V, not met |
-| Release overshoot above the settled output | the same | 150 mV | 150 mV | 166 mV | 54 mV, out of reach |
-| Lowest output, 0.1 to 5 mA in 10 ns | 100 pF | 1.512 V | 1.563 V | 1.563 V | 1.5 V |
-| Undershoot, 0.1 to 5 mA in 10 ns | 100 pF | 238.7 mV | 238.7 mV | 288.7 mV | 300 mV |
-| Release peak, 5 to 0.1 mA in 10 ns | 100 pF | 1.959 V | 1.966 V | 1.980 V | 1.908 V, not met |
-| Lowest output after that release | about 260 ns after the edge | 1.708 V | 1.728 V | 1.754 V | 1.5 V |
-| Settling to 1%, 0.1 and 5 mA, worse edge | the release, the step settles in 108 to 200 ns | 330 ns | 330 ns | 422 ns | 200 ns, not met |
-| Phase margin at 0.1 mA | 100 pF, 15 mismatch samples | 44.2 deg | 59.9 deg | 72.7 deg | 45 deg (nominal met, one sample not) |
-| Phase margin at 5 mA | 100 pF, 15 mismatch samples | 41.4 deg | 57.5 deg | 68.4 deg | 45 deg (nominal met, one sample not) |
-| Driver loop margin at 0.1 mA | 15 mismatch samples | 112.3 deg | 119.8 deg | | 45 deg |
-| Driver loop margin at 5 mA | 15 mismatch samples | 40.5 deg | 60.0 deg | | 45 deg (nominal met, one sample not) |
-| Wake, enable to within 2% | 0.1 mA, 10 mismatch samples | 376 ns | 518 ns | 781 ns | 1000 ns |
-| Wake, enable to within 2% | 5 mA, 10 mismatch samples | 314 ns | 514 ns | 861 ns | 1000 ns |
-| Re-enable after 40 ns off | 0.1 mA, output charged | 357 ns | 357 ns | 588 ns | 1000 ns |
-| Re-enable after 300 ns off | 0.1 mA | 183 ns | 494 ns | 738 ns | 1000 ns |
-| Highest output in a wake or re-enable | 10 mismatch samples | 1.797 V | 1.825 V | 1.890 V | 1.908 V |
+| Output voltage | 0.1 to 5 mA, 3.0 to 3.6 V, 20 mismatch samples at tt, slow_cold and fast_hot | 1.783 V | | 1.829 V | 1.746 to 1.854 V |
+| Output voltage | the same at sf, 3.0 V, 0 and 100 C | 1.766 V | | 1.818 V | 1.746 to 1.854 V |
+| `vset` current, enabled | over load and supply, 20 mismatch samples | 2.20 uA | 3.05 uA | 4.50 uA | 5 uA |
+| `vset` current, highest in a wake | cold wake and both re-enables | 19.6 uA | 22.5 uA | 27.9 uA | 60 uA (stated) |
+| Undershoot, 0.5 to 5 mA in 10 ns | 100 pF, 15 mismatch samples | 177.8 mV | 186.1 mV | 231.1 mV | 300 mV |
+| Settling to 1%, worse edge | the same step and release | 112 ns | 125 ns | 182 ns | 200 ns |
+| Release peak, 5 to 0.5 mA in 10 ns | 15 mismatch samples | 1.944 V | 1.952 V | 1.989 V | 1.908 V, out of reach |
+| Release overshoot above the settled output | the same | 150 mV | 150 mV | 176 mV | 54 mV, out of reach |
+| Lowest output, 0.1 to 5 mA in 10 ns | 100 pF | 1.518 V | 1.563 V | 1.563 V | 1.5 V |
+| Undershoot, 0.1 to 5 mA in 10 ns | 100 pF | 238.7 mV | 238.7 mV | 294.0 mV | 300 mV |
+| Release peak, 5 to 0.1 mA in 10 ns | 100 pF | 1.959 V | 1.965 V | 2.003 V | 1.908 V, out of reach |
+| Lowest output after that release | about 240 ns after the edge | 1.704 V | 1.728 V | 1.753 V | 1.5 V |
+| Settling to 1%, 0.1 and 5 mA, worse edge | the release | 330 ns | 330 ns | 447 ns | 200 ns, out of reach |
+| Phase margin at 0.1 mA | 100 pF, 15 mismatch samples | 41.3 deg (fs_hot) | 60.5 deg | 72.6 deg | 45 deg, not met at fs_hot |
+| Phase margin at 5 mA | 100 pF, 15 mismatch samples | 47.1 deg | 58.2 deg | 70.2 deg | 45 deg |
+| Driver loop margin at 0.1 mA | 15 mismatch samples | 91.0 deg | 134.1 deg | | 45 deg |
+| Driver loop margin at 5 mA | 15 mismatch samples | 42.5 deg | 52.2 deg | | 45 deg (nominal met, two samples not) |
+| Driver sink drain at 0.1 mA | fs_hot at 3.0 V included | 0.54 V | 1.35 V | | 0.3 V |
+| Wake, enable to within 2% | 0.1 mA, 10 mismatch samples | 378 ns | 519 ns | 779 ns | 1000 ns |
+| Wake, enable to within 2% | 5 mA, 10 mismatch samples | 308 ns | 515 ns | 894 ns | 1000 ns |
+| Re-enable after 40 ns off | 0.1 mA, output charged | 359 ns | 359 ns | 590 ns | 1000 ns |
+| Re-enable after 300 ns off | 0.1 mA | 186 ns | 494 ns | 739 ns | 1000 ns |
+| Highest output in a wake or re-enable | 10 mismatch samples | 1.801 V | 1.825 V | 1.902 V | 1.908 V |
 | Bias start-up to within 5% | from the zero state, schematic | 148 ns | 204 ns | 231 ns | 400 ns |
-| Quiescent current, all supply pins | tt, worse of 0.1 and 5 mA, 20 mismatch samples | 175.3 uA | 183.5 uA | 194.8 uA | 200 uA |
+| Quiescent current, all supply pins | tt, worse of 0.1 and 5 mA, 20 mismatch samples | 174.7 uA | 183.3 uA | 198.4 uA | 200 uA |
 | Disabled current, `vin` and `vset` | 100 C | 1.8 nA | 3.4 nA | 12.8 nA | 1000 nA |
-| Disabled current, all supply pins | 100 C | 2.0 nA | 3.8 nA | 14.3 nA | 1000 nA |
-| Disabled `vset` current | 100 C | 0.06 nA | 0.14 nA | 0.69 nA | 10 nA |
-| Release shunt idle current | 0.1 and 5 mA, 15 mismatch samples at each corner | 0.04 uA | | 22.1 uA (fast_hot) | 10 uA, missed at fast_hot |
-| Test-load current | output regulated | 3.55 mA | 4.00 mA | 4.43 mA | 3.0 to 4.9 mA |
-| Tile current beside the test load | output at 1.746 V or above, tile ramped at 2 mA/us | 4.56 mA | 13.7 mA | 21.9 mA | 1 mA (stated) |
+| Disabled current, all supply pins | 100 C | 1.9 nA | 3.7 nA | 14.2 nA | 1000 nA |
+| Disabled `vset` current | 100 C | 0.03 nA | 0.14 nA | 0.69 nA | 10 nA |
+| Release shunt idle current | 0.1 and 5 mA, 15 mismatch samples at each corner | 0.05 uA | | 12.5 uA (fast_hot) | 10 uA, out of reach at fast_hot |
+| Test-load current | output regulated | 3.55 mA | 3.99 mA | 4.43 mA | 3.0 to 4.9 mA |
+| Tile current beside the test load | output at 1.746 V or above, tile ramped at 2 mA/us | 4.19 mA | 9.13 mA | 16.9 mA | 1 mA (stated) |
 | Output after a 10 ns low pulse on `en` | 5 mA | 1.787 V | 1.800 V | | 1.746 V |
-| Whole circuit, worst output error | wake, load steps and a production test | 0.53% | 0.57% | 0.97% | 3% |
+| Whole circuit, worst output error | wake, load steps and a production test | 0.46% | 0.57% | 1.53% | 3% |
 | Supply rejection | 100 kHz, 5 mA, tt | | 36.6 dB | | 30 dB (stretch) |
-| Model against transistors, undershoot | each corner | 1.7% | 1.7% | 4.7% | 20% |
+| Model against transistors, undershoot | each corner | 1.7% | 1.7% | 6.0% | 20% |
 
 The production-test bit reads 1 on a working regulator and 0 with the output held 10% low at every corner and in every mismatch sample. The sequencer's bench around the model passes all 81 of its checks with no unknown output after reset, and the routed sequencer has 13.9 ns of setup and 0.16 ns of hold slack at its slow and fast corners with a 5% derate, with no routing or rule violation.
 
@@ -95,8 +96,8 @@ The production-test bit reads 1 on a working regulator and 0 with the output hel
 | Event | Figure |
 |---|---|
 | Enable to bias within 5% | 148 to 231 ns (`ready` follows 53 to 137 ns after `en`) |
-| Enable to output within 2%, 0.1 and 5 mA | 318 to 839 ns at the four corners, 861 ns in the worst mismatch sample |
-| Re-enable after 40 ns and 300 ns off, to within 2% | 183 to 738 ns |
+| Enable to output within 2%, 0.1 and 5 mA | 308 to 844 ns at the five corners, 894 ns in the worst mismatch sample |
+| Re-enable after 40 ns and 300 ns off, to within 2% | 186 to 739 ns |
 | Shortest low pulse on `en` that disables | 35 ns. A pulse of 10 ns or shorter is ignored, and one in between either is ignored or causes a full restart |
 | Test sequence | 48 clock cycles after the synchronised `start` edge (about 1 us at 50 MHz), then `done` with `pass` valid |
 
@@ -106,21 +107,21 @@ The production-test bit reads 1 on a working regulator and 0 with the output hel
 
 Bring `vin` and `vccd` up before `en`, or hold `en` low until both are up. The bias starts on the rising edge of `en`. It also leaves its zero state with `en` already high, but then more slowly, and the 1 us wake is specified from the edge.
 
-Drive `vset` from a low-impedance reference. It draws up to 5 uA in steady state, and about 30 to 40 uA for the first tens of nanoseconds after `ready` in each wake, because the replica charges the control gate. At 3.6 V and 0 C with low passives it reached 62 to 67 uA in the crossing run, above the 60 uA that this datasheet states.
+Drive `vset` from a low-impedance reference. It draws up to 5 uA in steady state, and 20 to 30 uA for a few tens of nanoseconds after `ready` in each wake, while the replica's diode closes and the control gate charges. Over the 40 corner crossings of the `wake` testbench (schematic) the peak stays between 17.0 and 33.5 uA, under the 60 uA that this datasheet states.
 
-In test mode the sequencer waits 16 cycles, samples, turns the 4 mA test load on, waits 16 cycles, samples, turns it off, waits 16 cycles and samples again. `pass` is high when all three samples were inside the window. Keep the tile current at 1 mA or less while the test load is on, or the output can leave the window and the bit reads fail on a working part. The `test_headroom` bench turns the test load on and ramps the tile current at 2 mA/us until the output falls below 1.746 V. The four corners allow 4.56 mA (sf_cold) or more with nominal devices, and 4.10 mA in the worst of 10 mismatch samples at sf_cold. The lowest figures come at sf and 3.0 V with low passives and `vccd` at 1.6 V, 2.93 mA at 0 C and 2.92 mA at 100 C, and with mismatch at 100 C they spread from 1.58 to 3.36 mA over 10 samples, because a sample that regulates 20 mV low has that much less to lose. The nominal crossing figures come from `signoff sim crossings/crossings.toml -D crossing=sf_3v0_100c_low_1v6 test_headroom --corner sf_3v0_100c_low_1v6` (and `sf_3v0_0c_low_1v6`), and the mismatch figures from `signoff sim` with `--samples 10` and a configuration outside the project that gives the row samples at that corner. The row `test_load_tile_ma` holds the 1 mA at every corner.
+In test mode the sequencer waits 16 cycles, samples, turns the 4 mA test load on, waits 16 cycles, samples, turns it off, waits 16 cycles and samples again. `pass` is high when all three samples were inside the window. Keep the tile current at 1 mA or less while the test load is on, or the output can leave the window and the bit reads fail on a working part. The `test_headroom` bench turns the test load on and ramps the tile current at 2 mA/us until the output falls below 1.746 V. The five corners allow 4.19 mA (sf_cold) or more with nominal devices, and 3.90 mA in the worst of 10 mismatch samples at sf_cold. The lowest figures come at sf, 3.0 V and 100 C with low passives and `vccd` at 1.6 V, 2.66 mA with nominal devices and 1.91 to 3.23 mA over 10 mismatch samples, because a sample that regulates 20 mV low has that much less to lose. These figures come from `signoff sim` of `test_headroom` on commit 02884fa, at sf_cold and at that crossing through a configuration outside the project that adds it as a corner and gives the row 10 samples. The row `test_load_tile_ma` holds the 1 mA at every corner.
 
-The release peak after a fast load drop is the weak point of the macro. A release from 5 to 0.5 mA in 10 ns lifts the output about 140 to 160 mV above its settled value, to about 1.95 V, for a few nanoseconds. Tiles whose devices cannot take that should keep their current steps slower.
+The release peak after a fast load drop is the weak point of the macro. A release from 5 to 0.5 mA in 10 ns lifts the output 150 to 176 mV above its settled value, to 1.95 to 1.99 V, for a few nanoseconds, and a release to 0.1 mA reaches 2.00 V at fs_hot and takes 330 to 447 ns to settle within 1%. Tiles whose devices cannot take that should keep their current steps slower.
 
 ## Layout
 
-The follower loop core is drawn (`layout/fvf_core.tcl`, 126.5 x 130.0 um, 16,443 um2) and passes DRC with the kit's KLayout deck and Magic's rules, and LVS. Its ports are labelled on metal3 at the top edge. Every path that carries milliamperes is sized to at most half of the kit's current-density rating at 90 C (Follower loop core and level shifter, Current paths). The other blocks are schematics and are not drawn yet.
+The follower loop core is drawn (`layout/fvf_core.tcl`, 126.5 x 130.0 um, 16,455 um2) and passes DRC with the kit's KLayout deck and Magic's rules, and LVS. Its ports are labelled on metal3 at the top edge. Every path that carries milliamperes is sized to at most half of the kit's current-density rating at 90 C (Follower loop core and level shifter, Current paths). The other blocks are schematics and are not drawn yet.
 
 ![Follower loop core layout](fvf_core_layout.png)
 
 ## Model
 
-`model/wake_ldo.va` is a Verilog-A model of the whole macro with the same pins, compiled by `make model` with OpenVAF into `build/model/wake_ldo.osdi`. Load it in ngspice with `pre_osdi` inside `.control`, or with `osdi` in `.spiceinit`, and instantiate it as `N1 vin vccd vss vout vset en tload uv ov reg` with `.model reg wake_ldo_model`. Its defaults give a typical part. The `model_match` bench fits its parameters from block simulations of the transistors at each corner (Verilog-A model of the regulator). It matches the extracted core's load-step undershoot within 1.7 to 4.7% and runs duty-cycled wakes and a thousand cycles of a 50 MHz load in seconds. It has no release shunt, so it overstates the release peak by 20 to 50 mV.
+`model/wake_ldo.va` is a Verilog-A model of the whole macro with the same pins, compiled by `make model` with OpenVAF into `build/model/wake_ldo.osdi`. Load it in ngspice with `pre_osdi` inside `.control`, or with `osdi` in `.spiceinit`, and instantiate it as `N1 vin vccd vss vout vset en tload uv ov reg` with `.model reg wake_ldo_model`. Its defaults give a typical part. The `model_match` bench fits its parameters from block simulations of the transistors at each corner (Verilog-A model of the regulator). It matches the extracted core's load-step undershoot within 1.7 to 6.0% and runs duty-cycled wakes and a thousand cycles of a 50 MHz load in seconds. It has no release shunt, so it overstates the release peak by 20 to 50 mV.
 
 ## Curves
 

@@ -17,7 +17,7 @@ Both comparators are the same stage: an NMOS pair in weak inversion with a 2.5 u
 
 The vin-level flags are gated by `en_v` and then translated to `vccd` by a cross-coupled PMOS latch with NMOS pull-downs driven from `vin`. A sky130_fd_sc_hd__buf_2 on `vccd` drives each output. The translator has no static current and works at `vin` = 3.6 V with `vccd` = 1.6 V.
 
-`wake` comes from a set-reset latch on `vin`. The latch sets when the output first enters the window after an enable, and it is cleared only by a disable (`en_vb` high), so the wake boost acts once for each enable. A later undervoltage, such as a load step or a sag of `vin` into dropout, still raises `uv` but leaves `wake` low. A second boost would sink current from `vctrl`, lower the target and hold the output below the window. The `wake` testbench checks this on its 5 mA regulator with a 0.5 to 5 mA step at 2.71 us and a sag of `vin` to 2.6 V from 3.25 to 3.55 us (rows `wake_once` and `wake_once_cases`). Note that the sag lies below the specified supply range, and no row judges the output there. In the `wake` runs of `signoff sim` on the schematic, the output falls to about 1.45 V at tt during the sag and peaks at `sag_peak_v` when `vin` returns: 1.935 V at tt, 1.793 V at slow_cold and 2.025 V at fast_hot.
+`wake` comes from a set-reset latch on `vin`. The latch sets when the output first enters the window after an enable, and it is cleared only by a disable (`en_vb` high), so the wake boost acts once for each enable. A later undervoltage, such as a load step or a sag of `vin` into dropout, still raises `uv` but leaves `wake` low. A second boost would sink current from `vctrl`, lower the target and hold the output below the window. The `wake` testbench checks this on its 5 mA regulator with a 0.1 to 5 mA step at 2.7 us, with the 4 mA test load switched on beside it for 200 ns, and a sag of `vin` to 2.3 V from 3.25 to 3.55 us (rows `wake_once` and `wake_once_cases`). Each disturbance counts only if `uv` was low as it began, and both must raise `uv`, because the comparator flags only an excursion that lasts about 40 ns. Note that the sag lies below the specified supply range, and no row judges the output there. At 2.3 V the 5 mA regulator cannot hold its output, which falls close to 0 V at 0 C and to 1.2 to 1.5 V at 100 C before `vin` returns.
 
 ### Ports
 
