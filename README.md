@@ -24,7 +24,7 @@ The wake regulator is a capless low-dropout regulator for SKY130, delivered as a
 
 ## Results
 
-Every figure below comes from a clean-clone run of `.ci/run` (`make typical`, then `make test`) at commit 29166b5 on 8 cores, which took 24 minutes (166 CPU-minutes). Every bench that holds the loop core simulates its extracted layout (`layout/fvf_core.tcl`) with the other blocks from their schematic netlists, and `bias_startup`, which holds only the enable translator and the bias reference, simulates schematics alone. All use the kit's transistor models, and the sequencer's RTL runs in Icarus. The output rows take the worst of 20 mismatch samples at each corner. The corners are tt (3.3 V, 27 C, `vccd` 1.8 V), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high, `vccd` 1.6 V), fast_hot (ff, 3.6 V, 100 C, low, `vccd` 1.95 V), and two crossings that the project added, sf_cold (sf, 3.0 V, 0 C, high, `vccd` 1.6 V) and fs_hot (fs, 3.6 V, 100 C, low, `vccd` 1.6 V). The datasheet (`doc/datasheet.md`) gives the same run's spread over mismatch.
+Every figure below comes from a clean-clone run of `.ci/run` (`make typical`, then `make test`) at commit 29166b5 on 8 cores, which took 24 minutes (166 CPU-minutes), and a second at commit ba07d6f, which changed only the pending list and the documents, gave the same figures in 22 minutes and ended SIGNOFF OPEN. Every bench that holds the loop core simulates its extracted layout (`layout/fvf_core.tcl`) with the other blocks from their schematic netlists, and `bias_startup`, which holds only the enable translator and the bias reference, simulates schematics alone. All use the kit's transistor models, and the sequencer's RTL runs in Icarus. The output rows take the worst of 20 mismatch samples at each corner. The corners are tt (3.3 V, 27 C, `vccd` 1.8 V), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high, `vccd` 1.6 V), fast_hot (ff, 3.6 V, 100 C, low, `vccd` 1.95 V), and two crossings that the project added, sf_cold (sf, 3.0 V, 0 C, high, `vccd` 1.6 V) and fs_hot (fs, 3.6 V, 100 C, low, `vccd` 1.6 V). The datasheet (`doc/datasheet.md`) gives the same run's spread over mismatch.
 
 | Figure | Limit | tt | slow_cold | fast_hot | sf_cold | fs_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Every figure below comes from a clean-clone run of `.ci/run` (`make typical`, th
 | Model against transistors, undershoot error | at most 20% | 1.7% | 4.3% | 3.8% | 6.0% | 5.6% | `model_match` |
 | Supply rejection at 100 kHz, 5 mA (stretch) | at least 30 dB | 36.6 dB | | | | | `supply_rejection` |
 
-The sequencer's self-checking bench around the model (`sequencer`, 0 failures, 0 unknown outputs after reset) and the routed sequencer (`sequencer_flow`, 20 ns with a 5% derate, 13.9 ns setup and 0.16 ns hold slack, no violation) meet their rows. The light-load margin at fs_hot, a locked row, stands open at 41.3 deg with its analysis in the core's description (Light-load margin and settling). In the run above `pm_heavy_mismatch` was met in every sample while `signoff/pending` still listed it, so that run ended SIGNOFF FAIL on the stale row alone; the row has been removed since.
+The sequencer's self-checking bench around the model (`sequencer`, 0 failures, 0 unknown outputs after reset) and the routed sequencer (`sequencer_flow`, 20 ns with a 5% derate, 13.9 ns setup and 0.16 ns hold slack, no violation) meet their rows. The light-load margin at fs_hot, a locked row, stands open at 41.3 deg with its analysis in the core's description (Light-load margin and settling). In the first of those runs `pm_heavy_mismatch` was met in every sample while `signoff/pending` still listed it, so it ended SIGNOFF FAIL on that stale row alone, which was then removed.
 
 The drawn core's own configuration, `signoff/fvf_core.toml`, passes DRC with the kit's KLayout deck and Magic's rules, LVS, its planted layout fault and its 5 mA margin on the extracted core. The mismatch rows of the corner crossings document and the crossing rows with their own supply or temperature are judged in the same run, and the rows that are not met stand in `signoff/pending` with their figures.
 
