@@ -121,6 +121,8 @@ The figures below come from `signoff sim signoff/ldo.toml model_match --corner t
 
 The undershoot agrees within 5% at every corner. The model has no release shunt, so its release peaks stand 20 to 50 mV above the transistors', and its highest output under the clocked load is pessimistic by about as much. It misses 1.908 V at fast_hot. Its cold wake is 15 to 30% shorter than the transistors' at tt, slow_cold and sf_cold, because the transistors' output turns back after the boost more slowly, and 16% longer at fast_hot.
 
+In the clean-clone sign-off run of commit ba07d6f, after the driver's pull-up was widened and the corner fs_hot added, the undershoot error is 1.7, 4.3, 3.8, 6.0 and 5.6% at tt, slow_cold, fast_hot, sf_cold and fs_hot, the worst duty-cycled wake 536, 820, 512, 809 and 735 ns, and the highest output under the clocked load 1.899 to 1.940 V, over 1.908 V at fast_hot and fs_hot (`model_clock_high`, out of reach with the release peak).
+
 A run takes about 1.6 CPU minutes at each corner, most of it in the transistor simulations. The model's own records take about 6 s together.
 
 ## Planted fault
