@@ -26,7 +26,7 @@ cl vout 0 100p
 vlevel level 0 pwl(0 0.1 {ton} 0.1 {ton+tedge} 5 {toff} 5 {toff+tedge} 0.1)
 xtile vout 0 level tile_load
 
-* A 0.5 ns step ceiling reads the peaks within 0.05 mV and the settling within 0.01 ns of a 0.2 ns one (tt, fast_hot).
+* A 0.5 ns step ceiling reads the peaks and lows within 0.1 mV and the settling within 0.01 ns of a 0.2 ns one (tt).
 .tran 0.5n {tend}
 
 .control

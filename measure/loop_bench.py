@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spicedata import MeasureError  # noqa: E402
+from spicedata import MeasureError, need, read_figures  # noqa: E402
 import stability  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -93,17 +93,6 @@ def simulate(folder, name, text):
             raise MeasureError(f"{deck.name}: {line.strip()}")
 
 
-def read_figure(text, name):
-    """The value that a deck printed as "name = value", once."""
-    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if len(values) != 1:
-        raise MeasureError(f"{name} printed {len(values)} times, expected once")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise MeasureError(f"{name} = {values[0]} is not a number") from None
-
-
 def open_margins(frequency, ratio):
     """Margins of the driver loop with the output loop opened.
 
@@ -151,7 +140,7 @@ def main():
         simulate(folder, "inner", compose(INNER_DECK, header, broken_netlist))
 
         # print the driver sink's drain voltage at light load, its headroom
-        sink = read_figure((folder / "outer.log").read_text(), "driver_sink_light_v")
+        sink = need(read_figures(folder / "outer.log"), ["driver_sink_light_v"])[0]
         print(f"driver_sink_light_v = {sink:.4f}")
 
         # print the regulation loop's margins

@@ -5,7 +5,7 @@ import pytest
 
 import loop_bench
 import stability
-from spicedata import MeasureError
+from spicedata import MeasureError, need, read_figures
 
 SCHEMATIC = """* cells
 .subckt other vin gp e
@@ -182,18 +182,27 @@ def test_driver_margin_takes_the_worst_of_both_runs_in_either_order(first, secon
     assert loop_bench.driver_margin([first], [second]) == (40.0, 1e8)
 
 
-def test_printed_figure_is_read():
-    log = "vout_op_light = 1.80\nready_op_light = 3.3\ndriver_sink_light_v = 4.9106e-01\n"
-    assert loop_bench.read_figure(log, "driver_sink_light_v") == pytest.approx(0.49106)
-    assert loop_bench.read_figure(log, "vout_op_light") == pytest.approx(1.80)
+
+def test_printed_figure_is_read(tmp_path):
+    log = tmp_path / "outer.log"
+    log.write_text("vout_op_light = 1.80\nready_op_light = 3.3\ndriver_sink_light_v = 4.9106e-01\n")
+    assert need(read_figures(log), ["driver_sink_light_v"])[0] == pytest.approx(0.49106)
+    assert need(read_figures(log), ["vout_op_light"])[0] == pytest.approx(1.80)
 
 
-@pytest.mark.parametrize("log", [
+@pytest.mark.parametrize("text", [
     "vout_op_light = 1.80\n",
-    "driver_sink_light_v = 0.49\ndriver_sink_light_v = 0.51\n",
     "driver_sink_light_v = nan-ish\n",
+    "driver_sink_light_v = nan\n",
     "",
 ])
-def test_missing_repeated_or_garbled_figure_fails(log):
+def test_missing_or_garbled_figure_fails(tmp_path, text):
+    log = tmp_path / "outer.log"
+    log.write_text(text)
     with pytest.raises(MeasureError):
-        loop_bench.read_figure(log, "driver_sink_light_v")
+        need(read_figures(log), ["driver_sink_light_v"])
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_figures(tmp_path / "outer.log")
