@@ -21,23 +21,24 @@ vlevel level 0 pwl(0 0.1 2.6u 0.1 2.61u 5 3.8u 5 3.81u 0.1)
 xtile vout 0 level tile_load
 
 * A 2 ns step ceiling moves the settled averages by less than 0.02 mV from a 0.5 ns one (tt) in a third of the time.
-.tran 2n 4.4u
+.tran 2n 4.8u
 .control
 set num_threads=1
 save v(vout) i(vset_meter)
 run
 
 * Measure the settled points
+* The last window opens 790 ns after the release to 0.1 mA, which takes up to about 450 ns to settle.
 meas tran vout_p1 avg v(vout) from=1.8u to=2u
 meas tran vout_p2 avg v(vout) from=2.4u to=2.6u
 meas tran vout_p3 avg v(vout) from=3.0u to=3.2u
 meas tran vout_p4 avg v(vout) from=3.6u to=3.8u
-meas tran vout_p5 avg v(vout) from=4.2u to=4.4u
+meas tran vout_p5 avg v(vout) from=4.6u to=4.8u
 meas tran iset_p1 avg i(vset_meter) from=1.8u to=2u
 meas tran iset_p2 avg i(vset_meter) from=2.4u to=2.6u
 meas tran iset_p3 avg i(vset_meter) from=3.0u to=3.2u
 meas tran iset_p4 avg i(vset_meter) from=3.6u to=3.8u
-meas tran iset_p5 avg i(vset_meter) from=4.2u to=4.4u
+meas tran iset_p5 avg i(vset_meter) from=4.6u to=4.8u
 
 * Report the set-voltage current in microamperes
 let iset_ua_p1 = iset_p1*1e6

@@ -95,7 +95,7 @@ The slew deck holds the whole regulator with the core's sense pin on its own net
 After the fit the bench runs, on the model alone:
 
 - `benches/load_step.sp` unchanged, with the model in place of `wake_ldo`, against the same deck on the transistors (`undershoot_error_pct`).
-- `model/wake_cold.sp`, the cold wake at 0.1 mA, against the transistors' (`wake_error_pct`).
+- `model/wake_cold.sp`, the cold wake at 0.1 mA, against the transistors' (`wake_error_pct`). Note that `wake_boost` and `pass_delay` are fitted on this same transistor waveform, so the stretch row `model_wake_match` compares the model with the case that set two of its parameters, and its agreement is not an independent check of the wake. The duty-cycled pattern and the 5 mA wakes are not fitted.
 - `model/duty_wake.sp`, twelve enables of 2 us at 0.1 and 5 mA, each after 40 ns, 300 ns or 1 us off. `duty_wake_worst_ns` is the longest time from an enable to the last entry within 2% of the output's settled value in that enable.
 - `model/clocked_load.sp`, 1000 cycles of a 50 MHz clock with a tile that draws 5 mA while the clock is high and 0.5 mA while it is low, with 1 ns edges. It prints the lowest and highest output and `clock_ringing_per_edge`.
 
