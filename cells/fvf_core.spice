@@ -9,10 +9,17 @@
 XMnb ib_core ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 4 uA
 XMsa a ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 16 uA control current, slews a at 3 mV/ns against Cm after a load step
 XMrs vctrl ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA, sets the level shifter's replica at the control density
-XMbl vout ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=2 nf=5 ad=2.436 as=2.436 pd=18.54 ps=18.54 $ 14 uA minimum load, holds the 0.1 mA margin at 100 C
+XMbl vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=2 nf=5 ad=2.436 as=2.436 pd=18.54 ps=18.54 $ dummy where the 14 uA minimum load stood, keeps the bias row's spacing
 XMsx x ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=52 l=2 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06 $ 52 uA, sets the driver bandwidth
 XMsb pb ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA sense bias
 XMso s ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=2 nf=5 ad=3.828 as=3.828 pd=28.14 ps=28.14 $ 1.56 times the idle current of Mp5, 5.2 sigma of the sense chain's mismatch
+
+* load the output when hot
+* Two PMOS diodes across the output run deep in weak inversion, so their current rises about thirteen
+* times from 27 to 100 C and is largest with fast PMOS, where the light-load margin is lowest. A load
+* mirrored from the bank rises only as the control current does and costs its full current at tt.
+XMhl1 hl hl vout vout sky130_fd_pr__pfet_g5v0d10v5 w=420 l=1 nf=28 ad=60.900 as=65.250 pd=428.12 ps=458.70 $ 3 uA at tt, 1 um long for a steep rise with temperature
+XMhl2 vss vss hl hl sky130_fd_pr__pfet_g5v0d10v5 w=420 l=1 nf=28 ad=60.900 as=65.250 pd=428.12 ps=458.70 $ well on its own source, which keeps body effect out of the hot current
 
 * pass and control devices
 XMpass vout gp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=360 l=0.5 nf=24 ad=52.2 as=56.55 pd=366.96 ps=397.54 $ 5 mA at 1.55 V source-gate, ss 0 C, 3.0 V

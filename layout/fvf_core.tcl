@@ -316,12 +316,16 @@ row $x0 [list \
 fingers XMsa vss a
 fingers XMrs vctrl vss
 fingers XMnb ib_core vss
-fingers XMbl vout vss
+fingers XMbl vss vss
 fingers XMwk wk2 vss
-foreach name {XMsx XMsb XMwc XMwdn XMsa XMrs XMnb XMso XMbl XMwk} {
+foreach name {XMsx XMsb XMwc XMwdn XMsa XMrs XMnb XMso XMwk} {
     gate $name ib_core
     bulk $name vss
 }
+
+# Tie the dummy in the former minimum load's place to vss
+gate XMbl vss
+bulk XMbl vss
 
 # Release shunt and its sense
 # The sense mirror XMp4 and XMp5 stands in this row, between the sense pair and the shunt, so
@@ -551,6 +555,17 @@ foreach {name chan} {XMca c6 XMcb c7} {
     }
     bulk $name vsense
 }
+
+# Hot load, two PMOS diodes in series from the output
+# The lower device sits in a well of its own on hl, 3.5 um from the upper one's ring on vout.
+channel c8 {vss hl vout}
+row $x0 [list [list XMhl1 $pmos 420 1 28 3.5] [list XMhl2 $pmos 420 1 28 0]]
+fingers XMhl1 hl vout
+fingers XMhl2 vss hl
+gate XMhl1 hl
+gate XMhl2 vss
+bulk XMhl1 vout
+bulk XMhl2 hl
 
 # Join each channel track to its spine
 dict for {name nets} $tracks {
