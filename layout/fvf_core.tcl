@@ -558,7 +558,8 @@ foreach {name chan} {XMca c6 XMcb c7} {
 
 # Hot load, two PMOS diodes in series from the output
 # The lower device sits in a well of its own on hl, 3.5 um from the upper one's ring on vout.
-channel c8 {vss hl vout}
+# The wide tracks give the junctions at the spines cut arrays for the 0.15 mA that the pair draws at fs_hot.
+channel c8 {vss hl vout} {vss 1.05 vout 1.05}
 row $x0 [list [list XMhl1 $pmos 420 1 28 3.5] [list XMhl2 $pmos 420 1 28 0]]
 fingers XMhl1 hl vout
 fingers XMhl2 vss hl
