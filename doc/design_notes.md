@@ -177,3 +177,15 @@ The corner figures come from `signoff sim signoff/ldo.toml wake --corner C --sam
 | A 0.42/20 um pull-up from `ready` delayed the re-enables by up to 31 ns at the crossings | At sf, 3.0 V, 0 C, `dg` took about 25 ns to close the diode after `ready`, so `vctrl` and the loop started later | Pull-up shortened to 10 um. Against the same netlists with the diode driven by `ready`, the re-enables move by -1 to +13 ns at 14 crossings and -1 to +7 ns at the five corners, and the cold wakes by -6 to +2 ns. The exception is `wake_relong` at fs, 3.0 V, 0 C, low passives (273 to 386 ns), where the output dips after the wake to within 1 mV of the edge of the 2% band, so a shift of under a millivolt moves the figure by about 110 ns |
 | `wake_once_cases` read 1 at eleven crossings, where the tile step (3.6 V and 0 C) or the sag (3.0 V) raised no undervoltage | The comparator raises `uv` only once the output has been out of the window for about 40 ns. The 0.1 to 5 mA step left the window for 42 to 45 ns at 3.6 V and 0 C, and at 3.0 V the loop still regulates at 2.6 V, so the sag dipped out for 35 to 75 ns | Test load switched on beside the step for 200 ns, and the sag taken to 2.3 V. The output now stays out of the window for at least 69 ns after the step and 187 ns in the sag at those crossings and the corners, and the count is 2 at all 40 crossings |
 | During the sag to 2.3 V the output of the 5 mA regulator falls to between 0.003 and 0.12 V at every point of the development deck at 0 C, at tt and at the slow corners, and to 1.17 to 1.48 V at the fast corners and crossings at 100 C | Not traced. `ready` stays at `vin` through the sag (checked at tt and at fs, 3.0 V, 100 C, low passives), so the bias is not lost. The sag is below the specified supply range, and no row judges the output in it | None needed. `wake_once` stays 0 at every corner and crossing |
+
+## Hot load and the quiescent saving
+
+The figures come from `signoff sim signoff/ldo.toml stability` with `--schematic`, on a scratch copy of the tree with the changed core, at the corners named, and from `signoff run signoff/fvf_core.toml --only drawn -j 1` for the drawing.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Gain-stage resistors 10% longer (`XRs` 36.9 kohm, `XRe` 28.7 kohm) saved about 6 uA at tt, but `pm_heavy` at sf, 3.6 V, 0 C fell from 45.3 to 42.2 deg | The pole at `e` moves down with the load resistor, and that crossing has the least heavy-load margin | Not used. The saving comes from the minimum load |
+| Driver sink at 48 uA (12 fingers) saved 3.6 uA at tt, but `pm_heavy` at sf, 3.6 V, 0 C fell from 45.3 to 44.1 deg | Less driver current raises the output resistance at `gp` | Not used |
+| A minimum load from the bank cost 12.8 uA at tt for the light-load margin at 100 C | It rises only as the control current does, 1.7 times from tt to fs_hot | Two PMOS diodes in series across the output (`XMhl1`, `XMhl2`, 420/1 um each), 2.9 uA at tt and 146 uA at fs_hot; quiescent 173.7 uA at tt, 181.4 uA in the worst of 20 samples |
+| `XMbl` redrawn at three fingers broke the planted fault `small_wake_boost`, whose patch holds that row entry as context | The patch must apply to the drawing as it stands | `XMbl` stays drawn at five fingers as a dummy tied to `vss`, and the hot load carries the whole light-load share |
+| nwell.8 in Magic's DRC, two errors between the hot-load devices | Their wells are on different nets (`vout` and `hl`), extend past their rings, and stood 2.5 um apart ring to ring, against 2.0 um well to well | Rings 3.5 um apart |

@@ -8,9 +8,9 @@ The gain stage is a degenerated native NMOS (`XMn1` with 33.5 kohm in its source
 
 A PMOS flipped voltage follower drives `gp`. `XMf1` (42/0.5 um in three fingers) follows `e`, `XMsx` sinks 52 uA from its drain `x`, and `XMf2` (3/1 um) supplies `gp` from `vin`. The follower holds `gp` one source-gate voltage above `e` with a low output impedance, and `XMf2` can pull `gp` up far harder than its idle current. The follower is wide so that its source-gate voltage stays small at sf and 0 C, where `gp` must reach its lowest level for 5 mA at 3.0 V. Once the follower enters triode, `x` follows `gp`, so `gp` cannot fall below `vin` less the source-gate voltage that `XMf2` needs for 52 uA. `XMf2` is 1 um long to keep that floor well under the 5 mA level with mismatch. It is 3 um wide so that at 0.1 mA, where the follower carries the sink current with little source-gate voltage, `x` stays high enough to hold `XMsx` out of triode. At 2 um, `x` fell to 0.16 V at fs, 3.0 V, 100 C with low passives, against a saturation voltage of 0.23 V, and the row `driver_sink_headroom` now holds `x` at 0.3 V or more. Below the pull-up's floor, `gp` cannot fall below one follower source-gate voltage above `e` at zero, which sets the floor at sf, 3.0 V and 0 C. The tile current that the production test allows beside the test load follows from both floors (datasheet, Application). A 12 kohm resistor and a 1.5 pF MIM capacitor in series (`XRz`, `XCz`) from `x` to `vin` damp the driver loop, as described below.
 
-Every current comes from the 3.8 uA that enters `ib_core` through the diode `XMnb` (4/2 um). The bank holds the control sink `XMsa`, the replica's sink `XMrs`, the driver sink `XMsx`, the shunt's sense bias and sink, the wake boost and a minimum load `XMbl` of 14 uA on `vout`. A four-unit output of the bank differs from its unit by 3.3% of current (one sigma in the kit's mismatch model). Units of 4/4 um halve that, but they double the gate charge on `ib_core`, which the bias must supply before the driver sink can pull the pass gate down, and the wake at sf_cold then took 976 to 1041 ns instead of 740 to 810 ns.
+Every current comes from the 3.8 uA that enters `ib_core` through the diode `XMnb` (4/2 um). The bank holds the control sink `XMsa`, the replica's sink `XMrs`, the driver sink `XMsx`, the shunt's sense bias and sink and the wake boost. `XMbl`, where a 14 uA minimum load from the bank once stood, is now a dummy tied to `vss`, which keeps the places of the bias row. A four-unit output of the bank differs from its unit by 3.3% of current (one sigma in the kit's mismatch model). Units of 4/4 um halve that, but they double the gate charge on `ib_core`, which the bias must supply before the driver sink can pull the pass gate down, and the wake at sf_cold then took 976 to 1041 ns instead of 740 to 810 ns.
 
-The minimum load raises the light-load output pole. Without it the light-load margin at fast_hot is 43 deg, because the release shunt no longer idles near its threshold (Release shunt).
+The output's minimum load is the hot load `XMhl1` and `XMhl2`, two 420/1 um PMOS diodes in series across `vout`. They run deep in weak inversion, so they draw 2.9 uA at tt and 146 uA at fs_hot, and they raise the light-load output pole only at the hot end, where the control current is highest (Light-load margin and settling).
 
 Note that res_high_po is about 350 ohm per square at tt in the PDK's ngspice models, so the 26 kohm load is 25 um long at w = 0.35.
 
@@ -63,13 +63,70 @@ The margin costs speed. The longer mirror and the larger threshold let the outpu
 
 ## Light-load margin and settling
 
-At 0.1 mA the loop has two poles that matter. Node `a` integrates the control device's current on the Miller capacitor, and the loop returns to its setting with the rate gm/Cm of `XMc`, about 2 pi times 4 to 5 MHz. The output pole at 0.1 mA is the pass device's transconductance at the load current, multiplied by the gain stage, over the 100 pF. The margin at 0.1 mA is set by the ratio of the two. In weak inversion both transconductances scale with current over the thermal voltage, so the ratio is the control current over the total light load, 0.1 mA, the 14 uA minimum load and whatever the release shunt bleeds. The control current comes from `ib_core`, which rises by about a third from 27 to 100 C and again with low resistors, while the 0.1 mA does not. The margin therefore falls at 100 C with low passives: 48 deg at fast_hot and 41 deg at fs_hot on the extracted core.
+At 0.1 mA the return ratio has two poles at low frequency and the zero wz = gm/Cm of the control device `XMc`, so the margin is close to atan(wc/wz), less a few degrees from the poles at `e` and `gp`. The crossing wc follows the output pole wo = A gm/CL of the pass device. If both devices ran in weak inversion, wo/wz would reduce to A Iload Cm / (Ictl CL), with no temperature in it, and the margin would follow the light load over the control current. The operating points of the `stability` bench at 0.1 mA show that neither device is in weak inversion, where gm/I would be near 1/(n Vt), about 28 per volt at 27 C.
 
-The same rate gm/Cm sets how fast the output returns after the 0.5 to 5 mA step. The tail has a time constant of Cm/gm, about 40 ns, and 1% settling takes about 4.6 of them, which is where `step_settle` sits at sf_cold (170 to 175 ns against 200 ns). Lowering gm/Cm by a quarter, which fs_hot needs, stretches the tail past 200 ns (a third more Miller capacitance gave 232 ns). Raising the output pole instead takes load current: 10 uA more minimum load bought 2 deg, and the quiescent current with mismatch has 5 uA left at tt. A gain stage whose gain rises at light load (degenerated by native diodes) raised the margin at fs_hot to 80 deg on the schematic, but it lifted node `a` to within 0.3 V of `vsense` at fast_hot, and the margin then spread from 41 to 62 deg over the mismatch samples. The attempts are recorded in `doc/attempts` and summarized in the design notes.
+| At 0.1 mA, schematic, commit 706925b | tt | slow_cold | fast_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| `ib_core` | 3.59 uA | 2.73 uA | 5.64 uA | 2.64 uA | 5.92 uA |
+| Control current, `XMc` | 14.3 uA | 11.0 uA | 22.3 uA | 9.9 uA | 24.2 uA |
+| gm/I of `XMc` | 7.8 /V | 9.1 /V | 5.7 /V | 9.6 /V | 5.4 /V |
+| gm of `XMc` | 112 uS | 100 uS | 128 uS | 96 uS | 130 uS |
+| gm/I of `XMpass` | 15.9 /V | 17.0 /V | 13.4 /V | 17.0 /V | 13.4 /V |
+| gm of `XMpass` | 2.08 mS | 2.10 mS | 2.08 mS | 2.10 mS | 2.00 mS |
 
-At 100 C the release shunt conducts 6 to 22 uA below its threshold, because the clamp parks `s` where the fast NMOS already conducts in weak inversion. That bleed raises the output pole at fast_hot, and each clamp that cut it (to under 1.5 uA) took the light-load margin at fast_hot from 46 to between 39 and 41 deg. The bleed is therefore kept, and `shunt_idle` stays open at fast_hot.
+From tt to fs_hot the control current rises 1.70 times but its transconductance only 1.16 times, because gm/I falls as the current and the temperature rise, and the transconductance of the pass device at 0.1 mA hardly moves. The low capacitor corner lowers Cm as well, so wz rises while the crossing falls from 5.2 to 4.4 MHz, and the margin falls from 60.5 to 41.3 deg on the extracted core. Near wz every degree costs load current. An ideal current added to the output at fs, 3.6 V, 100 C with low passives (schematic, release shunt's gate grounded) gave 39.3, 42.2 and 45.6 deg for 0, 20 and 45 uA, about 7 uA a degree. The minimum load from the bank (14 uA at tt, 21 uA at fs_hot) paid its full current at tt for a share of that.
 
-A release from 5 to 0.1 mA turns the pass device fully off. The output falls back from its peak only at the rate of the 0.1 mA and the minimum load on 100 pF, about 1.2 V/us, while node `a` returns at the control current over Cm. The output then dips about 60 mV under its setting some 240 ns after the edge, and the loop, which crosses near 5 MHz, settles it in 300 to 420 ns. Settling within 200 ns would need that crossing about twice as high, which the light-load margin forbids.
+The settling row binds at other corners. After the 0.5 to 5 mA step the output returns with the tail Cm/gm of `XMc`, about 46 ns at tt, and this rise edge is the slower one at the cold corners with high capacitors (175.5 ns at sf_cold, 166.5 ns at slow_cold), where gm is lowest. At the hot corners the rise edge settles in 97 to 98 ns, and the slower edge is the release to 0.5 mA (175.1 ns at fast_hot, 182.5 ns at fs_hot, 196.2 ns at fs, 3.6 V, 100 C with typical passives). The pass device stops on the release, and the output falls back from its 160 to 176 mV overshoot at the light load over 100 pF before the loop takes over at its light-load crossing. The margin therefore asks for a large Cm/gm at the hot end, the rise edge for a small one at the cold end, and the hot release recovers faster with a larger light load. A control current that is a fixed function of temperature moves both ends together, and it was not built.
+
+A light load that rises steeply with temperature separates the rows. It lifts wo only at the hot end, leaves gm/Cm and so the cold rise edge untouched, and shortens the hot release. The hot load `XMhl1`, `XMhl2` (two 420/1 um PMOS diodes in series from `vout`, the lower one in a well on its own source) runs deep in weak inversion at about 0.9 V a device, so its current rises about thirteen times from 27 to 100 C at tt, and it is largest with fast PMOS, where the margin is lowest. It replaces the minimum load from the bank.
+
+| Hot load at 0.1 mA, schematic, commit 6ef95d7 | tt | slow_cold | fast_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| `XMhl1` current | 2.9 uA | 0.3 uA | 75.8 uA | 0.1 uA | 146 uA |
+| Minimum load `XMbl` before | 12.8 uA | 9.8 uA | 19.9 uA | 9.1 uA | 21.4 uA |
+
+The hazards of this route are its spread and its weakest corner. With slow PMOS at 100 C it draws least of the hot corners (about 21 uA for ss at 100 C, from a testbench of the pair alone at 1.8 V), and its current changes by about 1.4 times for 50 mV of output at 100 C. Its devices are large (420 um2 each), so their mismatch is small beside that of the bank.
+
+| Figure, extracted core | tt | slow_cold | fast_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| `pm_light` before | 60.5 deg | 70.5 deg | 48.3 deg | 71.6 deg | 41.3 deg |
+| `pm_light` after | 58.5 deg | 68.4 deg | 64.8 deg | 69.7 deg | 70.5 deg |
+| `pm_light`, shunt gate grounded, before | 60.0 deg | | 41.6 deg | | 40.7 deg |
+| `pm_light`, shunt gate grounded, after | 58.0 deg | | 59.1 deg | | 70.0 deg |
+| Light-load crossing before / after | 5.20 / 4.90 MHz | 5.63 / 5.24 MHz | 4.72 / 5.67 MHz | 5.84 / 5.43 MHz | 4.44 / 6.27 MHz |
+| `pm_light_mismatch`, 15 samples, before | | | 46.0 to 49.9 deg | | 40.2 to 42.0 deg |
+| `pm_light_mismatch`, 15 samples, after | | | 62.6 to 67.5 deg | | 69.1 to 73.0 deg |
+| `pm_heavy` before / after | 58.2 / 58.3 deg | 51.9 / 52.0 deg | 67.8 / 68.8 deg | 48.4 / 48.4 deg | 69.8 / 71.4 deg |
+| `inner_pm_light` before / after | 134.1 / 133.6 deg | 109.4 / 116.2 deg | 115.2 / 115.8 deg | 100.7 / 105.0 deg | 112.6 / 113.7 deg |
+| `inner_pm_heavy` before / after | 52.2 / 53.1 deg | 50.4 / 51.0 deg | 68.6 / 69.4 deg | 49.4 / 50.0 deg | 72.4 / 73.1 deg |
+| `step_settle` before | 124.7 ns | 166.5 ns | 175.1 ns | 175.5 ns | 182.5 ns |
+| `step_settle` after | 124.9 ns | 166.6 ns | 162.9 ns | 175.5 ns | 161.2 ns |
+| `step_undershoot` before / after | 186.1 / 186.5 mV | 194.9 / 195.3 mV | 217.2 / 211.2 mV | 199.5 / 199.8 mV | 225.2 / 212.9 mV |
+
+The before figures come from commit 706925b. The after figures come from commit c2ea6c6 by `signoff sim signoff/ldo.toml stability load_step --corner C --samples 0`, and from commit 6ef95d7, whose drawing differs only in the width of two tracks of the hot load, by `stability --corner fast_hot,fs_hot --samples 15`. The rows with the shunt's gate grounded come from the same runs' decks with the ten shunt fingers of the extracted netlist taken to `vss`, which removes what the present shunt bleeds below its threshold (10.4 uA at fast_hot, 0.9 uA at fs_hot and 0.6 uA at tt in the schematic operating point). At fs, 3.6 V, 100 C with typical passives the step now settles in 123.9 ns (rise edge, commit 6ef95d7) instead of 196.2 ns (release edge), from `load_step` through a limits file outside the project that adds that crossing as a corner, and on the schematic the light-load margin at 100 C with low passives is 52.7 and 53.4 deg at tt (3.6 and 3.0 V, 44.7 and 45.6 deg before) and 48.2 and 48.8 deg at ss (45.3 and 46.0 deg before), 50.0 and 46.1 deg at tt and ss with the shunt's gate grounded.
+
+A release from 5 to 0.1 mA turns the pass device fully off. The output falls back from its peak only at the rate of the light load on 100 pF, while node `a` returns at the control current over Cm. The output then dips about 60 mV under its setting some 240 ns after the edge, and the loop, which crosses near 5 MHz, settles it in 300 to 420 ns. Settling within 200 ns would need that crossing about twice as high, which the light-load margin forbids at the cold corners. The `light_step` bench was not run on the hot load.
+
+## Budgets
+
+The quiescent current at tt is taken at 0.1 mA, where it is highest, from device currents in a transient of the `quiescent` bench's circuit (schematic core, tt) averaged over the same window as the bench. Its total equals the bench's figure on the extracted core (183.3 uA before, 173.7 uA after).
+
+| Share at tt, 0.1 mA | Devices | Before | After |
+|---|---|---|---|
+| Bias reference, with `ib_core` and `ib_comp` | `bias_reference` | 6.3 uA | 6.3 uA |
+| Control current | `XMc`, `XMsa` | 14.3 uA | 14.3 uA |
+| Replica and `vset` ladder | `XMrs`, comparator ladder | 3.0 uA | 3.0 uA |
+| Minimum load | `XMbl` | 12.8 uA | 0 |
+| Hot load | `XMhl1`, `XMhl2` | 0 | 2.9 uA |
+| Gain stage, input and load | `XMp1`, `XMp2`, `XRe` | 60.0 uA | 60.3 uA |
+| Driver | `XMf2`, `XMsx` | 47.0 uA | 47.0 uA |
+| Release sense, clamp and shunt | `XMpb` to `XMp5`, `XMcs`, `XMsh` | 27.4 uA | 27.4 uA |
+| Window comparators | `window_comparator` on `vin` | 9.7 uA | 9.7 uA |
+| Output ladder | `window_comparator` on `vout` | 3.0 uA | 3.0 uA |
+| Total, `quiescent` | | 183.3 uA | 173.7 uA |
+| Worst of 20 samples, `quiescent_mismatch` | | 198.4 uA | 181.4 uA |
+
+At 5 mA the total is 159.2 uA before and 149.3 uA after, because the gain stage's load then carries 29 uA. The worst sample falls further than the nominal figure because the minimum load followed the spread of `ib_core`. The before column comes from commit 706925b and the after column from commit 6ef95d7, with `signoff sim signoff/ldo.toml quiescent --corner tt --samples 20` for the last two rows.
 
 ## Release overshoot
 
@@ -122,7 +179,7 @@ The corner figures of both rows come from `signoff sim signoff/ldo.toml wake --c
 
 ![Follower loop core layout](fvf_core_layout.png)
 
-The cell is 126.5 x 130.0 um (16,455 um2). From the bottom, the rows hold the bias mirrors in two rows, the release shunt with its sense pair and sense mirror, the gain-stage input with the wake boost and its switches, the PMOS mirrors and off switches, the pass device with the driver follower and the resistors, and the control device in two rows. Each row has a channel of metal1 tracks below it. A net that leaves its channel runs on its own metal3 spine at the left edge, and the ports reach the top edge there. The three plates of Cm lie over the two bias rows, and `XCc` and `XCz` over the gain-stage and PMOS rows, on metal3 and metal4.
+The cell is 126.5 x 154.4 um (19,532 um2). From the bottom, the rows hold the bias mirrors in two rows, the release shunt with its sense pair and sense mirror, the gain-stage input with the wake boost and its switches, the PMOS mirrors and off switches, the pass device with the driver follower and the resistors, the control device in two rows, and the hot load at the top. Each row has a channel of metal1 tracks below it. A net that leaves its channel runs on its own metal3 spine at the left edge, and the ports reach the top edge there. The three plates of Cm lie over the two bias rows, and `XCc` and `XCz` over the gain-stage and PMOS rows, on metal3 and metal4.
 
 The nets that set the release peak and the loop's poles are kept off the spines:
 
@@ -138,13 +195,14 @@ The extracted wiring is then 17 fF on `e`, 9 fF on `m1`, 31 fF on `s`, 11 fF on 
 | Group | Devices | How they are drawn |
 |---|---|---|
 | Control device | `XMc`, drawn as `XMca` and `XMcb` | 32 fingers of 1.25/3 um in two rows of 16, one above the other, all in the same orientation. Each row has its own ring on `vsense`, and its gate is tapped at both ends and in the middle |
-| Bias mirrors | `XMnb` to `XMsa`, `XMrs`, `XMsx`, `XMso`, `XMbl`, `XMwk`, `XMsb`, `XMwc`, `XMwdn` | Two rows, one above the other, all 2 um long and in the same orientation, the wide outputs in fingers close to the 4 um of `XMnb` (`XMsx` 13, `XMsa` 4, `XMwk` 5, `XMbl` 5 of 2.8 um, and `XMso` 5 of 4.4 um). The upper row holds `XMsa`, `XMrs`, `XMnb`, `XMso`, `XMbl` and `XMwk` from the left, and the lower row `XMsx` under them, then `XMsb`, `XMwc` and `XMwdn` |
+| Bias mirrors | `XMnb` to `XMsa`, `XMrs`, `XMsx`, `XMso`, `XMbl`, `XMwk`, `XMsb`, `XMwc`, `XMwdn` | Two rows, one above the other, all 2 um long and in the same orientation, the wide outputs in fingers close to the 4 um of `XMnb` (`XMsx` 13, `XMsa` 4, `XMwk` 5, the dummy `XMbl` 5 of 2.8 um, and `XMso` 5 of 4.4 um). The upper row holds `XMsa`, `XMrs`, `XMnb`, `XMso`, `XMbl` and `XMwk` from the left, and the lower row `XMsx` under them, then `XMsb`, `XMwc` and `XMwdn` |
 | Replica and control sinks | `XMrs` against `XMsa` | Side by side at the left end of the upper bias row, next to `XMnb` |
 | Gain mirror | `XMp1`, `XMp2` | Side by side in one well |
 | Shunt sense pair | `XMsg`, `XMdb` | `XMsg` in two 4/2 um fingers on either side of `XMdb` (4/2 um), a common centroid |
 | Shunt threshold | `XMp4` and `XMp5`, `XMso` against `XMnb` | `XMp4` (1/2 um) beside `XMp5` (4/2 um) in one well in the shunt row, and `XMso` beside `XMnb` in the upper bias row |
 | Shunt and its diode | `XMsh`, `XMds` | Side by side, both 0.5 um long, `XMsh` in ten 5 um fingers |
 | Sense and release mirrors | `XMpb` and `XMpg` (2/4 um), `XMpi1` and `XMpi2` (2/1 um) | Pairs sharing one ring side |
+| Hot load | `XMhl1`, `XMhl2` | Side by side in one row, each 28 fingers of 15/1 um in the same orientation. They carry one current, so their matching sets nothing |
 | Miller capacitor | `XCm1` to `XCm3` | Three equal 29 um squares in a row on one metal3 bottom plate (`vsense`), with their metal4 top plates joined (`a`) |
 
 `XMp2` and `XMp5` stay single fingers of 8 and 4 um, as in the schematic, although unit fingers would match better. The kit's models give a 1 um finger more current per width than a 4 um one. Drawn as four 1 um fingers, `XMp5` carries its full four times `XMp4`, and the shunt idles on at 5 mA (`s` at 0.84 V instead of 0.54 V at tt). The gain from `a` to `e` and the shunt threshold were set with these widths.
@@ -153,7 +211,7 @@ The replica `XMr` of the level shifter does not join the control array. It belon
 
 ### Guard rings and ties
 
-The pass device sits in its own n-well inside the generator's n-tap ring, which is strapped to `vin` along its left side, and a p-tap ring about 2 um outside that ties the substrate to `vss`. The follower `XMf1` has its own n-well on `gp`, 2.5 um from the pass device's rings. Every other transistor has its generator ring, an n-tap on `vin` or on its source for the PMOS devices and a p-tap on `vss` for the NMOS devices. The four resistors share one p-tap ring on `vss`.
+The pass device sits in its own n-well inside the generator's n-tap ring, which is strapped to `vin` along its left side, and a p-tap ring about 2 um outside that ties the substrate to `vss`. The follower `XMf1` has its own n-well on `gp`, 2.5 um from the pass device's rings. Every other transistor has its generator ring, an n-tap on `vin` or on its source for the PMOS devices and a p-tap on `vss` for the NMOS devices. The four resistors share one p-tap ring on `vss`. The hot load's lower device `XMhl2` has its well and ring on its own source `hl`, 3.5 um from the ring of `XMhl1` on `vout`, because high-voltage n-wells on different nets must stand 2 um apart and the rings sit inside their wells.
 
 ### Current paths
 
@@ -184,6 +242,9 @@ The pass device carries 5 mA in use and up to 10 mA with the test load on (4.9 m
 | `vss` | Shunt channel track, metal1 | 3 mA | 2.4 um | 6.72 mA | 0.45 |
 | `vss` | Track to the spine, via1 and via2 | 3 mA | 36 and 25 cuts | 10.4 and 12.0 mA | 0.29 and 0.25 |
 | `vss` | Spine to the port, metal3, with the core's own 0.2 mA | 3.2 mA | 2.4 um | 16.3 mA | 0.20 |
+| `vout`, `vss` | Hot load's tracks, metal1, at fs_hot | 0.15 mA | 2.1 um | 5.88 mA | 0.03 |
+| `vout`, `vss` | Hot load's tracks to their spines, via1 and via2 | 0.15 mA | 30 and 20 cuts | 8.7 and 9.6 mA | 0.02 and 0.02 |
+| `hl` | Track between the two devices, metal1 | 0.15 mA | 0.3 um | 0.84 mA | 0.18 |
 
 The ratings are 2.8 mA/um for metal1 and metal2, 6.8 mA/um for metal3 and metal4, and 0.36, 0.29, 0.48 and 0.48 mA a cut for mcon, via1, via2 and via3. The LEF gives none for local interconnect and its contacts, which the generator draws along the whole of every strip.
 
