@@ -105,7 +105,9 @@ The hazards of this route are its spread and its weakest corner. With slow PMOS 
 
 The before figures come from commit 706925b. The after figures come from commit c2ea6c6 by `signoff sim signoff/ldo.toml stability load_step --corner C --samples 0`, and from commit 6ef95d7, whose drawing differs only in the width of two tracks of the hot load, by `stability --corner fast_hot,fs_hot --samples 15`. The rows with the shunt's gate grounded come from the same runs' decks with the ten shunt fingers of the extracted netlist taken to `vss`, which removes what the present shunt bleeds below its threshold (10.4 uA at fast_hot, 0.9 uA at fs_hot and 0.6 uA at tt in the schematic operating point). At fs, 3.6 V, 100 C with typical passives the step now settles in 123.9 ns (rise edge, commit 6ef95d7) instead of 196.2 ns (release edge), from `load_step` through a limits file outside the project that adds that crossing as a corner, and on the schematic the light-load margin at 100 C with low passives is 52.7 and 53.4 deg at tt (3.6 and 3.0 V, 44.7 and 45.6 deg before) and 48.2 and 48.8 deg at ss (45.3 and 46.0 deg before), 50.0 and 46.1 deg at tt and ss with the shunt's gate grounded.
 
-A release from 5 to 0.1 mA turns the pass device fully off. The output falls back from its peak only at the rate of the light load on 100 pF, while node `a` returns at the control current over Cm. The output then dips about 60 mV under its setting some 240 ns after the edge, and the loop, which crosses near 5 MHz, settles it in 300 to 420 ns. Settling within 200 ns would need that crossing about twice as high, which the light-load margin forbids at the cold corners. The `light_step` bench was not run on the hot load.
+`python3 crossings/crossings.py --bench stability --process fs` and `--process tt` at commit f510a98 (schematic) meet every row at all sixteen crossings. The light-load margin at 100 C with low passives is 66.2 and 67.2 deg at fs and 52.7 and 53.4 deg at tt (3.6 and 3.0 V), against 39.9, 41.4, 44.7 and 45.6 deg in the last crossing run. The lowest light-load margin is now at 0 C with low passives, 48.4 deg at fs and 49.0 deg at tt, both at 3.6 V (49.3 and 51.9 deg before), because the minimum load from the bank no longer helps there. The driver loop's light-load margin at those two crossings fell from 134.4 and 133.3 deg to 82.6 and 84.1 deg. The crossings of ss, ff and sf were not run.
+
+A release from 5 to 0.1 mA turns the pass device fully off. The output falls back from its peak only at the rate of the light load on 100 pF, while node `a` returns at the control current over Cm. The output then dips about 60 mV under its setting some 240 ns after the edge, and the loop, which crosses near 5 MHz, settles it in 300 to 420 ns. Settling within 200 ns would need that crossing about twice as high, which the light-load margin forbids at the cold corners. With the hot load (commit f510a98, extracted core) this settling reads 342, 358, 241, 357 and 218 ns at tt, slow_cold, fast_hot, sf_cold and fs_hot, against 330, 341, 418, 338 and 447 ns before, so the hot corners gain and the others lose up to 19 ns without the bank's load, and the release peak reads 1.959 to 1.992 V, against 1.959 to 2.003 V.
 
 ## Budgets
 
