@@ -78,7 +78,7 @@ From tt to fs_hot the control current rises 1.70 times but its transconductance 
 
 The settling row binds at other corners. After the 0.5 to 5 mA step the output returns with the tail Cm/gm of `XMc`, about 46 ns at tt, and this rise edge is the slower one at the cold corners with high capacitors (175.5 ns at sf_cold, 166.5 ns at slow_cold), where gm is lowest. At the hot corners the rise edge settles in 97 to 98 ns, and the slower edge is the release to 0.5 mA (175.1 ns at fast_hot, 182.5 ns at fs_hot, 196.2 ns at fs, 3.6 V, 100 C with typical passives). The pass device stops on the release, and the output falls back from its 160 to 176 mV overshoot at the light load over 100 pF before the loop takes over at its light-load crossing. The margin therefore asks for a large Cm/gm at the hot end, the rise edge for a small one at the cold end, and the hot release recovers faster with a larger light load. A control current that is a fixed function of temperature moves both ends together, and it was not built.
 
-A light load that rises steeply with temperature separates the rows. It lifts wo only at the hot end, leaves gm/Cm and so the cold rise edge untouched, and shortens the hot release. The hot load `XMhl1`, `XMhl2` (two 420/1 um PMOS diodes in series from `vout`, the lower one in a well on its own source) runs deep in weak inversion at about 0.9 V a device, so its current rises about thirteen times from 27 to 100 C at tt, and it is largest with fast PMOS, where the margin is lowest. It replaces the minimum load from the bank.
+A light load that rises steeply with temperature separates the rows. It lifts wo only at the hot end, leaves gm/Cm and so the cold rise edge untouched, and shortens the hot release. The hot load `XMhl1`, `XMhl2` (two 420/1 um PMOS diodes in series from `vout`, the lower one in a well on its own source) runs deep in weak inversion at about 0.9 V a device, so its current rises about thirteen times from 27 to 100 C at tt, and it is largest with fast PMOS, where the margin is lowest. It replaces the minimum load from the bank, and it leaves `ib_core`, the control current and its transconductance as they were (the operating points at commit 6ef95d7 read the figures of the table above to 0.01 uA).
 
 | Hot load at 0.1 mA, schematic, commit 6ef95d7 | tt | slow_cold | fast_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
