@@ -161,6 +161,19 @@ def power_exponent(low_value, high_value, low_current=LIGHT_LOAD, high_current=H
     return min(max(exponent, bounds[0]), bounds[1])
 
 
+def pole_exponent(light_pole, heavy_pole):
+    """Exponent of the second pole's time over load, or 0 where either margin left no pole to fit.
+
+    A margin at or above the model's own gives a pole time of zero, and a power law through it would
+    run to its bound and stretch the pole many times at the high currents of a wake.
+    """
+    finite("light_pole", light_pole)
+    finite("heavy_pole", heavy_pole)
+    if light_pole <= 0 or heavy_pole <= 0:
+        return 0.0
+    return power_exponent(light_pole, heavy_pole, bounds=(-2, 2))
+
+
 def gate_offset(current, pass_gm, exponent, reference_current=HEAVY_LOAD):
     """Node a above its reference level at which the model's pass device carries current."""
     base = (current / reference_current) ** (1 - exponent)

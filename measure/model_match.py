@@ -207,8 +207,7 @@ def fit(folder, header, netlist):
     exponent = model_fit.power_exponent(light_gm, heavy_gm)
     light_offset = model_fit.gate_offset(model_fit.LIGHT_LOAD, heavy_gm, exponent)
     conductance = model_fit.node_a_conductance(light_vout, heavy_vout, light_offset, sink, gm_per_amp)
-    pole_exponent = (model_fit.power_exponent(max(light_pole, 1e-12), max(heavy_pole, 1e-12), bounds=(-2, 2))
-                     if heavy_pole > 0 else 0.0)
+    pole_exponent = model_fit.pole_exponent(light_pole, heavy_pole)
 
     # supply currents and the test load
     light_quiescent = light_vin - model_fit.LIGHT_LOAD - light_vset

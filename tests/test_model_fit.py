@@ -90,6 +90,17 @@ def test_power_exponent_reads_a_square_root():
         model_fit.power_exponent(0.0, 1.0)
 
 
+def test_pole_exponent_reads_a_fitted_pair_and_holds_an_unfitted_pole():
+    # pole time 4 times longer at ten times the load (0.5 and 5 mA): exponent ln 4 / ln 10
+    assert model_fit.pole_exponent(1e-9, 4e-9) == pytest.approx(math.log(4) / math.log(10))
+    assert model_fit.pole_exponent(4e-9, 1e-9) == pytest.approx(-math.log(4) / math.log(10))
+    assert model_fit.pole_exponent(0.0, 1.8e-9) == 0.0
+    assert model_fit.pole_exponent(1.8e-9, 0.0) == 0.0
+    assert model_fit.pole_exponent(1e-12, 1e-6) == 2.0
+    with pytest.raises(MeasureError):
+        model_fit.pole_exponent(float("nan"), 1e-9)
+
+
 def test_gate_offset_is_zero_at_the_reference_and_positive_below():
     assert model_fit.gate_offset(5e-3, 0.04, 0.5) == pytest.approx(0.0, abs=1e-12)
     assert model_fit.gate_offset(0.5e-3, 0.04, 0.5) > 0
