@@ -247,3 +247,43 @@ The drawn core was run from a clean clone and again at corner crossings on the e
      - low
      - The analysis is in the core's description (Follower loop core and level shifter, Release overshoot). It shows that 54 mV needs a loop crossing near 130 MHz at the release, or a shunt that takes the whole step within about 1 ns, neither of which fits the 200 uA quiescent limit. ``release_overshoot`` carries its three recorded attempts as out of reach. The shunt's five-sigma idle margin raised the release peak to about 1.95 V, and ``release_peak`` stays open with that figure.
      - ``release_overshoot`` (out of reach), ``release_peak`` (open)
+
+Reading of the release fast path
+--------------------------------
+
+The release fast path adds ``XMnf``, an NMOS beside ``XMn1`` on ``m1`` whose gate shares the high-passed sense node ``sg``, and ``XMpf``, a copy of the sense bias PMOS that feeds ``m1`` with the same idle current, so that the path adds no current to ``m1`` at rest. A rise of the output lifts ``sg`` through ``XCc``, ``XMnf`` draws more current from ``m1``, and the gain mirror lifts ``e`` and ``gp`` four times that current over the 26 kohm load. This reading was made from the netlist and hand calculation before the path was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - At sf, 3.0 V, 0 C and 5 mA the pass gate sits at the floor where ``e`` is near zero. Any idle current that ``XMnf`` draws from ``m1`` beyond what ``XMpf`` supplies holds ``e`` up by 26 kohm times four times that current, 0.1 V for each microampere, and the output drops out.
+     - high
+     - Both devices idle near 1 uA and are copies of the sense diode and of the sense bias PMOS, so the imbalance is about 5% of 1 uA (one sigma), and five sigma hold ``e`` up by under 30 mV.
+     - ``vout_low_sf`` (sf at 0 and 100 C, 20 samples)
+   * - 49
+     - Above the high-pass corner near 10 MHz the path adds gain from the output to ``e`` beside that of node ``a``, so the 5 mA crossing moves toward the poles of ``e`` and ``gp`` and the driver loop sees a second input.
+     - high
+     - The idle current sets the added gain. It is held near that of the degenerated ``XMn1``, and the margins are taken again at every corner.
+     - ``pm_heavy``, ``pm_light``, ``inner_pm_heavy``, ``inner_pm_light``, ``pm_heavy_ss_high_vin``, ``pm_heavy_sf_high_vin``
+   * - 50
+     - A wake ramps the output at about 6 V/us, which the 15 ns high-pass turns into about 90 mV on ``sg``. ``XMnf`` would then draw ten times its idle current from ``m1``, lift ``gp`` and stall the wake.
+     - high
+     - ``sg`` is held at ground while ``wake`` is high and for about 50 ns after, by the same delayed signal that holds the shunt off, and it returns through the high-pass from below.
+     - ``wake_light``, ``wake_heavy``, ``wake_peak`` and the re-enable rows
+   * - 51
+     - The recovery from the 0.5 to 5 mA step rises at up to 5 mV/ns, so the high-pass lifts ``sg`` by tens of millivolts. The path then lifts ``gp`` against the recovery, and the shunt may fire and take charge from the output.
+     - medium
+     - The path acts in proportion to the rise and holds no state, so it slows the recovery only while the output rises. The shunt's charge during the recovery gets its own row.
+     - ``step_settle`` at every corner, ``shunt_recovery_charge`` (1 pC)
+   * - 52
+     - While disabled, a path from ``vin`` into ``m1`` would multiply its leakage through the gain mirror.
+     - low
+     - ``XMpf`` mirrors ``pb``, which ``XMoff7`` parks at ``vin``, so it is off with the sense bias.
+     - ``shutdown`` and ``shutdown_all``
