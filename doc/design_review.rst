@@ -287,3 +287,7 @@ The release fast path adds ``XMnf``, an NMOS beside ``XMn1`` on ``m1`` whose gat
      - low
      - ``XMpf`` mirrors ``pb``, which ``XMoff7`` parks at ``vin``, so it is off with the sense bias.
      - ``shutdown`` and ``shutdown_all``
+
+The path was then simulated on the schematic at tt (``signoff sim signoff/ldo.toml load_step`` and ``stability`` with ``--schematic --samples 0``). Case 49 holds, and its fix does not mend it. At 1 uA the path nearly doubles the loop gain above the high-pass corner, so the 5 mA crossing moves from 54.7 to 89.5 MHz and ``pm_heavy`` falls from 58.9 to 27.5 deg (``inner_pm_heavy`` from 59.5 to 33.7 deg), while the release peak falls from 1.935 to 1.903 V. Case 51 holds too, because the step settles in 143 ns instead of 117 ns. At a quarter of the current, and at full current behind a 30 MHz low-pass, the path keeps more margin but lowers the peak by only 11 and 13 mV (51.5 and 43.3 deg). The path is therefore not in the netlist, and cases 48, 50 and 52 were not simulated. Two more paths, the shunt's threshold copied into ``m1`` and a charge amplifier ahead of a replica PMOS on ``e``, were tried in single development runs at tt without a reading of their own, and neither was kept. The records of all five are in ``doc/attempts`` (``release_peak_*``).
+
+The row that case 51 names, ``shunt_recovery_charge``, now runs on the present shunt. Its charge above its settled idle over the 300 ns after the 0.5 to 5 mA step is 0.07 to 0.65 pC at four corners and 2.50 pC at fast_hot, where the shunt already idles at 10.2 uA, so the high-pass fires it during the recovery as case 43 predicted.

@@ -177,3 +177,14 @@ The corner figures come from `signoff sim signoff/ldo.toml wake --corner C --sam
 | A 0.42/20 um pull-up from `ready` delayed the re-enables by up to 31 ns at the crossings | At sf, 3.0 V, 0 C, `dg` took about 25 ns to close the diode after `ready`, so `vctrl` and the loop started later | Pull-up shortened to 10 um. Against the same netlists with the diode driven by `ready`, the re-enables move by -1 to +13 ns at 14 crossings and -1 to +7 ns at the five corners, and the cold wakes by -6 to +2 ns. The exception is `wake_relong` at fs, 3.0 V, 0 C, low passives (273 to 386 ns), where the output dips after the wake to within 1 mV of the edge of the 2% band, so a shift of under a millivolt moves the figure by about 110 ns |
 | `wake_once_cases` read 1 at eleven crossings, where the tile step (3.6 V and 0 C) or the sag (3.0 V) raised no undervoltage | The comparator raises `uv` only once the output has been out of the window for about 40 ns. The 0.1 to 5 mA step left the window for 42 to 45 ns at 3.6 V and 0 C, and at 3.0 V the loop still regulates at 2.6 V, so the sag dipped out for 35 to 75 ns | Test load switched on beside the step for 200 ns, and the sag taken to 2.3 V. The output now stays out of the window for at least 69 ns after the step and 187 ns in the sag at those crossings and the corners, and the count is 2 at all 40 crossings |
 | During the sag to 2.3 V the output of the 5 mA regulator falls to between 0.003 and 0.12 V at every point of the development deck at 0 C, at tt and at the slow corners, and to 1.17 to 1.48 V at the fast corners and crossings at 100 C | Not traced. `ready` stays at `vin` through the sag (checked at tt and at fs, 3.0 V, 100 C, low passives), so the bias is not lost. The sag is below the specified supply range, and no row judges the output in it | None needed. `wake_once` stays 0 at every corner and crossing |
+
+## Release paths around the driver
+
+The figures come from development runs of `signoff sim signoff/ldo.toml load_step` and `stability` with `--corner tt --schematic --samples 0` on scratch copies of commit b7294ab, and the charge row from `load_step` at the five corners on the extracted core. Each path has its record in `doc/attempts`.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A fast path from `sg` into `m1` at 1 uA took `pm_heavy` at tt from 58.9 to 27.5 deg and the step settling from 117 to 143 ns, for a release peak of 1.903 V instead of 1.935 V | The path is linear, and above the high-pass corner its gain from the output to `e` is close to that of node `a`, so the 5 mA crossing moved from 55 to 90 MHz | Not kept. At 0.25 uA, 51.5 deg and 1.925 V. Behind a 30 MHz low-pass, 43.3 deg and 1.922 V |
+| Copying the shunt's threshold current into `m1` lowered the peak by 2 mV and rang the output down to 1.839 V 20 ns after the edge | `s` passes 0.7 V 8.8 ns after the edge, as the output peaks, so the push on `m1` comes after the peak | Not kept. Removing the shunt to lighten `s` gained 1 ns |
+| A PMOS charge amplifier of gain four ahead of a replica PMOS into `e` left the peak unchanged | At 2 uA the amplifier's loop closes near 10 MHz, so its input follows the output | Not kept. It needs about ten times the current |
+| The shunt took 2.50 pC above its settled idle during the recovery from the 0.5 to 5 mA step at fast_hot, against the 1 pC of `shunt_recovery_charge` | The shunt idles at 10.2 uA there, near conduction, and the 15 ns high-pass turns the recovery's rise into tens of millivolts on `sg` | Not fixed, open with its figure |

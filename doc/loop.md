@@ -61,6 +61,34 @@ The row `shunt_idle` reads the shunt's current at 0.1 and 5 mA in every mismatch
 
 The margin costs speed. The longer mirror and the larger threshold let the output rise further before the shunt conducts, so the release peak rose from 1.907 to about 1.95 V on the extracted core at slow_cold, and the light-load margin at fast_hot, which the shunt's idle current used to raise, is now held by the minimum load.
 
+### Charge during a step recovery
+
+The recovery from the 0.5 to 5 mA step rises at up to about 5 mV/ns, which the 15 ns high-pass turns into tens of millivolts on `sg`. The row `shunt_recovery_charge` holds the shunt's charge above its settled 5 mA idle, over the 300 ns after the step, at 1 pC (10 mV on the 100 pF). The `load_step` bench reads it through a copy of the shunt driven with its gate and drain voltages, as `shunt_idle` does, and prints no value if a window falls outside the run.
+
+| Corner | tt | slow_cold | fast_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Shunt charge in the recovery | 0.21 pC | 0.07 pC | 2.50 pC | 0.65 pC | 0.46 pC |
+| Settled shunt current at 5 mA | 0.58 uA | 0.07 uA | 10.2 uA | 1.75 uA | 0.89 uA |
+
+The figures come from `signoff sim signoff/ldo.toml load_step --corner C --samples 0` on the extracted core of commit b7294ab. The same bench with the corners moved to 100 C reads 1.35 to 3.24 pC at tt, slow_cold and sf_cold. The shunt therefore fires during the recovery wherever it idles near conduction, which is the hot end.
+
+### Release speed
+
+The release is slower than its edge suggests. On the schematic at tt the output has risen by 9 mV 2 ns after the edge, 32 mV at 4 ns and 118 mV at 10 ns, and it peaks 12 ns after the edge, as the 10 ns load ramp ends. The pass gate must rise by 0.40 V to carry 0.5 mA and has risen by 0.21 V at 10 ns. Node `a` follows the output through the Miller capacitor, so during the ramp the gain stage and the driver see the output's own rise as their input, with a gain from `a` to `gp` of about 1.8. Holding the peak near 100 mV above a 1.80 to 1.81 V setting needs about twice that gain for the length of the ramp, or about 3.6 uA more drawn from `m1` within a few nanoseconds. The shunt meanwhile passes 0.7 V on its gate 8.8 ns after the edge, so it takes little of the excess before the peak.
+
+Five release paths were tried on the schematic at tt, each in a development run of `load_step` and `stability` with `--schematic --samples 0` on a scratch copy of commit b7294ab. None was kept, and each has its record in `doc/attempts`.
+
+| Path | Release peak | `pm_heavy` | Step settling |
+|---|---|---|---|
+| None (present core) | 1.9354 V | 58.9 deg | 117.0 ns |
+| NMOS on `m1` with its gate on `sg`, 1 uA | 1.9034 V | 27.5 deg | 143.1 ns |
+| The same at 0.25 uA | 1.9247 V | 51.5 deg | 124.8 ns |
+| The same at 1 uA behind a 30 MHz low-pass | 1.9222 V | 43.3 deg | 143.1 ns |
+| NMOS on `m1` with its gate on the shunt gate `s` | 1.9338 V | | 117.7 ns |
+| PMOS charge amplifier of gain four ahead of a replica PMOS into `e` | 1.9356 V | | 117.1 ns |
+
+A path that is linear for small signals adds its gain to the loop's at the 5 mA crossing, so the peak falls by about 1 mV for each 0.7 deg of heavy-load margin, and the 40 to 80 mV that the extracted corners need would cost more margin than sf_cold holds (48.4 deg). A path behind a threshold adds no small-signal gain, but it acts only once its node has cleared a five-sigma threshold and slewed, which the shunt's chain does 8 to 9 ns after the edge. What remains is a path whose gain is small at rest and large for a rise of a few tens of millivolts, that is, voltage gain ahead of an exponential device whose idle point a replica sets. The charge amplifier tried for that closed its own loop near 10 MHz at 2 uA, and it needs about ten times that current to follow the release, which the quiescent budget does not hold. The release rows therefore stay open with their figures.
+
 ## Light-load margin and settling
 
 At 0.1 mA the loop has two poles that matter. Node `a` integrates the control device's current on the Miller capacitor, and the loop returns to its setting with the rate gm/Cm of `XMc`, about 2 pi times 4 to 5 MHz. The output pole at 0.1 mA is the pass device's transconductance at the load current, multiplied by the gain stage, over the 100 pF. The margin at 0.1 mA is set by the ratio of the two. In weak inversion both transconductances scale with current over the thermal voltage, so the ratio is the control current over the total light load, 0.1 mA, the 14 uA minimum load and whatever the release shunt bleeds. The control current comes from `ib_core`, which rises by about a third from 27 to 100 C and again with low resistors, while the 0.1 mA does not. The margin therefore falls at 100 C with low passives: 48 deg at fast_hot and 41 deg at fs_hot on the extracted core.
@@ -251,7 +279,7 @@ With `a` grounded, the Miller capacitor holds the output voltage, so the release
 
 ## Open items
 
-The release overshoot is out of reach (Release overshoot), and the release peak is open at about 1.95 V on the extracted core, because the shunt's five-sigma idle margin delays it (Release shunt, Idle margin).
+The release overshoot is out of reach (Release overshoot), and the release peak is open at about 1.95 V on the extracted core, because the shunt's five-sigma idle margin delays it and no faster release path has yet kept the 5 mA margin (Release shunt, Idle margin and Release speed). The shunt's charge during the step recovery is over its row at fast_hot (Release shunt, Charge during a step recovery).
 
 The light-load margin at the corner fs_hot (fs, 3.6 V, 100 C, low passives, `vccd` 1.6 V) stays under 45 deg, at about 41 deg on the extracted core (Light-load margin and settling). The corner was added to the sign-off so that the locked row `pm_light` is judged there and stands open with its figure. The shunt's idle current at fast_hot, the settling and peak of the 0.1 to 5 mA step and the mismatch samples of the margins stay open for the same reasons.
 
