@@ -291,3 +291,53 @@ The release fast path adds ``XMnf``, an NMOS beside ``XMn1`` on ``m1`` whose gat
 The path was then simulated on the schematic at tt (``signoff sim signoff/ldo.toml load_step`` and ``stability`` with ``--schematic --samples 0``). Case 49 holds, and its fix does not mend it. At 1 uA the path nearly doubles the loop gain above the high-pass corner, so the 5 mA crossing moves from 54.7 to 89.5 MHz and ``pm_heavy`` falls from 58.9 to 27.5 deg (``inner_pm_heavy`` from 59.5 to 33.7 deg), while the release peak falls from 1.935 to 1.903 V. Case 51 holds too, because the step settles in 143 ns instead of 117 ns. At a quarter of the current, and at full current behind a 30 MHz low-pass, the path keeps more margin but lowers the peak by only 11 and 13 mV (51.5 and 43.3 deg). The path is therefore not in the netlist, and cases 48, 50 and 52 were not simulated. Two more paths, the shunt's threshold copied into ``m1`` and a charge amplifier ahead of a replica PMOS on ``e``, were tried in single development runs at tt without a reading of their own, and neither was kept. The records of all five are in ``doc/attempts`` (``release_peak_*``).
 
 The row that case 51 names, ``shunt_recovery_charge``, now runs on the present shunt. Its charge above its settled idle over the 300 ns after the 0.5 to 5 mA step is 0.07 to 0.65 pC at four corners and 2.50 pC at fast_hot, where the shunt already idles at 10.2 uA, so the high-pass fires it during the recovery as case 43 predicted.
+
+Reading of the replica park
+---------------------------
+
+The native clamp ``XMcl`` took its gate from the sense diode ``db`` and parked the shunt gate ``s`` near 0.54 V at every corner, while the shunt's own threshold falls by about 0.2 V from slow_cold to fast_hot, so the shunt idled at 0.07 uA at slow_cold and 10.4 uA at fast_hot (schematic). The park now comes from a replica. ``XMpk`` (1/8 um, from the sense bias ``pb``) feeds about 0.5 uA into a stack of ``XMkc``, a copy of ``XMcl``, on ``XMkr``, one 5/0.5 um finger of the shunt. ``XMcl`` takes its gate from the top of the stack, ``pk``, so ``s`` sits at the replica's gate voltage less the difference of source-gate voltage between ``XMcl`` at its idle current (the sink's excess over the sense mirror, about 7 uA) and ``XMkc`` at 0.5 uA. The replica sets the shunt near 5 uA, and the native pair's offset, about 14 times in current, brings it under 1 uA. Both terms follow the kit's threshold and temperature. The firing threshold, the sink at 1.56 times the mirrored sense current, is not changed. This reading was made from the netlist, the schematic operating point of the present core and hand calculation before the park was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 53
+     - Mismatch between ``XMkr`` and the shunt, and between ``XMkc`` and ``XMcl``, moves the park. A sample whose park sits 80 to 100 mV high makes the shunt idle ten times its nominal current, over the 10 uA row.
+     - high
+     - The replica is one of the shunt's own fingers, and the native pair is two equal devices of 2 um2, so the offset is under 10 mV (one sigma) and five sigma move the shunt current by about three times from its nominal 0.3 to 1 uA.
+     - ``shunt_idle`` (15 samples, five corners)
+   * - 54
+     - The clamp carries the sink's excess over the sense mirror, which spreads with the chain's 8.6% and with the process, so its density against ``XMkc`` is not fixed. A sample with a small excess lifts the park.
+     - medium
+     - The shunt current follows the ratio of the two clamp currents, so a third of the nominal excess raises the shunt current by about three times at most in weak inversion, still under the row.
+     - ``shunt_idle`` (15 samples, five corners)
+   * - 55
+     - The native pair's offset holds the shunt current fixed only while both devices are in weak inversion. ``XMcl`` at 7 uA may run in moderate inversion, where the offset changes with temperature differently from the shunt's slope.
+     - medium
+     - The park is simulated at the five corners, and the width of ``XMkc`` trims the offset if the idle current strays from 1 uA.
+     - ``shunt_idle``, ``quiescent``
+   * - 56
+     - At the cold corners the park rises (the shunt idled at 0.07 uA at slow_cold), so the shunt sits nearer conduction there, and the recovery after the 0.5 to 5 mA step or the end of a wake could fire it.
+     - medium
+     - The firing threshold is unchanged, and the park sits no higher against the shunt's own threshold than at tt today.
+     - ``shunt_recovery_charge``, ``step_settle``, ``wake_peak``, ``wake_light``, ``wake_heavy``, the re-enable rows
+   * - 57
+     - The shunt's bleed of about 10 uA at fast_hot raised the light-load output pole there. Without it ``pm_light`` at fast_hot falls to about 43 deg.
+     - high
+     - Not mended by the park. The light-load margin is reported at every corner with the park alone.
+     - ``pm_light`` (five corners)
+   * - 58
+     - While ``wd`` holds ``s`` at ground in a wake, ``XMcl`` conducts from ``vin`` through ``XMcs`` into ``XMoff6`` at a current set by its gate, which is now ``pk`` and not ``db``.
+     - low
+     - ``pk`` sits lower than ``db`` (about 0.6 V against 0.9 V at tt), so that current falls.
+     - ``wake_light``, ``wake_heavy``, ``quiescent``
+   * - 59
+     - While disabled, a current into the stack would be multiplied by the shunt's width ratio into the output.
+     - low
+     - ``XMpk`` mirrors ``pb``, which ``XMoff7`` parks at ``vin``, and ``XMoff5`` holds ``s`` at ground until ``ready``.
+     - ``shutdown`` and ``shutdown_all``
