@@ -47,7 +47,10 @@ XMsg m2 sg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=
 XMp4 m2 m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 um long, 3.3% sigma of ratio against Mp5; 0.5 um gave 16%
 XMp5 s m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12.4 uA idle, 3.3 times Mp4
 XMcs cd readyb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-XMcl cd db s vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parks s near 0.54 V at tt, just under the shunt threshold
+XMcl cd pk s vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parks s one native offset under the replica
+XMpk pk pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.25 uA into the replica
+XMkc pk pk kr vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of Mcl at a fourteenth of its current
+XMkr kr kr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of Msh, so the park follows its threshold
 XMds s s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one hundredth of Msh
 XMsh vout s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ sinks 2 to 3 mA on a release
 XMni mi s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so its leakage at idle stays small
