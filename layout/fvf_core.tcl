@@ -258,7 +258,7 @@ set spines {}
 set spine_x 1.0
 set off_spine {}
 set spine_half {vss 1.2 vin 1.6 vout 1.6}
-foreach net {vss vin wd cd mi db pb wk2 wc2 xz se vsense vctrl sg en_vb a sd ib_core
+foreach net {vss vin wd cd pk mi db pb wk2 wc2 xz se vsense vctrl sg en_vb a sd ib_core
              wakeb readyb en_v ready x wake gp vout} {
     set half [expr {[dict exists $spine_half $net] ? [dict get $spine_half $net] : 0.2}]
     set spine_x [expr {$spine_x + $half}]
@@ -328,7 +328,7 @@ foreach name {XMsx XMsb XMwc XMwdn XMsa XMrs XMnb XMso XMbl XMwk} {
 # that m2 and s stay inside one channel. Their wiring delays the shunt and sets the release peak.
 # Node s takes the top track, next to the devices, and the shunt sink below joins it through
 # one jumper, because the sink's drains come up from the bias row.
-channel c2 {sink vout wd cd mi db sg readyb vss vin ready m2 s} {vout 1.2 vss 1.2}
+channel c2 {sink vout wd cd pk kr mi db sg readyb vss vin ready m2 s} {vout 1.2 vss 1.2}
 
 # Take the shunt sink's drain up to the shunt channel, which saves a long track on s
 fingers XMso sink vss c2
@@ -336,7 +336,8 @@ row $x0 [list \
     [list XMsga $nmos 4 2 1 0.8] [list XMdb $nmos 4 2 1 0.8] [list XMsgb $nmos 4 2 1 2.5] \
     [list XMoff8 $pmos 1 0.5 1 share] [list XMp4 $pmos 1 2 1 share] [list XMp5 $pmos 4 2 1 2.5] \
     [list XMni $nmos 0.42 1 1 1.5] [list XMoff5 $nmos 1 0.5 1 1.5] \
-    [list XMoff6 $nmos 2 0.5 1 1.5] [list XMcl $nvt 2 1 1 1.5] \
+    [list XMoff6 $nmos 2 0.5 1 1.5] [list XMkr $nmos 5 0.5 1 1.5] \
+    [list XMkc $nvt 2 1 1 1.5] [list XMcl $nvt 2 1 1 1.5] \
     [list XMds $nmos 0.5 0.5 1 1.5] [list XMsh $nmos 50 0.5 10 1.5]]
 fingers XMsga m2 vss
 fingers XMsgb m2 vss
@@ -349,6 +350,8 @@ fingers XMni mi vss
 fingers XMoff5 s vss
 fingers XMoff6 s vss
 fingers XMcl cd s
+fingers XMkc pk kr
+fingers XMkr kr vss
 
 # Take the shunt's release current to wide tracks through cuts along each strip
 for {set k 0} {$k <= 10} {incr k} {
@@ -363,11 +366,13 @@ gate XMds s
 gate XMni s
 gate XMoff5 readyb
 gate XMoff6 wd
-gate XMcl db
+gate XMcl pk
+gate XMkc pk
+gate XMkr kr
 gate XMoff8 ready
 gate XMp4 m2
 gate XMp5 m2
-foreach name {XMsga XMdb XMsgb XMsh XMds XMni XMoff5 XMoff6 XMcl} {
+foreach name {XMsga XMdb XMsgb XMsh XMds XMni XMoff5 XMoff6 XMcl XMkc XMkr} {
     bulk $name vss
 }
 bulk XMoff8 vin
@@ -416,14 +421,15 @@ lappend off_spine c1b:vctrl
 # Mirrors, inverters and off switches on vin
 # XMp2 and XMp5 stay single fingers as in the schematic. The kit's models give a 1 um finger a
 # different current per width than a 4 um one, and the gain and the shunt threshold were set so.
-channel c4 {pb db mi a wake wakeb readyb wd cd x en_v gp ready m1 vin}
+channel c4 {pb pk db mi a wake wakeb readyb wd cd x en_v gp ready m1 vin}
 
 # Take the gain stage's input drain straight up to its mirror, and keep m1 off the spines
 fingers XMn1 m1 sd c4
 row $x0 [list \
     [list XMp1 $pmos 2 0.5 1 0.6] [list XMp2 $pmos 8 0.5 1 0.6] [list XMoff9 $pmos 1 0.5 1 0.6] \
     [list XMf2 $pmos 3 1 1 share] [list XMoff3 $pmos 2 0.5 1 0.6] \
-    [list XMpb $pmos 2 4 1 share] [list XMpg $pmos 2 4 1 0.6] \
+    [list XMpb $pmos 2 4 1 share] [list XMpg $pmos 2 4 1 share] \
+    [list XMpk $pmos 1 16 1 0.6] \
     [list XMpi1 $pmos 2 1 1 share] [list XMpi2 $pmos 2 1 1 0.6] \
     [list XMoff1 $pmos 4 0.5 1 share] [list XMoff2 $pmos 4 0.5 1 0.6] \
     [list XMoff7 $pmos 1 0.5 1 share] [list XMiwp $pmos 1 0.5 1 share] \
@@ -436,6 +442,7 @@ fingers XMoff1 gp vin
 fingers XMoff2 gp vin
 fingers XMpb pb vin
 fingers XMpg db vin
+fingers XMpk pk vin
 fingers XMpi1 mi vin
 fingers XMpi2 a vin
 fingers XMoff7 pb vin
@@ -444,7 +451,7 @@ fingers XMip readyb vin
 fingers XMwdp wd vin
 fingers XMcs cd vin
 foreach {name net} {XMp1 m1 XMp2 m1 XMoff9 ready XMf2 x XMoff3 ready XMoff1 en_v XMoff2 ready
-                    XMpb pb XMpg pb XMpi1 mi XMpi2 mi XMoff7 ready
+                    XMpb pb XMpg pb XMpk pb XMpi1 mi XMpi2 mi XMoff7 ready
                     XMiwp wake XMip ready XMwdp wakeb XMcs readyb} {
     gate $name $net
 }
