@@ -341,3 +341,53 @@ The native clamp ``XMcl`` took its gate from the sense diode ``db`` and parked t
      - low
      - ``XMpk`` mirrors ``pb``, which ``XMoff7`` parks at ``vin``, and ``XMoff5`` holds ``s`` at ground until ``ready``.
      - ``shutdown`` and ``shutdown_all``
+
+Reading of the matched threshold
+--------------------------------
+
+The shunt's threshold was a ratio of 1.56 between the sink ``XMso`` on the bank and the mirrored sense current, because the ratio carried the mismatch of five pairs (8.6%, Release shunt, Idle margin), and the 15 ns high-pass let the recovery from the 0.5 to 5 mA step lift ``sg`` by about 30 mV at tt, close to the release's own 25 mV at 4 ns. The sink now takes its gate from ``dbf``, a 30 ns low-pass copy of the sense diode ``db`` (``XRlp``, 60 kohm, and ``XClp``, 0.5 pF), so that it and the sense device ``XMsg`` are copies of the same diode and the bank unit, the sense bias sink and the sense bias mirror leave the ratio. The chain's sigma is then that of ``XMsg`` (2.7%), ``XMso`` (1.4%) and the sense mirror (3.3%), 4.5% in all, and the ratio falls to 1.3 (5.8 sigma). The high-pass is shortened to about 5 ns (``XCc`` 0.2 pF, ``XRhp`` 10 kohm, with the diode's own 15 kohm), so that a recovery at 2 to 5 mV/ns lifts ``sg`` by 10 to 25 mV while the release, at 9 mV/ns two nanoseconds into its ramp and faster after, lifts it by about 17 mV at 4 ns and 30 mV at 6 ns. This reading was made from the netlist, the schematic waveforms of the present core at tt and hand calculation before the change was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 60
+     - A sample in which the mirrored sense current exceeds the sink holds ``s`` up, and the shunt idles at hundreds of microamperes, as one sample of the first drawing did.
+     - high
+     - The ratio of 1.3 is 5.8 standard deviations of the chain that remains. The devices that left the ratio still set the idle current, which moves the sink and the mirror together.
+     - ``shunt_idle`` and ``quiescent_mismatch`` (15 samples, five corners), ``release_peak_mismatch``
+   * - 61
+     - The high-pass current flows through ``XRhp`` into ``db`` during a release and lifts it, and with it the sink's gate, which raises the threshold as the output rises.
+     - high
+     - ``XMso`` sees ``db`` only through the 30 ns low-pass, so in the 12 ns of the release its gate moves by under a third of the rise of ``db``. On a slow rise, such as a recovery, the threshold follows ``db`` and rises with the sense, which holds the shunt off.
+     - ``release_peak``, ``shunt_recovery_charge``
+   * - 62
+     - The lower ratio may let the recovery fire the shunt at the corners where it rises at 5 mV/ns, which takes charge from the recovering output and slows the settling.
+     - medium
+     - The shorter high-pass limits the recovery's sense to the slope times 5 ns. The charge row holds it at 1 pC.
+     - ``shunt_recovery_charge``, ``step_settle`` and ``step_settle_ss_hot`` at the five corners
+   * - 63
+     - After ``ready`` the low-pass holds ``dbf`` low for about 100 ns, so the sink takes less than its share, and ``s`` would rise as soon as the off switches open.
+     - high
+     - ``XMoff5`` and ``XMoff6`` hold ``s`` at ground until 50 ns after ``wake`` falls, which is at least 200 ns after ``ready``, five low-pass time constants.
+     - ``wake_light``, ``wake_heavy``, ``wake_peak``, the re-enable rows
+   * - 64
+     - The clamp carries the sink's excess over the mirror, which falls from about 7 to about 3.7 uA, so the native pair's offset shrinks and the park rises by about 20 mV, which doubles the shunt's idle current.
+     - medium
+     - The width of ``XMkc`` is set again so that the shunt idles under 1 uA at the five corners.
+     - ``shunt_idle`` (15 samples, five corners)
+   * - 65
+     - While disabled, ``dbf`` must not hold the sink on or float high.
+     - low
+     - ``db`` falls with ``pb``, which ``XMoff7`` parks at ``vin``, and ``dbf`` follows it through the low-pass. ``XMoff5`` holds ``s`` at ground while ``ready`` is low.
+     - ``shutdown``, ``shutdown_all``
+   * - 66
+     - The shorter high-pass passes the end of a wake's ramp (6 mV/ns, 30 mV on ``sg``) more quickly, and the lower ratio would fire on it.
+     - medium
+     - The sense settles within five time constants, about 25 ns, of the ramp's end, inside the 50 ns for which ``wd`` holds the shunt off.
+     - ``wake_peak`` and the wake rows at the five corners
