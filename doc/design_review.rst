@@ -391,3 +391,50 @@ The shunt's threshold was a ratio of 1.56 between the sink ``XMso`` on the bank 
      - medium
      - The sense settles within five time constants, about 25 ns, of the ramp's end, inside the 50 ns for which ``wd`` holds the shunt off.
      - ``wake_peak`` and the wake rows at the five corners
+
+The matched threshold was then simulated on the schematic at the five corners (``load_step`` and ``quiescent``, ``--schematic --samples 0``, on a scratch copy of commit 9bb256b). The ratio of the sink to the mirror output came out at 1.11 at fast_hot and 1.56 at slow_cold for a design value of 1.33, so the sense pair's shared gate does not hold the ratio over process and temperature, and case 60 would need a larger nominal ratio. The shorter high-pass, case 62, cut the recovery's charge to 0.01 to 0.08 pC but cut the release's sense with it: ``db`` rose with ``sg`` through the 10 kohm resistor, ``XMsg`` gained only 3.9 uA by 12 ns, and the release peak rose from 1.9365 to 1.9667 V at tt. The change is not in the netlist, and its record is in ``doc/attempts`` (``release_peak_matched_threshold``).
+
+Reading of the current-mode sense
+---------------------------------
+
+The current-mode sense replaces the high-pass of ``XCc`` and ``XRhp`` with a low-impedance input. ``XCc`` (0.1 pF) takes the output into node ``d``, the source of a common-gate NMOS ``XMfa`` (16/1 um, gate on ``db``) and the drain of ``XMfm`` (2/2 um). ``XMfb`` (1/4 um, from ``pb``) feeds 1 uA into ``xf``, the drain of ``XMfa`` and the gate of ``XMfm``, so the pair is a flipped voltage follower that holds ``d`` still and takes the capacitor's current, 0.1 pF times the output's slope, into ``XMfm``. ``XMsg`` takes its gate from ``xf`` and is four times ``XMfm``, so it idles at 4 uA as before and adds four times the capacitor's current. The sense mirror, the sink ``XMso`` and the ratio of 1.56 are unchanged, so the idle margin is that of Release shunt, Idle margin. The threshold is then a slope, 0.56 uA over 0.1 pF or about 5.6 mV/ns, and the sense current follows the slope within the follower's own time constant (about 2 ns at rest) instead of the rise over 15 ns. This reading was made from the netlist and hand calculation before the sense was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 67
+     - The follower is a loop of two poles, ``xf`` with the gates of ``XMfm`` and ``XMsg`` (about 60 fF) and ``d`` with the capacitor's bottom plate, and it may ring on a release, which would fire the shunt late or twice.
+     - medium
+     - At 1 uA the loop crosses near 75 MHz and the pole at ``d`` is near 220 MHz, about 70 deg of margin. The load-step waveforms are read at the five corners.
+     - ``release_peak``, ``shunt_recovery_charge``
+   * - 68
+     - ``d`` sits only the difference of two source-gate voltages above ground (``XMdb`` at 2 uA against ``XMfa`` at 1 uA), so ``XMfm`` may enter triode and the follower lose its gain at some corners.
+     - medium
+     - ``XMfa`` is 16/1 um, wide and short, so ``d`` sits near 0.1 V.
+     - ``shunt_idle`` and the release rows at the five corners
+   * - 69
+     - A slope threshold of 5.6 mV/ns lies close to the recovery's 5 mV/ns at the fast corners, and it moves with the bias current and the capacitor.
+     - high
+     - The charge row holds the shunt's work during the recovery at 1 pC.
+     - ``shunt_recovery_charge``, ``step_settle`` at the five corners
+   * - 70
+     - A wake's ramp of about 6 mV/ns is over the threshold.
+     - medium
+     - ``wd`` holds ``s`` at ground until 50 ns after ``wake`` falls, and the follower holds no charge once the ramp ends.
+     - ``wake_peak``, the wake rows
+   * - 71
+     - The follower's mismatch between ``XMfm`` and ``XMsg`` enters the ratio as the old pair of ``XMdb`` and ``XMsg`` did, but at a quarter of the reference's area.
+     - medium
+     - ``XMfm`` is 2/2 um, half of ``XMdb``, so the pair's sigma is about 5.5% instead of 4.7%, and the chain's 8.9% leaves a ratio of 1.56 at 5 sigma.
+     - ``shunt_idle`` (15 samples, five corners), ``release_peak_mismatch``
+   * - 72
+     - While disabled, ``xf`` must not float high and hold ``XMsg`` on.
+     - low
+     - ``XMfb`` mirrors ``pb``, which ``XMoff7`` parks at ``vin``, and ``XMoff8`` parks ``m2``.
+     - ``shutdown``, ``shutdown_all``
