@@ -438,3 +438,8 @@ The current-mode sense replaces the high-pass of ``XCc`` and ``XRhp`` with a low
      - low
      - ``XMfb`` mirrors ``pb``, which ``XMoff7`` parks at ``vin``, and ``XMoff8`` parks ``m2``.
      - ``shutdown``, ``shutdown_all``
+   * - 73
+     - The slope sense lets the shunt go as soon as the output stops rising, before the loop has lifted ``gp``, so the output may rise again once the shunt is off. Widening the recharge copy (``XMni``, ``XMpi1``, ``XMpi2``) to push node ``a`` harder while the shunt conducts could then ring the output down, as the shunt's threshold copied into ``m1`` did.
+     - high
+     - The copy is widened to about 1/17 of the shunt, so that 1 mA of shunt current lifts ``a`` at about 12 mV/ns against the Miller capacitor, and the output after the release is read for a dip below the settled level.
+     - ``release_peak``, ``release_overshoot``, ``step_settle``, ``light_release_low``
