@@ -40,7 +40,19 @@ At 0.1 mA the closed ratio stays below unity at every corner, so the open ratio 
 
 A release from 5 to 0.5 mA needs `gp` to rise by about 0.45 V, so node `a` must rise by 0.17 V, and most of that comes from the output through the Miller capacitor. The output therefore overshoots however fast the driver is. The shunt `XMsh` (50/0.5 um NMOS from `vout`) takes part of the excess charge.
 
-The shunt senses the output through a 0.5 pF capacitor `XCc` and a 30 kohm resistor `XRhp` to a diode reference, a 15 ns high-pass. `XMsg`, twice the reference diode, idles at 4 uA and feeds a mirror of gain 3.3 into node `s`. `XMso` sinks 1.56 times the mirrored idle current from `s`, so the shunt conducts only once the output has risen fast enough to lift that current by 56%. The native clamp `XMcl` parks `s` below the shunt threshold, which saves the time to charge the shunt gate from ground. The excess over the threshold flows into the diode `XMds`, one hundredth of the shunt, so `s` stays a low-impedance node and the shunt path adds no integrator to the loop. A copy of that current (`XMni`, `XMpi1`, `XMpi2`) pushes node `a` up while the shunt conducts, which recharges the Miller capacitor faster than the control device alone.
+The shunt senses the output through a 0.5 pF capacitor `XCc` and a 30 kohm resistor `XRhp` to a diode reference, a 15 ns high-pass. `XMsg`, twice the reference diode, idles at 4 uA and feeds a mirror of gain 3.3 into node `s`. `XMso` sinks 1.56 times the mirrored idle current from `s`, so the shunt conducts only once the output has risen fast enough to lift that current by 56%. The native clamp `XMcl` parks `s` below the shunt threshold, which saves the time to charge the shunt gate from ground (Park). The excess over the threshold flows into the diode `XMds`, one hundredth of the shunt, so `s` stays a low-impedance node and the shunt path adds no integrator to the loop. A copy of that current (`XMni`, `XMpi1`, `XMpi2`) pushes node `a` up while the shunt conducts, which recharges the Miller capacitor faster than the control device alone.
+
+### Park
+
+The park follows the shunt's own threshold. `XMpk` (1/16 um, from `pb`) feeds about 0.25 uA into a stack of `XMkc`, a copy of `XMcl`, on `XMkr`, one 5/0.5 um finger of the shunt, and `XMcl` takes its gate from the top of the stack, `pk`. At rest `XMcl` carries the sink's excess over the mirrored sense current, about 7 uA, so `s` sits below the replica's gate by the difference of the two native source-gate voltages, and the shunt idles at a fixed fraction of the replica's current density over process and temperature. The first park took `XMcl`'s gate from the sense diode `db` and held `s` near 0.54 V at every corner, while the shunt's threshold falls by about 0.2 V from slow_cold to fast_hot.
+
+| Corner | tt | slow_cold | fast_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Shunt idle, park on `db` | 0.59 uA | 0.07 uA | 10.4 uA | 1.84 uA | 0.87 uA |
+| Shunt idle, replica park | 0.49 uA | 0.37 uA | 0.87 uA | 0.49 uA | 0.58 uA |
+| `s` at rest, replica park | 0.54 V | 0.63 V | 0.37 V | 0.49 V | 0.50 V |
+
+The first row is from `signoff sim signoff/ldo.toml quiescent --corner C --schematic --samples 0` on commit b7294ab, and the others from the same bench on the extracted core of commit 583b0ec (the `s` row on the schematic of commit 7b0332a). With 15 mismatch samples at each corner the shunt idles at 0.18 to 1.19 uA on the extracted core (worst fast_hot sample 3). A bias of 0.5 uA into the stack, or a copy of `XMcl` twice as wide, put the shunt near 1 to 2.4 uA at fast_hot, and the park was set at the lower density. The stack adds 0.25 uA, and the quiescent current at tt is 183.5 uA (195.9 uA in the worst of 15 samples).
 
 ### Idle margin
 
@@ -59,7 +71,7 @@ The nominal ratio of the sink to the mirror output is 1.56 at tt (19.5 against 1
 
 The row `shunt_idle` reads the shunt's current at 0.1 and 5 mA in every mismatch sample at every corner, through a copy of the shunt driven with its gate and drain voltages, because the extracted core renames its devices. It is about 1 uA at tt.
 
-The margin costs speed. The longer mirror and the larger threshold let the output rise further before the shunt conducts, so the release peak rose from 1.907 to about 1.95 V on the extracted core at slow_cold, and the light-load margin at fast_hot, which the shunt's idle current used to raise, is now held by the minimum load.
+The margin costs speed. The longer mirror and the larger threshold let the output rise further before the shunt conducts, so the release peak rose from 1.907 to about 1.95 V on the extracted core at slow_cold, and the light-load margin at fast_hot, which the shunt's idle current used to raise, was then held by the minimum load and the shunt's remaining 10 uA of bleed there. With the replica park that bleed is gone, and the margin at fast_hot is 42.0 deg on the extracted core (41.1 deg at fs_hot), under the 45 deg of `pm_light`.
 
 ### Charge during a step recovery
 
@@ -67,10 +79,12 @@ The recovery from the 0.5 to 5 mA step rises at up to about 5 mV/ns, which the 1
 
 | Corner | tt | slow_cold | fast_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Shunt charge in the recovery | 0.21 pC | 0.07 pC | 2.50 pC | 0.65 pC | 0.46 pC |
-| Settled shunt current at 5 mA | 0.58 uA | 0.07 uA | 10.2 uA | 1.75 uA | 0.89 uA |
+| Shunt charge in the recovery, park on `db` | 0.21 pC | 0.07 pC | 2.50 pC | 0.65 pC | 0.46 pC |
+| Settled shunt current at 5 mA, park on `db` | 0.58 uA | 0.07 uA | 10.2 uA | 1.75 uA | 0.89 uA |
+| Shunt charge in the recovery, replica park | 0.13 pC | 0.21 pC | 0.26 pC | 0.16 pC | 0.23 pC |
+| Settled shunt current at 5 mA, replica park | 0.49 uA | 0.37 uA | 0.87 uA | 0.49 uA | 0.57 uA |
 
-The figures come from `signoff sim signoff/ldo.toml load_step --corner C --samples 0` on the extracted core of commit b7294ab. The same bench with the corners moved to 100 C reads 1.35 to 3.24 pC at tt, slow_cold and sf_cold. The shunt therefore fires during the recovery wherever it idles near conduction, which is the hot end.
+The figures come from `signoff sim signoff/ldo.toml load_step --corner C --samples 0` on the extracted core of commits b7294ab and 583b0ec. With the park on `db`, the same bench with the corners moved to 100 C read 1.35 to 3.24 pC at tt, slow_cold and sf_cold, because the shunt fired during the recovery wherever it idled near conduction. With the replica park it reads 0.20 to 0.52 pC there.
 
 ### Release speed
 
@@ -87,7 +101,20 @@ Five release paths were tried on the schematic at tt, each in a development run 
 | NMOS on `m1` with its gate on the shunt gate `s` | 1.9338 V | | 117.7 ns |
 | PMOS charge amplifier of gain four ahead of a replica PMOS into `e` | 1.9356 V | | 117.1 ns |
 
-A path that is linear for small signals adds its gain to the loop's at the 5 mA crossing, so the peak falls by about 1 mV for each 0.7 deg of heavy-load margin, and the 40 to 80 mV that the extracted corners need would cost more margin than sf_cold holds (48.4 deg). A path behind a threshold adds no small-signal gain, but it acts only once its node has cleared a five-sigma threshold and slewed, which the shunt's chain does 8 to 9 ns after the edge. What remains is a path whose gain is small at rest and large for a rise of a few tens of millivolts, that is, voltage gain ahead of an exponential device whose idle point a replica sets. The charge amplifier tried for that closed its own loop near 10 MHz at 2 uA, and it needs about ten times that current to follow the release, which the quiescent budget does not hold. The release rows therefore stay open with their figures.
+A path that is linear for small signals adds its gain to the loop's at the 5 mA crossing, so the peak falls by about 1 mV for each 0.7 deg of heavy-load margin, and the 40 to 80 mV that the extracted corners need would cost more margin than sf_cold holds (48.4 deg). A path behind a threshold adds no small-signal gain, but it acts only once its node has cleared a five-sigma threshold and slewed, which the shunt's chain does 8 to 9 ns after the edge. What remains is a path whose gain is small at rest and large for a rise of a few tens of millivolts, that is, voltage gain ahead of an exponential device whose idle point a replica sets. The charge amplifier tried for that closed its own loop near 10 MHz at 2 uA, and it needs about ten times that current to follow the release, which the quiescent budget does not hold.
+
+The sense chain itself is slow at the start of a release. With the replica park, on the schematic at tt, `XMsg` has gained 1.3 uA (35%) 4 ns after the edge and 2.7 uA at 6 ns, and the mirrored current crosses the sink's 19.5 uA only about 7 ns after the edge. The shunt carries 0.05 mA at 10 ns, 0.5 mA at the peak 12 ns after the edge and 1.5 mA at 16 ns, after the peak. The recovery from the step meanwhile lifts `sg` by up to 30 mV over about 100 ns, and the mirrored current reaches 18.5 uA of the sink's 19.5 uA, so at tt the threshold sits only just above the recovery. A faster sense therefore needs a better ratio between the release's signal and the recovery's as well as a lower threshold.
+
+Two more senses were tried, each with its reading in the design review before it was simulated, in development runs on the schematic on scratch copies of commits 9bb256b and 7cbe7f0. Neither was kept.
+
+| Sense | Release peak at tt | At fs_hot | Shunt charge in the recovery at tt |
+|---|---|---|---|
+| Present core with the replica park (commit 7b0332a) | 1.9365 V | 1.9716 V | 0.14 pC |
+| Sink gated from the sense diode through a low-pass, ratio near 1.3, 5 ns high-pass | 1.9667 V | 2.0123 V | 0.013 pC |
+| Current-mode sense through a flipped voltage follower, 0.37 pF, 3.4 uA | 1.9601 V | | 0.05 pC |
+| The same, with the recharge copy on node `a` at 1/8 of the shunt | 1.9221 V | 1.9811 V | 0.03 pC |
+
+A shorter high-pass separates the recovery from the release but takes the release's early sense with it, because the capacitor's current then runs on into the sense diode. A current-mode sense reads the slope itself and fires the shunt to 1 mA 10 ns after the edge, but it lets go as soon as the shunt has stopped the rise, while `gp` is still low, and the output then climbs to a later peak. A release path that meets the row must fire on the slope within about 5 ns and then hold the shunt, or push the loop, until `gp` has risen, with an idle margin that no small ratio of mirrors carries. The release rows therefore stay open with their figures.
 
 ## Light-load margin and settling
 
@@ -150,13 +177,13 @@ The corner figures of both rows come from `signoff sim signoff/ldo.toml wake --c
 
 ![Follower loop core layout](fvf_core_layout.png)
 
-The cell is 126.5 x 130.0 um (16,455 um2). From the bottom, the rows hold the bias mirrors in two rows, the release shunt with its sense pair and sense mirror, the gain-stage input with the wake boost and its switches, the PMOS mirrors and off switches, the pass device with the driver follower and the resistors, and the control device in two rows. Each row has a channel of metal1 tracks below it. A net that leaves its channel runs on its own metal3 spine at the left edge, and the ports reach the top edge there. The three plates of Cm lie over the two bias rows, and `XCc` and `XCz` over the gain-stage and PMOS rows, on metal3 and metal4.
+The cell is 127.3 x 131.9 um (16,788 um2). From the bottom, the rows hold the bias mirrors in two rows, the release shunt with its sense pair and sense mirror, the gain-stage input with the wake boost and its switches, the PMOS mirrors and off switches, the pass device with the driver follower and the resistors, and the control device in two rows. Each row has a channel of metal1 tracks below it. A net that leaves its channel runs on its own metal3 spine at the left edge, and the ports reach the top edge there. The three plates of Cm lie over the two bias rows, and `XCc` and `XCz` over the gain-stage and PMOS rows, on metal3 and metal4.
 
 The nets that set the release peak and the loop's poles are kept off the spines:
 
 - The drain of `XMn1` goes straight up to the mirror channel above it, and the drain of `XMp2` straight up to the follower's channel, so `m1` and `e` have no spine.
 - The sense mirror `XMp4`, `XMp5` and its switch `XMoff8` stand in the shunt row between the sense pair and the shunt, so `m2` and `s` stay inside the shunt channel. `s` takes the channel's top track, next to its devices. The drains of the shunt sink `XMso`, which come up from the upper bias row, take the bottom track, and one jumper joins the two.
-- The small devices on `s` (`XMni`, `XMoff5`, `XMoff6`, `XMcl`, `XMds`) stand together between the sense mirror and the shunt, and the shunt gate is tapped once.
+- The small devices on `s` (`XMni`, `XMoff5`, `XMoff6`, `XMcl`, `XMds`) stand together between the sense mirror and the shunt, and the shunt gate is tapped once. The park's replica stack (`XMkr`, `XMkc`) stands beside `XMcl` in the same row, and its bias `XMpk` beside `XMpg` in the PMOS row, with `pk` on its own spine.
 - The replica sink `XMrs` reaches `vctrl` on a metal2 riser just left of the rows, which lands on the wake sink's `vctrl` track in the gain-stage channel. The `vctrl` spine therefore does not run down beside the `sg` and `vsense` spines.
 
 The extracted wiring is then 17 fF on `e`, 9 fF on `m1`, 31 fF on `s`, 11 fF on `m2`, 79 fF on `sg`, 68 fF on `x` and 104 fF on `vctrl`. The `x` track runs along the 57 um of the driver sink's drains. The design notes give the figures of each step.
@@ -172,6 +199,7 @@ The extracted wiring is then 17 fF on `e`, 9 fF on `m1`, 31 fF on `s`, 11 fF on 
 | Shunt sense pair | `XMsg`, `XMdb` | `XMsg` in two 4/2 um fingers on either side of `XMdb` (4/2 um), a common centroid |
 | Shunt threshold | `XMp4` and `XMp5`, `XMso` against `XMnb` | `XMp4` (1/2 um) beside `XMp5` (4/2 um) in one well in the shunt row, and `XMso` beside `XMnb` in the upper bias row |
 | Shunt and its diode | `XMsh`, `XMds` | Side by side, both 0.5 um long, `XMsh` in ten 5 um fingers |
+| Park and its replica | `XMcl` against `XMkc`, `XMkr` against `XMsh` | `XMkc` (2/1 um) beside `XMcl`, both native, and `XMkr`, one 5/0.5 um finger of the shunt, in the shunt row |
 | Sense and release mirrors | `XMpb` and `XMpg` (2/4 um), `XMpi1` and `XMpi2` (2/1 um) | Pairs sharing one ring side |
 | Miller capacitor | `XCm1` to `XCm3` | Three equal 29 um squares in a row on one metal3 bottom plate (`vsense`), with their metal4 top plates joined (`a`) |
 
@@ -279,8 +307,8 @@ With `a` grounded, the Miller capacitor holds the output voltage, so the release
 
 ## Open items
 
-The release overshoot is out of reach (Release overshoot), and the release peak is open at about 1.95 V on the extracted core, because the shunt's five-sigma idle margin delays it and no faster release path has yet kept the 5 mA margin (Release shunt, Idle margin and Release speed). The shunt's charge during the step recovery is over its row at fast_hot (Release shunt, Charge during a step recovery).
+The release overshoot is out of reach (Release overshoot), and the release peak is open at 1.950 to 1.989 V on the extracted core, because the shunt's sense crosses its five-sigma threshold about 7 ns after the edge and no faster sense has yet held the shunt on until the loop catches up (Release shunt, Idle margin and Release speed). The shunt's idle current and its charge during the step recovery meet their rows with the replica park (Release shunt, Park).
 
-The light-load margin at the corner fs_hot (fs, 3.6 V, 100 C, low passives, `vccd` 1.6 V) stays under 45 deg, at about 41 deg on the extracted core (Light-load margin and settling). The corner was added to the sign-off so that the locked row `pm_light` is judged there and stands open with its figure. The shunt's idle current at fast_hot, the settling and peak of the 0.1 to 5 mA step and the mismatch samples of the margins stay open for the same reasons.
+The light-load margin at the corner fs_hot (fs, 3.6 V, 100 C, low passives, `vccd` 1.6 V) stays under 45 deg, at about 41 deg on the extracted core (Light-load margin and settling), and with the replica park it is 42.0 deg at fast_hot as well, because the shunt no longer bleeds there. The corner was added to the sign-off so that the locked row `pm_light` is judged there and stands open with its figure. The settling and peak of the 0.1 to 5 mA step and the mismatch samples of the margins stay open for the same reasons.
 
 Several plan figures are not met, although the specification rows that they serve are. The gain from `a` to `gp` is near 3, not 4.5, because a higher gain costs the heavy-load margin with this pass device. The wake boost is 20 uA at tt, not 35 uA. The core draws more than the 112 uA of the budget, mostly because of the gain stage at light load, the shunt sense and the 52 uA driver current. The bias spreads by 4.2% over mismatch, not the 3% of the plan (Enable, bias and test-load cells, Bias reference).
