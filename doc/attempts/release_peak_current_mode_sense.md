@@ -12,4 +12,26 @@ The runs were `signoff sim signoff/ldo.toml quiescent` and `load_step` with `--s
 | The same, recharge copy at 1/17 of the shunt | 1.9332 V (at 24 ns) | 0.72 mA | 0.04 pC |
 | The same, recharge copy at 1/8 of the shunt | 1.9221 V (fs_hot 1.9811 V) | | 0.03 pC (fs_hot 0.02 pC) |
 
-At 1 uA the follower crosses near 75 MHz with 60 fF on `xf`, so `XMsg` followed the slope about 5 ns late, and 0.1 pF gave only 1.2 uA. At 3.4 uA with a 1:1 sense device the follower was fast, the shunt reached 1 mA 10 ns after the edge (against 8.8 ns for 0.7 V on its gate and 0.5 mA at 12 ns before) and held the output near 1.91 V from 10 to 16 ns. The sense then let go as the output stopped rising, while `gp` was still low, and the output rose again to a later and higher peak. Pushing node `a` harder while the shunt conducts lowered the tt peak by 14 mV, but raised the fs_hot peak by 10 mV, and the margins were not taken. The sense was not kept.
+At 1 uA the follower crosses near 75 MHz with 60 fF on `xf`, so `XMsg` followed the slope about 5 ns late, and 0.1 pF gave only 1.2 uA. At 3.4 uA with a 1:1 sense device the follower was fast, the shunt reached 1 mA 10 ns after the edge (against 8.8 ns for 0.7 V on its gate and 0.5 mA at 12 ns before) and held the output near 1.91 V from 10 to 16 ns. The sense then let go as the output stopped rising, while `gp` was still low, and the output rose again to a later and higher peak. Pushing node `a` harder while the shunt conducts lowered the tt peak by 14 mV, but the fs_hot peak stayed high, because the threshold, 0.56 times the follower's current over the capacitor, is about 1.6 times higher where `ib_core` is.
+
+The capacitor was then enlarged to lower the threshold, on the same scratch copy at the five corners.
+
+| Sizing, schematic | tt | slow_cold | fast_hot | sf_cold | fs_hot | Worst recovery charge |
+|---|---|---|---|---|---|---|
+| `XCc` 0.5 pF | 1.9047 V | 1.9170 V | 1.9216 V | 1.9007 V | 1.9399 V | 1.33 pC (slow_cold) |
+| The same, `XMds` 0.42/1 um | 1.9024 V | 1.9157 V | 1.9170 V | 1.8980 V | 1.9376 V | 1.79 pC, settling 293 ns (slow_cold) |
+| `XCc` 0.5 pF, `XMkc` 6/1 um | 1.9064 V | 1.9186 V | 1.9241 V | 1.9022 V | 1.9424 V | 1.05 pC (slow_cold) |
+| `XCc` 0.45 pF, `XMkc` 6/1 um | 1.9106 V | 1.9204 V | 1.9335 V | 1.9042 V | 1.9512 V | 0.48 pC (slow_cold) |
+| `XCc` 0.48 pF, `XMkc` 6/1 um (kept) | 1.9084 V | 1.9195 V | 1.9284 V | 1.9031 V | 1.9465 V | 0.73 pC (slow_cold) |
+
+The threshold is lowest at slow_cold, where `ib_core` is lowest, so the recovery fires the shunt there first, and highest at fs_hot, where the release peak is highest. The capacitor trades one against the other at about 9 mV of fs_hot peak for 0.5 pC of slow_cold charge. The last sizing was committed (commit e468b75) and drawn (commit 0ed8e44, DRC clean, LVS matched), and `signoff sim signoff/ldo.toml load_step` and `stability --corner tt,slow_cold,fast_hot,sf_cold,fs_hot --samples 0` were run on its extracted core.
+
+| Figure, extracted core | tt | slow_cold | fast_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Release peak, replica park alone (commit 583b0ec) | 1.9528 V | 1.9597 V | 1.9735 V | 1.9501 V | 1.9894 V |
+| Release peak, current-mode sense | 1.9522 V | 1.9650 V | 1.9699 V | 1.9554 V | 1.9856 V |
+| Shunt charge in the step recovery | 0.32 pC | 4.82 pC | 0.06 pC | 0.29 pC | 0.14 pC |
+| Step settling | 136 ns | 254 ns | 125 ns | 175 ns | 127 ns |
+| `pm_heavy` | | | | 48.0 deg | |
+
+The drawing adds 37 fF on `xf` and 61 fF on `d`, which slow the follower about threefold, so at slow_cold the shunt fired only 14 ns after the edge, after the peak, and then took 3.5 mA and pulled the output down to 1.72 V 25 ns after the edge. The step's fall pulls `d` down through the capacitor and cuts the follower off, and as it recovers `xf` overshoots its rest by about 0.1 V 60 ns after the step, which fired the shunt for 0.3 mA during the recovery at slow_cold. The sense broke `step_settle` and `shunt_recovery_charge` there and did not lower the peak, so the netlist and the drawing were returned to the replica park alone (commit 94b45ce). A follower fast enough on the drawn wiring would need about three times the current, and its threshold, which follows that current, a capacitor three times as large.
