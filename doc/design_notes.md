@@ -188,3 +188,17 @@ The figures come from development runs of `signoff sim signoff/ldo.toml load_ste
 | Copying the shunt's threshold current into `m1` lowered the peak by 2 mV and rang the output down to 1.839 V 20 ns after the edge | `s` passes 0.7 V 8.8 ns after the edge, as the output peaks, so the push on `m1` comes after the peak | Not kept. Removing the shunt to lighten `s` gained 1 ns |
 | A PMOS charge amplifier of gain four ahead of a replica PMOS into `e` left the peak unchanged | At 2 uA the amplifier's loop closes near 10 MHz, so its input follows the output | Not kept. It needs about ten times the current |
 | The shunt took 2.50 pC above its settled idle during the recovery from the 0.5 to 5 mA step at fast_hot, against the 1 pC of `shunt_recovery_charge` | The shunt idles at 10.2 uA there, near conduction, and the 15 ns high-pass turns the recovery's rise into tens of millivolts on `sg` | Not fixed, open with its figure |
+
+## Release shunt's park and sense, second round
+
+The figures come from development runs of `signoff sim signoff/ldo.toml quiescent`, `load_step` and `stability` with `--samples 0`, on the schematic (`--schematic`) unless a row says extracted, on scratch copies of the commits named in each record in `doc/attempts`.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The shunt idled at 10.4 uA at fast_hot and 0.07 uA at slow_cold, and took 2.50 pC during the step recovery at fast_hot | The clamp parked `s` near 0.54 V at every corner, from the sense diode, while the shunt's threshold falls by about 0.2 V from cold to hot | The clamp's gate comes from a replica stack of one shunt finger and a copy of the clamp. The shunt idles at 0.37 to 0.87 uA at the five corners and 0.18 to 1.19 uA over 75 samples, extracted |
+| The first replica park, at 0.5 uA into the stack, left the shunt at 1.0 to 2.4 uA | The native pair's offset at 14 times in current was smaller than planned | Stack current halved to 0.25 uA |
+| With the replica park, `pm_light` is 42.0 deg at fast_hot, extracted | The shunt's bleed of about 10 uA had been holding the light-load output pole up there | Not mended in the shunt. Open with `pm_light` |
+| A sink gated from the sense diode gave a ratio of 1.11 at fast_hot against 1.56 at slow_cold, and a 5 ns high-pass raised the release peak by 30 to 41 mV | Drain voltages and the sense mirror still differ between the sink and the sense device, and with a short high-pass the capacitor's current runs on into the diode | Not kept |
+| A common-gate input of 16/1 um held `d` at 0.12 V, and the shunt idled at 131 uA at slow_cold | `XMfm` was in triode, so the sense device ran at a higher density than its reference | Native common-gate device, `d` near 0.6 V |
+| The current-mode sense let go of the shunt before the loop had caught up, and the output peaked later and higher | The sense reads the slope, which the shunt itself brings to zero | Recharge copy on node `a` widened to 1/8 of the shunt |
+| On the extracted core the current-mode sense fired after the peak at slow_cold and took 4.8 pC during the step recovery, with 254 ns of settling | 37 fF on `xf` and 61 fF on `d` slowed the follower threefold, and it overshot as it recovered from the step's fall | Not kept. The netlist and drawing returned to the replica park alone |

@@ -105,7 +105,7 @@ A path that is linear for small signals adds its gain to the loop's at the 5 mA 
 
 The sense chain itself is slow at the start of a release. With the replica park, on the schematic at tt, `XMsg` has gained 1.3 uA (35%) 4 ns after the edge and 2.7 uA at 6 ns, and the mirrored current crosses the sink's 19.5 uA only about 7 ns after the edge. The shunt carries 0.05 mA at 10 ns, 0.5 mA at the peak 12 ns after the edge and 1.5 mA at 16 ns, after the peak. The recovery from the step meanwhile lifts `sg` by up to 30 mV over about 100 ns, and the mirrored current reaches 18.5 uA of the sink's 19.5 uA, so at tt the threshold sits only just above the recovery. A faster sense therefore needs a better ratio between the release's signal and the recovery's as well as a lower threshold.
 
-Two more senses were tried, each with its reading in the design review before it was simulated, in development runs on the schematic on scratch copies of commits 9bb256b and 7cbe7f0. Neither was kept.
+Two more senses were tried, each with its reading in the design review before it was simulated, in development runs on the schematic on scratch copies of commits 9bb256b and 7cbe7f0, and the second also drawn and run on its extracted core. Neither was kept.
 
 | Sense | Release peak at tt | At fs_hot | Shunt charge in the recovery at tt |
 |---|---|---|---|
@@ -113,8 +113,11 @@ Two more senses were tried, each with its reading in the design review before it
 | Sink gated from the sense diode through a low-pass, ratio near 1.3, 5 ns high-pass | 1.9667 V | 2.0123 V | 0.013 pC |
 | Current-mode sense through a flipped voltage follower, 0.37 pF, 3.4 uA | 1.9601 V | | 0.05 pC |
 | The same, with the recharge copy on node `a` at 1/8 of the shunt | 1.9221 V | 1.9811 V | 0.03 pC |
+| The same with 0.48 pF | 1.9084 V | 1.9465 V | 0.15 pC (0.73 pC at slow_cold) |
+| The same, extracted core (commit 0ed8e44) | 1.9522 V | 1.9856 V | 0.32 pC (4.82 pC at slow_cold) |
+| Replica park alone, extracted core (commit 583b0ec) | 1.9528 V | 1.9894 V | 0.13 pC |
 
-A shorter high-pass separates the recovery from the release but takes the release's early sense with it, because the capacitor's current then runs on into the sense diode. A current-mode sense reads the slope itself and fires the shunt to 1 mA 10 ns after the edge, but it lets go as soon as the shunt has stopped the rise, while `gp` is still low, and the output then climbs to a later peak. A release path that meets the row must fire on the slope within about 5 ns and then hold the shunt, or push the loop, until `gp` has risen, with an idle margin that no small ratio of mirrors carries. The release rows therefore stay open with their figures.
+A shorter high-pass separates the recovery from the release but takes the release's early sense with it, because the capacitor's current then runs on into the sense diode. A current-mode sense reads the slope itself and fires the shunt to 1 mA 10 ns after the edge, but it lets go as soon as the shunt has stopped the rise, while `gp` is still low, and the output then climbs to a later peak. A copy of the shunt current that lifts node `a` while the shunt conducts mends that on the schematic (1.903 to 1.947 V over the corners), but its threshold follows `ib_core`, so the recovery fires it first at slow_cold, and on the drawn wiring (37 fF on `xf`, 61 fF on `d`) its follower is about three times slower, fires after the peak and overshoots as it recovers from the step's fall. A release path that meets the row must fire on the slope within about 5 ns and then hold the shunt, or push the loop, until `gp` has risen, with an idle margin that no small ratio of mirrors carries. The release rows therefore stay open with their figures.
 
 ## Light-load margin and settling
 
