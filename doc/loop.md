@@ -115,6 +115,7 @@ Two more senses were tried, each with its reading in the design review before it
 | The same, with the recharge copy on node `a` at 1/8 of the shunt | 1.9221 V | 1.9811 V | 0.03 pC |
 | The same with 0.48 pF | 1.9084 V | 1.9465 V | 0.15 pC (0.73 pC at slow_cold) |
 | The same, extracted core (commit 0ed8e44) | 1.9522 V | 1.9856 V | 0.32 pC (4.82 pC at slow_cold) |
+| The same redrawn with 14 fF on `xf`, extracted core (scratch copy) | 1.9416 V | 1.9747 V | 0.05 pC, with the settling at 200 to 341 ns |
 | Replica park alone, extracted core (commit 583b0ec) | 1.9528 V | 1.9894 V | 0.13 pC |
 
 A shorter high-pass separates the recovery from the release but takes the release's early sense with it, because the capacitor's current then runs on into the sense diode. A current-mode sense reads the slope itself and fires the shunt to 1 mA 10 ns after the edge, but it lets go as soon as the shunt has stopped the rise, while `gp` is still low, and the output then climbs to a later peak. A copy of the shunt current that lifts node `a` while the shunt conducts mends that on the schematic (1.903 to 1.947 V over the corners), but its threshold follows `ib_core`, so the recovery fires it first at slow_cold, and on the drawn wiring (37 fF on `xf`, 61 fF on `d`) its follower is about three times slower, fires after the peak and overshoots as it recovers from the step's fall. A release path that meets the row must fire on the slope within about 5 ns and then hold the shunt, or push the loop, until `gp` has risen, with an idle margin that no small ratio of mirrors carries. The release rows therefore stay open with their figures.

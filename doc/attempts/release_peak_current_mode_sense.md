@@ -34,4 +34,12 @@ The threshold is lowest at slow_cold, where `ib_core` is lowest, so the recovery
 | Step settling | 136 ns | 254 ns | 125 ns | 175 ns | 127 ns |
 | `pm_heavy` | | | | 48.0 deg | |
 
-The drawing adds 37 fF on `xf` and 61 fF on `d`, which slow the follower about threefold, so at slow_cold the shunt fired only 14 ns after the edge, after the peak, and then took 3.5 mA and pulled the output down to 1.72 V 25 ns after the edge. The step's fall pulls `d` down through the capacitor and cuts the follower off, and as it recovers `xf` overshoots its rest by about 0.1 V 60 ns after the step, which fired the shunt for 0.3 mA during the recovery at slow_cold. The sense broke `step_settle` and `shunt_recovery_charge` there and did not lower the peak, so the netlist and the drawing were returned to the replica park alone (commit 94b45ce). A follower fast enough on the drawn wiring would need about three times the current, and its threshold, which follows that current, a capacitor three times as large.
+The drawing adds 37 fF on `xf` and 61 fF on `d`, which slow the follower about threefold, so at slow_cold the shunt fired only 14 ns after the edge, after the peak, and then took 3.5 mA and pulled the output down to 1.72 V 25 ns after the edge. The step's fall pulls `d` down through the capacitor and cuts the follower off, and as it recovers `xf` overshoots its rest by about 0.1 V 60 ns after the step, which fired the shunt for 0.3 mA during the recovery at slow_cold. The sense broke `step_settle` and `shunt_recovery_charge` there and did not lower the peak, so the netlist and the drawing were returned to the replica park alone (commit 94b45ce). The sense was then redrawn on a scratch copy, with `XMfb` moved into the shunt row beside the sense mirror so that `xf` needs no spine, and `d` taken to the capacitor's top plate. That cut the wiring to 14 fF on `xf` and 43 fF on `d` (DRC clean, LVS matched), and the same `load_step` run on its extracted core gave the figures below.
+
+| Figure, redrawn extracted core | tt | slow_cold | fast_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Release peak | 1.9416 V | 1.9555 V | 1.9599 V | 1.9457 V | 1.9747 V |
+| Shunt charge in the step recovery | 0.05 pC | 0.30 pC | 0.03 pC | 0.05 pC | 0.03 pC |
+| Step settling | 200 ns | 341 ns | 115 ns | 234 ns | 208 ns |
+
+The peak fell by 4 to 14 mV against the replica park alone, but the settling broke `step_settle` at four corners, so the redrawing was not committed either. A follower fast enough on the drawn wiring needs more current, and its threshold, which follows that current, a larger capacitor, while the sense must also hold the shunt until `gp` has risen instead of letting go with the slope.
