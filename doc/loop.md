@@ -52,7 +52,7 @@ The park follows the shunt's own threshold. `XMpk` (1/16 um, from `pb`) feeds ab
 | Shunt idle, replica park | 0.49 uA | 0.37 uA | 0.87 uA | 0.49 uA | 0.58 uA |
 | `s` at rest, replica park | 0.54 V | 0.63 V | 0.37 V | 0.49 V | 0.50 V |
 
-The first row is from `signoff sim signoff/ldo.toml quiescent --corner C --schematic --samples 0` on commit b7294ab, and the others from the same bench on the extracted core of commit 583b0ec (the `s` row on the schematic of commit 7b0332a). With 15 mismatch samples at each corner the shunt idles at 0.18 to 1.19 uA on the extracted core (worst fast_hot sample 3). A bias of 0.5 uA into the stack, or a copy of `XMcl` twice as wide, put the shunt near 1 to 2.4 uA at fast_hot, and the park was set at the lower density. The stack adds 0.25 uA, and the quiescent current at tt is 183.5 uA (195.9 uA in the worst of 15 samples).
+The first row is from `signoff sim signoff/ldo.toml quiescent --corner C --schematic --samples 0` on commit b7294ab, and the others from the same bench on the extracted core of commit 583b0ec (the `s` row on the schematic of commit 7b0332a). With 15 mismatch samples at each corner the shunt idles at 0.18 to 1.19 uA on the extracted core (worst fast_hot sample 3). A bias of 0.5 uA into the stack put the shunt at 1.0 to 2.4 uA over the corners (1.6 uA at fast_hot with a copy of `XMcl` twice as wide), so the stack runs at half that current. The stack adds 0.25 uA, and the quiescent current at tt is 183.5 uA (195.9 uA in the worst of 15 samples).
 
 ### Idle margin
 
