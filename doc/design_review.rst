@@ -447,3 +447,5 @@ The current-mode sense replaces the high-pass of ``XCc`` and ``XRhp`` with a low
 The current-mode sense was then simulated on the schematic (``load_step`` and ``quiescent``, ``--schematic --samples 0``, scratch copies of commits 7cbe7f0 and 5ca49f5). Case 68 held with the 16/1 um common-gate device, whose source sat at 0.12 V, and a native device mended it. Case 67 did not appear, but at 1 uA the follower was about 5 ns slow. At 3.4 uA it fired the shunt to 1 mA 10 ns after the edge, and case 73 then held: the sense let go as the output stopped rising, and the output peaked later and higher (1.960 V at tt). With the recharge copy at 1/8 of the shunt the peak was 1.922 V at tt and 1.981 V at fs_hot. Case 69 then set the capacitor: the threshold follows ``ib_core``, so it is lowest at slow_cold, where the recovery fired the shunt for 1.33 pC with 0.5 pF, and highest at fs_hot. At 0.48 pF the recovery's charge is 0.73 pC at slow_cold and the schematic peak 1.903 to 1.947 V, and that sizing was committed and drawn (commits e468b75 and 0ed8e44). On the extracted core cases 67 and 69 then held. The drawn wiring on ``xf`` and ``d`` slowed the follower, so the shunt fired after the peak at slow_cold (1.965 V) and rang the output down, and after the step's fall the follower overshot as it recovered and fired the shunt for 4.8 pC, with the settling at 254 ns. The netlist and the drawing were returned to the replica park alone (commit 94b45ce). Its record is in ``doc/attempts`` (``release_peak_current_mode_sense``).
 
 The replica park is in the netlist (commit 7b0332a) and was simulated on the schematic and on the extracted core at the five corners, with 15 mismatch samples of ``shunt_idle`` at each. The first run, at 0.5 uA into the stack, put the shunt at 1.0 to 2.4 uA, so case 55 was trimmed by halving that current (``XMpk`` 1/16 um) rather than by widening ``XMkc``. Cases 53 to 56 then hold as fixed: the shunt idles at 0.37 to 0.87 uA at the five corners on the extracted core, where it idled at 0.07 to 10.4 uA, and ``shunt_recovery_charge`` is 0.13 to 0.26 pC. Case 57 holds and is not mended: without the bleed, ``pm_light`` on the extracted core is 42.0 deg at fast_hot and 41.1 deg at fs_hot.
+
+The current-mode sense was then drawn again (commit 8854a12), with ``XMfb`` in the shunt row so that ``xf`` has no spine (14 fF) and ``d`` on the capacitor's top plate (43 fF), and with the recharge copy at a seventeenth of the shunt, the size that case 73 names. On its extracted core at the five corners the release peak is 1.939 to 1.972 V, 6 to 18 mV under that of the replica park alone, ``shunt_recovery_charge`` is 0.03 to 0.47 pC, ``step_settle`` 97 to 175 ns, and the margins, the wakes and the wake peak hold their rows. With the copy at an eighth of the shunt the same drawing settled in up to 341 ns, which is case 73's ringing. This sense is in the netlist. Cases 69 and 71 stand as written: the threshold slope moves from 3.9 to 6.8 mV/ns over the corners, and the idle ratio is 1.50 at fast_hot, 4.5 standard deviations of the chain, which the 15 samples of ``shunt_idle`` at each corner test but do not prove.

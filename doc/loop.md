@@ -40,11 +40,11 @@ At 0.1 mA the closed ratio stays below unity at every corner, so the open ratio 
 
 A release from 5 to 0.5 mA needs `gp` to rise by about 0.45 V, so node `a` must rise by 0.17 V, and most of that comes from the output through the Miller capacitor. The output therefore overshoots however fast the driver is. The shunt `XMsh` (50/0.5 um NMOS from `vout`) takes part of the excess charge.
 
-The shunt senses the output through a 0.5 pF capacitor `XCc` and a 30 kohm resistor `XRhp` to a diode reference, a 15 ns high-pass. `XMsg`, twice the reference diode, idles at 4 uA and feeds a mirror of gain 3.3 into node `s`. `XMso` sinks 1.56 times the mirrored idle current from `s`, so the shunt conducts only once the output has risen fast enough to lift that current by 56%. The native clamp `XMcl` parks `s` below the shunt threshold, which saves the time to charge the shunt gate from ground (Park). The excess over the threshold flows into the diode `XMds`, one hundredth of the shunt, so `s` stays a low-impedance node and the shunt path adds no integrator to the loop. A copy of that current (`XMni`, `XMpi1`, `XMpi2`) pushes node `a` up while the shunt conducts, which recharges the Miller capacitor faster than the control device alone.
+The shunt senses the output's slope. The 0.48 pF capacitor `XCc` takes the output into node `d`, which a flipped voltage follower holds near 0.6 V: the native common-gate device `XMfa`, with its gate on the diode `db`, and `XMfm`, whose gate `xf` is the drain of `XMfa`. `XMfb` feeds 3.4 uA into `xf`, so `XMfm` carries that current and the capacitor's, 0.48 pF times the output's slope. `XMsg`, a copy of `XMfm`, feeds a mirror of gain 3.3 into node `s`, and `XMso` sinks 1.72 times the mirrored idle current from `s` at tt. The shunt therefore conducts once the output rises faster than a threshold slope, 5.1 mV/ns at tt, 3.9 mV/ns at sf_cold and 6.8 mV/ns at fs_hot (schematic operating points), because the threshold is a share of the follower's current, which follows `ib_core`. The follower responds within about 1 ns, where the high-pass that it replaced (0.5 pF and 30 kohm to the diode) let the sense current grow with the output's rise over 15 ns. The native clamp `XMcl` parks `s` below the shunt threshold, which saves the time to charge the shunt gate from ground (Park). The excess over the threshold flows into the diode `XMds`, one hundredth of the shunt, so `s` stays a low-impedance node and the shunt path adds no integrator to the loop. A copy of that current (`XMni`, a seventeenth of the shunt, and `XMpi1`, `XMpi2`) pushes node `a` up while the shunt conducts, at about 12 mV/ns for each milliampere of shunt current. The slope sense lets go of the shunt as soon as the output stops rising, and without the push `gp` was still low then, so the output rose again to a later peak (Release speed).
 
 ### Park
 
-The park follows the shunt's own threshold. `XMpk` (1/16 um, from `pb`) feeds about 0.25 uA into a stack of `XMkc`, a copy of `XMcl`, on `XMkr`, one 5/0.5 um finger of the shunt, and `XMcl` takes its gate from the top of the stack, `pk`. At rest `XMcl` carries the sink's excess over the mirrored sense current, about 7 uA, so `s` sits below the replica's gate by the difference of the two native source-gate voltages, and the shunt idles at a fixed fraction of the replica's current density over process and temperature. The first park took `XMcl`'s gate from the sense diode `db` and held `s` near 0.54 V at every corner, while the shunt's threshold falls by about 0.2 V from slow_cold to fast_hot.
+The park follows the shunt's own threshold. `XMpk` (1/16 um, from `pb`) feeds about 0.25 uA into a stack of `XMkc`, three fingers of the size of `XMcl`, on `XMkr`, one 5/0.5 um finger of the shunt, and `XMcl` takes its gate from the top of the stack, `pk`. At rest `XMcl` carries the sink's excess over the mirrored sense current, about 7 uA, so `s` sits below the replica's gate by the difference of the two native source-gate voltages, and the shunt idles at a fixed fraction of the replica's current density over process and temperature. The first park took `XMcl`'s gate from the sense diode `db` and held `s` near 0.54 V at every corner, while the shunt's threshold falls by about 0.2 V from slow_cold to fast_hot.
 
 | Corner | tt | slow_cold | fast_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -61,13 +61,13 @@ The shunt stays off while the mirrored sense current is below the sink's. Mismat
 | Pair | Devices | Sigma of the current ratio |
 |---|---|---|
 | Sense mirror | `XMp4` 1/2 um, `XMp5` 4/2 um, 4 uA | 3.3% |
-| Sense device and its diode | `XMsg` 8/2 um, `XMdb` 4/2 um, 2 uA | 4.7% |
-| Sense bias mirror | `XMpb`, `XMpg` 2/4 um, 2 uA | 2.6% |
+| Sense device and the follower | `XMsg` 2/2 um, `XMfm` 2/2 um, 3.4 uA | 5.5% (scaled by area from the pair of 8/2 and 4/2 um) |
+| Sense bias mirror | `XMpb` 2/4 um, `XMfb` 2/2.4 um | 2.8% (scaled by area from the pair of 2/4 um) |
 | Sense bias sink | `XMsb` 2/2 um against `XMnb` 4/2 um | 4.9% |
 | Shunt sink | `XMso` 22/2 um against `XMnb` | 3.2% |
-| Whole chain, root sum of squares | | 8.6% |
+| Whole chain, root sum of squares | | 9.1% |
 
-The nominal ratio of the sink to the mirror output is 1.56 at tt (19.5 against 12.4 uA, schematic operating point), and ln 1.56 is 5.2 times 8.6%. The first sense mirror was 1/0.5 and 4/0.5 um, whose ratio alone spread by 16%, so its margin of 1.4 was about two standard deviations. The narrow PMOS do not improve with width at 0.5 um, only with length.
+The nominal ratio of the sink to the mirror output is 1.72 at tt (19.5 against 11.3 uA, schematic operating point), and ln 1.72 is 6.0 times 9.1%. The ratio moves with process and temperature, because `XMfb` and `XMpb` differ in length and the sense mirror's two widths differ, and it is 1.50 at fast_hot and 1.59 at fs_hot (4.5 and 5.1 sigma), where the high-pass sense of the first park had 1.42 and 1.45. With the high-pass sense the ratio was 1.56 at tt (19.5 against 12.4 uA), 5.2 times its chain's 8.6%. The first sense mirror was 1/0.5 and 4/0.5 um, whose ratio alone spread by 16%, so its margin of 1.4 was about two standard deviations. The narrow PMOS do not improve with width at 0.5 um, only with length.
 
 The row `shunt_idle` reads the shunt's current at 0.1 and 5 mA in every mismatch sample at every corner, through a copy of the shunt driven with its gate and drain voltages, because the extracted core renames its devices. It is about 1 uA at tt.
 
@@ -186,11 +186,11 @@ The cell is 127.3 x 131.9 um (16,788 um2). From the bottom, the rows hold the bi
 The nets that set the release peak and the loop's poles are kept off the spines:
 
 - The drain of `XMn1` goes straight up to the mirror channel above it, and the drain of `XMp2` straight up to the follower's channel, so `m1` and `e` have no spine.
-- The sense mirror `XMp4`, `XMp5` and its switch `XMoff8` stand in the shunt row between the sense pair and the shunt, so `m2` and `s` stay inside the shunt channel. `s` takes the channel's top track, next to its devices. The drains of the shunt sink `XMso`, which come up from the upper bias row, take the bottom track, and one jumper joins the two.
+- The sense mirror `XMp4`, `XMp5`, its switch `XMoff8` and the follower's bias `XMfb` stand in the shunt row between the sense devices and the shunt, so `m2`, `s` and `xf` stay inside the shunt channel. `XCc` has its top plate on `d` and its bottom plate on `vsense`, so its bottom plate's capacitance does not load the follower. `s` takes the channel's top track, next to its devices. The drains of the shunt sink `XMso`, which come up from the upper bias row, take the bottom track, and one jumper joins the two.
 - The small devices on `s` (`XMni`, `XMoff5`, `XMoff6`, `XMcl`, `XMds`) stand together between the sense mirror and the shunt, and the shunt gate is tapped once. The park's replica stack (`XMkr`, `XMkc`) stands beside `XMcl` in the same row, and its bias `XMpk` beside `XMpg` in the PMOS row, with `pk` on its own spine.
-- The replica sink `XMrs` reaches `vctrl` on a metal2 riser just left of the rows, which lands on the wake sink's `vctrl` track in the gain-stage channel. The `vctrl` spine therefore does not run down beside the `sg` and `vsense` spines.
+- The replica sink `XMrs` reaches `vctrl` on a metal2 riser just left of the rows, which lands on the wake sink's `vctrl` track in the gain-stage channel. The `vctrl` spine therefore does not run down beside the `d` and `vsense` spines.
 
-The extracted wiring is then 17 fF on `e`, 9 fF on `m1`, 31 fF on `s`, 11 fF on `m2`, 79 fF on `sg`, 68 fF on `x` and 104 fF on `vctrl`. The `x` track runs along the 57 um of the driver sink's drains. The design notes give the figures of each step.
+The extracted wiring is then 17 fF on `e`, 9 fF on `m1`, 31 fF on `s`, 11 fF on `m2`, 68 fF on `x` and 104 fF on `vctrl`. On the drawing of commit 8854a12 it is 42 fF on `s`, 43 fF on `d` and 14 fF on `xf`. A first drawing of the current-mode sense with `XMfb` in the PMOS row and `d` on the bottom plate had 37 fF on `xf` and 61 fF on `d`, and its follower was about three times slower (Release speed). The `x` track runs along the 57 um of the driver sink's drains. The design notes give the figures of each step.
 
 ### Matching
 
@@ -200,11 +200,11 @@ The extracted wiring is then 17 fF on `e`, 9 fF on `m1`, 31 fF on `s`, 11 fF on 
 | Bias mirrors | `XMnb` to `XMsa`, `XMrs`, `XMsx`, `XMso`, `XMbl`, `XMwk`, `XMsb`, `XMwc`, `XMwdn` | Two rows, one above the other, all 2 um long and in the same orientation, the wide outputs in fingers close to the 4 um of `XMnb` (`XMsx` 13, `XMsa` 4, `XMwk` 5, `XMbl` 5 of 2.8 um, and `XMso` 5 of 4.4 um). The upper row holds `XMsa`, `XMrs`, `XMnb`, `XMso`, `XMbl` and `XMwk` from the left, and the lower row `XMsx` under them, then `XMsb`, `XMwc` and `XMwdn` |
 | Replica and control sinks | `XMrs` against `XMsa` | Side by side at the left end of the upper bias row, next to `XMnb` |
 | Gain mirror | `XMp1`, `XMp2` | Side by side in one well |
-| Shunt sense pair | `XMsg`, `XMdb` | `XMsg` in two 4/2 um fingers on either side of `XMdb` (4/2 um), a common centroid |
+| Shunt sense pair | `XMsg`, `XMfm` | Side by side, both 2/2 um, next to `XMdb` and the native `XMfa` |
 | Shunt threshold | `XMp4` and `XMp5`, `XMso` against `XMnb` | `XMp4` (1/2 um) beside `XMp5` (4/2 um) in one well in the shunt row, and `XMso` beside `XMnb` in the upper bias row |
 | Shunt and its diode | `XMsh`, `XMds` | Side by side, both 0.5 um long, `XMsh` in ten 5 um fingers |
-| Park and its replica | `XMcl` against `XMkc`, `XMkr` against `XMsh` | `XMkc` (2/1 um) beside `XMcl`, both native, and `XMkr`, one 5/0.5 um finger of the shunt, in the shunt row |
-| Sense and release mirrors | `XMpb` and `XMpg` (2/4 um), `XMpi1` and `XMpi2` (2/1 um) | Pairs sharing one ring side |
+| Park and its replica | `XMcl` against `XMkc`, `XMkr` against `XMsh` | `XMkc` (6/1 um in three fingers) beside `XMcl` (2/1 um), both native, and `XMkr`, one 5/0.5 um finger of the shunt, in the shunt row |
+| Sense and release mirrors | `XMpb` and `XMpg` (2/4 um), `XMpi1` and `XMpi2` (8/1 um in two fingers) | Pairs sharing one ring side. `XMfb` (2/2.4 um) stands in the shunt row, away from `XMpb` |
 | Miller capacitor | `XCm1` to `XCm3` | Three equal 29 um squares in a row on one metal3 bottom plate (`vsense`), with their metal4 top plates joined (`a`) |
 
 `XMp2` and `XMp5` stay single fingers of 8 and 4 um, as in the schematic, although unit fingers would match better. The kit's models give a 1 um finger more current per width than a 4 um one. Drawn as four 1 um fingers, `XMp5` carries its full four times `XMp4`, and the shunt idles on at 5 mA (`s` at 0.84 V instead of 0.54 V at tt). The gain from `a` to `e` and the shunt threshold were set with these widths.

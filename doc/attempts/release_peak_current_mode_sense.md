@@ -42,4 +42,14 @@ The drawing adds 37 fF on `xf` and 61 fF on `d`, which slow the follower about t
 | Shunt charge in the step recovery | 0.05 pC | 0.30 pC | 0.03 pC | 0.05 pC | 0.03 pC |
 | Step settling | 200 ns | 341 ns | 115 ns | 234 ns | 208 ns |
 
-The peak fell by 4 to 14 mV against the replica park alone, but the settling broke `step_settle` at four corners, so the redrawing was not committed either. A follower fast enough on the drawn wiring needs more current, and its threshold, which follows that current, a larger capacitor, while the sense must also hold the shunt until `gp` has risen instead of letting go with the slope.
+The peak fell by 4 to 14 mV against the replica park alone, but the settling broke `step_settle` at four corners, so that sizing was not committed. With the recharge copy back at a seventeenth of the shunt (`XMni` 6/1 um, `XMpi1` and `XMpi2` 8/1 um) the redrawn sense was committed (commit 8854a12), and `signoff sim signoff/ldo.toml` with `load_step`, `stability`, `wake`, `light_step` and `quiescent --corner tt,slow_cold,fast_hot,sf_cold,fs_hot --samples 0` was run on its extracted core.
+
+| Figure, extracted core of commit 8854a12 | tt | slow_cold | fast_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Release peak | 1.9394 V | 1.9533 V | 1.9571 V | 1.9441 V | 1.9718 V |
+| Release overshoot | 137.9 mV | 150.0 mV | 157.3 mV | 151.4 mV | 160.6 mV |
+| Shunt charge in the step recovery | 0.06 pC | 0.47 pC | 0.03 pC | 0.06 pC | 0.04 pC |
+| Step settling | 125 ns | 167 ns | 98 ns | 175 ns | 97 ns |
+| `pm_light`, `pm_heavy` | 60.0, 58.0 deg | 70.3, 51.7 deg | 41.8, 68.1 deg | 70.1, 47.7 deg | 40.9, 70.1 deg |
+
+This sense lowers the peak by 6 to 18 mV against the replica park alone and keeps every row that the park met, but the release peak stays over 1.908 V at every corner. A follower fast enough on the drawn wiring needs more current, and its threshold, which follows that current, a larger capacitor, while the sense must also hold the shunt until `gp` has risen instead of letting go with the slope.
