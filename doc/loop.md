@@ -49,10 +49,10 @@ The park follows the shunt's own threshold. `XMpk` (1/16 um, from `pb`) feeds ab
 | Corner | tt | slow_cold | fast_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | Shunt idle, park on `db` | 0.59 uA | 0.07 uA | 10.4 uA | 1.84 uA | 0.87 uA |
-| Shunt idle, replica park | 0.49 uA | 0.37 uA | 0.87 uA | 0.49 uA | 0.58 uA |
-| `s` at rest, replica park | 0.54 V | 0.63 V | 0.37 V | 0.49 V | 0.50 V |
+| Shunt idle, replica park, `XMkc` 2/1 um | 0.49 uA | 0.37 uA | 0.87 uA | 0.49 uA | 0.58 uA |
+| Shunt idle, replica park, `XMkc` 6/1 um, current-mode sense | 0.22 uA | 0.16 uA | 0.41 uA | 0.22 uA | 0.25 uA |
 
-The first row is from `signoff sim signoff/ldo.toml quiescent --corner C --schematic --samples 0` on commit b7294ab, and the others from the same bench on the extracted core of commit 583b0ec (the `s` row on the schematic of commit 7b0332a). With 15 mismatch samples at each corner the shunt idles at 0.18 to 1.19 uA on the extracted core (worst fast_hot sample 3). A bias of 0.5 uA into the stack put the shunt at 1.0 to 2.4 uA over the corners (1.6 uA at fast_hot with a copy of `XMcl` twice as wide), so the stack runs at half that current. The stack adds 0.25 uA, and the quiescent current at tt is 183.5 uA (195.9 uA in the worst of 15 samples).
+The first row is from `signoff sim signoff/ldo.toml quiescent --corner C --schematic --samples 0` on commit b7294ab, and the others from the same bench on the extracted cores of commits 583b0ec and 8854a12. The current-mode sense's sink carries more of its excess through the clamp, so `XMkc` was widened to hold the park. With 15 mismatch samples at each corner the shunt idled at 0.18 to 1.19 uA on the extracted core of commit 583b0ec (worst fast_hot sample 3). A bias of 0.5 uA into the stack put the shunt at 1.0 to 2.4 uA over the corners (1.6 uA at fast_hot with a copy of `XMcl` twice as wide), so the stack runs at half that current. The stack adds 0.25 uA, and the quiescent current at tt was 183.5 uA (195.9 uA in the worst of 15 samples). With the current-mode sense it is 186.1 uA.
 
 ### Idle margin
 
@@ -83,8 +83,10 @@ The recovery from the 0.5 to 5 mA step rises at up to about 5 mV/ns, which the 1
 | Settled shunt current at 5 mA, park on `db` | 0.58 uA | 0.07 uA | 10.2 uA | 1.75 uA | 0.89 uA |
 | Shunt charge in the recovery, replica park | 0.13 pC | 0.21 pC | 0.26 pC | 0.16 pC | 0.23 pC |
 | Settled shunt current at 5 mA, replica park | 0.49 uA | 0.37 uA | 0.87 uA | 0.49 uA | 0.57 uA |
+| Shunt charge in the recovery, current-mode sense | 0.06 pC | 0.47 pC | 0.03 pC | 0.06 pC | 0.04 pC |
+| Settled shunt current at 5 mA, current-mode sense | 0.22 uA | 0.16 uA | 0.41 uA | 0.22 uA | 0.25 uA |
 
-The figures come from `signoff sim signoff/ldo.toml load_step --corner C --samples 0` on the extracted core of commits b7294ab and 583b0ec. With the park on `db`, the same bench with the corners moved to 100 C read 1.35 to 3.24 pC at tt, slow_cold and sf_cold, because the shunt fired during the recovery wherever it idled near conduction. With the replica park it reads 0.20 to 0.52 pC there.
+The figures come from `signoff sim signoff/ldo.toml load_step --corner C --samples 0` on the extracted cores of commits b7294ab, 583b0ec and 8854a12. With the park on `db`, the same bench with the corners moved to 100 C read 1.35 to 3.24 pC at tt, slow_cold and sf_cold, because the shunt fired during the recovery wherever it idled near conduction. With the replica park it read 0.20 to 0.52 pC there, and with the current-mode sense 0.04 to 0.16 pC. The current-mode sense fires on the slope alone, and its threshold is lowest at slow_cold and sf_cold, where `ib_core` is lowest, so the recovery charge is largest there.
 
 ### Release speed
 
@@ -105,7 +107,7 @@ A path that is linear for small signals adds its gain to the loop's at the 5 mA 
 
 The sense chain itself is slow at the start of a release. With the replica park, on the schematic at tt, `XMsg` has gained 1.3 uA (35%) 4 ns after the edge and 2.7 uA at 6 ns, and the mirrored current crosses the sink's 19.5 uA only about 7 ns after the edge. The shunt carries 0.05 mA at 10 ns, 0.5 mA at the peak 12 ns after the edge and 1.5 mA at 16 ns, after the peak. The recovery from the step meanwhile lifts `sg` by up to 30 mV over about 100 ns, and the mirrored current reaches 18.5 uA of the sink's 19.5 uA, so at tt the threshold sits only just above the recovery. A faster sense therefore needs a better ratio between the release's signal and the recovery's as well as a lower threshold.
 
-Two more senses were tried, each with its reading in the design review before it was simulated, in development runs on the schematic on scratch copies of commits 9bb256b and 7cbe7f0, and the second also drawn and run on its extracted core. Neither was kept.
+Two more senses were tried, each with its reading in the design review before it was simulated, in development runs on the schematic on scratch copies of commits 9bb256b and 7cbe7f0, and the second also drawn and run on its extracted core. The second is in the netlist in its last drawing.
 
 | Sense | Release peak at tt | At fs_hot | Shunt charge in the recovery at tt |
 |---|---|---|---|
@@ -117,8 +119,9 @@ Two more senses were tried, each with its reading in the design review before it
 | The same, extracted core (commit 0ed8e44) | 1.9522 V | 1.9856 V | 0.32 pC (4.82 pC at slow_cold) |
 | The same redrawn with 14 fF on `xf`, extracted core (scratch copy) | 1.9416 V | 1.9747 V | 0.05 pC, with the settling at 200 to 341 ns |
 | Replica park alone, extracted core (commit 583b0ec) | 1.9528 V | 1.9894 V | 0.13 pC |
+| The redrawn sense with the recharge copy at 1/17 of the shunt, extracted core (commit 8854a12, kept) | 1.9394 V | 1.9718 V | 0.06 pC (0.47 pC at slow_cold) |
 
-A shorter high-pass separates the recovery from the release but takes the release's early sense with it, because the capacitor's current then runs on into the sense diode. A current-mode sense reads the slope itself and fires the shunt to 1 mA 10 ns after the edge, but it lets go as soon as the shunt has stopped the rise, while `gp` is still low, and the output then climbs to a later peak. A copy of the shunt current that lifts node `a` while the shunt conducts mends that on the schematic (1.903 to 1.947 V over the corners), but its threshold follows `ib_core`, so the recovery fires it first at slow_cold, and on the drawn wiring (37 fF on `xf`, 61 fF on `d`) its follower is about three times slower, fires after the peak and overshoots as it recovers from the step's fall. A release path that meets the row must fire on the slope within about 5 ns and then hold the shunt, or push the loop, until `gp` has risen, with an idle margin that no small ratio of mirrors carries. The release rows therefore stay open with their figures.
+A shorter high-pass separates the recovery from the release but takes the release's early sense with it, because the capacitor's current then runs on into the sense diode. A current-mode sense reads the slope itself and fires the shunt to 1 mA 10 ns after the edge, but it lets go as soon as the shunt has stopped the rise, while `gp` is still low, and the output then climbs to a later peak. A copy of the shunt current that lifts node `a` while the shunt conducts mends that on the schematic (1.903 to 1.947 V over the corners), but its threshold follows `ib_core`, so the recovery fires it first at slow_cold, and on its first drawing (37 fF on `xf`, 61 fF on `d`) its follower was about three times slower, fired after the peak and overshot as it recovered from the step's fall. Drawn again with `xf` inside the shunt row, and with the recharge copy at a seventeenth of the shunt so that the loop settles, it lowers the extracted peak by 6 to 18 mV (1.939 to 1.972 V) and shortens the settling after the 5 to 0.1 mA release to 105 to 242 ns (from 324 to 447 ns). A release path that meets the row must fire on the slope within about 5 ns and then hold the shunt, or push the loop, until `gp` has risen, with an idle margin that no small ratio of mirrors carries. The release rows therefore stay open with their figures.
 
 ## Light-load margin and settling
 
@@ -311,7 +314,7 @@ With `a` grounded, the Miller capacitor holds the output voltage, so the release
 
 ## Open items
 
-The release overshoot is out of reach (Release overshoot), and the release peak is open at 1.950 to 1.989 V on the extracted core, because the shunt's sense crosses its five-sigma threshold about 7 ns after the edge and no faster sense has yet held the shunt on until the loop catches up (Release shunt, Idle margin and Release speed). The shunt's idle current and its charge during the step recovery meet their rows with the replica park (Release shunt, Park).
+The release overshoot is out of reach (Release overshoot), and the release peak is open at 1.939 to 1.972 V on the extracted core. The current-mode sense fires on the output's slope, but its follower is slowed by the drawn wiring, its threshold slope follows `ib_core` from 3.9 to 6.8 mV/ns, and it lets go as the rise stops, before the loop has caught up (Release shunt, Idle margin and Release speed). The shunt's idle current and its charge during the step recovery meet their rows with the replica park (Release shunt, Park).
 
 The light-load margin at the corner fs_hot (fs, 3.6 V, 100 C, low passives, `vccd` 1.6 V) stays under 45 deg, at about 41 deg on the extracted core (Light-load margin and settling), and with the replica park it is 42.0 deg at fast_hot as well, because the shunt no longer bleeds there. The corner was added to the sign-off so that the locked row `pm_light` is judged there and stands open with its figure. The settling and peak of the 0.1 to 5 mA step and the mismatch samples of the margins stay open for the same reasons.
 
