@@ -201,6 +201,6 @@ The figures come from development runs of `signoff sim signoff/ldo.toml quiescen
 | A sink gated from the sense diode gave a ratio of 1.11 at fast_hot against 1.56 at slow_cold, and a 5 ns high-pass raised the release peak by 30 to 41 mV | Drain voltages and the sense mirror still differ between the sink and the sense device, and with a short high-pass the capacitor's current runs on into the diode | Not kept |
 | A common-gate input of 16/1 um held `d` at 0.12 V, and the shunt idled at 131 uA at slow_cold | `XMfm` was in triode, so the sense device ran at a higher density than its reference | Native common-gate device, `d` near 0.6 V |
 | The current-mode sense let go of the shunt before the loop had caught up, and the output peaked later and higher | The sense reads the slope, which the shunt itself brings to zero | Recharge copy on node `a` widened to 1/8 of the shunt |
-| On the extracted core the current-mode sense fired after the peak at slow_cold and took 4.8 pC during the step recovery, with 254 ns of settling | 37 fF on `xf` and 61 fF on `d` slowed the follower threefold, and it overshot as it recovered from the step's fall | Not kept. The netlist and drawing returned to the replica park alone |
-| Redrawn with `XMfb` in the shunt row (14 fF on `xf`, 43 fF on `d`), the current-mode sense lowered the extracted peak by 4 to 14 mV but settled in 200 to 341 ns | Once the shunt lets go, the output settles through the loop from a point further from its setting | Not committed |
+| On the extracted core the first drawing of the current-mode sense fired after the peak at slow_cold and took 4.8 pC during the step recovery, with 254 ns of settling | 37 fF on `xf` and 61 fF on `d` slowed the follower threefold, and it overshot as it recovered from the step's fall | Returned to the replica park alone (commit 94b45ce), then redrawn with `XMfb` in the shunt row and `d` on the capacitor's top plate |
+| Redrawn with `XMfb` in the shunt row (14 fF on `xf`, 43 fF on `d`), the current-mode sense lowered the extracted peak by 4 to 14 mV but settled in 200 to 341 ns | The recharge copy at an eighth of the shunt pushed node `a` past its setting while the shunt conducted | Recharge copy at a seventeenth of the shunt (commit 8854a12): peak 1.939 to 1.972 V, settling 97 to 175 ns, extracted |
 | With the replica park, `pm_heavy_mismatch` read 43.95 deg at slow_cold sample 6, extracted, where it had been met in every sample | The three new devices shift the mismatch draws of the devices after them in the netlist, so each sample is a different die | Not mended. Open with its figure |
