@@ -197,7 +197,7 @@ The figures come from development runs of `signoff sim signoff/ldo.toml quiescen
 |---|---|---|
 | The shunt idled at 10.4 uA at fast_hot and 0.07 uA at slow_cold, and took 2.50 pC during the step recovery at fast_hot | The clamp parked `s` near 0.54 V at every corner, from the sense diode, while the shunt's threshold falls by about 0.2 V from cold to hot | The clamp's gate comes from a replica stack of one shunt finger and a copy of the clamp. The shunt idles at 0.37 to 0.87 uA at the five corners and 0.18 to 1.19 uA over 75 samples, extracted |
 | The first replica park, at 0.5 uA into the stack, left the shunt at 1.0 to 2.4 uA | The native pair's offset at 14 times in current was smaller than planned | Stack current halved to 0.25 uA |
-| With the replica park, `pm_light` is 42.0 deg at fast_hot, extracted | The shunt's bleed of about 10 uA had been holding the light-load output pole up there | Not mended in the shunt. Open with `pm_light` |
+| With the replica park, `pm_light` is 42.0 deg at fast_hot, extracted (commit 583b0ec, and 41.8 deg at commit 8854a12) | The shunt's bleed of about 10 uA had been holding the light-load output pole up there | Not mended in the shunt. Open with `pm_light` |
 | A sink gated from the sense diode gave a ratio of 1.11 at fast_hot against 1.56 at slow_cold, and a 5 ns high-pass raised the release peak by 30 to 41 mV | Drain voltages and the sense mirror still differ between the sink and the sense device, and with a short high-pass the capacitor's current runs on into the diode | Not kept |
 | A common-gate input of 16/1 um held `d` at 0.12 V, and the shunt idled at 131 uA at slow_cold | `XMfm` was in triode, so the sense device ran at a higher density than its reference | Native common-gate device, `d` near 0.6 V |
 | The current-mode sense let go of the shunt before the loop had caught up, and the output peaked later and higher | The sense reads the slope, which the shunt itself brings to zero | Recharge copy on node `a` widened to 1/8 of the shunt |

@@ -71,7 +71,7 @@ The nominal ratio of the sink to the mirror output is 1.72 at tt (19.5 against 1
 
 The row `shunt_idle` reads the shunt's current at 0.1 and 5 mA in every mismatch sample at every corner, through a copy of the shunt driven with its gate and drain voltages, because the extracted core renames its devices. It is about 1 uA at tt.
 
-The margin costs speed. The longer mirror and the larger threshold let the output rise further before the shunt conducts, so the release peak rose from 1.907 to about 1.95 V on the extracted core at slow_cold, and the light-load margin at fast_hot, which the shunt's idle current used to raise, was then held by the minimum load and the shunt's remaining 10 uA of bleed there. With the replica park that bleed is gone, and the margin at fast_hot is 42.0 deg on the extracted core (41.1 deg at fs_hot), under the 45 deg of `pm_light`.
+The margin costs speed. The longer mirror and the larger threshold let the output rise further before the shunt conducts, so the release peak rose from 1.907 to about 1.95 V on the extracted core at slow_cold, and the light-load margin at fast_hot, which the shunt's idle current used to raise, was then held by the minimum load and the shunt's remaining 10 uA of bleed there. With the replica park that bleed is gone, and the margin at fast_hot is 41.8 deg on the extracted core of commit 8854a12 (40.9 deg at fs_hot), under the 45 deg of `pm_light`.
 
 ### Charge during a step recovery
 
@@ -316,6 +316,6 @@ With `a` grounded, the Miller capacitor holds the output voltage, so the release
 
 The release overshoot is out of reach (Release overshoot), and the release peak is open at 1.939 to 1.972 V on the extracted core. The current-mode sense fires on the output's slope, but its follower is slowed by the drawn wiring, its threshold slope follows `ib_core` from 3.9 to 6.8 mV/ns, and it lets go as the rise stops, before the loop has caught up (Release shunt, Idle margin and Release speed). The shunt's idle current and its charge during the step recovery meet their rows with the replica park (Release shunt, Park).
 
-The light-load margin at the corner fs_hot (fs, 3.6 V, 100 C, low passives, `vccd` 1.6 V) stays under 45 deg, at about 41 deg on the extracted core (Light-load margin and settling), and with the replica park it is 42.0 deg at fast_hot as well, because the shunt no longer bleeds there. The corner was added to the sign-off so that the locked row `pm_light` is judged there and stands open with its figure. The settling and peak of the 0.1 to 5 mA step and the mismatch samples of the margins stay open for the same reasons.
+The light-load margin at the corner fs_hot (fs, 3.6 V, 100 C, low passives, `vccd` 1.6 V) stays under 45 deg, at about 41 deg on the extracted core (Light-load margin and settling), and with the replica park it is 41.8 deg at fast_hot as well (extracted core of commit 8854a12), because the shunt no longer bleeds there. The corner was added to the sign-off so that the locked row `pm_light` is judged there and stands open with its figure. The settling and peak of the 0.1 to 5 mA step and the mismatch samples of the margins stay open for the same reasons.
 
 Several plan figures are not met, although the specification rows that they serve are. The gain from `a` to `gp` is near 3, not 4.5, because a higher gain costs the heavy-load margin with this pass device. The wake boost is 20 uA at tt, not 35 uA. The core draws more than the 112 uA of the budget, mostly because of the gain stage at light load, the shunt sense and the 52 uA driver current. The bias spreads by 4.2% over mismatch, not the 3% of the plan (Enable, bias and test-load cells, Bias reference).
