@@ -52,4 +52,4 @@ The peak fell by 4 to 14 mV against the replica park alone, but the settling bro
 | Step settling | 125 ns | 167 ns | 98 ns | 175 ns | 97 ns |
 | `pm_light`, `pm_heavy` | 60.0, 58.0 deg | 70.3, 51.7 deg | 41.8, 68.1 deg | 70.1, 47.7 deg | 40.9, 70.1 deg |
 
-This sense lowers the peak by 6 to 18 mV against the replica park alone and keeps every row that the park met, but the release peak stays over 1.908 V at every corner. A follower fast enough on the drawn wiring needs more current, and its threshold, which follows that current, a larger capacitor, while the sense must also hold the shunt until `gp` has risen instead of letting go with the slope.
+With 15 mismatch samples at tt, slow_cold and fast_hot the release peak is 1.924 to 1.976 V (1.939 to 1.986 V with the replica park alone), the shunt idles at 0.09 to 0.52 uA over 15 samples at each of the five corners, and the step settles in at most 182 ns. This sense lowers the peak by 6 to 18 mV against the replica park alone and keeps the rows that the park met, except that its 2.6 uA take the quiescent current at tt sample 6 to 201.1 uA, but the release peak stays over 1.908 V at every corner. A follower fast enough on the drawn wiring needs more current, and its threshold, which follows that current, a larger capacitor, while the sense must also hold the shunt until `gp` has risen instead of letting go with the slope.
