@@ -52,7 +52,7 @@ The park follows the shunt's own threshold. `XMpk` (1/16 um, from `pb`) feeds ab
 | Shunt idle, replica park, `XMkc` 2/1 um | 0.49 uA | 0.37 uA | 0.87 uA | 0.49 uA | 0.58 uA |
 | Shunt idle, replica park, `XMkc` 6/1 um, current-mode sense | 0.22 uA | 0.16 uA | 0.41 uA | 0.22 uA | 0.25 uA |
 
-The first row is from `signoff sim signoff/ldo.toml quiescent --corner C --schematic --samples 0` on commit b7294ab, and the others from the same bench on the extracted cores of commits 583b0ec and 8854a12. The current-mode sense's sink carries more of its excess through the clamp, so `XMkc` was widened to hold the park. With 15 mismatch samples at each corner the shunt idled at 0.18 to 1.19 uA on the extracted core of commit 583b0ec (worst fast_hot sample 3). A bias of 0.5 uA into the stack put the shunt at 1.0 to 2.4 uA over the corners (1.6 uA at fast_hot with a copy of `XMcl` twice as wide), so the stack runs at half that current. The stack adds 0.25 uA, and the quiescent current at tt was 183.5 uA (195.9 uA in the worst of 15 samples). With the current-mode sense it is 186.1 uA.
+The first row is from `signoff sim signoff/ldo.toml quiescent --corner C --schematic --samples 0` on commit b7294ab, and the others from the same bench on the extracted cores of commits 583b0ec and 8854a12. The current-mode sense's sink carries more of its excess through the clamp, so `XMkc` was widened to hold the park. With 15 mismatch samples at each corner the shunt idled at 0.18 to 1.19 uA on the extracted core of commit 583b0ec (worst fast_hot sample 3), and idles at 0.09 to 0.52 uA on that of commit 8854a12 (worst fast_hot sample 12). A bias of 0.5 uA into the stack put the shunt at 1.0 to 2.4 uA over the corners (1.6 uA at fast_hot with a copy of `XMcl` twice as wide), so the stack runs at half that current. The stack adds 0.25 uA, and the quiescent current at tt was 183.5 uA (195.9 uA in the worst of 15 samples). With the current-mode sense it is 186.1 uA.
 
 ### Idle margin
 
@@ -69,7 +69,7 @@ The shunt stays off while the mirrored sense current is below the sink's. Mismat
 
 The nominal ratio of the sink to the mirror output is 1.72 at tt (19.5 against 11.3 uA, schematic operating point), and ln 1.72 is 6.0 times 9.1%. The ratio moves with process and temperature, because `XMfb` and `XMpb` differ in length and the sense mirror's two widths differ, and it is 1.50 at fast_hot and 1.59 at fs_hot (4.5 and 5.1 sigma), where the high-pass sense of the first park had 1.42 and 1.45. With the high-pass sense the ratio was 1.56 at tt (19.5 against 12.4 uA), 5.2 times its chain's 8.6%. The first sense mirror was 1/0.5 and 4/0.5 um, whose ratio alone spread by 16%, so its margin of 1.4 was about two standard deviations. The narrow PMOS do not improve with width at 0.5 um, only with length.
 
-The row `shunt_idle` reads the shunt's current at 0.1 and 5 mA in every mismatch sample at every corner, through a copy of the shunt driven with its gate and drain voltages, because the extracted core renames its devices. It is about 1 uA at tt.
+The row `shunt_idle` reads the shunt's current at 0.1 and 5 mA in every mismatch sample at every corner, through a copy of the shunt driven with its gate and drain voltages, because the extracted core renames its devices. It is about 0.2 uA at tt.
 
 The margin costs speed. The longer mirror and the larger threshold let the output rise further before the shunt conducts, so the release peak rose from 1.907 to about 1.95 V on the extracted core at slow_cold, and the light-load margin at fast_hot, which the shunt's idle current used to raise, was then held by the minimum load and the shunt's remaining 10 uA of bleed there. With the replica park that bleed is gone, and the margin at fast_hot is 41.8 deg on the extracted core of commit 8854a12 (40.9 deg at fs_hot), under the 45 deg of `pm_light`.
 
