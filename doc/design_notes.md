@@ -203,4 +203,4 @@ The figures come from development runs of `signoff sim signoff/ldo.toml quiescen
 | The current-mode sense let go of the shunt before the loop had caught up, and the output peaked later and higher | The sense reads the slope, which the shunt itself brings to zero | Recharge copy on node `a` widened to 1/8 of the shunt |
 | On the extracted core the first drawing of the current-mode sense fired after the peak at slow_cold and took 4.8 pC during the step recovery, with 254 ns of settling | 37 fF on `xf` and 61 fF on `d` slowed the follower threefold, and it overshot as it recovered from the step's fall | Returned to the replica park alone (commit 94b45ce), then redrawn with `XMfb` in the shunt row and `d` on the capacitor's top plate |
 | Redrawn with `XMfb` in the shunt row (14 fF on `xf`, 43 fF on `d`), the current-mode sense lowered the extracted peak by 4 to 14 mV but settled in 200 to 341 ns | The recharge copy at an eighth of the shunt pushed node `a` past its setting while the shunt conducted | Recharge copy at a seventeenth of the shunt (commit 8854a12): peak 1.939 to 1.972 V, settling 97 to 175 ns, extracted |
-| With the replica park, `pm_heavy_mismatch` read 43.95 deg at slow_cold sample 6, extracted, where it had been met in every sample | The three new devices shift the mismatch draws of the devices after them in the netlist, so each sample is a different die | Not mended. Open with its figure |
+| With the replica park, `pm_heavy_mismatch` read 43.95 deg at slow_cold sample 6, extracted, where it had been met in every sample | The three new devices shift the mismatch draws of the devices after them in the netlist, so each sample is a different die | Not mended with the park alone. With the current-mode sense (commit 8854a12) the row holds in every sample again, worst 45.2 deg at slow_cold sample 4 |
