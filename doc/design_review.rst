@@ -247,3 +247,205 @@ The drawn core was run from a clean clone and again at corner crossings on the e
      - low
      - The analysis is in the core's description (Follower loop core and level shifter, Release overshoot). It shows that 54 mV needs a loop crossing near 130 MHz at the release, or a shunt that takes the whole step within about 1 ns, neither of which fits the 200 uA quiescent limit. ``release_overshoot`` carries its three recorded attempts as out of reach. The shunt's five-sigma idle margin raised the release peak to about 1.95 V, and ``release_peak`` stays open with that figure.
      - ``release_overshoot`` (out of reach), ``release_peak`` (open)
+
+Reading of the release fast path
+--------------------------------
+
+The release fast path adds ``XMnf``, an NMOS beside ``XMn1`` on ``m1`` whose gate shares the high-passed sense node ``sg``, and ``XMpf``, a copy of the sense bias PMOS that feeds ``m1`` with the same idle current, so that the path adds no current to ``m1`` at rest. A rise of the output lifts ``sg`` through ``XCc``, ``XMnf`` draws more current from ``m1``, and the gain mirror lifts ``e`` and ``gp`` four times that current over the 26 kohm load. This reading was made from the netlist and hand calculation before the path was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - At sf, 3.0 V, 0 C and 5 mA the pass gate sits at the floor where ``e`` is near zero. Any idle current that ``XMnf`` draws from ``m1`` beyond what ``XMpf`` supplies holds ``e`` up by 26 kohm times four times that current, 0.1 V for each microampere, and the output drops out.
+     - high
+     - Both devices idle near 1 uA and are copies of the sense diode and of the sense bias PMOS, so the imbalance is about 5% of 1 uA (one sigma), and five sigma hold ``e`` up by under 30 mV.
+     - ``vout_low_sf`` (sf at 0 and 100 C, 20 samples)
+   * - 49
+     - Above the high-pass corner near 10 MHz the path adds gain from the output to ``e`` beside that of node ``a``, so the 5 mA crossing moves toward the poles of ``e`` and ``gp`` and the driver loop sees a second input.
+     - high
+     - The idle current sets the added gain. It is held near that of the degenerated ``XMn1``, and the margins are taken again at every corner.
+     - ``pm_heavy``, ``pm_light``, ``inner_pm_heavy``, ``inner_pm_light``, ``pm_heavy_ss_high_vin``, ``pm_heavy_sf_high_vin``
+   * - 50
+     - A wake ramps the output at about 6 V/us, which the 15 ns high-pass turns into about 90 mV on ``sg``. ``XMnf`` would then draw ten times its idle current from ``m1``, lift ``gp`` and stall the wake.
+     - high
+     - ``sg`` is held at ground while ``wake`` is high and for about 50 ns after, by the same delayed signal that holds the shunt off, and it returns through the high-pass from below.
+     - ``wake_light``, ``wake_heavy``, ``wake_peak`` and the re-enable rows
+   * - 51
+     - The recovery from the 0.5 to 5 mA step rises at up to 5 mV/ns, so the high-pass lifts ``sg`` by tens of millivolts. The path then lifts ``gp`` against the recovery, and the shunt may fire and take charge from the output.
+     - medium
+     - The path acts in proportion to the rise and holds no state, so it slows the recovery only while the output rises. The shunt's charge during the recovery gets its own row.
+     - ``step_settle`` at every corner, ``shunt_recovery_charge`` (1 pC)
+   * - 52
+     - While disabled, a path from ``vin`` into ``m1`` would multiply its leakage through the gain mirror.
+     - low
+     - ``XMpf`` mirrors ``pb``, which ``XMoff7`` parks at ``vin``, so it is off with the sense bias.
+     - ``shutdown`` and ``shutdown_all``
+
+The path was then simulated on the schematic at tt (``signoff sim signoff/ldo.toml load_step`` and ``stability`` with ``--schematic --samples 0``). Case 49 holds, and its fix does not mend it. At 1 uA the path nearly doubles the loop gain above the high-pass corner, so the 5 mA crossing moves from 54.7 to 89.5 MHz and ``pm_heavy`` falls from 58.9 to 27.5 deg (``inner_pm_heavy`` from 59.5 to 33.7 deg), while the release peak falls from 1.935 to 1.903 V. Case 51 holds too, because the step settles in 143 ns instead of 117 ns. At a quarter of the current, and at full current behind a 30 MHz low-pass, the path keeps more margin but lowers the peak by only 11 and 13 mV (51.5 and 43.3 deg). The path is therefore not in the netlist, and cases 48, 50 and 52 were not simulated. Two more paths, the shunt's threshold copied into ``m1`` and a charge amplifier ahead of a replica PMOS on ``e``, were tried in single development runs at tt without a reading of their own, and neither was kept. The records of all five are in ``doc/attempts`` (``release_peak_*``).
+
+The row that case 51 names, ``shunt_recovery_charge``, now runs on the present shunt. Its charge above its settled idle over the 300 ns after the 0.5 to 5 mA step is 0.07 to 0.65 pC at four corners and 2.50 pC at fast_hot, where the shunt already idles at 10.2 uA, so the high-pass fires it during the recovery as case 43 predicted.
+
+Reading of the replica park
+---------------------------
+
+The native clamp ``XMcl`` took its gate from the sense diode ``db`` and parked the shunt gate ``s`` near 0.54 V at every corner, while the shunt's own threshold falls by about 0.2 V from slow_cold to fast_hot, so the shunt idled at 0.07 uA at slow_cold and 10.4 uA at fast_hot (schematic). The park now comes from a replica. ``XMpk`` (1/8 um, from the sense bias ``pb``) feeds about 0.5 uA into a stack of ``XMkc``, a copy of ``XMcl``, on ``XMkr``, one 5/0.5 um finger of the shunt. ``XMcl`` takes its gate from the top of the stack, ``pk``, so ``s`` sits at the replica's gate voltage less the difference of source-gate voltage between ``XMcl`` at its idle current (the sink's excess over the sense mirror, about 7 uA) and ``XMkc`` at 0.5 uA. The replica sets the shunt near 5 uA, and the native pair's offset, about 14 times in current, brings it under 1 uA. Both terms follow the kit's threshold and temperature. The firing threshold, the sink at 1.56 times the mirrored sense current, is not changed. This reading was made from the netlist, the schematic operating point of the present core and hand calculation before the park was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 53
+     - Mismatch between ``XMkr`` and the shunt, and between ``XMkc`` and ``XMcl``, moves the park. A sample whose park sits 80 to 100 mV high makes the shunt idle ten times its nominal current, over the 10 uA row.
+     - high
+     - The replica is one of the shunt's own fingers, and the native pair is two equal devices of 2 um2, so the offset is under 10 mV (one sigma) and five sigma move the shunt current by about three times from its nominal 0.3 to 1 uA.
+     - ``shunt_idle`` (15 samples, five corners)
+   * - 54
+     - The clamp carries the sink's excess over the sense mirror, which spreads with the chain's 8.6% and with the process, so its density against ``XMkc`` is not fixed. A sample with a small excess lifts the park.
+     - medium
+     - The shunt current follows the ratio of the two clamp currents, so a third of the nominal excess raises the shunt current by about three times at most in weak inversion, still under the row.
+     - ``shunt_idle`` (15 samples, five corners)
+   * - 55
+     - The native pair's offset holds the shunt current fixed only while both devices are in weak inversion. ``XMcl`` at 7 uA may run in moderate inversion, where the offset changes with temperature differently from the shunt's slope.
+     - medium
+     - The park is simulated at the five corners, and the width of ``XMkc`` trims the offset if the idle current strays from 1 uA.
+     - ``shunt_idle``, ``quiescent``
+   * - 56
+     - At the cold corners the park rises (the shunt idled at 0.07 uA at slow_cold), so the shunt sits nearer conduction there, and the recovery after the 0.5 to 5 mA step or the end of a wake could fire it.
+     - medium
+     - The firing threshold is unchanged, and the park sits no higher against the shunt's own threshold than at tt today.
+     - ``shunt_recovery_charge``, ``step_settle``, ``wake_peak``, ``wake_light``, ``wake_heavy``, the re-enable rows
+   * - 57
+     - The shunt's bleed of about 10 uA at fast_hot raised the light-load output pole there. Without it ``pm_light`` at fast_hot falls to about 43 deg.
+     - high
+     - Not mended by the park. The light-load margin is reported at every corner with the park alone.
+     - ``pm_light`` (five corners)
+   * - 58
+     - While ``wd`` holds ``s`` at ground in a wake, ``XMcl`` conducts from ``vin`` through ``XMcs`` into ``XMoff6`` at a current set by its gate, which is now ``pk`` and not ``db``.
+     - low
+     - ``pk`` sits lower than ``db`` (about 0.6 V against 0.9 V at tt), so that current falls.
+     - ``wake_light``, ``wake_heavy``, ``quiescent``
+   * - 59
+     - While disabled, a current into the stack would be multiplied by the shunt's width ratio into the output.
+     - low
+     - ``XMpk`` mirrors ``pb``, which ``XMoff7`` parks at ``vin``, and ``XMoff5`` holds ``s`` at ground until ``ready``.
+     - ``shutdown`` and ``shutdown_all``
+
+Reading of the matched threshold
+--------------------------------
+
+The shunt's threshold was a ratio of 1.56 between the sink ``XMso`` on the bank and the mirrored sense current, because the ratio carried the mismatch of five pairs (8.6%, Release shunt, Idle margin), and the 15 ns high-pass let the recovery from the 0.5 to 5 mA step lift ``sg`` by about 30 mV at tt, close to the release's own 25 mV at 4 ns. The sink now takes its gate from ``dbf``, a 30 ns low-pass copy of the sense diode ``db`` (``XRlp``, 60 kohm, and ``XClp``, 0.5 pF), so that it and the sense device ``XMsg`` are copies of the same diode and the bank unit, the sense bias sink and the sense bias mirror leave the ratio. The chain's sigma is then that of ``XMsg`` (2.7%), ``XMso`` (1.4%) and the sense mirror (3.3%), 4.5% in all, and the ratio falls to 1.3 (5.8 sigma). The high-pass is shortened to about 5 ns (``XCc`` 0.2 pF, ``XRhp`` 10 kohm, with the diode's own 15 kohm), so that a recovery at 2 to 5 mV/ns lifts ``sg`` by 10 to 25 mV while the release, at 9 mV/ns two nanoseconds into its ramp and faster after, lifts it by about 17 mV at 4 ns and 30 mV at 6 ns. This reading was made from the netlist, the schematic waveforms of the present core at tt and hand calculation before the change was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 60
+     - A sample in which the mirrored sense current exceeds the sink holds ``s`` up, and the shunt idles at hundreds of microamperes, as one sample of the first drawing did.
+     - high
+     - The ratio of 1.3 is 5.8 standard deviations of the chain that remains. The devices that left the ratio still set the idle current, which moves the sink and the mirror together.
+     - ``shunt_idle`` and ``quiescent_mismatch`` (15 samples, five corners), ``release_peak_mismatch``
+   * - 61
+     - The high-pass current flows through ``XRhp`` into ``db`` during a release and lifts it, and with it the sink's gate, which raises the threshold as the output rises.
+     - high
+     - ``XMso`` sees ``db`` only through the 30 ns low-pass, so in the 12 ns of the release its gate moves by under a third of the rise of ``db``. On a slow rise, such as a recovery, the threshold follows ``db`` and rises with the sense, which holds the shunt off.
+     - ``release_peak``, ``shunt_recovery_charge``
+   * - 62
+     - The lower ratio may let the recovery fire the shunt at the corners where it rises at 5 mV/ns, which takes charge from the recovering output and slows the settling.
+     - medium
+     - The shorter high-pass limits the recovery's sense to the slope times 5 ns. The charge row holds it at 1 pC.
+     - ``shunt_recovery_charge``, ``step_settle`` and ``step_settle_ss_hot`` at the five corners
+   * - 63
+     - After ``ready`` the low-pass holds ``dbf`` low for about 100 ns, so the sink takes less than its share, and ``s`` would rise as soon as the off switches open.
+     - high
+     - ``XMoff5`` and ``XMoff6`` hold ``s`` at ground until 50 ns after ``wake`` falls, which is at least 200 ns after ``ready``, five low-pass time constants.
+     - ``wake_light``, ``wake_heavy``, ``wake_peak``, the re-enable rows
+   * - 64
+     - The clamp carries the sink's excess over the mirror, which falls from about 7 to about 3.7 uA, so the native pair's offset shrinks and the park rises by about 20 mV, which doubles the shunt's idle current.
+     - medium
+     - The width of ``XMkc`` is set again so that the shunt idles under 1 uA at the five corners.
+     - ``shunt_idle`` (15 samples, five corners)
+   * - 65
+     - While disabled, ``dbf`` must not hold the sink on or float high.
+     - low
+     - ``db`` falls with ``pb``, which ``XMoff7`` parks at ``vin``, and ``dbf`` follows it through the low-pass. ``XMoff5`` holds ``s`` at ground while ``ready`` is low.
+     - ``shutdown``, ``shutdown_all``
+   * - 66
+     - The shorter high-pass passes the end of a wake's ramp (6 mV/ns, 30 mV on ``sg``) more quickly, and the lower ratio would fire on it.
+     - medium
+     - The sense settles within five time constants, about 25 ns, of the ramp's end, inside the 50 ns for which ``wd`` holds the shunt off.
+     - ``wake_peak`` and the wake rows at the five corners
+
+The matched threshold was then simulated on the schematic at the five corners (``load_step`` and ``quiescent``, ``--schematic --samples 0``, on a scratch copy of commit 9bb256b). The ratio of the sink to the mirror output came out at 1.11 at fast_hot and 1.56 at slow_cold for a design value of 1.33, so the sense pair's shared gate does not hold the ratio over process and temperature, and case 60 would need a larger nominal ratio. The shorter high-pass, case 62, cut the recovery's charge to 0.01 to 0.08 pC but cut the release's sense with it: ``db`` rose with ``sg`` through the 10 kohm resistor, ``XMsg`` gained only 3.9 uA by 12 ns, and the release peak rose from 1.9365 to 1.9667 V at tt. The change is not in the netlist, and its record is in ``doc/attempts`` (``release_peak_matched_threshold``).
+
+Reading of the current-mode sense
+---------------------------------
+
+The current-mode sense replaces the high-pass of ``XCc`` and ``XRhp`` with a low-impedance input. ``XCc`` (0.1 pF) takes the output into node ``d``, the source of a common-gate NMOS ``XMfa`` (16/1 um, gate on ``db``) and the drain of ``XMfm`` (2/2 um). ``XMfb`` (1/4 um, from ``pb``) feeds 1 uA into ``xf``, the drain of ``XMfa`` and the gate of ``XMfm``, so the pair is a flipped voltage follower that holds ``d`` still and takes the capacitor's current, 0.1 pF times the output's slope, into ``XMfm``. ``XMsg`` takes its gate from ``xf`` and is four times ``XMfm``, so it idles at 4 uA as before and adds four times the capacitor's current. The sense mirror, the sink ``XMso`` and the ratio of 1.56 are unchanged, so the idle margin is that of Release shunt, Idle margin. The threshold is then a slope, 0.56 uA over 0.1 pF or about 5.6 mV/ns, and the sense current follows the slope within the follower's own time constant (about 2 ns at rest) instead of the rise over 15 ns. This reading was made from the netlist and hand calculation before the sense was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 67
+     - The follower is a loop of two poles, ``xf`` with the gates of ``XMfm`` and ``XMsg`` (about 60 fF) and ``d`` with the capacitor's bottom plate, and it may ring on a release, which would fire the shunt late or twice.
+     - medium
+     - At 1 uA the loop crosses near 75 MHz and the pole at ``d`` is near 220 MHz, about 70 deg of margin. The load-step waveforms are read at the five corners.
+     - ``release_peak``, ``shunt_recovery_charge``
+   * - 68
+     - ``d`` sits only the difference of two source-gate voltages above ground (``XMdb`` at 2 uA against ``XMfa`` at 1 uA), so ``XMfm`` may enter triode and the follower lose its gain at some corners.
+     - medium
+     - ``XMfa`` is 16/1 um, wide and short, so ``d`` sits near 0.1 V.
+     - ``shunt_idle`` and the release rows at the five corners
+   * - 69
+     - A slope threshold of 5.6 mV/ns lies close to the recovery's 5 mV/ns at the fast corners, and it moves with the bias current and the capacitor.
+     - high
+     - The charge row holds the shunt's work during the recovery at 1 pC.
+     - ``shunt_recovery_charge``, ``step_settle`` at the five corners
+   * - 70
+     - A wake's ramp of about 6 mV/ns is over the threshold.
+     - medium
+     - ``wd`` holds ``s`` at ground until 50 ns after ``wake`` falls, and the follower holds no charge once the ramp ends.
+     - ``wake_peak``, the wake rows
+   * - 71
+     - The follower's mismatch between ``XMfm`` and ``XMsg`` enters the ratio as the old pair of ``XMdb`` and ``XMsg`` did, but at a quarter of the reference's area.
+     - medium
+     - ``XMfm`` is 2/2 um, half of ``XMdb``, so the pair's sigma is about 5.5% instead of 4.7%, and the chain's 8.9% leaves a ratio of 1.56 at 5 sigma.
+     - ``shunt_idle`` (15 samples, five corners), ``release_peak_mismatch``
+   * - 72
+     - While disabled, ``xf`` must not float high and hold ``XMsg`` on.
+     - low
+     - ``XMfb`` mirrors ``pb``, which ``XMoff7`` parks at ``vin``, and ``XMoff8`` parks ``m2``.
+     - ``shutdown``, ``shutdown_all``
+   * - 73
+     - The slope sense lets the shunt go as soon as the output stops rising, before the loop has lifted ``gp``, so the output may rise again once the shunt is off. Widening the recharge copy (``XMni``, ``XMpi1``, ``XMpi2``) to push node ``a`` harder while the shunt conducts could then ring the output down, as the shunt's threshold copied into ``m1`` did.
+     - high
+     - The copy is widened to about 1/17 of the shunt, so that 1 mA of shunt current lifts ``a`` at about 12 mV/ns against the Miller capacitor, and the output after the release is read for a dip below the settled level.
+     - ``release_peak``, ``release_overshoot``, ``step_settle``, ``light_release_low``
+
+The current-mode sense was then simulated on the schematic (``load_step`` and ``quiescent``, ``--schematic --samples 0``, scratch copies of commits 7cbe7f0 and 5ca49f5). Case 68 held with the 16/1 um common-gate device, whose source sat at 0.12 V, and a native device mended it. Case 67 did not appear, but at 1 uA the follower was about 5 ns slow. At 3.4 uA it fired the shunt to 1 mA 10 ns after the edge, and case 73 then held: the sense let go as the output stopped rising, and the output peaked later and higher (1.960 V at tt). With the recharge copy at 1/8 of the shunt the peak was 1.922 V at tt and 1.981 V at fs_hot. Case 69 then set the capacitor: the threshold follows ``ib_core``, so it is lowest at slow_cold, where the recovery fired the shunt for 1.33 pC with 0.5 pF, and highest at fs_hot. At 0.48 pF the recovery's charge is 0.73 pC at slow_cold and the schematic peak 1.903 to 1.947 V, and that sizing was committed and drawn (commits e468b75 and 0ed8e44). On the extracted core cases 67 and 69 then held. The drawn wiring on ``xf`` and ``d`` slowed the follower, so the shunt fired after the peak at slow_cold (1.965 V) and rang the output down, and after the step's fall the follower overshot as it recovered and fired the shunt for 4.8 pC, with the settling at 254 ns. The netlist and the drawing were returned to the replica park alone (commit 94b45ce). Its record is in ``doc/attempts`` (``release_peak_current_mode_sense``).
+
+The replica park is in the netlist (commit 7b0332a) and was simulated on the schematic and on the extracted core at the five corners, with 15 mismatch samples of ``shunt_idle`` at each. The first run, at 0.5 uA into the stack, put the shunt at 1.0 to 2.4 uA, so case 55 was trimmed by halving that current (``XMpk`` 1/16 um) rather than by widening ``XMkc``. Cases 53 to 56 then hold as fixed: the shunt idles at 0.37 to 0.87 uA at the five corners on the extracted core, where it idled at 0.07 to 10.4 uA, and ``shunt_recovery_charge`` is 0.13 to 0.26 pC. Case 57 holds and is not mended: without the bleed, ``pm_light`` on the extracted core is 42.0 deg at fast_hot and 41.1 deg at fs_hot.
+
+The current-mode sense was then drawn again (commit 8854a12), with ``XMfb`` in the shunt row so that ``xf`` has no spine (14 fF) and ``d`` on the capacitor's top plate (43 fF), and with the recharge copy at a seventeenth of the shunt, the size that case 73 names. On its extracted core at the five corners the release peak is 1.939 to 1.972 V, 6 to 18 mV under that of the replica park alone, ``shunt_recovery_charge`` is 0.03 to 0.47 pC, ``step_settle`` 97 to 175 ns, and the margins, the wakes and the wake peak hold their rows. With the copy at an eighth of the shunt the same drawing settled in up to 341 ns, which is case 73's ringing. This sense is in the netlist. Cases 69 and 71 stand as written: the threshold slope moves from 3.9 to 6.8 mV/ns over the corners, and the idle ratio is 1.50 at fast_hot, 4.5 standard deviations of the chain, which the 15 samples of ``shunt_idle`` at each corner test but do not prove.

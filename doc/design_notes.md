@@ -190,3 +190,30 @@ The figures come from `signoff sim signoff/ldo.toml stability` with `--schematic
 | `XMbl` redrawn at three fingers broke the planted fault `small_wake_boost`, whose patch holds that row entry as context | The patch must apply to the drawing as it stands | `XMbl` stays drawn at five fingers as a dummy tied to `vss`, and the hot load carries the whole light-load share |
 | nwell.8 in Magic's DRC, two errors between the hot-load devices | Their wells are on different nets (`vout` and `hl`), extend past their rings, and stood 2.5 um apart ring to ring, against 2.0 um well to well | Rings 3.5 um apart |
 | `model_wake` 1319 ns at fs_hot (limit 1000 ns), met at the other four corners (539 to 824 ns), from `signoff sim signoff/ldo.toml model_match` at commit a5718bc | With the hot load the transistors' margin at 0.5 mA reaches 84.1 deg at fs_hot (76.6 deg before), above the 82.7 deg that the model's loop reaches with no second pole. The fit then sets the light-load pole time to zero, the pole exponent runs to its bound of 2, and the model's wake overshoots to 3.5 V and misses the window | The fit now holds the second pole's time constant over load (exponent 0) wherever either margin leaves no pole to fit. `model_match` at fs_hot then reads a 571.6 ns wake and a 6.2% undershoot error |
+
+## Release paths around the driver
+
+The figures come from development runs of `signoff sim signoff/ldo.toml load_step` and `stability` with `--corner tt --schematic --samples 0` on scratch copies of commit b7294ab, and the charge row from `load_step` at the five corners on the extracted core. Each path has its record in `doc/attempts`.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A fast path from `sg` into `m1` at 1 uA took `pm_heavy` at tt from 58.9 to 27.5 deg and the step settling from 117 to 143 ns, for a release peak of 1.903 V instead of 1.935 V | The path is linear, and above the high-pass corner its gain from the output to `e` is close to that of node `a`, so the 5 mA crossing moved from 55 to 90 MHz | Not kept. At 0.25 uA, 51.5 deg and 1.925 V. Behind a 30 MHz low-pass, 43.3 deg and 1.922 V |
+| Copying the shunt's threshold current into `m1` lowered the peak by 2 mV and rang the output down to 1.839 V 20 ns after the edge | `s` passes 0.7 V 8.8 ns after the edge, as the output peaks, so the push on `m1` comes after the peak | Not kept. Removing the shunt to lighten `s` gained 1 ns |
+| A PMOS charge amplifier of gain four ahead of a replica PMOS into `e` left the peak unchanged | At 2 uA the amplifier's loop closes near 10 MHz, so its input follows the output | Not kept. It needs about ten times the current |
+| The shunt took 2.50 pC above its settled idle during the recovery from the 0.5 to 5 mA step at fast_hot, against the 1 pC of `shunt_recovery_charge` | The shunt idles at 10.2 uA there, near conduction, and the 15 ns high-pass turns the recovery's rise into tens of millivolts on `sg` | Not fixed, open with its figure |
+
+## Release shunt's park and sense, second round
+
+The figures come from development runs of `signoff sim signoff/ldo.toml quiescent`, `load_step` and `stability` with `--samples 0`, on the schematic (`--schematic`) unless a row says extracted, on scratch copies of the commits named in each record in `doc/attempts`.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The shunt idled at 10.4 uA at fast_hot and 0.07 uA at slow_cold, and took 2.50 pC during the step recovery at fast_hot | The clamp parked `s` near 0.54 V at every corner, from the sense diode, while the shunt's threshold falls by about 0.2 V from cold to hot | The clamp's gate comes from a replica stack of one shunt finger and a copy of the clamp. The shunt idles at 0.37 to 0.87 uA at the five corners and 0.18 to 1.19 uA over 75 samples, extracted |
+| The first replica park, at 0.5 uA into the stack, left the shunt at 1.0 to 2.4 uA | The native pair's offset at 14 times in current was smaller than planned | Stack current halved to 0.25 uA |
+| With the replica park, `pm_light` is 42.0 deg at fast_hot, extracted (commit 583b0ec, and 41.8 deg at commit 8854a12) | The shunt's bleed of about 10 uA had been holding the light-load output pole up there | Not mended in the shunt. Open with `pm_light` |
+| A sink gated from the sense diode gave a ratio of 1.11 at fast_hot against 1.56 at slow_cold, and a 5 ns high-pass raised the release peak by 30 to 41 mV | Drain voltages and the sense mirror still differ between the sink and the sense device, and with a short high-pass the capacitor's current runs on into the diode | Not kept |
+| A common-gate input of 16/1 um held `d` at 0.12 V, and the shunt idled at 131 uA at slow_cold | `XMfm` was in triode, so the sense device ran at a higher density than its reference | Native common-gate device, `d` near 0.6 V |
+| The current-mode sense let go of the shunt before the loop had caught up, and the output peaked later and higher | The sense reads the slope, which the shunt itself brings to zero | Recharge copy on node `a` widened to 1/8 of the shunt |
+| On the extracted core the first drawing of the current-mode sense fired after the peak at slow_cold and took 4.8 pC during the step recovery, with 254 ns of settling | 37 fF on `xf` and 61 fF on `d` slowed the follower threefold, and it overshot as it recovered from the step's fall | Returned to the replica park alone (commit 94b45ce), then redrawn with `XMfb` in the shunt row and `d` on the capacitor's top plate |
+| Redrawn with `XMfb` in the shunt row (14 fF on `xf`, 43 fF on `d`), the current-mode sense lowered the extracted peak by 4 to 14 mV but settled in 200 to 341 ns | The recharge copy at an eighth of the shunt pushed node `a` past its setting while the shunt conducted | Recharge copy at a seventeenth of the shunt (commit 8854a12): peak 1.939 to 1.972 V, settling 97 to 175 ns, extracted |
+| With the replica park, `pm_heavy_mismatch` read 43.95 deg at slow_cold sample 6, extracted, where it had been met in every sample | The three new devices shift the mismatch draws of the devices after them in the netlist, so each sample is a different die | Not mended with the park alone. With the current-mode sense (commit 8854a12) the row holds in every sample again, worst 45.2 deg at slow_cold sample 4 |
