@@ -22,6 +22,19 @@ XM2 xb disable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.
 * hold the state on vin
 XM3 x xb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest and long, so a 0.73 V pull-down overdrive wins
 XM4 xb x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XM3
+XMkeep xb x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xb low while x is high, which a supply ramp can otherwise leave floating; slows the enable by 0.03 ns
+XMlost xb lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XM2, and full vin on its gate
+
+* detect vccd on vin
+* absent is high while vccd is below about 0.65 to 0.95 V. XMsp is gated by vccd itself, so the detector
+* draws under 25 nA once vccd is up and only leakage while it is absent.
+XMsd sd sd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode, drops a threshold so that XMsp is off with vccd up at vin 3.6 V
+XMsp absent vccd sd vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, 60 to 330 nA into half vin with vccd at 0
+XMsn absent vccd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for pA of leakage at 100 C with vccd at 0
+XMip present absent vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak against XMin, so present rises only once XMsn has clearly won
+XMin present absent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMlp lost present vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMln lost present vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 
 * hold every disable for a minimum time
 * Once x rises, armed stays low until Ch has charged through Rh, so a pulse that only just passes the
@@ -32,10 +45,12 @@ XMhn held xb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29
 XCh held vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 450 fF
 XMdp held_b held vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XMdn held_b held vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
-XMap1 armed x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND gate, minimum size
-XMap2 armed held_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND gate
+XMap1 armed x arm_up vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND gate, minimum size
+XMap2 armed held_b arm_up vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND gate
+XMap3 arm_up lost vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the pull-up while vccd is absent; in series with both, so doubled
 XMan1 armed x nand vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND gate
 XMan2 nand held_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND gate
+XMan3 armed lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps XM1 off while vccd is absent, whatever en does
 
 * buffer outputs
 * en_vb is taken from en_v and not from xb, so a dip of xb that does not flip the latch moves neither output.
