@@ -42,6 +42,9 @@ parameter real pass_floor_current = 18e-3 from (0:inf);
 parameter real pass_saturation_voltage = 0.3 from (0:inf);
 parameter real output_cap = 0.5e-12 from [0:inf);
 
+// vccd level at which the enable translator's detector releases the latch, tt at 3.3 V
+parameter real vccd_threshold = 0.82 from [0:5];
+
 // bias start-up, ready delay and wake boost
 parameter real bias_time = 63e-9 from (0:inf);
 parameter real ready_time = 36e-9 from (0:inf);
@@ -72,8 +75,8 @@ analog begin
     logic = 0.02;
     logic_high = V(vccd, vss);
 
-    // enable and bias start-up
-    enabled = `STEP(V(en, vss) - 0.5 * logic_high, logic);
+    // enable, held off while vccd is absent, and bias start-up
+    enabled = `STEP(logic_high - vccd_threshold, logic) * `STEP(V(en, vss) - 0.5 * logic_high, logic);
     I(bias, vss) <+ state_cap * ddt(V(bias, vss));
     I(bias, vss) <+ state_cap / bias_time * enabled * (V(bias, vss) - 1);
     I(bias, vss) <+ state_cap / 1e-9 * (1 - enabled) * V(bias, vss);
