@@ -2,7 +2,7 @@
 
 ## Enable translator
 
-The `enable_translator` cell turns the vccd-level `en` into `en_v` and `en_vb` on `vin`. A kit inverter (sky130_fd_sc_hd__inv_2) on `vccd` makes the complement of `en`, and two 1 um NMOS pull-downs drive a cross-coupled pair of 0.42/1 um PMOS on `vin`. A g5v0d10v5 inverter buffers each side of the latch. The cell draws no static current in either state.
+The `enable_translator` cell turns the vccd-level `en` into `en_v` and `en_vb` on `vin`. A kit inverter (sky130_fd_sc_hd__inv_2) on `vccd` makes the complement of `en`, and two 1 um NMOS pull-downs drive a cross-coupled pair of 0.42/1 um PMOS on `vin`. A g5v0d10v5 inverter buffers each side of the latch. An NMOS keeper `XMkeep` holds `xb` low while `x` is high, so the disabled latch never rests with `xb` floating. With `vccd` up the cell draws only the current of its supply detector, at most 20 nA.
 
 The hard case is ss at 0 C with `vccd` at 1.6 V and `vin` at 3.6 V, where the pull-downs have about 0.7 V of overdrive and the latch PMOS have 3.6 V. At that point the 1 um pull-downs still flip a latch with 1.0 um PMOS within 10 ns and fail with 1.2 um PMOS, so they give about 2.4 times the pull-down that the 0.42 um latch needs. The sf crossing is easier than ss for these devices.
 
@@ -23,6 +23,24 @@ The table gives the response to a single low pulse on `en`, driven through 50 oh
 | ff, res high, 100 C, `vin` 3.0 V, `vccd` 1.95 V | 20 ns | 22 ns | 38 ns |
 
 A low pulse of 10 ns or shorter is therefore ignored, and one of 35 ns or longer disables the regulator. Between the two, the result depends on the corner, but it is always either no change or a full restart. On the whole macro at 5 mA, pulses in steps of 0.2 to 0.5 ns across the threshold left the output untouched or brought it back within 2% 513 ns (tt) or 342 ns (fast_hot) after the pulse began.
+
+### Supply detector
+
+The latch lives on `vin`, and `en` and the glitch filter live on `vccd`. While `vccd` is absent neither pull-down of the latch can act, so a detector on `vin` holds the regulator disabled and armed instead. A weak pull-up (`XMsd`, a 0.42/4 um PMOS diode, in series with `XMsp`, 0.42/20 um) against a long NMOS `XMsn` (0.42/4 um) makes `absent`, and both gates of that pair are on `vccd`. With `vccd` at zero the NMOS is off and `absent` sits at `vin`. With `vccd` up the NMOS pulls `absent` to ground, and the PMOS gate at `vccd` leaves the pull-up nearly off, because the diode puts its source a threshold below `vin`. The detector therefore draws only leakage in one state and a few nanoamperes in the other. A skewed inverter (`XMip`, `XMin`) gives `present`, and a second one gives `lost`.
+
+While `lost` is high, `XMlost` pulls `xb` low, so `x` rises and the regulator is disabled. `XMap3` breaks the pull-up of the arming NAND and `XMan3` holds `armed` low, so `XM1` cannot enable the latch even if `en` is high with `vccd` absent. When `vccd` returns, `lost` falls and the latch is left disabled with the hold capacitor charged, so `armed` rises and an `en` that is already high, or tied to `vccd`, enables the regulator at once. When `vccd` falls while the regulator is enabled, the detector disables it as `vccd` passes the threshold, whatever `en` does on the way down.
+
+The table gives the `vccd` level at which `present` crosses half of `vin`, the whole cell's current from `vin` with `en` tied to `vccd`, and the current that the pull-up delivers into a node held at half of `vin` with `vccd` at zero. It comes from a development testbench of the translator alone, a DC sweep of `vccd` from 0 to 1.95 V with `signoff sim --schematic --at vdd=3.0,3.6` at each corner, on the cell of commit a152934.
+
+| Corner | Threshold, `vin` 3.0 / 3.6 V | `vin` current, `vccd` at 0 | `vccd` at 1.6 V | `vccd` at 1.95 V | Pull-up current, `vin` 3.0 / 3.6 V |
+|---|---|---|---|---|---|
+| tt | 0.75 / 0.88 V | 0.07 nA | 1.7 nA | 0.16 nA | 104 / 260 nA |
+| slow_cold | 0.76 / 0.90 V | 0.05 nA | 0.35 nA | 0.06 nA | 70 / 208 nA |
+| fast_hot | 0.72 / 0.83 V | 1.6 nA | 18.5 nA | 5.5 nA | 162 / 325 nA |
+| sf_cold | 0.65 / 0.79 V | 0.07 nA | 0.24 nA | 0.11 nA | 63 / 203 nA |
+| fs_hot | 0.83 / 0.94 V | 0.24 nA | 20.1 nA | 3.7 nA | 167 / 323 nA |
+
+The currents are those at `vin` 3.6 V, the larger of the two supplies at every corner. The threshold stays between 0.64 and 0.94 V, at least 0.66 V under the lowest `vccd` of 1.6 V and well above the level where the `vccd` logic stops switching. It rises with `vin`, because the pull-up then has more gate drive, and at tt and 3.3 V it is 0.82 V, the value that the model takes (`vccd_threshold`). Both devices of the pair are long, so their mismatch moves the threshold by millivolts against those margins.
 
 ## Bias reference
 
@@ -110,4 +128,26 @@ These figures come from `signoff sim signoff/ldo.toml bias_startup` on the schem
 | `iall_na` | 3.60 nA | 1.78 nA | 9.12 nA | `shutdown_all`, at most 1000 nA |
 | `tail_ratio` | 1.07 | 1.15 | 1.01 | `shutdown_settled`, 0.8 to 1.25 |
 
-These come from `signoff sim signoff/ldo.toml shutdown` on the schematic. At slow_cold the current still falls by 15% over the 10 us between the readings.
+These come from `signoff sim signoff/ldo.toml shutdown` on the schematic. At slow_cold the current still falls by 15% over the 10 us between the readings. The supply detector adds its own current to these, most at fs_hot, where `vccd` sits at 1.6 V under a `vin` of 3.6 V. On commit a152934 `iin_na` reads 4.1, 2.0, 10.7, 14.6 and 22.4 nA at tt, slow_cold, fast_hot, sf_cold and fs_hot.
+
+`benches/power_up.sp` holds nine copies of the whole macro, each with the 100 pF output and the 0.1 mA tile, and ramps their supplies from zero: `vin` first (over 2 us) and then `vccd` (over 0.5 us), `vccd` first and then `vin`, or both together over 2 us. In each order `en` is raised last, driven high from the start, or tied to `vccd` through 50 ohm. Every case has its last edge at or just before 5 us, and `vccd` then falls to zero over 0.5 us, `en` with it, while the regulator is enabled. The bench prints four figures, each the worst of its cases.
+
+| Figure | Cases | Meaning | Row |
+|---|---|---|---|
+| `wake_ns` | all nine | Time from the last of `vin` above 3.0 V, `vccd` above 1.6 V and `en` high to the output entering 2% of its settled value for good, read in the deck from the simulated points with linear interpolation. A case whose settled output lies outside 3% of `vset` reads its whole 1.5 us window | `power_up_wake`, at most 1000 ns |
+| `absent_na` | `vin` first | `vin` current averaged 1.5 to 1.9 us after `vin` is up, before `vccd` rises | `power_up_absent`, at most 1000 nA |
+| `removed_na` | all nine | `vin` current averaged 2.5 to 3 us after `vccd` has gone, once the output has discharged into the tile | `power_up_removed`, at most 1000 nA |
+| `off_vout_mv` | `en` raised last | Highest output while `en` is still low, through every ramp | `power_up_off`, at most 20 mV |
+
+The limit of `power_up_off` follows from the shutdown row. A disabled regulator that draws its full 1 uA into the output would lift the 100 pF by 20 mV over a 2 us ramp if the tile drew nothing, while a regulator that had started would lift it by hundreds of millivolts. The two current rows take the shutdown row's 1000 nA.
+
+| Figure | tt | slow_cold | fast_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| `wake_ns` | 593 (`vccd` first, `en` high) | 977 (`vccd` first, `en` high) | 486 (`vccd` first, tied) | 815 (`vccd` first, `en` high) | 603 (`vccd` first, tied) |
+| `vf_raised_ns`, `en` raised last | 519 | 726 | 390 | 774 | 389 |
+| `absent_na` | 7.0 | 6.1 | 17.5 | 5.8 | 11.6 |
+| `removed_na` | 7.0 | 7.6 | 13.8 | 6.6 | 9.7 |
+| `off_vout_mv` | 0.92 | 0.89 | 0.91 | 0.93 | 0.95 |
+
+These come from `signoff sim signoff/ldo.toml power_up` at the five corners on commit a152934, with the extracted core and the other blocks as schematics, in about 1.6 CPU minutes a corner. At slow_cold the worst case, `vccd` first with `en` high, takes 977 ns because the macro wakes without its boost (design notes, Power-up and the supply detector), while the same case with `en` tied to `vccd` takes 336 ns.
+

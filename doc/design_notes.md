@@ -177,3 +177,18 @@ The corner figures come from `signoff sim signoff/ldo.toml wake --corner C --sam
 | A 0.42/20 um pull-up from `ready` delayed the re-enables by up to 31 ns at the crossings | At sf, 3.0 V, 0 C, `dg` took about 25 ns to close the diode after `ready`, so `vctrl` and the loop started later | Pull-up shortened to 10 um. Against the same netlists with the diode driven by `ready`, the re-enables move by -1 to +13 ns at 14 crossings and -1 to +7 ns at the five corners, and the cold wakes by -6 to +2 ns. The exception is `wake_relong` at fs, 3.0 V, 0 C, low passives (273 to 386 ns), where the output dips after the wake to within 1 mV of the edge of the 2% band, so a shift of under a millivolt moves the figure by about 110 ns |
 | `wake_once_cases` read 1 at eleven crossings, where the tile step (3.6 V and 0 C) or the sag (3.0 V) raised no undervoltage | The comparator raises `uv` only once the output has been out of the window for about 40 ns. The 0.1 to 5 mA step left the window for 42 to 45 ns at 3.6 V and 0 C, and at 3.0 V the loop still regulates at 2.6 V, so the sag dipped out for 35 to 75 ns | Test load switched on beside the step for 200 ns, and the sag taken to 2.3 V. The output now stays out of the window for at least 69 ns after the step and 187 ns in the sag at those crossings and the corners, and the count is 2 at all 40 crossings |
 | During the sag to 2.3 V the output of the 5 mA regulator falls to between 0.003 and 0.12 V at every point of the development deck at 0 C, at tt and at the slow corners, and to 1.17 to 1.48 V at the fast corners and crossings at 100 C | Not traced. `ready` stays at `vin` through the sag (checked at tt and at fs, 3.0 V, 100 C, low passives), so the bias is not lost. The sag is below the specified supply range, and no row judges the output in it | None needed. `wake_once` stays 0 at every corner and crossing |
+
+## Power-up and the supply detector
+
+The figures come from `signoff sim signoff/ldo.toml power_up` (extracted core, other blocks as schematics) and from development testbenches of the translator alone with `--schematic`, at tt unless a row names another corner.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With `vccd` and `en` up first and `vin` ramped last, the regulator stayed off, and with `vin` up and `vccd` absent it drew 25 to 104 uA (design review, case 36). With `vccd` removed while enabled it stayed enabled (case 44) | Neither pull-down of the latch can act while `vccd` is absent, so `x` powered up high with `xb` floating, `armed` never rose, and the buffer inverters sat half-biased | Supply detector on `vin` that pulls `xb` low and holds `armed` low while `vccd` is absent, and the keeper `XMkeep` on `xb`. `vin` draws 6 to 18 nA with `vccd` absent at the five corners, and every order wakes |
+| The first `power_up` testbench, nine copies at 2 ns steps over 15 us, took 5.5 CPU minutes at tt | Every copy pays for every step | Ramps of 2 us for `vin` and 0.5 us for `vccd`, 10 us in all, 5 ns steps and the KLU solver, about 1.6 CPU minutes |
+| A pulse train that forced 2 ns steps only around the wakes, with 50 ns steps elsewhere, saved only 15% | Each breakpoint cuts the next step to a tenth of the gap, so every 2 ns took about four steps | Uniform 5 ns steps |
+| With 10 and 20 ns steps the wakes in which `vin` rises last moved by up to 400 ns against 2 ns steps, and two copies in the same state disagreed by 400 ns | The output's overshoot in those wakes sits within a few millivolts of the 2% band, and long steps across another copy's edges changed it. A single copy agreed within 17 ns from 1 to 10 ns steps | 5 ns steps, which agree with 2 ns steps within about 20 ns in every case at tt |
+| `removed_na` read 294 nA at tt 1 us after `vccd` had gone | The output was still discharging into the tile, and while it is above about 0.3 V a disabled macro draws about 450 nA from `vin` | Read 2.5 to 3 us after, 7.0 nA |
+| `absent_na` read 17 nA at tt 0.5 us after the `vin` ramp, still falling | Floating nodes settling through leakage | Read 1.5 us after the ramp, 7.0 nA |
+| The wake time divided by zero in the cases already settled at their last edge | An `if` in the control language does not substitute `{$case}`, so the test for that case read a missing vector | Each case's values copied into plain vectors before the test |
+| At slow_cold, with `vccd` and `en` up first and `vin` last, the wake took 977 ns against 336 ns with `en` tied to `vccd`, in the same run | The latch settled enabled at `vin` near 1.5 V without passing through the disabled state, so the window comparator's wake latch was never cleared by `en_vb` and the boost never came on. With `en` tied, `x` rose for about 50 ns first and the boost worked. Which way the latch falls at that supply depends on the copy's time steps | Not fixed. It needs the latch held disabled until `vin` can run the logic, for example a second detector on `vin` against a threshold stack, or a wake latch that is cleared at power-up. The row `power_up_wake` is met with 23 ns to spare at slow_cold |
