@@ -95,7 +95,7 @@ xtg_tied vin_tg_tied vccd_tg_tied en_tg_tied vout_tg_tied set_source powered
 .csparam set_v={set_v}
 
 * Solve with KLU, which takes two thirds of the default solver's time on these nine copies and gives the same
-* wake times within 2 ns at tt. Steps over 5 ns let the copies' edges upset the wakes that overlap a ramp.
+* wake times within 14 ns at tt, 2 ns in the worst case. Steps over 5 ns let the copies' edges upset the wakes that overlap a ramp.
 .options klu
 .tran 1n {stop} 0 {max_step}
 
