@@ -45,6 +45,9 @@ parameter real output_cap = 0.5e-12 from [0:inf);
 // vccd level at which the enable translator's detector releases the latch, tt at 3.3 V
 parameter real vccd_threshold = 0.82 from [0:5];
 
+// vin level at which the enable translator's low-vin detector releases the latch, tt with vccd at 1.8 V
+parameter real vin_threshold = 2.36 from [0:5];
+
 // bias start-up, ready delay and wake boost
 parameter real bias_time = 63e-9 from (0:inf);
 parameter real ready_time = 36e-9 from (0:inf);
@@ -75,8 +78,9 @@ analog begin
     logic = 0.02;
     logic_high = V(vccd, vss);
 
-    // enable, held off while vccd is absent, and bias start-up
-    enabled = `STEP(logic_high - vccd_threshold, logic) * `STEP(V(en, vss) - 0.5 * logic_high, logic);
+    // enable, held off while vccd is absent or vin is low, and bias start-up
+    enabled = `STEP(logic_high - vccd_threshold, logic) * `STEP(V(vin, vss) - vin_threshold, logic)
+        * `STEP(V(en, vss) - 0.5 * logic_high, logic);
     I(bias, vss) <+ state_cap * ddt(V(bias, vss));
     I(bias, vss) <+ state_cap / bias_time * enabled * (V(bias, vss) - 1);
     I(bias, vss) <+ state_cap / 1e-9 * (1 - enabled) * V(bias, vss);
