@@ -42,6 +42,26 @@ The table gives the `vccd` level at which `present` crosses half of `vin`, the w
 
 The currents are those at `vin` 3.6 V, the larger of the two supplies at every corner. The threshold stays between 0.64 and 0.94 V, at least 0.66 V under the lowest `vccd` of 1.6 V and well above the level where the `vccd` logic stops switching. It rises with `vin`, because the pull-up then has more gate drive, and at tt and 3.3 V it is 0.82 V, the value that the model takes (`vccd_threshold`). Both devices of the pair are long, so their mismatch moves the threshold by millivolts against those margins.
 
+### Low-vin detector
+
+The `vccd` detector alone lets the latch enable as soon as the `vin` logic can switch, which at slow_cold is near 1.5 V. The window comparator and the bias are not yet working there, and the latch can settle enabled without passing through the disabled state, so the wake latch `woken` is never cleared and the wake boost does not act. A second detector therefore holds the latch disabled and armed until `vin` is high enough. Its output `low` is the second input of the NOR (`XMip`, `XMip2`, `XMin`, `XMin2`) that makes `present`, so `lost` holds `xb` low and `armed` low while either detector is active.
+
+A stack of a PMOS and an NMOS diode (`XMvd1`, `XMvd2`, both 3/0.5 um) feeds `level`, which two sinks pull down. `XMvs1` and `XMvs2` (0.42/20 um each, in series) are gated by `low`. Four 0.42/20 um NMOS in series (`XMvw1` to `XMvw4`) are gated by `vccd` and act as a weak sink. A wide NMOS (`XMvn`, 3/0.5 um) against two 0.42/20 um PMOS (`XMvp1`, `XMvp2`), all gated by `level`, make `low`. While `vin` is below the sum of the stack's thresholds, the sinks hold `level` at ground and `low` follows `vin`. Above it, the stack lifts `level` past the threshold of `XMvn`, `low` falls and turns `XMvs1` off, and the detector snaps over. Only the weak sink then draws current through the stack, and the reading PMOS carry a smaller current because `level` sits two thresholds below `vin`. The weak sink keeps `level` low while `vin` is low, so the detector cannot start in the wrong state. A 32 fF MIM capacitor (`XCl`) from `low` to `vin` lifts `low` during a fast `vin` ramp, which the long pull-up cannot follow, so at slow_cold `lost` is high from `vin` 1.2 V on in the 2 us ramp of the `power_up` testbench.
+
+The weak sink is gated by `vccd`, so with `vccd` absent the detector draws only leakage, and the `vccd` detector holds the latch then anyway. With `vccd` up the detector draws the weak sink's current whether the regulator is enabled or not, and that current counts against the 1 uA shutdown budget.
+
+The table gives the `vin` level at which `present` crosses half of `vin` as `vin` rises, with `vccd` at the corner's level and `en` tied to it, and the whole cell's current from `vin` at 3.0 and 3.6 V in that state, once the detector has snapped over. It comes from a development testbench of the translator alone, a DC sweep of `vin` from 0 to 3.6 V with `signoff sim --schematic` at each corner, on the cell of commit e573186.
+
+| Corner | `vccd` | Threshold | `vin` current, `vin` 3.0 / 3.6 V |
+|---|---|---|---|
+| tt | 1.8 V | 2.39 V | 321 / 343 nA |
+| slow_cold | 1.6 V | 2.77 V | 247 / 271 nA |
+| fast_hot | 1.95 V | 1.64 V | 342 / 362 nA |
+| sf_cold | 1.6 V | 2.40 V | 278 / 300 nA |
+| fs_hot | 1.6 V | 2.03 V | 177 / 210 nA |
+
+The threshold follows the sum of a PMOS and two NMOS thresholds, so it is lowest at fast_hot and highest at slow_cold. It stays at least 0.23 V under the 3.0 V supply minimum. At fast_hot, where it is lowest, the cases of the `power_up` testbench in which `vin` rises last wake in 201.5 ns, against 392.0 ns with `en` raised last, so the wake latch was cleared and the boost acted. The threshold is taken from a DC sweep. In a 2 us ramp the coupling through `XCl` delays the release, and at slow_cold the latch is released at `vin` 2.95 V. The model takes the tt value, 2.39 V (`vin_threshold`).
+
 ## Bias reference
 
 The `bias_reference` cell is a beta multiplier. A unit NMOS diode (`XN1`) and eight unit NMOS with a 140 kohm res_high_po resistor in their source (`XN2a` to `XN2h`) set 0.95 uA per branch at tt, and a unit PMOS mirror on `pbias` closes the loop. The current follows the resistor and rises with temperature. Unit PMOS copies of `pbias` source the block currents.
@@ -128,7 +148,7 @@ These figures come from `signoff sim signoff/ldo.toml bias_startup` on the schem
 | `iall_na` | 3.60 nA | 1.78 nA | 9.12 nA | `shutdown_all`, at most 1000 nA |
 | `tail_ratio` | 1.07 | 1.15 | 1.01 | `shutdown_settled`, 0.8 to 1.25 |
 
-These come from `signoff sim signoff/ldo.toml shutdown` on the schematic. At slow_cold the current still falls by 15% over the 10 us between the readings. The supply detector adds its own current to these, most at fs_hot, where `vccd` sits at 1.6 V under a `vin` of 3.6 V. On commit a152934 `iin_na` reads 4.1, 2.0, 10.7, 14.6 and 22.4 nA at tt, slow_cold, fast_hot, sf_cold and fs_hot.
+These come from `signoff sim signoff/ldo.toml shutdown` on the schematic. At slow_cold the current still falls by 15% over the 10 us between the readings. The supply detector adds its own current to these, most at fs_hot, where `vccd` sits at 1.6 V under a `vin` of 3.6 V. On commit a152934 `iin_na` reads 4.1, 2.0, 10.7, 14.6 and 22.4 nA at tt, slow_cold, fast_hot, sf_cold and fs_hot. The weak sink of the low-vin detector stays on while `vccd` is up, and on commit e573186 `iin_na` reads 260, 168, 368, 210 and 213 nA at the same corners (`iall_na` 260 to 369 nA), with `tail_ratio` at 1.00 everywhere because that current does not decay.
 
 `benches/power_up.sp` holds nine copies of the whole macro, each with the 100 pF output and the 0.1 mA tile, and ramps their supplies from zero: `vin` first (over 2 us) and then `vccd` (over 0.5 us), `vccd` first and then `vin`, or both together over 2 us. In each order `en` is raised last, driven high from the start, or tied to `vccd` through 50 ohm. Every case has its last edge at or just before 5 us, and `vccd` then falls to zero over 0.5 us, `en` with it, while the regulator is enabled. The bench prints four figures, each the worst of its cases.
 
@@ -143,11 +163,12 @@ The limit of `power_up_off` follows from the shutdown row. A disabled regulator 
 
 | Figure | tt | slow_cold | fast_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `wake_ns` | 593 (`vccd` first, `en` high) | 977 (`vccd` first, `en` high) | 486 (`vccd` first, tied) | 815 (`vccd` first, `en` high) | 603 (`vccd` first, tied) |
-| `vf_raised_ns`, `en` raised last | 519 | 726 | 390 | 774 | 389 |
-| `absent_na` | 7.0 | 6.1 | 17.5 | 5.8 | 11.6 |
-| `removed_na` | 7.0 | 7.6 | 13.8 | 6.6 | 9.7 |
-| `off_vout_mv` | 0.92 | 0.89 | 0.91 | 0.93 | 0.95 |
+| `wake_ns` | 517.9 (`en` raised last) | 730.9 (`en` raised last) | 392.0 (`en` raised last) | 777.9 (together, `en` high) | 389.3 (`en` raised last) |
+| `cf_high_ns`, `vin` last, `en` high | 371.5 | 722.7 | 201.5 | 539.8 | 270.1 |
+| `cf_tied_ns`, `vin` last, `en` tied | 371.5 | 722.7 | 201.5 | 539.8 | 270.1 |
+| `absent_na` | 7.5 | 6.0 | 21.3 | 5.8 | 17.1 |
+| `removed_na` | 48.4 | 67.9 | 25.8 | 46.6 | 33.9 |
+| `off_vout_mv` | 0.9 | 0.8 | 0.9 | 0.9 | 0.9 |
 
-These come from `signoff sim signoff/ldo.toml power_up` at the five corners on commit a152934, with the extracted core and the other blocks as schematics, in about 1.6 CPU minutes a corner. At slow_cold the worst case, `vccd` first with `en` high, takes 977 ns because the macro wakes without its boost (design notes, Power-up and the supply detector), while the same case with `en` tied to `vccd` takes 336 ns.
+These come from `signoff sim signoff/ldo.toml power_up` at the five corners on commit e573186, with the extracted core and the other blocks as schematics, in about 1.8 CPU minutes a corner. The two copies in which `vin` rises last, one with `en` high and one with `en` tied to `vccd`, now agree to 0.1 ns at every corner, because the low-vin detector holds both disabled until `vin` has passed its threshold. On a three-copy cut of the bench with only the `vccd`-first cases at slow_cold, those two copies read 724.6 ns with 5 ns steps and 703.0 ns with 2 ns steps, and the case with `en` raised last 731.4 and 732.5 ns.
 
