@@ -30,15 +30,15 @@ The latch lives on `vin`, and `en` and the glitch filter live on `vccd`. While `
 
 While `lost` is high, `XMlost` pulls `xb` low, so `x` rises and the regulator is disabled. `XMap3` breaks the pull-up of the arming NAND and `XMan3` holds `armed` low, so `XM1` cannot enable the latch even if `en` is high with `vccd` absent. When `vccd` returns, `lost` falls and the latch is left disabled with the hold capacitor charged, so `armed` rises and an `en` that is already high, or tied to `vccd`, enables the regulator at once. When `vccd` falls while the regulator is enabled, the detector disables it as `vccd` passes the threshold, whatever `en` does on the way down.
 
-The table gives the `vccd` level at which `present` crosses half of `vin`, the whole cell's current from `vin` with `en` tied to `vccd`, and the current that the pull-up delivers into a node held at half of `vin` with `vccd` at zero. It comes from a development testbench of the translator alone, a DC sweep of `vccd` from 0 to 1.95 V with `signoff sim --schematic --at vdd=3.0,3.6` at each corner, on the cell of commit a152934.
+The table gives the `vccd` level at which `present` crosses half of `vin`, the whole cell's current from `vin` with `en` tied to `vccd`, and the current that the pull-up delivers into a node held at half of `vin` with `vccd` at zero. It comes from a development testbench of the translator alone, a DC sweep of `vccd` from 0 to 1.95 V with `signoff sim --schematic --at vdd=3.0,3.6` at each corner, on the cell of commit e573186 for the threshold and the cell's current and on that of a152934 for the pull-up current. With `vccd` up, nearly all of the current is the weak sink of the low-vin detector (next section), which rises with `vccd`. On a152934, before that detector, the cell drew 0.06 to 20 nA there.
 
 | Corner | Threshold, `vin` 3.0 / 3.6 V | `vin` current, `vccd` at 0 | `vccd` at 1.6 V | `vccd` at 1.95 V | Pull-up current, `vin` 3.0 / 3.6 V |
 |---|---|---|---|---|---|
-| tt | 0.75 / 0.88 V | 0.07 nA | 1.7 nA | 0.16 nA | 104 / 260 nA |
-| slow_cold | 0.76 / 0.90 V | 0.05 nA | 0.35 nA | 0.06 nA | 70 / 208 nA |
-| fast_hot | 0.72 / 0.83 V | 1.6 nA | 18.5 nA | 5.5 nA | 162 / 325 nA |
-| sf_cold | 0.65 / 0.79 V | 0.07 nA | 0.24 nA | 0.11 nA | 63 / 203 nA |
-| fs_hot | 0.83 / 0.94 V | 0.24 nA | 20.1 nA | 3.7 nA | 167 / 323 nA |
+| tt | 0.75 / 0.88 V | 3.7 nA | 261 nA | 409 nA | 104 / 260 nA |
+| slow_cold | 0.76 / 0.90 V | 15.8 nA | 271 nA | 414 nA | 70 / 208 nA |
+| fast_hot | 0.72 / 0.82 V | 1.6 nA | 238 nA | 358 nA | 162 / 325 nA |
+| sf_cold | 0.65 / 0.79 V | 5.0 nA | 301 nA | 477 nA | 63 / 203 nA |
+| fs_hot | 0.83 / 0.93 V | 0.7 nA | 211 nA | 306 nA | 167 / 323 nA |
 
 The currents are those at `vin` 3.6 V, the larger of the two supplies at every corner. The threshold stays between 0.64 and 0.94 V, at least 0.66 V under the lowest `vccd` of 1.6 V and well above the level where the `vccd` logic stops switching. It rises with `vin`, because the pull-up then has more gate drive, and at tt and 3.3 V it is 0.82 V, the value that the model takes (`vccd_threshold`). Both devices of the pair are long, so their mismatch moves the threshold by millivolts against those margins.
 
@@ -158,6 +158,8 @@ These come from `signoff sim signoff/ldo.toml shutdown` on the schematic. At slo
 | `absent_na` | `vin` first | `vin` current averaged 1.5 to 1.9 us after `vin` is up, before `vccd` rises | `power_up_absent`, at most 1000 nA |
 | `removed_na` | all nine | `vin` current averaged 2.5 to 3 us after `vccd` has gone, once the output has discharged into the tile | `power_up_removed`, at most 1000 nA |
 | `off_vout_mv` | `en` raised last | Highest output while `en` is still low, through every ramp | `power_up_off`, at most 20 mV |
+
+While the output is still discharging after a disable, `vin` draws a few hundred nanoamperes more. That current is displacement current through the capacitance between the output and `vin`, and no block draws it in steady state. On a development testbench of the disabled macro at tt (extracted core, other blocks as schematics on commit e573186), with each block on its own `vin` source and the output held by a source, the core draws 0.14 to 0.18 nA and the window comparator 0.12 nA from `vin` at any output from 0 to 1.8 V. With the output falling at 1 V/us, the rate at which the 0.1 mA tile discharges the 100 pF, the core draws 296 to 299 nA and the window comparator 46 nA, at 0.9 V and at 0.45 V alike, which is about 0.3 pF from the output to `vin` in the core (mostly the pass device's drain junction to its well) and 0.05 pF in the window comparator's ladder. Once the tile's current fades below about 0.3 V the output stops falling and the current goes with it. No row needs it, because the shutdown and `power_up_removed` readings are taken after the output has settled, and the charge drawn (about 0.35 pF times the 1.5 V fall, 0.5 pC) is stored in that capacitance until the next wake.
 
 The limit of `power_up_off` follows from the shutdown row. A disabled regulator that draws its full 1 uA into the output would lift the 100 pF by 20 mV over a 2 us ramp if the tile drew nothing, while a regulator that had started would lift it by hundreds of millivolts. The two current rows take the shutdown row's 1000 nA.
 

@@ -206,5 +206,6 @@ These come from development testbenches of the translator alone (`--schematic`, 
 | With the reading PMOS gated from the node between the diodes, `low` stayed at 0 from the start at fast_hot, and at slow_cold it rose too slowly to hold the latch during a 2 us ramp | That PMOS mirrors the stack, which carries next to nothing below the threshold, and leakage of the reading NMOS at 100 C outweighed it | Reading PMOS `XMvp1`/`XMvp2` gated by `level`, which the weak sink holds at ground while `vin` is low |
 | With two 0.42/20 um reading PMOS, the latch at slow_cold enabled from `vin` 1.5 to 2.2 V, was disabled by the detector, and enabled again at 2.8 V | The pull-up delivers a few nanoamperes at 1.5 V and 0 C, too little to lift the gates on `low` at 1.5 V/us | 32 fF MIM `XCl` from `low` to `vin`, so `low` follows a fast ramp. `lost` now rises at `vin` 1.2 V, and the latch stays disabled until 2.95 V |
 | With 100 fF there, the detector at slow_cold released only after `vin` had stopped at 3.0 V | The coupled current, 150 nA at 1.5 V/us, delayed the reading NMOS | 32 fF, released at 2.95 V in the ramp |
+| The disabled current with `vccd` up rose from 1.6 to 22 nA to 168 to 369 nA at 100 C (`shutdown`), and `removed_na` from 7 to 14 nA to 26 to 68 nA | The weak sink draws its current whenever `vccd` is up. After `vccd` has gone, `level` is left two thresholds below `vin` and drifts up only through leakage, so the reading PMOS still conduct 3 us later (not traced further) | None needed. Both stay under the 1000 nA rows at every corner |
 
 With the detector in place, `vin` last with `en` high and with `en` tied to `vccd` give the same wake time in every run at every corner. At slow_cold they read 724.6 ns with 5 ns steps and 703.0 ns with 2 ns steps on the three-copy testbench, where `en` raised last reads 731.4 and 732.5 ns.
