@@ -33,11 +33,11 @@ XMsp absent vccd sd vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 
 XMsn absent vccd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for pA of leakage at 100 C with vccd at 0
 
 * detect a low vin
-* low is high until vin is above 1.6 to 2.8 V, where the stack of a PMOS and an NMOS threshold beats XMvs.
+* low is high until vin is above 1.5 to 2.5 V, where the stack of a PMOS and an NMOS threshold beats XMvs.
 * low then turns XMvs off, so the detector snaps over and only the weak sink on vccd draws current. That sink
 * holds level down while vin is low, so the state does not depend on how the supplies arrived.
 XMvd1 drop drop vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ threshold stack, wide for little overdrive
-XMvd2 drop drop level vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ threshold stack, wide for little overdrive
+XMvd2 drop drop level level sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ threshold stack, body on its source in an isolated p-well on deep n-well, so no body effect lifts the threshold at 0 C
 XMvs1 level low sink vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the threshold, off once vin is up
 XMvs2 sink low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ in series with XMvs1
 XMvw1 level vccd weak1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak sink, four in series for 100 to 270 nA

@@ -46,7 +46,7 @@ parameter real output_cap = 0.5e-12 from [0:inf);
 parameter real vccd_threshold = 0.82 from [0:5];
 
 // vin level at which the enable translator's low-vin detector releases the latch, tt with vccd at 1.8 V
-parameter real vin_threshold = 2.39 from [0:5];
+parameter real vin_threshold = 2.18 from [0:5];
 
 // bias start-up, ready delay and wake boost
 parameter real bias_time = 63e-9 from (0:inf);
