@@ -46,21 +46,21 @@ The currents are those at `vin` 3.6 V, the larger of the two supplies at every c
 
 The `vccd` detector alone lets the latch enable as soon as the `vin` logic can switch, which at slow_cold is near 1.5 V. The window comparator and the bias are not yet working there, and the latch can settle enabled without passing through the disabled state, so the wake latch `woken` is never cleared and the wake boost does not act. A second detector therefore holds the latch disabled and armed until `vin` is high enough. Its output `low` is the second input of the NOR (`XMip`, `XMip2`, `XMin`, `XMin2`) that makes `present`, so `lost` holds `xb` low and `armed` low while either detector is active.
 
-A stack of a PMOS and an NMOS diode (`XMvd1`, `XMvd2`, both 3/0.5 um) feeds `level`, which two sinks pull down. `XMvs1` and `XMvs2` (0.42/20 um each, in series) are gated by `low`. Four 0.42/20 um NMOS in series (`XMvw1` to `XMvw4`) are gated by `vccd` and act as a weak sink. A wide NMOS (`XMvn`, 3/0.5 um) against two 0.42/20 um PMOS (`XMvp1`, `XMvp2`), all gated by `level`, make `low`. While `vin` is below the sum of the stack's thresholds, the sinks hold `level` at ground and `low` follows `vin`. Above it, the stack lifts `level` past the threshold of `XMvn`, `low` falls and turns `XMvs1` off, and the detector snaps over. Only the weak sink then draws current through the stack, and the reading PMOS carry a smaller current because `level` sits two thresholds below `vin`. The weak sink keeps `level` low while `vin` is low, so the detector cannot start in the wrong state. A 32 fF MIM capacitor (`XCl`) from `low` to `vin` lifts `low` during a fast `vin` ramp, which the long pull-up cannot follow, so at slow_cold `lost` is high from `vin` 1.2 V on in the 2 us ramp of the `power_up` testbench.
+A stack of a PMOS and an NMOS diode (`XMvd1`, `XMvd2`, both 3/0.5 um) feeds `level`. `XMvd2` sits in its own p-well on deep n-well with its body on its source, because the body effect at 0 C otherwise lifted the threshold to 2.77 V at slow_cold. Two sinks pull `level` down. `XMvs1` and `XMvs2` (0.42/20 um each, in series) are gated by `low`. Four 0.42/20 um NMOS in series (`XMvw1` to `XMvw4`) are gated by `vccd` and act as a weak sink. A wide NMOS (`XMvn`, 3/0.5 um) against two 0.42/20 um PMOS (`XMvp1`, `XMvp2`), all gated by `level`, make `low`. While `vin` is below the sum of the stack's thresholds, the sinks hold `level` at ground and `low` follows `vin`. Above it, the stack lifts `level` past the threshold of `XMvn`, `low` falls and turns `XMvs1` off, and the detector snaps over. Only the weak sink then draws current through the stack, and the reading PMOS carry a smaller current because `level` sits two thresholds below `vin`. The weak sink keeps `level` low while `vin` is low, so the detector cannot start in the wrong state. A 32 fF MIM capacitor (`XCl`) from `low` to `vin` lifts `low` during a fast `vin` ramp, which the long pull-up cannot follow, so at slow_cold `lost` is high from `vin` 1.1 V on in the 2 us ramp of the `power_up` testbench.
 
 The weak sink is gated by `vccd`, so with `vccd` absent the detector draws only leakage, and the `vccd` detector holds the latch then anyway. With `vccd` up the detector draws the weak sink's current whether the regulator is enabled or not, and that current counts against the 1 uA shutdown budget.
 
-The table gives the `vin` level at which `present` crosses half of `vin` as `vin` rises, with `vccd` at the corner's level and `en` tied to it, and the whole cell's current from `vin` at 3.0 and 3.6 V in that state, once the detector has snapped over. It comes from a development testbench of the translator alone, a DC sweep of `vin` from 0 to 3.6 V with `signoff sim --schematic` at each corner, on the cell of commit e573186.
+The table gives the `vin` level at which `present` crosses half of `vin` as `vin` rises, with `vccd` at the corner's level and `en` tied to it, and the whole cell's current from `vin` at 3.0 and 3.6 V in that state, once the detector has snapped over. It comes from a development testbench of the translator alone, a DC sweep of `vin` from 0 to 3.6 V with `signoff sim --schematic` at each corner, on the cell of commit 443d6e8.
 
 | Corner | `vccd` | Threshold | `vin` current, `vin` 3.0 / 3.6 V |
 |---|---|---|---|
-| tt | 1.8 V | 2.39 V | 321 / 343 nA |
-| slow_cold | 1.6 V | 2.77 V | 247 / 271 nA |
-| fast_hot | 1.95 V | 1.64 V | 342 / 362 nA |
-| sf_cold | 1.6 V | 2.40 V | 278 / 300 nA |
-| fs_hot | 1.6 V | 2.03 V | 177 / 210 nA |
+| tt | 1.8 V | 2.18 V | 265 / 266 nA |
+| slow_cold | 1.6 V | 2.53 V | 188 / 189 nA |
+| fast_hot | 1.95 V | 1.51 V | 297 / 301 nA |
+| sf_cold | 1.6 V | 2.23 V | 223 / 224 nA |
+| fs_hot | 1.6 V | 1.85 V | 130 / 149 nA |
 
-The threshold follows the sum of a PMOS and two NMOS thresholds, so it is lowest at fast_hot and highest at slow_cold. It stays at least 0.23 V under the 3.0 V supply minimum. At fast_hot, where it is lowest, the cases of the `power_up` testbench in which `vin` rises last wake in 201.5 ns, against 392.0 ns with `en` raised last, so the wake latch was cleared and the boost acted. The threshold is taken from a DC sweep. In a 2 us ramp the coupling through `XCl` delays the release, and at slow_cold the latch is released at `vin` 2.95 V. The model takes the tt value, 2.39 V (`vin_threshold`).
+The threshold follows the sum of a PMOS and two NMOS thresholds, so it is lowest at fast_hot and highest at slow_cold. It stays at least 0.47 V under the 3.0 V supply minimum. At fast_hot, where it is lowest, the cases of the `power_up` testbench in which `vin` rises last wake in 182.8 ns, against 383.5 ns with `en` raised last, so the wake latch was cleared and the boost acted. The threshold is taken from a DC sweep. In a 2 us ramp the coupling through `XCl` delays the release, and at slow_cold the latch is released at `vin` 2.74 V. The model takes the tt value, 2.18 V (`vin_threshold`).
 
 ## Bias reference
 
@@ -148,7 +148,7 @@ These figures come from `signoff sim signoff/ldo.toml bias_startup` on the schem
 | `iall_na` | 3.60 nA | 1.78 nA | 9.12 nA | `shutdown_all`, at most 1000 nA |
 | `tail_ratio` | 1.07 | 1.15 | 1.01 | `shutdown_settled`, 0.8 to 1.25 |
 
-These come from `signoff sim signoff/ldo.toml shutdown` on the schematic. At slow_cold the current still falls by 15% over the 10 us between the readings. The supply detector adds its own current to these, most at fs_hot, where `vccd` sits at 1.6 V under a `vin` of 3.6 V. On commit a152934 `iin_na` reads 4.1, 2.0, 10.7, 14.6 and 22.4 nA at tt, slow_cold, fast_hot, sf_cold and fs_hot. The weak sink of the low-vin detector stays on while `vccd` is up, and on commit e573186 `iin_na` reads 260, 168, 368, 210 and 213 nA at the same corners (`iall_na` 260 to 369 nA), with `tail_ratio` at 1.00 everywhere because that current does not decay.
+These come from `signoff sim signoff/ldo.toml shutdown` on the schematic. At slow_cold the current still falls by 15% over the 10 us between the readings. The supply detector adds its own current to these, most at fs_hot, where `vccd` sits at 1.6 V under a `vin` of 3.6 V. On commit a152934 `iin_na` reads 4.1, 2.0, 10.7, 14.6 and 22.4 nA at tt, slow_cold, fast_hot, sf_cold and fs_hot. The weak sink of the low-vin detector stays on while `vccd` is up, and on commit 443d6e8 `iin_na` reads 209, 127, 307, 173 and 152 nA at the same corners (`iall_na` 127 to 308 nA), with `tail_ratio` at 1.00 everywhere because that current does not decay.
 
 `benches/power_up.sp` holds nine copies of the whole macro, each with the 100 pF output and the 0.1 mA tile, and ramps their supplies from zero: `vin` first (over 2 us) and then `vccd` (over 0.5 us), `vccd` first and then `vin`, or both together over 2 us. In each order `en` is raised last, driven high from the start, or tied to `vccd` through 50 ohm. Every case has its last edge at or just before 5 us, and `vccd` then falls to zero over 0.5 us, `en` with it, while the regulator is enabled. The bench prints four figures, each the worst of its cases.
 
@@ -165,12 +165,12 @@ The limit of `power_up_off` follows from the shutdown row. A disabled regulator 
 
 | Figure | tt | slow_cold | fast_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `wake_ns` | 517.9 (`en` raised last) | 730.9 (`en` raised last) | 392.0 (`en` raised last) | 777.9 (together, `en` high) | 389.3 (`en` raised last) |
-| `cf_high_ns`, `vin` last, `en` high | 371.5 | 722.7 | 201.5 | 539.8 | 270.1 |
-| `cf_tied_ns`, `vin` last, `en` tied | 371.5 | 722.7 | 201.5 | 539.8 | 270.1 |
-| `absent_na` | 7.5 | 6.0 | 21.3 | 5.8 | 17.1 |
-| `removed_na` | 48.4 | 67.9 | 25.8 | 46.6 | 33.9 |
+| `wake_ns` | 513.1 (`en` raised last) | 735.7 (`en` raised last) | 383.6 (`vin` first, `en` raised last) | 781.5 (together, `en` high) | 390.4 (`en` raised last) |
+| `cf_high_ns`, `vin` last, `en` high | 304.8 | 594.5 | 182.8 | 458.8 | 227.9 |
+| `cf_tied_ns`, `vin` last, `en` tied | 304.8 | 594.5 | 182.8 | 458.8 | 227.9 |
+| `absent_na` | 6.9 | 6.0 | 17.7 | 5.8 | 12.1 |
+| `removed_na` | 11.2 | 23.7 | 14.4 | 12.8 | 10.6 |
 | `off_vout_mv` | 0.9 | 0.8 | 0.9 | 0.9 | 0.9 |
 
-These come from `signoff sim signoff/ldo.toml power_up` at the five corners on commit e573186, with the extracted core and the other blocks as schematics, in about 1.8 CPU minutes a corner. The two copies in which `vin` rises last, one with `en` high and one with `en` tied to `vccd`, now agree to 0.1 ns at every corner, because the low-vin detector holds both disabled until `vin` has passed its threshold. On a three-copy cut of the bench with only the `vccd`-first cases at slow_cold, those two copies read 724.6 ns with 5 ns steps and 703.0 ns with 2 ns steps, and the case with `en` raised last 731.4 and 732.5 ns.
+These come from `signoff sim signoff/ldo.toml power_up` at the five corners on commit 443d6e8, with the extracted core and the other blocks as schematics, in about 1.8 CPU minutes a corner. The two copies in which `vin` rises last, one with `en` high and one with `en` tied to `vccd`, now agree to 0.1 ns at every corner, because the low-vin detector holds both disabled until `vin` has passed its threshold. On a three-copy cut of the bench with only the `vccd`-first cases at slow_cold, those two copies read 589.3 ns with 5 ns steps and 568.1 ns with 2 ns steps, and the case with `en` raised last 733.0 and 734.2 ns.
 

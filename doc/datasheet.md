@@ -105,7 +105,7 @@ The production-test bit reads 1 on a working regulator and 0 with the output hel
 
 ## Application
 
-`vin`, `vccd` and `en` may come up in any order, and `en` may be tied to `vccd`. Two detectors on `vin` hold the regulator disabled, whatever `en` does, while `vccd` is below 0.64 to 0.94 V or `vin` is below 1.64 to 2.77 V, depending on the corner. With `vccd` absent `vin` draws 6 to 21 nA. Once `vin` is above 3.0 V, `vccd` above 1.6 V and `en` high, the output is within 2% of its settled value within 778 ns of the last of the three (worst case 389 to 778 ns over the five corners) (`signoff sim signoff/ldo.toml power_up` on commit e573186 with the extracted core, `vin` ramped over 2 us and `vccd` over 0.5 us). Every start passes through the disabled state, so the wake boost acts in every supply order. If `vccd` falls while the regulator is enabled, the regulator is disabled as `vccd` passes its threshold and draws 26 to 68 nA from `vin` once the output has discharged. With `en` low the output stays within 1 mV of ground through every supply ramp. While `vccd` is up, the enable translator draws 177 to 362 nA from `vin`, most of it in the low-vin detector, whether the regulator is enabled or not, and the disabled current with `vccd` up reads 168 to 369 nA at 100 C (`signoff sim signoff/ldo.toml shutdown` on commit e573186, schematic).
+`vin`, `vccd` and `en` may come up in any order, and `en` may be tied to `vccd`. Two detectors on `vin` hold the regulator disabled, whatever `en` does, while `vccd` is below 0.64 to 0.94 V or `vin` is below 1.51 to 2.53 V, depending on the corner. With `vccd` absent `vin` draws 6 to 18 nA. Once `vin` is above 3.0 V, `vccd` above 1.6 V and `en` high, the output is within 2% of its settled value within 782 ns of the last of the three (worst case 384 to 782 ns over the five corners) (`signoff sim signoff/ldo.toml power_up` on commit 443d6e8 with the extracted core, `vin` ramped over 2 us and `vccd` over 0.5 us). Every start passes through the disabled state, so the wake boost acts in every supply order. If `vccd` falls while the regulator is enabled, the regulator is disabled as `vccd` passes its threshold and draws 11 to 24 nA from `vin` once the output has discharged. With `en` low the output stays within 1 mV of ground through every supply ramp. While `vccd` is up, the enable translator draws 130 to 301 nA from `vin`, most of it in the low-vin detector, whether the regulator is enabled or not, and the disabled current with `vccd` up reads 127 to 308 nA at 100 C (`signoff sim signoff/ldo.toml shutdown` on commit 443d6e8, schematic).
 
 Drive `vset` from a low-impedance reference. It draws up to 5 uA in steady state, and 20 to 30 uA for a few tens of nanoseconds after `ready` in each wake, while the replica's diode closes and the control gate charges. Over the 40 corner crossings of the `wake` testbench (schematic) the peak stays between 17.0 and 33.5 uA, under the 60 uA that this datasheet states.
 

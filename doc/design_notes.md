@@ -199,13 +199,14 @@ These come from development testbenches of the translator alone (`--schematic`, 
 
 | Failure | Cause | Fix |
 |---|---|---|
-| With `vccd` and `en` up first, the latch enabled at `vin` near 1.5 V, the wake latch `woken` was never cleared, and the wake took 977 ns at slow_cold (design review, cases 36 and 44). A first detector that let the latch enable at 1.57 V gave 344 ns with 5 ns steps and 807 ns with 2 ns steps for the same copy | Nothing held the latch disabled once `vccd` was up, so `XM1` pulled `x` low as soon as the `vin` logic could switch | Low-vin detector whose output `low` joins `absent` in the NOR that makes `present`, so `lost` holds the latch disabled and `armed` low until `vin` is above 1.64 to 2.77 V |
+| With `vccd` and `en` up first, the latch enabled at `vin` near 1.5 V, the wake latch `woken` was never cleared, and the wake took 977 ns at slow_cold (design review, cases 36 and 44). A first detector that let the latch enable at 1.57 V gave 344 ns with 5 ns steps and 807 ns with 2 ns steps for the same copy | Nothing held the latch disabled once `vccd` was up, so `XM1` pulled `x` low as soon as the `vin` logic could switch | Low-vin detector whose output `low` joins `absent` in the NOR that makes `present`, so `lost` holds the latch disabled and `armed` low until `vin` is above 1.51 to 2.53 V |
 | A static detector, a PMOS and an NMOS diode into a mirror against a pull-up of long PMOS with their gates at `vss`, drew 750 to 1400 nA from `vin` at 3.0 and 3.6 V | A 0.42/40 um thick-oxide PMOS with 3.6 V on its gate still carries about 1 uA | Snap-over detector, in which the threshold sink `XMvs1`/`XMvs2` is gated by `low` and turns off once `vin` is up |
 | Without a sink that stays on, the snap-over detector came up with `low` at 0.1 V through the whole ramp at slow_cold, so the latch enabled at 1.5 V | With its sink gated only by `low`, the detector is a latch, and `level` followed `vin` through the device capacitances before the reading inverter could switch | Weak sink `XMvw1` to `XMvw4` on `vccd`, which holds `level` down while `vin` is low, whatever state the detector started in |
 | With two PMOS diodes in the stack and a skewed reading inverter, the threshold ran from 1.21 V (fs_hot) to 3.20 V (sf_cold) | A stack of one device type against an inverter of the other follows the process skew | One PMOS and one NMOS diode, read by a wide NMOS against long PMOS, 1.64 to 2.77 V |
 | With the reading PMOS gated from the node between the diodes, `low` stayed at 0 from the start at fast_hot, and at slow_cold it rose too slowly to hold the latch during a 2 us ramp | That PMOS mirrors the stack, which carries next to nothing below the threshold, and leakage of the reading NMOS at 100 C outweighed it | Reading PMOS `XMvp1`/`XMvp2` gated by `level`, which the weak sink holds at ground while `vin` is low |
-| With two 0.42/20 um reading PMOS, the latch at slow_cold enabled from `vin` 1.5 to 2.2 V, was disabled by the detector, and enabled again at 2.8 V | The pull-up delivers a few nanoamperes at 1.5 V and 0 C, too little to lift the gates on `low` at 1.5 V/us | 32 fF MIM `XCl` from `low` to `vin`, so `low` follows a fast ramp. `lost` now rises at `vin` 1.2 V, and the latch stays disabled until 2.95 V |
+| With two 0.42/20 um reading PMOS, the latch at slow_cold enabled from `vin` 1.5 to 2.2 V, was disabled by the detector, and enabled again at 2.8 V | The pull-up delivers a few nanoamperes at 1.5 V and 0 C, too little to lift the gates on `low` at 1.5 V/us | 32 fF MIM `XCl` from `low` to `vin`, so `low` follows a fast ramp. `lost` now rises at `vin` 1.2 V, and the latch stays disabled until 2.95 V (2.74 V once the stack NMOS lost its body effect, below) |
 | With 100 fF there, the detector at slow_cold released only after `vin` had stopped at 3.0 V | The coupled current, 150 nA at 1.5 V/us, delayed the reading NMOS | 32 fF, released at 2.95 V in the ramp |
-| The disabled current with `vccd` up rose from 1.6 to 22 nA to 168 to 369 nA at 100 C (`shutdown`), and `removed_na` from 7 to 14 nA to 26 to 68 nA | The weak sink draws its current whenever `vccd` is up. After `vccd` has gone, `level` is left two thresholds below `vin` and drifts up only through leakage, so the reading PMOS still conduct 3 us later (not traced further) | None needed. Both stay under the 1000 nA rows at every corner |
+| The threshold reached 2.77 V at slow_cold, 0.23 V under the 3.0 V minimum | The stack NMOS has its source at `level`, about 0.8 V, so the body effect adds to its threshold, most at 0 C | `XMvd2` in an isolated p-well on deep n-well with its body on its source, 1.51 to 2.53 V |
+| The disabled current with `vccd` up rose from 1.6 to 22 nA to 168 to 369 nA at 100 C (`shutdown`, 127 to 308 nA on the final cell), and `removed_na` from 7 to 14 nA to 26 to 68 nA (11 to 24 nA once the stack NMOS lost its body effect) | The weak sink draws its current whenever `vccd` is up. After `vccd` has gone, `level` is probably left below `vin` and drifts up only through leakage, so that the reading PMOS still conduct 3 us later (not traced) | None needed. Both stay under the 1000 nA rows at every corner |
 
-With the detector in place, `vin` last with `en` high and with `en` tied to `vccd` give the same wake time in every run at every corner. At slow_cold they read 724.6 ns with 5 ns steps and 703.0 ns with 2 ns steps on the three-copy testbench, where `en` raised last reads 731.4 and 732.5 ns.
+With the detector in place, `vin` last with `en` high and with `en` tied to `vccd` give the same wake time in every run at every corner. At slow_cold they read 589.3 ns with 5 ns steps and 568.1 ns with 2 ns steps on the three-copy testbench, where `en` raised last reads 733.0 and 734.2 ns.

@@ -25,7 +25,7 @@ Every parameter has a default for tt at 3.3 V, so the `.model` line needs no par
 | `uv` | output | High while the output is below the lower threshold, and while disabled |
 | `ov` | output | High while the output is above the upper threshold |
 
-The flags are driven to 0 V or `vccd` through 100 ohm. Every port and every state node has a leak of `port_leak` (100 pS) to `vss`, because a node that only a disabled model touches leaves the matrix singular. There is no glitch filter on `en`, so any low pulse that crosses half of `vccd` disables the model. The enable is multiplied by a smooth step of `vccd` about `vccd_threshold` (0.82 V, 20 mV wide), the level at which the enable translator's supply detector releases its latch at tt and 3.3 V. The transistors' threshold runs from 0.64 to 0.94 V over the corners and the supply range (Enable, bias and test-load cells, Supply detector). It is also multiplied by a step of `vin` about `vin_threshold` (2.39 V, 20 mV wide), where the translator's low-vin detector releases the latch at tt with `vccd` at 1.8 V. That threshold runs from 1.64 to 2.77 V over the five corners (Enable, bias and test-load cells, Low-vin detector). The `model_match` bench fits neither level, and no record of the model moves `vccd` or takes `vin` below 3.0 V.
+The flags are driven to 0 V or `vccd` through 100 ohm. Every port and every state node has a leak of `port_leak` (100 pS) to `vss`, because a node that only a disabled model touches leaves the matrix singular. There is no glitch filter on `en`, so any low pulse that crosses half of `vccd` disables the model. The enable is multiplied by a smooth step of `vccd` about `vccd_threshold` (0.82 V, 20 mV wide), the level at which the enable translator's supply detector releases its latch at tt and 3.3 V. The transistors' threshold runs from 0.64 to 0.94 V over the corners and the supply range (Enable, bias and test-load cells, Supply detector). It is also multiplied by a step of `vin` about `vin_threshold` (2.18 V, 20 mV wide), where the translator's low-vin detector releases the latch at tt with `vccd` at 1.8 V. That threshold runs from 1.51 to 2.53 V over the five corners (Enable, bias and test-load cells, Low-vin detector). The `model_match` bench fits neither level, and no record of the model moves `vccd` or takes `vin` below 3.0 V.
 
 ## Loop
 
