@@ -217,3 +217,36 @@ The figures come from development runs of `signoff sim signoff/ldo.toml quiescen
 | On the extracted core the first drawing of the current-mode sense fired after the peak at slow_cold and took 4.8 pC during the step recovery, with 254 ns of settling | 37 fF on `xf` and 61 fF on `d` slowed the follower threefold, and it overshot as it recovered from the step's fall | Returned to the replica park alone (commit 94b45ce), then redrawn with `XMfb` in the shunt row and `d` on the capacitor's top plate |
 | Redrawn with `XMfb` in the shunt row (14 fF on `xf`, 43 fF on `d`), the current-mode sense lowered the extracted peak by 4 to 14 mV but settled in 200 to 341 ns | The recharge copy at an eighth of the shunt pushed node `a` past its setting while the shunt conducted | Recharge copy at a seventeenth of the shunt (commit 8854a12): peak 1.939 to 1.972 V, settling 97 to 175 ns, extracted |
 | With the replica park, `pm_heavy_mismatch` read 43.95 deg at slow_cold sample 6, extracted, where it had been met in every sample | The three new devices shift the mismatch draws of the devices after them in the netlist, so each sample is a different die | Not mended with the park alone. With the current-mode sense (commit 8854a12) the row holds in every sample again, worst 45.2 deg at slow_cold sample 4 |
+
+## Power-up and the supply detector
+
+The figures come from `signoff sim signoff/ldo.toml power_up` (extracted core, other blocks as schematics) and from development testbenches of the translator alone with `--schematic`, at tt unless a row names another corner.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With `vccd` and `en` up first and `vin` ramped last, the regulator stayed off, and with `vin` up and `vccd` absent it drew 25 to 104 uA (design review, case 36). With `vccd` removed while enabled it stayed enabled (case 44) | Neither pull-down of the latch can act while `vccd` is absent, so `x` powered up high with `xb` floating, `armed` never rose, and the buffer inverters sat half-biased | Supply detector on `vin` that pulls `xb` low and holds `armed` low while `vccd` is absent, and the keeper `XMkeep` on `xb`. `vin` draws 6 to 18 nA with `vccd` absent at the five corners, and every order wakes |
+| The first `power_up` testbench, nine copies at 2 ns steps over 15 us, took 5.5 CPU minutes at tt | Every copy pays for every step | Ramps of 2 us for `vin` and 0.5 us for `vccd`, 10 us in all, 5 ns steps and the KLU solver, about 1.6 CPU minutes |
+| A pulse train that forced 2 ns steps only around the wakes, with 50 ns steps elsewhere, saved only 15% | Each breakpoint cuts the next step to a tenth of the gap, so every 2 ns took about four steps | Uniform 5 ns steps |
+| With 10 and 20 ns steps the wakes in which `vin` rises last moved by up to 400 ns against 2 ns steps, and two copies in the same state disagreed by 400 ns | The output's overshoot in those wakes sits within a few millivolts of the 2% band, and long steps across another copy's edges changed it. A single copy agreed within 17 ns from 1 to 10 ns steps | 5 ns steps, which agree with 2 ns steps within about 20 ns in every case at tt |
+| `removed_na` read 294 nA at tt 1 us after `vccd` had gone | The output was still discharging into the tile, and while it is above about 0.3 V a disabled macro draws about 450 nA from `vin` | Read 2.5 to 3 us after, 7.0 nA |
+| `absent_na` read 17 nA at tt 0.5 us after the `vin` ramp, still falling | Floating nodes settling through leakage | Read 1.5 us after the ramp, 7.0 nA |
+| The wake time divided by zero in the cases already settled at their last edge | An `if` in the control language does not substitute `{$case}`, so the test for that case read a missing vector | Each case's values copied into plain vectors before the test |
+| At slow_cold, with `vccd` and `en` up first and `vin` last, the wake took 977 ns against 336 ns with `en` tied to `vccd`, in the same run | The latch settled enabled at `vin` near 1.5 V without passing through the disabled state, so the window comparator's wake latch was never cleared by `en_vb` and the boost never came on. With `en` tied, `x` rose for about 50 ns first and the boost worked. Which way the latch falls at that supply depends on the copy's time steps | Not fixed. It needs the latch held disabled until `vin` can run the logic, for example a second detector on `vin` against a threshold stack, or a wake latch that is cleared at power-up. The row `power_up_wake` is met with 23 ns to spare at slow_cold |
+
+## Low-vin detector
+
+These come from development testbenches of the translator alone (`--schematic`, DC sweeps of `vin` with `vccd` at the corner's level), from a three-copy cut of the `power_up` testbench with only the cases where `vin` rises last, and from `signoff sim signoff/ldo.toml power_up` (extracted core, other blocks as schematics). Each names its corner.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With `vccd` and `en` up first, the latch enabled at `vin` near 1.5 V, the wake latch `woken` was never cleared, and the wake took 977 ns at slow_cold (design review, cases 36 and 44). A first detector that let the latch enable at 1.57 V gave 344 ns with 5 ns steps and 807 ns with 2 ns steps for the same copy | Nothing held the latch disabled once `vccd` was up, so `XM1` pulled `x` low as soon as the `vin` logic could switch | Low-vin detector whose output `low` joins `absent` in the NOR that makes `present`, so `lost` holds the latch disabled and `armed` low until `vin` is above 1.51 to 2.53 V |
+| A static detector, a PMOS and an NMOS diode into a mirror against a pull-up of long PMOS with their gates at `vss`, drew 750 to 1400 nA from `vin` at 3.0 and 3.6 V | A 0.42/40 um thick-oxide PMOS with 3.6 V on its gate still carries about 1 uA | Snap-over detector, in which the threshold sink `XMvs1`/`XMvs2` is gated by `low` and turns off once `vin` is up |
+| Without a sink that stays on, the snap-over detector came up with `low` at 0.1 V through the whole ramp at slow_cold, so the latch enabled at 1.5 V | With its sink gated only by `low`, the detector is a latch, and `level` followed `vin` through the device capacitances before the reading inverter could switch | Weak sink `XMvw1` to `XMvw4` on `vccd`, which holds `level` down while `vin` is low, whatever state the detector started in |
+| With two PMOS diodes in the stack and a skewed reading inverter, the threshold ran from 1.21 V (fs_hot) to 3.20 V (sf_cold) | A stack of one device type against an inverter of the other follows the process skew | One PMOS and one NMOS diode, read by a wide NMOS against long PMOS, 1.64 to 2.77 V |
+| With the reading PMOS gated from the node between the diodes, `low` stayed at 0 from the start at fast_hot, and at slow_cold it rose too slowly to hold the latch during a 2 us ramp | That PMOS mirrors the stack, which carries next to nothing below the threshold, and leakage of the reading NMOS at 100 C outweighed it | Reading PMOS `XMvp1`/`XMvp2` gated by `level`, which the weak sink holds at ground while `vin` is low |
+| With two 0.42/20 um reading PMOS, the latch at slow_cold enabled from `vin` 1.5 to 2.2 V, was disabled by the detector, and enabled again at 2.8 V | The pull-up delivers a few nanoamperes at 1.5 V and 0 C, too little to lift the gates on `low` at 1.5 V/us | 32 fF MIM `XCl` from `low` to `vin`, so `low` follows a fast ramp. `lost` now rises at `vin` 1.2 V, and the latch stays disabled until 2.95 V (2.74 V once the stack NMOS lost its body effect, below) |
+| With 100 fF there, the detector at slow_cold released only after `vin` had stopped at 3.0 V | The coupled current, 150 nA at 1.5 V/us, delayed the reading NMOS | 32 fF, released at 2.95 V in the ramp |
+| The threshold reached 2.77 V at slow_cold, 0.23 V under the 3.0 V minimum | The stack NMOS has its source at `level`, about 0.8 V, so the body effect adds to its threshold, most at 0 C | `XMvd2` in an isolated p-well on deep n-well with its body on its source, 1.51 to 2.53 V |
+| The disabled current with `vccd` up rose from 1.6 to 22 nA to 168 to 369 nA at 100 C (`shutdown`, 127 to 308 nA on the final cell), and `removed_na` from 7 to 14 nA to 26 to 68 nA (11 to 24 nA once the stack NMOS lost its body effect) | The weak sink draws its current whenever `vccd` is up. After `vccd` has gone, `level` is probably left below `vin` and drifts up only through leakage, so that the reading PMOS still conduct 3 us later (not traced) | None needed. Both stay under the 1000 nA rows at every corner |
+
+With the detector in place, `vin` last with `en` high and with `en` tied to `vccd` give the same wake time in every run at every corner. At slow_cold they read 589.3 ns with 5 ns steps and 568.1 ns with 2 ns steps on the three-copy testbench, where `en` raised last reads 733.0 and 734.2 ns.
