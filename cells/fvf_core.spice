@@ -12,7 +12,7 @@ XMrs vctrl ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=
 XMbl vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=2 nf=5 ad=2.436 as=2.436 pd=18.54 ps=18.54 $ dummy where the 14 uA minimum load stood, keeps the bias row's spacing
 XMsx x ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=52 l=2 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06 $ 52 uA, sets the driver bandwidth
 XMsb pb ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA sense bias
-XMso s ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=2 nf=5 ad=3.828 as=3.828 pd=28.14 ps=28.14 $ 1.7 times the idle current of Mp5, six sigma of the sense chain's mismatch
+XMso s ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ 1.58 times the idle current of Mp5 at fast_hot, its lowest, and 1.76 at tt, five sigma of the sense chain at every corner
 
 * load the output when hot
 * Two PMOS diodes across the output run deep in weak inversion, so their current rises about thirteen
@@ -47,26 +47,22 @@ XCz xz vin sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF
 * sense a release at the output
 XMpb pb pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA, 4 um long for matching
 XMpg db pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
-XMdb db db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate level of the common-gate input
-XCc d vsense sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 0.48 pF on its top plate, fires near 5 mV/ns at tt and 7 mV/ns at fs_hot
-XMfb xf pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2.4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.4 uA, keeps the follower within 1 ns
-XMfa xf db d vss sky130_fd_pr__nfet_05v0_nvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, holds d near 0.6 V so that Mfm stays saturated
-XMfm d xf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the capacitor current
-XMsg m2 xf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of Mfm, 5.5% sigma of ratio against it
+XMdb db db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of Msg, 4.7% sigma of ratio against it
+XRhp db sg vss sky130_fd_pr__res_high_po w=0.35 l=28.5 $ 30 kohm, 15 ns with Cc
+XCc vsense sg sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, ten times the gate of Msg
+XMsg m2 sg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4 uA idle, 2 um long for matching
 XMp4 m2 m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 um long, 3.3% sigma of ratio against Mp5; 0.5 um gave 16%
 XMp5 s m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 11.3 uA idle, 3.3 times Mp4
 XMcs cd readyb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
 XMcl cd pk s vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parks s one native offset under the replica
 XMpk pk pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.25 uA into the replica
-XMkc pk pk kr vss sky130_fd_pr__nfet_05v0_nvt w=6 l=1 nf=3 ad=0.87 as=1.16 pd=6.87 ps=9.16 $ three times Mcl's width at a thirtieth of its current
+XMkc pk pk kr vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of Mcl at a fourteenth of its current
 XMkr kr kr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of Msh, so the park follows its threshold
 XMds s s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one hundredth of Msh
 XMsh vout s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ sinks 2 to 3 mA on a release
-XMni mi s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 nf=3 ad=0.87 as=1.16 pd=6.87 ps=9.16 $ a seventeenth of Msh
-XMpi1 mi mi vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMpi2 a mi vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ recharges Cm while the shunt conducts
-* The sense reads the output's slope and lets go once the shunt has stopped the rise. The copy lifts
-* node a at about 12 mV/ns per milliampere of shunt current, so gp catches up before the shunt lets go.
+XMni mi s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so its leakage at idle stays small
+XMpi1 mi mi vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpi2 a mi vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges Cm while the shunt conducts
 * Cc takes the output, not node a. Node a climbs against the output while Cm recharges, which would hold the shunt on.
 
 * boost during wake
@@ -84,7 +80,7 @@ XMwc wc2 ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 nf=1 ad=0.87 as=0.
 * hold the shunt off until 50 ns after wake
 XMwdp wd wakeb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 XMwdn wd ib_core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 uA
-* The wake ramp is steeper than the sense threshold and would trip the shunt at the end of every wake.
+* The wake ramp lifts sg by 15 ns times its slope and would trip the shunt at the end of every wake.
 
 * invert wake and ready
 XMiwp wakeb wake vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter

@@ -258,7 +258,7 @@ set spines {}
 set spine_x 1.0
 set off_spine {}
 set spine_half {vss 1.2 vin 1.6 vout 1.6}
-foreach net {vss vin wd cd pk mi db pb wk2 wc2 xz se vsense vctrl d en_vb a sd ib_core
+foreach net {vss vin wd cd pk mi db pb wk2 wc2 xz se vsense vctrl sg en_vb a sd ib_core
              wakeb readyb en_v ready x wake gp vout} {
     set half [expr {[dict exists $spine_half $net] ? [dict get $spine_half $net] : 0.2}]
     set spine_x [expr {$spine_x + $half}]
@@ -312,7 +312,7 @@ fingers XMwdn wd vss
 channel c1b {ib_core wk2 vout vss vctrl a}
 row $x0 [list \
     [list XMsa $nmos 16 2 4 0.8] [list XMrs $nmos 2 2 1 0.8] [list XMnb $nmos 4 2 1 0.8] \
-    [list XMso $nmos 22 2 5 0.8] [list XMbl $nmos 14 2 5 0.8] [list XMwk $nmos 20 2 5 0.8]]
+    [list XMso $nmos 25 2 5 0.8] [list XMbl $nmos 14 2 5 0.8] [list XMwk $nmos 20 2 5 0.8]]
 fingers XMsa vss a
 fingers XMrs vctrl vss
 fingers XMnb ib_core vss
@@ -332,23 +332,20 @@ bulk XMbl vss
 # that m2 and s stay inside one channel. Their wiring delays the shunt and sets the release peak.
 # Node s takes the top track, next to the devices, and the shunt sink below joins it through
 # one jumper, because the sink's drains come up from the bias row.
-channel c2 {sink vout wd cd pk kr mi db d pb xf readyb vss vin ready m2 s} {vout 1.2 vss 1.2}
+channel c2 {sink vout wd cd pk kr mi db sg readyb vss vin ready m2 s} {vout 1.2 vss 1.2}
 
 # Take the shunt sink's drain up to the shunt channel, which saves a long track on s
 fingers XMso sink vss c2
 row $x0 [list \
-    [list XMsg $nmos 2 2 1 0.8] [list XMfm $nmos 2 2 1 0.8] [list XMdb $nmos 4 2 1 0.8] \
-    [list XMfa $nvt 4 1 1 2.5] \
-    [list XMfb $pmos 2 2.4 1 share] [list XMoff8 $pmos 1 0.5 1 share] [list XMp4 $pmos 1 2 1 share] [list XMp5 $pmos 4 2 1 2.5] \
-    [list XMni $nmos 6 1 3 1.5] [list XMoff5 $nmos 1 0.5 1 1.5] \
+    [list XMsga $nmos 4 2 1 0.8] [list XMdb $nmos 4 2 1 0.8] [list XMsgb $nmos 4 2 1 2.5] \
+    [list XMoff8 $pmos 1 0.5 1 share] [list XMp4 $pmos 1 2 1 share] [list XMp5 $pmos 4 2 1 2.5] \
+    [list XMni $nmos 0.42 1 1 1.5] [list XMoff5 $nmos 1 0.5 1 1.5] \
     [list XMoff6 $nmos 2 0.5 1 1.5] [list XMkr $nmos 5 0.5 1 1.5] \
-    [list XMkc $nvt 6 1 3 1.5] [list XMcl $nvt 2 1 1 1.5] \
+    [list XMkc $nvt 2 1 1 1.5] [list XMcl $nvt 2 1 1 1.5] \
     [list XMds $nmos 0.5 0.5 1 1.5] [list XMsh $nmos 50 0.5 10 1.5]]
-fingers XMsg m2 vss
-fingers XMfm d vss
-fingers XMfa xf d
+fingers XMsga m2 vss
+fingers XMsgb m2 vss
 fingers XMoff8 m2 vin
-fingers XMfb xf vin
 fingers XMp4 m2 vin
 fingers XMp5 s vin
 fingers XMdb db vss
@@ -365,9 +362,8 @@ for {set k 0} {$k <= 10} {incr k} {
     heavy_drop XMsh $k [expr {$k % 2 ? "vss" : "vout"}]
 }
 
-gate XMsg xf
-gate XMfm xf
-gate XMfa db
+gate XMsga sg
+gate XMsgb sg
 gate XMdb db
 gate_down XMsh s
 gate XMds s
@@ -378,13 +374,12 @@ gate XMcl pk
 gate XMkc pk
 gate XMkr kr
 gate XMoff8 ready
-gate XMfb pb
 gate XMp4 m2
 gate XMp5 m2
-foreach name {XMsg XMfm XMdb XMfa XMsh XMds XMni XMoff5 XMoff6 XMcl XMkc XMkr} {
+foreach name {XMsga XMdb XMsgb XMsh XMds XMni XMoff5 XMoff6 XMcl XMkc XMkr} {
     bulk $name vss
 }
-bulk XMfb vin
+bulk XMoff8 vin
 
 # Join the sink track to s in the gap between XMcl and XMds
 set x [expr {([dict get $dev XMcl x] + [dict get $dev XMcl rx] + [dict get $dev XMds x] - [dict get $dev XMds rx]) / 2.0}]
@@ -421,7 +416,7 @@ foreach name {XMn1 XMnen XMwk1 XMwk2 XMwc1 XMwc2 XMiwn XMin XMoff4} {
 }
 
 # Take the replica sink's drain up to this row's vctrl track on metal2, just left of the rows, so
-# that the vctrl spine does not run down beside the d and vsense spines
+# that the vctrl spine does not run down beside the sg and vsense spines
 set x [expr {$x0 - 1.0}]
 drop c1b vctrl $x [track_y c3 vctrl]
 junction c3 vctrl $x
@@ -439,7 +434,7 @@ row $x0 [list \
     [list XMf2 $pmos 3 1 1 share] [list XMoff3 $pmos 2 0.5 1 0.6] \
     [list XMpb $pmos 2 4 1 share] [list XMpg $pmos 2 4 1 share] \
     [list XMpk $pmos 1 16 1 0.6] \
-    [list XMpi1 $pmos 8 1 2 share] [list XMpi2 $pmos 8 1 2 0.6] \
+    [list XMpi1 $pmos 2 1 1 share] [list XMpi2 $pmos 2 1 1 0.6] \
     [list XMoff1 $pmos 4 0.5 1 share] [list XMoff2 $pmos 4 0.5 1 0.6] \
     [list XMoff7 $pmos 1 0.5 1 share] [list XMiwp $pmos 1 0.5 1 share] \
     [list XMip $pmos 1 0.5 1 share] [list XMwdp $pmos 1 0.5 1 0.6] [list XMcs $pmos 2 0.5 1 0.6]]
@@ -469,7 +464,7 @@ foreach name {XMp1 XMoff9 XMf2 XMpb XMpi1 XMoff1 XMoff7 XMcs} {
 }
 
 # Pass device, driver follower and the resistors
-channel c5 {xz se sd x vss e gp}
+channel c5 {sg db xz se sd x vss e gp}
 
 # Take the mirror output straight up to the follower and its load
 fingers XMp2 e vin c5
@@ -544,7 +539,7 @@ bulk XMf1 gp
 # Resistors across the row, terminals staggered so that their drops clear each other
 set xb [expr {$xf + [ring_rx $pmos 42 0.5 3] + 2.5 + 19.5}]
 set yb [expr {$yp - $pass_ry + 4.0}]
-set resistors {XRs 32.3 0 1.0 sd se XRe 25.1 0.5 -1.0 e vss XRz 11.5 0 -3.0 x xz}
+set resistors {XRhp 28.5 0.5 3.0 sg db XRs 32.3 0 1.0 sd se XRe 25.1 0.5 -1.0 e vss XRz 11.5 0 -3.0 x xz}
 foreach {name l shift dy left right} $resistors {
     set x [expr {$xb + $shift}]
     set y [expr {$yb + $dy}]
@@ -633,11 +628,11 @@ link4 vsense [expr {$xa - $half - 1.0}] [expr {$ya - $half + 1.5}]
 # Shunt sense capacitor and driver capacitor above them
 set yc [expr {[track_y c3 vss] + 1.0 + 27 / 2.0}]
 set xcc [expr {$x0 + 8.0 + 3.0}]
-mim XCc $xcc $yc 15.5
-link4 d [expr {$xcc - 7.75 + 0.5}] [expr {$yc + 3.0}]
-rect m3 [expr {$xcc - 8.68 - 2.0}] [expr {$yc - 7.0}] [expr {$xcc - 8.68 + 0.2}] [expr {$yc - 5.0}]
-via3 [expr {$xcc - 8.68 - 1.0}] [expr {$yc - 6.0}]
-link4 vsense [expr {$xcc - 8.68 - 1.0}] [expr {$yc - 6.0}]
+mim XCc $xcc $yc 16
+link4 vsense [expr {$xcc - 8.0 + 0.5}] [expr {$yc + 3.0}]
+rect m3 [expr {$xcc - 8.93 - 2.0}] [expr {$yc - 7.0}] [expr {$xcc - 8.93 + 0.2}] [expr {$yc - 5.0}]
+via3 [expr {$xcc - 8.93 - 1.0}] [expr {$yc - 6.0}]
+link4 sg [expr {$xcc - 8.93 - 1.0}] [expr {$yc - 6.0}]
 
 set xz [expr {$xcc + 8.93 + 3.0 + 14.43}]
 mim XCz $xz $yc 27

@@ -40,7 +40,7 @@ At 0.1 mA the closed ratio stays below unity at every corner, so the open ratio 
 
 A release from 5 to 0.5 mA needs `gp` to rise by about 0.45 V, so node `a` must rise by 0.17 V, and most of that comes from the output through the Miller capacitor. The output therefore overshoots however fast the driver is. The shunt `XMsh` (50/0.5 um NMOS from `vout`) takes part of the excess charge.
 
-The shunt senses the output's slope. The 0.48 pF capacitor `XCc` takes the output into node `d`, which a flipped voltage follower holds near 0.6 V: the native common-gate device `XMfa`, with its gate on the diode `db`, and `XMfm`, whose gate `xf` is the drain of `XMfa`. `XMfb` feeds 3.4 uA into `xf`, so `XMfm` carries that current and the capacitor's, 0.48 pF times the output's slope. `XMsg`, a copy of `XMfm`, feeds a mirror of gain 3.3 into node `s`, and `XMso` sinks 1.72 times the mirrored idle current from `s` at tt. The shunt therefore conducts once the output rises faster than a threshold slope, 5.1 mV/ns at tt, 3.9 mV/ns at sf_cold and 6.8 mV/ns at fs_hot (schematic operating points), because the threshold is a share of the follower's current, which follows `ib_core`. The follower responds within about 1 ns, where the high-pass that it replaced (0.5 pF and 30 kohm to the diode) let the sense current grow with the output's rise over 15 ns. The native clamp `XMcl` parks `s` below the shunt threshold, which saves the time to charge the shunt gate from ground (Park). The excess over the threshold flows into the diode `XMds`, one hundredth of the shunt, so `s` stays a low-impedance node and the shunt path adds no integrator to the loop. A copy of that current (`XMni`, a seventeenth of the shunt, and `XMpi1`, `XMpi2`) pushes node `a` up while the shunt conducts, at about 12 mV/ns for each milliampere of shunt current. The slope sense lets go of the shunt as soon as the output stops rising, and without the push `gp` was still low then, so the output rose again to a later peak (Release speed).
+The shunt senses the output through a 0.5 pF capacitor `XCc` and a 30 kohm resistor `XRhp` to a diode reference, a 15 ns high-pass. `XMsg`, twice the reference diode, idles at 4 uA and feeds a mirror of gain 3.3 into node `s`. `XMso` sinks 1.76 times the mirrored idle current from `s` at tt (1.58 times at fast_hot, its lowest), so the shunt conducts only once the output has risen fast enough to lift that current by more than five standard deviations of the chain (Idle margin). The native clamp `XMcl` parks `s` below the shunt threshold, which saves the time to charge the shunt gate from ground (Park). The excess over the threshold flows into the diode `XMds`, one hundredth of the shunt, so `s` stays a low-impedance node and the shunt path adds no integrator to the loop. A copy of that current (`XMni`, `XMpi1`, `XMpi2`) pushes node `a` up while the shunt conducts, which recharges the Miller capacitor faster than the control device alone.
 
 ### Park
 
@@ -50,9 +50,10 @@ The park follows the shunt's own threshold. `XMpk` (1/16 um, from `pb`) feeds ab
 |---|---|---|---|---|---|
 | Shunt idle, park on `db` | 0.59 uA | 0.07 uA | 10.4 uA | 1.84 uA | 0.87 uA |
 | Shunt idle, replica park, `XMkc` 2/1 um | 0.49 uA | 0.37 uA | 0.87 uA | 0.49 uA | 0.58 uA |
-| Shunt idle, replica park, `XMkc` 6/1 um, current-mode sense | 0.22 uA | 0.16 uA | 0.41 uA | 0.22 uA | 0.25 uA |
+| Shunt idle, replica park, `XMkc` 6/1 um, current-mode sense (not kept) | 0.22 uA | 0.16 uA | 0.41 uA | 0.22 uA | 0.25 uA |
+| Shunt idle, replica park with the hot load and `XMso` 25/2 um | 0.30 uA | 0.24 uA | 0.49 uA | 0.35 uA | 0.28 uA |
 
-The first row is from `signoff sim signoff/ldo.toml quiescent --corner C --schematic --samples 0` on commit b7294ab, and the others from the same bench on the extracted cores of commits 583b0ec and 8854a12. The current-mode sense's sink carries more of its excess through the clamp, so `XMkc` was widened to hold the park. With 15 mismatch samples at each corner the shunt idled at 0.18 to 1.19 uA on the extracted core of commit 583b0ec (worst fast_hot sample 3), and idles at 0.09 to 0.52 uA on that of commit 8854a12 (worst fast_hot sample 12). A bias of 0.5 uA into the stack put the shunt at 1.0 to 2.4 uA over the corners (1.6 uA at fast_hot with a copy of `XMcl` twice as wide), so the stack runs at half that current. The stack adds 0.25 uA, and the quiescent current at tt was 183.5 uA (195.9 uA in the worst of 15 samples). With the current-mode sense it is 186.1 uA.
+The first and last rows are from `signoff sim signoff/ldo.toml quiescent --corner C --schematic --samples 0`, on commit b7294ab and on the design as it stands, and the others from the same bench on the extracted cores of commits 583b0ec and 8854a12. The current-mode sense's sink carries more of its excess through the clamp, so `XMkc` was widened to hold the park. With 15 mismatch samples at each corner the shunt idled at 0.18 to 1.19 uA on the extracted core of commit 583b0ec (worst fast_hot sample 3), and idles at 0.09 to 0.52 uA on that of commit 8854a12 (worst fast_hot sample 12). A bias of 0.5 uA into the stack put the shunt at 1.0 to 2.4 uA over the corners (1.6 uA at fast_hot with a copy of `XMcl` twice as wide), so the stack runs at half that current. The stack adds 0.25 uA, and the quiescent current at tt was 183.5 uA (195.9 uA in the worst of 15 samples). With the current-mode sense it was 186.1 uA. As the design stands, with the hot load and the wider sink, the shunt idles at 0.13 to 0.79 uA over 75 samples on the extracted core (worst fast_hot sample 11), and the quiescent current at tt is 176.6 uA (181.5 uA in the worst of 20 samples).
 
 ### Idle margin
 
@@ -61,17 +62,17 @@ The shunt stays off while the mirrored sense current is below the sink's. Mismat
 | Pair | Devices | Sigma of the current ratio |
 |---|---|---|
 | Sense mirror | `XMp4` 1/2 um, `XMp5` 4/2 um, 4 uA | 3.3% |
-| Sense device and the follower | `XMsg` 2/2 um, `XMfm` 2/2 um, 3.4 uA | 5.5% (scaled by area from the pair of 8/2 and 4/2 um) |
-| Sense bias mirror | `XMpb` 2/4 um, `XMfb` 2/2.4 um | 2.8% (scaled by area from the pair of 2/4 um) |
+| Sense device and its diode | `XMsg` 8/2 um, `XMdb` 4/2 um, 2 uA | 4.7% |
+| Sense bias mirror | `XMpb`, `XMpg` 2/4 um, 2 uA | 2.6% |
 | Sense bias sink | `XMsb` 2/2 um against `XMnb` 4/2 um | 4.9% |
-| Shunt sink | `XMso` 22/2 um against `XMnb` | 3.2% |
-| Whole chain, root sum of squares | | 9.1% |
+| Shunt sink | `XMso` 25/2 um against `XMnb` | 3.2% (measured at 22/2 um) |
+| Whole chain, root sum of squares | | 8.6% |
 
-The nominal ratio of the sink to the mirror output is 1.72 at tt (19.5 against 11.3 uA, schematic operating point), and ln 1.72 is 6.0 times 9.1%. The ratio moves with process and temperature, because `XMfb` and `XMpb` differ in length and the sense mirror's two widths differ, and it is 1.50 at fast_hot and 1.59 at fs_hot (4.5 and 5.1 sigma), where the high-pass sense of the first park had 1.42 and 1.45. With the high-pass sense the ratio was 1.56 at tt (19.5 against 12.4 uA), 5.2 times its chain's 8.6%. The first sense mirror was 1/0.5 and 4/0.5 um, whose ratio alone spread by 16%, so its margin of 1.4 was about two standard deviations. The narrow PMOS do not improve with width at 0.5 um, only with length.
+The ratio of the sink to the mirror output moves with process and temperature, because the sense mirror's two widths differ, and it is lowest at the hot corners. With `XMso` at 22/2 um it was 1.56 at tt but 1.42 at fast_hot and 1.45 at fs_hot, about four standard deviations there. `XMso` is therefore 25/2 um, and the ratio is 1.76 at tt, 1.92 at slow_cold, 1.58 at fast_hot, 1.79 at sf_cold and 1.64 at fs_hot (schematic operating points of the quiescent bench, sink current over the mirrored current of `XMp5`), so ln of the ratio is 5.3 times 8.6% at fast_hot and at least 5.8 times at the other corners. The first sense mirror was 1/0.5 and 4/0.5 um, whose ratio alone spread by 16%, so its margin of 1.4 was about two standard deviations. The narrow PMOS do not improve with width at 0.5 um, only with length.
 
-The row `shunt_idle` reads the shunt's current at 0.1 and 5 mA in every mismatch sample at every corner, through a copy of the shunt driven with its gate and drain voltages, because the extracted core renames its devices. It is about 0.2 uA at tt.
+The row `shunt_idle` reads the shunt's current at 0.1 and 5 mA in every mismatch sample at every corner, through a copy of the shunt driven with its gate and drain voltages, because the extracted core renames its devices. It is about 0.3 uA at tt.
 
-The margin costs speed. The longer mirror and the larger threshold let the output rise further before the shunt conducts, so the release peak rose from 1.907 to about 1.95 V on the extracted core at slow_cold, and the light-load margin at fast_hot, which the shunt's idle current used to raise, was then held by the minimum load and the shunt's remaining 10 uA of bleed there. With the replica park that bleed is gone, and the margin at fast_hot is 41.8 deg on the extracted core of commit 8854a12 (40.9 deg at fs_hot), under the 45 deg of `pm_light`.
+The margin costs speed. The longer mirror and the larger threshold let the output rise further before the shunt conducts, so the release peak rose from 1.907 to about 1.95 V on the extracted core at slow_cold. The shunt's bleed of about 10 uA at fast_hot, which had held the light-load margin there, is gone with the replica park, and the hot load now holds that margin (Light-load margin and settling).
 
 ### Charge during a step recovery
 
@@ -85,8 +86,9 @@ The recovery from the 0.5 to 5 mA step rises at up to about 5 mV/ns, which the 1
 | Settled shunt current at 5 mA, replica park | 0.49 uA | 0.37 uA | 0.87 uA | 0.49 uA | 0.57 uA |
 | Shunt charge in the recovery, current-mode sense | 0.06 pC | 0.47 pC | 0.03 pC | 0.06 pC | 0.04 pC |
 | Settled shunt current at 5 mA, current-mode sense | 0.22 uA | 0.16 uA | 0.41 uA | 0.22 uA | 0.25 uA |
+| Shunt charge in the recovery, replica park, hot load, `XMso` 25/2 um | 0.05 pC | 0.06 pC | 0.07 pC | 0.06 pC | 0.05 pC |
 
-The figures come from `signoff sim signoff/ldo.toml load_step --corner C --samples 0` on the extracted cores of commits b7294ab, 583b0ec and 8854a12. With the park on `db`, the same bench with the corners moved to 100 C read 1.35 to 3.24 pC at tt, slow_cold and sf_cold, because the shunt fired during the recovery wherever it idled near conduction. With the replica park it read 0.20 to 0.52 pC there, and with the current-mode sense 0.04 to 0.16 pC. The current-mode sense fires on the slope alone, and its threshold is lowest at slow_cold and sf_cold, where `ib_core` is lowest, so the recovery charge is largest there.
+The figures come from `signoff sim signoff/ldo.toml load_step --corner C --samples 0` on the extracted cores of commits b7294ab, 583b0ec and 8854a12, and, for the last row, from the `load_step` rows of the design as it stands (extracted core), where the 45 mismatch samples of `shunt_recovery_charge_mismatch` read 0.01 to 0.47 pC. With the park on `db`, the same bench with the corners moved to 100 C read 1.35 to 3.24 pC at tt, slow_cold and sf_cold, because the shunt fired during the recovery wherever it idled near conduction. With the replica park it read 0.20 to 0.52 pC there, and with the current-mode sense 0.04 to 0.16 pC. The current-mode sense fires on the slope alone, and its threshold is lowest at slow_cold and sf_cold, where `ib_core` is lowest, so the recovery charge is largest there. With mismatch it fired for 16 pC in one of 15 samples at slow_cold and stretched that sample's settling to 222 ns, which is why it is not kept (Release speed).
 
 ### Release speed
 
@@ -107,7 +109,7 @@ A path that is linear for small signals adds its gain to the loop's at the 5 mA 
 
 The sense chain itself is slow at the start of a release. With the replica park, on the schematic at tt, `XMsg` has gained 1.3 uA (35%) 4 ns after the edge and 2.7 uA at 6 ns, and the mirrored current crosses the sink's 19.5 uA only about 7 ns after the edge. The shunt carries 0.05 mA at 10 ns, 0.5 mA at the peak 12 ns after the edge and 1.5 mA at 16 ns, after the peak. The recovery from the step meanwhile lifts `sg` by up to 30 mV over about 100 ns, and the mirrored current reaches 18.5 uA of the sink's 19.5 uA, so at tt the threshold sits only just above the recovery. A faster sense therefore needs a better ratio between the release's signal and the recovery's as well as a lower threshold.
 
-Two more senses were tried, each with its reading in the design review before it was simulated, in development runs on the schematic on scratch copies of commits 9bb256b and 7cbe7f0, and the second also drawn and run on its extracted core. The second is in the netlist in its last drawing.
+Two more senses were tried, each with its reading in the design review before it was simulated, in development runs on the schematic on scratch copies of commits 9bb256b and 7cbe7f0, and the second also drawn and run on its extracted core. Neither is in the netlist.
 
 | Sense | Release peak at tt | At fs_hot | Shunt charge in the recovery at tt |
 |---|---|---|---|
@@ -119,9 +121,10 @@ Two more senses were tried, each with its reading in the design review before it
 | The same, extracted core (commit 0ed8e44) | 1.9522 V | 1.9856 V | 0.32 pC (4.82 pC at slow_cold) |
 | The same redrawn with 14 fF on `xf`, extracted core (scratch copy) | 1.9416 V | 1.9747 V | 0.05 pC, with the settling at 200 to 341 ns |
 | Replica park alone, extracted core (commit 583b0ec) | 1.9528 V | 1.9894 V | 0.13 pC |
-| The redrawn sense with the recharge copy at 1/17 of the shunt, extracted core (commit 8854a12, kept) | 1.9394 V | 1.9718 V | 0.06 pC (0.47 pC at slow_cold) |
+| The redrawn sense with the recharge copy at 1/17 of the shunt, extracted core (commit 8854a12, not kept) | 1.9394 V | 1.9718 V | 0.06 pC (0.47 pC at slow_cold) |
+| Replica park with the hot load and `XMso` 25/2 um, extracted core (the design as it stands) | 1.9570 V | 1.9861 V | 0.05 pC |
 
-A shorter high-pass separates the recovery from the release but takes the release's early sense with it, because the capacitor's current then runs on into the sense diode. A current-mode sense reads the slope itself and fires the shunt to 1 mA 10 ns after the edge, but it lets go as soon as the shunt has stopped the rise, while `gp` is still low, and the output then climbs to a later peak. A copy of the shunt current that lifts node `a` while the shunt conducts mends that on the schematic (1.903 to 1.947 V over the corners), but its threshold follows `ib_core`, so the recovery fires it first at slow_cold, and on its first drawing (37 fF on `xf`, 61 fF on `d`) its follower was about three times slower, fired after the peak and overshot as it recovered from the step's fall. Drawn again with `xf` inside the shunt row, and with the recharge copy at a seventeenth of the shunt so that the loop settles, it lowers the extracted peak by 6 to 18 mV (1.939 to 1.972 V) and shortens the settling after the 5 to 0.1 mA release to 105 to 242 ns (from 324 to 447 ns). A release path that meets the row must fire on the slope within about 5 ns and then hold the shunt, or push the loop, until `gp` has risen, with an idle margin that no small ratio of mirrors carries. The release rows therefore stay open with their figures.
+A shorter high-pass separates the recovery from the release but takes the release's early sense with it, because the capacitor's current then runs on into the sense diode. A current-mode sense reads the slope itself and fires the shunt to 1 mA 10 ns after the edge, but it lets go as soon as the shunt has stopped the rise, while `gp` is still low, and the output then climbs to a later peak. A copy of the shunt current that lifts node `a` while the shunt conducts mends that on the schematic (1.903 to 1.947 V over the corners), but its threshold follows `ib_core`, so the recovery fires it first at slow_cold, and on its first drawing (37 fF on `xf`, 61 fF on `d`) its follower was about three times slower, fired after the peak and overshot as it recovered from the step's fall. Drawn again with `xf` inside the shunt row, and with the recharge copy at a seventeenth of the shunt so that the loop settles, it lowers the extracted peak by 6 to 18 mV (1.939 to 1.972 V) and shortens the settling after the 5 to 0.1 mA release to 105 to 242 ns (from 324 to 447 ns). With mismatch, though, the current-mode sense fired during the step recovery in one of 15 samples at slow_cold (16 pC, and 222 ns of settling against `step_settle_mismatch`), because its threshold slope at slow_cold (3.9 mV/ns) lies under the recovery's 5 mV/ns, and its idle ratio at fast_hot was 1.50, 4.5 standard deviations of its chain. It gained 6 to 18 mV on a row that it still missed by 31 to 64 mV, so the design keeps the high-pass sense with the replica park, and its sink `XMso` was widened to 25/2 um to hold five standard deviations at the hot corners (Idle margin). That costs 4 to 6 mV of peak against the park alone (1.953 to 1.986 V at the five corners, 1.944 to 1.991 V over 45 samples). A release path that meets the row must fire on the slope within about 5 ns and then hold the shunt, or push the loop, until `gp` has risen, with an idle margin that no small ratio of mirrors carries. The release rows therefore stay open with their figures.
 
 ## Light-load margin and settling
 
@@ -190,7 +193,7 @@ The quiescent current at tt is taken at 0.1 mA, where it is highest, from device
 | Total, `quiescent` | | 183.3 uA | 173.7 uA |
 | Worst of 20 samples, `quiescent_mismatch` | | 198.4 uA | 181.4 uA |
 
-At 5 mA the total is 159.2 uA before and 149.3 uA after, because the gain stage's load then carries 29 uA. The worst sample falls further than the nominal figure because the minimum load followed the spread of `ib_core`. The before column comes from commit 706925b and the after column from commit 6ef95d7, with `signoff sim signoff/ldo.toml quiescent --corner tt --samples 20` for the last two rows.
+At 5 mA the total is 159.2 uA before and 149.3 uA after, because the gain stage's load then carries 29 uA. The worst sample falls further than the nominal figure because the minimum load followed the spread of `ib_core`. The before column comes from commit 706925b and the after column from commit 6ef95d7, with `signoff sim signoff/ldo.toml quiescent --corner tt --samples 20` for the last two rows. The release shunt's replica park and its sink widened to 25/2 um (Release shunt) then added 2.9 uA to the release share, and the bench reads 176.6 uA at tt on the extracted core of the design as it stands, 181.5 uA in the worst of 20 samples.
 
 ## Release overshoot
 
@@ -248,25 +251,25 @@ The cell is 127.3 x 156.2 um (19,885 um2). From the bottom, the rows hold the bi
 The nets that set the release peak and the loop's poles are kept off the spines:
 
 - The drain of `XMn1` goes straight up to the mirror channel above it, and the drain of `XMp2` straight up to the follower's channel, so `m1` and `e` have no spine.
-- The sense mirror `XMp4`, `XMp5`, its switch `XMoff8` and the follower's bias `XMfb` stand in the shunt row between the sense devices and the shunt, so `m2`, `s` and `xf` stay inside the shunt channel. `XCc` has its top plate on `d` and its bottom plate on `vsense`, so its bottom plate's capacitance does not load the follower. `s` takes the channel's top track, next to its devices. The drains of the shunt sink `XMso`, which come up from the upper bias row, take the bottom track, and one jumper joins the two.
+- The sense mirror `XMp4`, `XMp5` and its switch `XMoff8` stand in the shunt row between the sense pair and the shunt, so `m2` and `s` stay inside the shunt channel. `s` takes the channel's top track, next to its devices. The drains of the shunt sink `XMso`, which come up from the upper bias row, take the bottom track, and one jumper joins the two.
 - The small devices on `s` (`XMni`, `XMoff5`, `XMoff6`, `XMcl`, `XMds`) stand together between the sense mirror and the shunt, and the shunt gate is tapped once. The park's replica stack (`XMkr`, `XMkc`) stands beside `XMcl` in the same row, and its bias `XMpk` beside `XMpg` in the PMOS row, with `pk` on its own spine.
-- The replica sink `XMrs` reaches `vctrl` on a metal2 riser just left of the rows, which lands on the wake sink's `vctrl` track in the gain-stage channel. The `vctrl` spine therefore does not run down beside the `d` and `vsense` spines.
+- The replica sink `XMrs` reaches `vctrl` on a metal2 riser just left of the rows, which lands on the wake sink's `vctrl` track in the gain-stage channel. The `vctrl` spine therefore does not run down beside the `sg` and `vsense` spines.
 
-The extracted wiring is then 17 fF on `e`, 9 fF on `m1`, 31 fF on `s`, 11 fF on `m2`, 68 fF on `x` and 104 fF on `vctrl`. On the drawing of commit 8854a12 it is 42 fF on `s`, 43 fF on `d` and 14 fF on `xf`. A first drawing of the current-mode sense with `XMfb` in the PMOS row and `d` on the bottom plate had 37 fF on `xf` and 61 fF on `d`, and its follower was about three times slower (Release speed). The `x` track runs along the 57 um of the driver sink's drains. The design notes give the figures of each step.
+The extracted wiring of the drawing of commit 583b0ec is 17 fF on `e`, 9 fF on `m1`, 31 fF on `s`, 11 fF on `m2`, 79 fF on `sg`, 68 fF on `x` and 104 fF on `vctrl`. A drawing of the current-mode sense (not kept) with `XMfb` in the PMOS row had 37 fF on `xf` and 61 fF on `d`, and its follower was about three times slower than on the schematic (Release speed). The `x` track runs along the 57 um of the driver sink's drains. The design notes give the figures of each step.
 
 ### Matching
 
 | Group | Devices | How they are drawn |
 |---|---|---|
 | Control device | `XMc`, drawn as `XMca` and `XMcb` | 32 fingers of 1.25/3 um in two rows of 16, one above the other, all in the same orientation. Each row has its own ring on `vsense`, and its gate is tapped at both ends and in the middle |
-| Bias mirrors | `XMnb` to `XMsa`, `XMrs`, `XMsx`, `XMso`, `XMbl`, `XMwk`, `XMsb`, `XMwc`, `XMwdn` | Two rows, one above the other, all 2 um long and in the same orientation, the wide outputs in fingers close to the 4 um of `XMnb` (`XMsx` 13, `XMsa` 4, `XMwk` 5, the dummy `XMbl` 5 of 2.8 um, and `XMso` 5 of 4.4 um). The upper row holds `XMsa`, `XMrs`, `XMnb`, `XMso`, `XMbl` and `XMwk` from the left, and the lower row `XMsx` under them, then `XMsb`, `XMwc` and `XMwdn` |
+| Bias mirrors | `XMnb` to `XMsa`, `XMrs`, `XMsx`, `XMso`, `XMbl`, `XMwk`, `XMsb`, `XMwc`, `XMwdn` | Two rows, one above the other, all 2 um long and in the same orientation, the wide outputs in fingers close to the 4 um of `XMnb` (`XMsx` 13, `XMsa` 4, `XMwk` 5, the dummy `XMbl` 5 of 2.8 um, and `XMso` 5 of 5 um). The upper row holds `XMsa`, `XMrs`, `XMnb`, `XMso`, `XMbl` and `XMwk` from the left, and the lower row `XMsx` under them, then `XMsb`, `XMwc` and `XMwdn` |
 | Replica and control sinks | `XMrs` against `XMsa` | Side by side at the left end of the upper bias row, next to `XMnb` |
 | Gain mirror | `XMp1`, `XMp2` | Side by side in one well |
-| Shunt sense pair | `XMsg`, `XMfm` | Side by side, both 2/2 um, next to `XMdb` and the native `XMfa` |
+| Shunt sense pair | `XMsg`, `XMdb` | `XMsg` in two 4/2 um fingers on either side of `XMdb` (4/2 um), a common centroid |
 | Shunt threshold | `XMp4` and `XMp5`, `XMso` against `XMnb` | `XMp4` (1/2 um) beside `XMp5` (4/2 um) in one well in the shunt row, and `XMso` beside `XMnb` in the upper bias row |
 | Shunt and its diode | `XMsh`, `XMds` | Side by side, both 0.5 um long, `XMsh` in ten 5 um fingers |
-| Park and its replica | `XMcl` against `XMkc`, `XMkr` against `XMsh` | `XMkc` (6/1 um in three fingers) beside `XMcl` (2/1 um), both native, and `XMkr`, one 5/0.5 um finger of the shunt, in the shunt row |
-| Sense and release mirrors | `XMpb` and `XMpg` (2/4 um), `XMpi1` and `XMpi2` (8/1 um in two fingers) | Pairs sharing one ring side. `XMfb` (2/2.4 um) stands in the shunt row, away from `XMpb` |
+| Park and its replica | `XMcl` against `XMkc`, `XMkr` against `XMsh` | `XMkc` (2/1 um) beside `XMcl`, both native, and `XMkr`, one 5/0.5 um finger of the shunt, in the shunt row |
+| Sense and release mirrors | `XMpb` and `XMpg` (2/4 um), `XMpi1` and `XMpi2` (2/1 um) | Pairs sharing one ring side |
 | Hot load | `XMhl1`, `XMhl2` | Side by side in one row, each 28 fingers of 15/1 um in the same orientation. They carry one current, so their matching sets nothing |
 | Miller capacitor | `XCm1` to `XCm3` | Three equal 29 um squares in a row on one metal3 bottom plate (`vsense`), with their metal4 top plates joined (`a`) |
 
@@ -377,7 +380,7 @@ With `a` grounded, the Miller capacitor holds the output voltage, so the release
 
 ## Open items
 
-The release overshoot is out of reach (Release overshoot), and the release peak is open at 1.939 to 1.972 V on the extracted core. The current-mode sense fires on the output's slope, but its follower is slowed by the drawn wiring, its threshold slope follows `ib_core` from 3.9 to 6.8 mV/ns, and it lets go as the rise stops, before the loop has caught up (Release shunt, Idle margin and Release speed). The shunt's idle current and its charge during the step recovery meet their rows with the replica park (Release shunt, Park).
+The release overshoot is out of reach (Release overshoot), and the release peak is open at 1.953 to 1.986 V on the extracted core. The high-pass sense fires 7 to 9 ns after the edge, as the output peaks, and the faster senses tried either cost the 5 mA margin or fired during the step recovery with mismatch (Release shunt, Release speed). The shunt's idle current and its charge during the step recovery meet their rows with the replica park (Release shunt, Park).
 
 The light-load margin at the corner fs_hot (fs, 3.6 V, 100 C, low passives, `vccd` 1.6 V) stays under 45 deg, at about 41 deg on the extracted core (Light-load margin and settling), and with the replica park it is 41.8 deg at fast_hot as well (extracted core of commit 8854a12), because the shunt no longer bleeds there. The corner was added to the sign-off so that the locked row `pm_light` is judged there and stands open with its figure. The settling and peak of the 0.1 to 5 mA step and the mismatch samples of the margins stay open for the same reasons.
 
