@@ -248,6 +248,96 @@ The drawn core was run from a clean clone and again at corner crossings on the e
      - The analysis is in the core's description (Follower loop core and level shifter, Release overshoot). It shows that 54 mV needs a loop crossing near 130 MHz at the release, or a shunt that takes the whole step within about 1 ns, neither of which fits the 200 uA quiescent limit. ``release_overshoot`` carries its three recorded attempts as out of reach. The shunt's five-sigma idle margin raised the release peak to about 1.95 V, and ``release_peak`` stays open with that figure.
      - ``release_overshoot`` (out of reach), ``release_peak`` (open)
 
+Review of the last stage
+------------------------
+
+The landed design was run from a clean clone and again at 20 corner crossings on the extracted core, and supply-ramp decks were written for the power-up. The fixes below were simulated with ``signoff sim`` at the named corners, and the whole set is judged by the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The regulator could stay off for good at power-up. With ``en`` already high, or tied to ``vccd``, while the supplies rose, the enable latch on ``vin`` powered up with ``x`` high and ``xb`` floating, so ``armed`` never rose and the output stayed at 0 V until ``en`` was taken low. With ``vin`` up and ``vccd`` absent, ``vin`` drew 25 uA at tt and 104 uA at 100 C through the half-biased hold inverter.
+     - high
+     - A ``vccd``-present detector on ``vin`` (released at 0.65 to 0.94 V of ``vccd``) and a low-``vin`` detector (released at 1.51 to 2.53 V of ``vin``) hold the enable latch disabled and armed while either supply is short, and a keeper holds ``xb`` low while ``x`` is high. Every start then passes through the disabled state, which also clears the wake latch. The worst time from the last of the three to within 2% is 384 to 782 ns at the five corners, with ``en`` raised last, already high or tied to ``vccd``, and the same with two time steps. ``vin`` draws 6 to 18 nA with ``vccd`` absent and 11 to 24 nA after its removal. The detectors' standing current raises the disabled current at 100 C to 127 to 308 nA, inside the 1 uA row. The datasheet's power-up paragraph is corrected.
+     - ``power_up_wake``, ``power_up_absent``, ``power_up_removed`` and ``power_up_off`` at the five corners
+   * - 37
+     - The light-load margin was 41.3 deg at fs_hot and 43.0 deg at fs, 3.0 V, 100 C with low passives, because the control current rises at the hot end with low resistors while the light load does not.
+     - high
+     - The bank's 14 uA minimum load is replaced by a hot load, two 420/1 um PMOS diodes in series from the output, deep in weak inversion, which draw 2.9 uA at tt and 76 and 146 uA at fast_hot and fs_hot. The light-load output pole then rises only at the hot end, where the control current is largest. ``pm_light`` is 58.2 to 70.1 deg at the five corners, and 55.2 deg or more in every sample at tt, slow_cold, fast_hot and fs_hot. The stability crossings at fs and tt are all met (48.4 deg lowest, at fs, 3.6 V, 0 C with low passives). The analysis is in the core's description (Light-load margin and settling).
+     - ``pm_light`` at the five corners, ``pm_light_mismatch`` at tt, slow_cold, fast_hot and fs_hot, the crossing run
+   * - 38
+     - The release peak was 1.946 to 1.987 V at the five corners and above 1.908 V at every crossing, because the shunt's five-sigma idle margin was carried by a 56% rise of a mirrored current.
+     - high
+     - The shunt's park follows a replica of one shunt finger, so it idles at 0.13 to 0.79 uA in every sample at every corner (10.4 uA at fast_hot before), and its sink holds five standard deviations at every corner. Seven faster release paths were read for faults and tried, and none met the row without costing the 5 mA margin or firing during the step recovery with mismatch. The release peak stays open at 1.953 to 1.986 V, with the records in ``doc/attempts`` and the analysis in the core's description (Release shunt, Release speed).
+     - ``shunt_idle`` (met), ``release_peak``, ``release_peak_mismatch``, ``light_release_peak`` and ``model_clock_high`` (open in ``signoff/pending``, their old out-of-reach records withdrawn)
+   * - 39
+     - The 0.5 to 5 mA step settled in 196.2 ns at fs, 3.6 V, 100 C with typical passives, 3.8 ns inside the limit, on the extracted core.
+     - low
+     - The hot load shortens the release to 0.5 mA at the hot end, which was the slow edge there, so the step settles in 123.9 ns at that crossing and in 124.9 to 175.1 ns at the five corners.
+     - ``step_settle`` at the five corners, ``step_settle_mismatch``, ``step_settle_ss_hot``
+   * - 40
+     - The last window of the ``regulation`` bench started 390 ns after a 5 to 0.1 mA release that takes 330 to 447 ns to settle, and read 2.6 mV high at fs_hot.
+     - low
+     - The window opens 790 ns after the release, after the 447 ns that its settling takes at fs_hot.
+     - ``regulation``
+   * - 41
+     - The model's ``wake_boost`` and ``pass_delay`` are fitted on the transistors' cold wake at 0.1 mA, the waveform that the stretch row ``model_wake_match`` compares against.
+     - low
+     - The model's description says that the row compares a fitted waveform, so it checks the fit and not a prediction.
+     - ``model_wake_match`` (stretch)
+
+Review of the plan's second round
+---------------------------------
+
+The plan's second round was read against the requirements and the design as built, by hand calculation and small operating-point decks, before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - A fast path that pulls node ``x`` down cannot stop the pass device, because the follower holds ``gp`` one source-gate voltage above ``e`` (0.095 V more on ``gp`` for 120 uA more at ``x``, against the 0.38 V a release needs), and extra idle sink at ``x`` breaks the driver sink's headroom at fs, 3.0 V, 100 C.
+     - high
+     - No path pulls ``x``. Three paths into ``m1`` were built instead (cases 48 to 52): a linear one doubled the loop gain above the high-pass corner and took ``pm_heavy`` at tt to 27.5 deg for a 32 mV lower peak, and at a quarter of the current or behind a low-pass it gained 11 to 13 mV. None is in the netlist.
+     - ``release_peak``, ``driver_sink_headroom``, ``inner_pm_light``, ``inner_pm_heavy``
+   * - 43
+     - A threshold of a few millivolts on the high-passed sense would fire the shunt during every recovery from the 0.5 to 5 mA step, because the 15 ns high-pass shows about 0.3 times the remaining error early in the recovery.
+     - high
+     - The shunt's threshold stays a ratio above its idle current, five standard deviations at every corner, and the slope sense that would have fired on the recovery (case 69) is not in the netlist. The shunt takes 0.05 to 0.07 pC during the recovery at the five corners and at most 0.47 pC in 45 samples.
+     - ``shunt_recovery_charge`` (1 pC), ``step_settle``
+   * - 44
+     - With ``vin`` up and the regulator enabled, ``vccd`` falling to zero reached neither pull-down of the latch, so the regulator stayed enabled and drew about 180 uA plus the load.
+     - medium
+     - The ``vccd``-present detector holds the latch disabled whenever ``vccd`` falls, also while enabled. After ``vccd`` is removed, ``vin`` draws 11 to 24 nA at the five corners.
+     - ``power_up``
+   * - 45
+     - The quiescent budget was stale (140 uA planned, 183.3 uA built, 198.4 uA in the worst sample), so 1.6 uA was left for any addition.
+     - medium
+     - The minimum load from the bank (12.8 uA at tt) became the hot load (2.9 uA at tt). The gain-stage load and the driver sink were tried and kept, because 10% longer resistors or a 48 uA sink cost 1 to 3 deg of ``pm_heavy`` at sf, 3.6 V, 0 C. The budget table is in the core's description (Budgets). The quiescent current at tt is 176.6 uA, 181.5 uA in the worst of 20 samples.
+     - ``quiescent``, ``quiescent_mismatch``
+   * - 46
+     - Neither proposed level shift for a 1.2 V output range works at every corner, and the 1.8 V range's worst mismatch error (34 to 43 mV) is above the 36 mV that 3% of 1.2 V allows.
+     - high, for that range
+     - The range is not built. It gets its own review before it is built.
+     - The range's own review, before it is built (``second_range`` in ``signoff/pending``)
+   * - 47
+     - In the whole macro, a 3.2 um metal3 ``vout`` strap drops about 7 mV per 100 um at 5 mA (9 mV at 100 C), against about 11 mV left in the output's worst mismatch sample.
+     - medium
+     - The core's ``vsense`` will be taken from the macro's ``vout`` pin on its own strap. The whole macro is not drawn yet.
+     - ``vout_low`` on the whole extracted macro, not built yet (``whole_macro`` in ``signoff/pending``)
+
 Reading of the release fast path
 --------------------------------
 
@@ -449,3 +539,5 @@ The current-mode sense was then simulated on the schematic (``load_step`` and ``
 The replica park is in the netlist (commit 7b0332a) and was simulated on the schematic and on the extracted core at the five corners, with 15 mismatch samples of ``shunt_idle`` at each. The first run, at 0.5 uA into the stack, put the shunt at 1.0 to 2.4 uA, so case 55 was trimmed by halving that current (``XMpk`` 1/16 um) rather than by widening ``XMkc``. Cases 53 to 56 then hold as fixed: the shunt idles at 0.37 to 0.87 uA at the five corners on the extracted core, where it idled at 0.07 to 10.4 uA, and ``shunt_recovery_charge`` is 0.13 to 0.26 pC. Case 57 holds and is not mended: without the bleed, ``pm_light`` on the extracted core is 42.0 deg at fast_hot and 41.1 deg at fs_hot.
 
 The current-mode sense was then drawn again (commit 8854a12), with ``XMfb`` in the shunt row so that ``xf`` has no spine (14 fF) and ``d`` on the capacitor's top plate (43 fF), and with the recharge copy at a seventeenth of the shunt, the size that case 73 names. On its extracted core at the five corners the release peak is 1.939 to 1.972 V, 6 to 18 mV under that of the replica park alone, ``shunt_recovery_charge`` is 0.03 to 0.47 pC, ``step_settle`` 97 to 175 ns, and the margins, the wakes and the wake peak hold their rows. With the copy at an eighth of the shunt the same drawing settled in up to 341 ns, which is case 73's ringing. This sense is in the netlist. Cases 69 and 71 stand as written: the threshold slope moves from 3.9 to 6.8 mV/ns over the corners, and the idle ratio is 1.50 at fast_hot, 4.5 standard deviations of the chain, which the 15 samples of ``shunt_idle`` at each corner test but do not prove.
+
+With the hot load merged, the rows' mismatch samples on the extracted core showed case 69 in a sample: at slow_cold the sense fired during the step recovery for 16 pC and the step settled in 222 ns. The current-mode sense was therefore withdrawn, and the high-pass sense with the replica park stands, with its sink ``XMso`` widened to 25/2 um so that its idle ratio is 1.58 at fast_hot, 5.3 standard deviations of its chain, where it had been 1.42. The new row ``shunt_recovery_charge_mismatch`` holds case 69's charge in 45 samples.

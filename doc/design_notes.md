@@ -217,6 +217,8 @@ The figures come from development runs of `signoff sim signoff/ldo.toml quiescen
 | On the extracted core the first drawing of the current-mode sense fired after the peak at slow_cold and took 4.8 pC during the step recovery, with 254 ns of settling | 37 fF on `xf` and 61 fF on `d` slowed the follower threefold, and it overshot as it recovered from the step's fall | Returned to the replica park alone (commit 94b45ce), then redrawn with `XMfb` in the shunt row and `d` on the capacitor's top plate |
 | Redrawn with `XMfb` in the shunt row (14 fF on `xf`, 43 fF on `d`), the current-mode sense lowered the extracted peak by 4 to 14 mV but settled in 200 to 341 ns | The recharge copy at an eighth of the shunt pushed node `a` past its setting while the shunt conducted | Recharge copy at a seventeenth of the shunt (commit 8854a12): peak 1.939 to 1.972 V, settling 97 to 175 ns, extracted |
 | With the replica park, `pm_heavy_mismatch` read 43.95 deg at slow_cold sample 6, extracted, where it had been met in every sample | The three new devices shift the mismatch draws of the devices after them in the netlist, so each sample is a different die | Not mended with the park alone. With the current-mode sense (commit 8854a12) the row holds in every sample again, worst 45.2 deg at slow_cold sample 4 |
+| With the hot load merged, the current-mode sense fired during the step recovery for 16 pC in one of 15 samples at slow_cold, and that sample settled in 222 ns (`step_settle_mismatch`, extracted core of commit 0459c95) | Its threshold slope follows `ib_core` and is 3.9 mV/ns at slow_cold, under the recovery's 5 mV/ns, so a sample with a lower threshold fires on the recovery | Not kept. The high-pass sense with the replica park returned (commit d8cf30a), and a new row `shunt_recovery_charge_mismatch` reads the charge in 45 samples (0.01 to 0.47 pC) |
+| The high-pass sense's idle ratio was 1.42 at fast_hot and 1.45 at fs_hot, about four standard deviations of its chain, where the margin had been computed at tt only (1.56) | The sense mirror's two widths differ, so the ratio falls with temperature and with fast PMOS | `XMso` 25/2 um: ratio 1.58 at fast_hot (5.3 sigma) and 1.76 at tt. The release peak rose by 4 to 6 mV |
 
 ## Power-up and the supply detector
 

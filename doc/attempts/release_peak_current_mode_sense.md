@@ -22,7 +22,7 @@ The capacitor was then enlarged to lower the threshold, on the same scratch copy
 | The same, `XMds` 0.42/1 um | 1.9024 V | 1.9157 V | 1.9170 V | 1.8980 V | 1.9376 V | 1.79 pC, settling 293 ns (slow_cold) |
 | `XCc` 0.5 pF, `XMkc` 6/1 um | 1.9064 V | 1.9186 V | 1.9241 V | 1.9022 V | 1.9424 V | 1.05 pC (slow_cold) |
 | `XCc` 0.45 pF, `XMkc` 6/1 um | 1.9106 V | 1.9204 V | 1.9335 V | 1.9042 V | 1.9512 V | 0.48 pC (slow_cold) |
-| `XCc` 0.48 pF, `XMkc` 6/1 um (kept) | 1.9084 V | 1.9195 V | 1.9284 V | 1.9031 V | 1.9465 V | 0.73 pC (slow_cold) |
+| `XCc` 0.48 pF, `XMkc` 6/1 um (drawn, later withdrawn) | 1.9084 V | 1.9195 V | 1.9284 V | 1.9031 V | 1.9465 V | 0.73 pC (slow_cold) |
 
 The threshold is lowest at slow_cold, where `ib_core` is lowest, so the recovery fires the shunt there first, and highest at fs_hot, where the release peak is highest. The capacitor trades one against the other at about 9 mV of fs_hot peak for 0.5 pC of slow_cold charge. The last sizing was committed (commit e468b75) and drawn (commit 0ed8e44, DRC clean, LVS matched), and `signoff sim signoff/ldo.toml load_step` and `stability --corner tt,slow_cold,fast_hot,sf_cold,fs_hot --samples 0` were run on its extracted core.
 
@@ -53,3 +53,5 @@ The peak fell by 4 to 14 mV against the replica park alone, but the settling bro
 | `pm_light`, `pm_heavy` | 60.0, 58.0 deg | 70.3, 51.7 deg | 41.8, 68.1 deg | 70.1, 47.7 deg | 40.9, 70.1 deg |
 
 With 15 mismatch samples at tt, slow_cold and fast_hot the release peak is 1.924 to 1.976 V (1.939 to 1.986 V with the replica park alone), the shunt idles at 0.09 to 0.52 uA over 15 samples at each of the five corners, and the step settles in at most 182 ns. This sense lowers the peak by 6 to 18 mV against the replica park alone and keeps the rows that the park met, except that its 2.6 uA take the quiescent current at tt sample 6 to 201.1 uA, but the release peak stays over 1.908 V at every corner. A follower fast enough on the drawn wiring needs more current, and its threshold, which follows that current, a larger capacitor, while the sense must also hold the shunt until `gp` has risen instead of letting go with the slope.
+
+The sense was then merged with the hot load (commit 0459c95) and run with the rows' mismatch samples on the extracted core (`signoff sim signoff/ldo.toml load_step quiescent stability`). In one of 15 samples at slow_cold it fired during the recovery from the 0.5 to 5 mA step for 16 pC, and that sample settled in 222 ns against the 200 ns of `step_settle_mismatch`, because its threshold slope at slow_cold (3.9 mV/ns) lies under the recovery's 5 mV/ns. Its idle ratio at fast_hot (1.50) is also only 4.5 standard deviations of its chain. It was therefore not kept (commit d8cf30a), and the high-pass sense with the replica park and a sink of 25/2 um stands in its place.
