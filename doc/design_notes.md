@@ -252,3 +252,15 @@ These come from development testbenches of the translator alone (`--schematic`, 
 | The disabled current with `vccd` up rose from 1.6 to 22 nA to 168 to 369 nA at 100 C (`shutdown`, 127 to 308 nA on the final cell), and `removed_na` from 7 to 14 nA to 26 to 68 nA (11 to 24 nA once the stack NMOS lost its body effect) | The weak sink draws its current whenever `vccd` is up. After `vccd` has gone, `level` is probably left below `vin` and drifts up only through leakage, so that the reading PMOS still conduct 3 us later (not traced) | None needed. Both stay under the 1000 nA rows at every corner |
 
 With the detector in place, `vin` last with `en` high and with `en` tied to `vccd` give the same wake time in every run at every corner. At slow_cold they read 589.3 ns with 5 ns steps and 568.1 ns with 2 ns steps on the three-copy testbench, where `en` raised last reads 733.0 and 734.2 ns.
+
+
+## Heavy-load margin over mismatch after the merge
+
+The figures come from `signoff sim signoff/ldo.toml stability --corner slow_cold --samples 40`, on the schematic (`--schematic`) and on the extracted core of commit 0459c95, from those runs' sample decks rerun with one device changed, and from `stability` and `load_step` at the rows' corners on the extracted core of each change. Each change that was not kept has its record in `doc/attempts`.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| `pm_heavy_mismatch` 40.5 deg and `inner_pm_heavy_mismatch` 41.2 deg at slow_cold sample 14 on the extracted core of commit 0459c95, where the earlier worst samples were 47.1 and 45.2 deg | The gain mirror's ratio. At 5 mA `XMp1` carries about 2.3 uA, `m1` sees its 1/gm of about 39 kohm, and a sample with a high ratio gets both more gain and a lower pole at `m1`. `XMp1` (1 um2) and `XMp2` account for 4.0 and 1.7 deg of the 4.8 deg sigma over 40 schematic samples. The merge only moved the draw of `XMp1`, and the recharge copy and the shunt moved the worst sample's margin by 0.3 deg at most | Mirror at 1/0.5 and 4.3/0.5 um, which halves the capacitance on `m1`. `pm_heavy_mismatch` 50.5 deg worst, release peak within 1.1 mV of its old value at every corner. `inner_pm_heavy_mismatch` stays open at 41.4 deg, with five samples under 45 deg instead of two (Follower loop core and level shifter, Heavy-load margin over mismatch) |
+| A mirror twice as wide (4/0.5 and 16/0.5 um) spread the margin further, 33.5 to 60.4 deg over the same 40 schematic samples, nominal 50.6 deg | The doubled capacitance on `m1` made the margin fall faster with the ratio than the ratio's spread shrank | Not kept |
+| The mirror at 1/0.5 and 4/0.5 um met every stability row but raised the release peak by 3 to 7 mV and the settling at sf_cold from 175.4 to 185.4 ns | The 1 um finger carries more current per width than the 4 um one, so the ratio fell from 4.31 to 3.66 and the loop lost gain | `XMp2` widened |
+| `XMp2` at 4.7 um lowered the release peak by 6 to 8 mV, but `inner_pm_heavy` fell to 42.1 deg at tt and 37.5 deg in its worst sample | The full ratio with the faster `m1` lifted the 5 mA crossing above its old value, and the driver loop with the output loop closed crossed at 126 MHz | `XMp2` at 4.3 um |
