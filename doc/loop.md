@@ -199,8 +199,9 @@ The mirror is therefore drawn at about half its former width, `XMp1` at 1/0.5 um
 | `step_undershoot`, five corners | 186.7 to 213.2 mV | 186.4 to 214.0 mV |
 | `shunt_recovery_charge`, five corners | 0.03 to 0.48 pC | 0.03 to 0.49 pC |
 | `quiescent` at tt | 176.4 uA | 177.1 uA |
+| `quiescent_mismatch` at tt, 20 samples | 183.7 uA | 184.7 uA at sample 6 |
 
-The figures come from `signoff sim signoff/ldo.toml stability` with the rows' own corners and samples, `stability --samples 0`, `load_step --samples 0` and `quiescent --corner tt --samples 0`, on the extracted core of commit 0459c95 (its mismatch rows from the run that found the regression) and on that of the change. The sigma at slow_cold of commit 0459c95 comes from `stability --corner slow_cold --samples 40`. The driver loop's margin is the price. With the output loop closed it crosses near 100 MHz at slow_cold and 125 MHz at tt, and the faster `m1` takes 2 to 5 deg from its nominal margin at the cold corners and tt, so `inner_pm_heavy_mismatch` keeps its worst sample (41.4 deg) and now has five samples under 45 deg instead of two. With `XMp2` at 4/0.5 um that row was met (46.2 deg worst) at the cost of the release peak, so the split between the two is set by the width of `XMp2` alone.
+The figures come from `signoff sim signoff/ldo.toml stability` with the rows' own corners and samples, `stability --samples 0`, `load_step --samples 0` and `quiescent --corner tt` with and without its samples, on the extracted core of commit 0459c95 (its mismatch rows from the run that found the regression) and on that of the change. The sigma at slow_cold of commit 0459c95 comes from `stability --corner slow_cold --samples 40`. The driver loop's margin is the price. With the output loop closed it crosses near 100 MHz at slow_cold and 125 MHz at tt, and the faster `m1` takes 2 to 5 deg from its nominal margin at the cold corners and tt, so `inner_pm_heavy_mismatch` keeps its worst sample (41.4 deg) and now has five samples under 45 deg instead of two. With `XMp2` at 4/0.5 um that row was met (46.2 deg worst) at the cost of the release peak, so the split between the two is set by the width of `XMp2` alone.
 
 ## Budgets
 

@@ -8,9 +8,9 @@ The runs were `signoff sim signoff/ldo.toml stability` (the rows' own corners an
 |---|---|---|---|
 | `release_peak`, five corners | 1.9391 to 1.9646 V | 1.9451 to 1.9699 V | 1.9326 to 1.9569 V |
 | `step_undershoot`, five corners | 186.7 to 213.2 mV | 198.1 to 228.6 mV | 173.7 to 198.2 mV |
-| `pm_heavy` at slow_cold / sf_cold | 51.7 / 48.4 deg | 57.9 / 56.6 deg | 51.1 / 49.8 deg |
+| `pm_heavy` at slow_cold / sf_cold | 51.7 / 47.7 deg | 57.9 / 56.6 deg | 51.1 / 49.8 deg |
 | 5 mA crossing at slow_cold | 44.8 MHz | 43.0 MHz | 48.6 MHz |
-| `inner_pm_heavy` at tt / slow_cold | 53.1 / 51.1 deg | 53.4 / 50.4 deg | 42.1 / 43.2 deg |
+| `inner_pm_heavy` at tt / slow_cold | 53.2 / 51.1 deg | 53.4 / 50.4 deg | 42.1 / 43.2 deg |
 | `inner_pm_heavy_mismatch`, 45 samples | 41.2 deg | 46.2 deg | 37.5 deg, 26 samples under 45 deg |
 | `pm_heavy_mismatch`, 45 samples | 40.5 deg | 53.0 deg | 47.9 deg |
 
