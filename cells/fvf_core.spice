@@ -32,8 +32,8 @@ XCm3 a vsense sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XMn1 m1 a sd vss sky130_fd_pr__nfet_05v0_nvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ low threshold keeps a inside the control headroom
 XRs sd se vss sky130_fd_pr__res_high_po w=0.35 l=32.3 $ 33.5 kohm, sets the gain stage near 3
 XMnen se en_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, small against Rs
-XMp1 m1 m1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate, so the pole at m1 stays high at 2 uA
-XMp2 e m1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4.3 l=0.5 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ ratio near 4, with the narrow Mp1 carrying more current per width
+XMp1 m1 m1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, so the mirror stays fast at 3 uA
+XMp2 e m1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times the input current
 XRe e vss vss sky130_fd_pr__res_high_po w=0.35 l=25.1 $ 26 kohm, keeps the e pole near 220 MHz and the light-load stage current near 50 uA
 
 * drive the pass gate

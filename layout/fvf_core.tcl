@@ -430,7 +430,7 @@ channel c4 {pb pk db mi a wake wakeb readyb wd cd x en_v gp ready m1 vin}
 # Take the gain stage's input drain straight up to its mirror, and keep m1 off the spines
 fingers XMn1 m1 sd c4
 row $x0 [list \
-    [list XMp1 $pmos 1 0.5 1 0.6] [list XMp2 $pmos 4.3 0.5 1 0.6] [list XMoff9 $pmos 1 0.5 1 0.6] \
+    [list XMp1 $pmos 2 0.5 1 0.6] [list XMp2 $pmos 8 0.5 1 0.6] [list XMoff9 $pmos 1 0.5 1 0.6] \
     [list XMf2 $pmos 3 1 1 share] [list XMoff3 $pmos 2 0.5 1 0.6] \
     [list XMpb $pmos 2 4 1 share] [list XMpg $pmos 2 4 1 share] \
     [list XMpk $pmos 1 16 1 0.6] \

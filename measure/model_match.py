@@ -53,6 +53,19 @@ def compose(deck, includes, swap=None, edits=()):
     return text
 
 
+def shunt_copy_removed(deck):
+    """Edits that replace the load-step deck's copy of the release shunt, which reads a core node and a kit
+    transistor that the model has neither of, by an open circuit."""
+    lines = deck.read_text().splitlines()
+    edits = []
+    for prefix, replacement in (("eshunt_gate ", "vshunt_gate shunt_gate 0 0"), ("xshunt_copy ", "rshunt_copy shunt_in 0 1e12")):
+        found = [line for line in lines if line.startswith(prefix)]
+        if len(found) != 1:
+            raise MeasureError(f"{deck.name}: expected one line starting '{prefix.strip()}', found {len(found)}")
+        edits.append((found[0], replacement))
+    return edits
+
+
 def run(folder, name, text):
     """Run a deck in a folder of its own, so that its log is that folder's run.log."""
     place = folder / name
@@ -278,7 +291,8 @@ def main():
         print("comparing: load step", file=sys.stderr)
         place, _ = run(folder, "transistor_step", compose(BENCHES / "load_step.sp", [header, netlist]))
         transistor = settling.load_step(place, "load_step.dat")
-        place, _ = run(folder, "model_step", compose(BENCHES / "load_step.sp", model_cells, swap))
+        place, _ = run(folder, "model_step", compose(BENCHES / "load_step.sp", model_cells, swap,
+                                                     edits=shunt_copy_removed(BENCHES / "load_step.sp")))
         model = settling.load_step(place, "load_step.dat")
         transistor_mv, model_mv = transistor["undershoot_mv"], model["undershoot_mv"]
         print(f"undershoot_transistor_mv = {transistor_mv:.3f}")

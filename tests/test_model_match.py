@@ -56,3 +56,23 @@ def test_header_parameter_is_read_or_fails(tmp_path):
     assert model_match.header_parameter(header, "vdd") == pytest.approx(3.3)
     with pytest.raises(MeasureError, match="no .param vccd"):
         model_match.header_parameter(header, "vccd")
+
+
+def test_shunt_copy_is_opened_for_the_model(tmp_path):
+    deck = tmp_path / "step.sp"
+    deck.write_text("* step\neshunt_gate shunt_gate 0 xdut.xcore.s 0 1\nvshunt_meter a shunt_in 0\n"
+                    "xshunt_copy shunt_in shunt_gate 0 0 nfet w=50\n.end\n")
+    text = model_match.compose(deck, [], edits=model_match.shunt_copy_removed(deck))
+    assert "xdut.xcore.s" not in text and "xshunt_copy" not in text
+    assert "vshunt_gate shunt_gate 0 0" in text and "rshunt_copy shunt_in 0 1e12" in text
+    assert "vshunt_meter a shunt_in 0" in text
+
+
+def test_shunt_copy_missing_or_doubled_fails(tmp_path):
+    deck = tmp_path / "step.sp"
+    deck.write_text("* step\neshunt_gate g 0 s 0 1\n.end\n")
+    with pytest.raises(MeasureError):
+        model_match.shunt_copy_removed(deck)
+    deck.write_text("* step\neshunt_gate g 0 s 0 1\nxshunt_copy a g 0 0 n\nxshunt_copy b g 0 0 n\n.end\n")
+    with pytest.raises(MeasureError):
+        model_match.shunt_copy_removed(deck)

@@ -260,7 +260,7 @@ The figures come from `signoff sim signoff/ldo.toml stability --corner slow_cold
 
 | Failure | Cause | Fix |
 |---|---|---|
-| `pm_heavy_mismatch` 40.5 deg and `inner_pm_heavy_mismatch` 41.2 deg at slow_cold sample 14 on the extracted core of commit 0459c95, where the earlier worst samples were 47.1 and 45.2 deg | The gain mirror's ratio. At 5 mA `XMp1` carries about 2.3 uA, `m1` sees its 1/gm of about 39 kohm, and a sample with a high ratio gets both more gain and a lower pole at `m1`. `XMp1` (1 um2) and `XMp2` account for 4.0 and 1.7 deg of the 4.8 deg sigma over 40 schematic samples. The merge only moved the draw of `XMp1`, and the recharge copy and the shunt moved the worst sample's margin by 0.3 deg at most | Mirror at 1/0.5 and 4.3/0.5 um, which halves the capacitance on `m1`. `pm_heavy_mismatch` 50.5 deg worst, release peak within 1.1 mV of its old value at every corner. `inner_pm_heavy_mismatch` stays open at 41.4 deg, with five samples under 45 deg instead of two (Follower loop core and level shifter, Heavy-load margin over mismatch) |
+| `pm_heavy_mismatch` 40.5 deg and `inner_pm_heavy_mismatch` 41.2 deg at slow_cold sample 14 on the extracted core of commit 0459c95, where the earlier worst samples were 47.1 and 45.2 deg | The gain mirror's ratio. At 5 mA `XMp1` carries about 2.3 uA, `m1` sees its 1/gm of about 39 kohm, and a sample with a high ratio gets both more gain and a lower pole at `m1`. `XMp1` (1 um2) and `XMp2` account for 4.0 and 1.7 deg of the 4.8 deg sigma over 40 schematic samples. The merge only moved the draw of `XMp1`, and the recharge copy and the shunt moved the worst sample's margin by 0.3 deg at most | A mirror at 1/0.5 and 4.3/0.5 um halved the capacitance on `m1` and took `pm_heavy_mismatch` to 50.5 deg worst, but left `inner_pm_heavy_mismatch` at 41.4 deg with five samples under 45 deg. At 4/0.5 um on the kept shunt it failed the driver loop and the recovery charge in a sample. The mirror stays at 2/0.5 and 8/0.5 um, where the rows' samples meet both rows (46.9 and 45.6 deg) without margin (Follower loop core and level shifter, Heavy-load margin over mismatch) |
 | A mirror twice as wide (4/0.5 and 16/0.5 um) spread the margin further, 33.5 to 60.4 deg over the same 40 schematic samples, nominal 50.6 deg | The doubled capacitance on `m1` made the margin fall faster with the ratio than the ratio's spread shrank | Not kept |
 | The mirror at 1/0.5 and 4/0.5 um met every stability row but raised the release peak by 3 to 7 mV and the settling at sf_cold from 175.4 to 185.4 ns | The 1 um finger carries more current per width than the 4 um one, so the ratio fell from 4.31 to 3.66 and the loop lost gain | `XMp2` widened |
 | `XMp2` at 4.7 um lowered the release peak by 6 to 8 mV, but `inner_pm_heavy` fell to 42.1 deg at tt and 37.5 deg in its worst sample | The full ratio with the faster `m1` lifted the 5 mA crossing above its old value, and the driver loop with the output loop closed crossed at 126 MHz | `XMp2` at 4.3 um |

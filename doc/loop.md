@@ -4,7 +4,7 @@
 
 The `fvf_core` cell holds the regulation loop. The pass device `XMpass` is a 360/0.5 um g5v0d10v5 PMOS in 24 fingers, which carries 5 mA with 1.2 V across it at slow_cold when its gate is 1.55 V below `vin`. The control device `XMc` (40/3 um in 32 fingers of 1.25 um, 120 um2) has its source on `vsense`, its gate on `vctrl` and its drain on node `a`, where `XMsa` sinks 16 uA. At that current it runs at a gm/I of about 8 per volt at tt, and `XMsa` can slew node `a` against the Miller capacitor at about 3 mV/ns after a load step. Three 29 x 29 um MIM plates (`XCm1` to `XCm3`, 5.1 pF) form the Miller capacitor from `vsense` to `a`.
 
-The gain stage is a degenerated native NMOS (`XMn1` with 33.5 kohm in its source) feeding a PMOS mirror of gain four (`XMp1` 1/0.5 um, `XMp2` 4.7/0.5 um) into a 26 kohm res_high_po load at node `e`. The native device keeps `a` inside the headroom of the control device. The stage is non-inverting, with a gain near 3 from `a` to `e`, and the 26 kohm load keeps the pole at `e` near 220 MHz. At light load `e` sits highest, and the load then carries about 50 uA, the largest share of the quiescent current. The first 22.5 kohm load carried 60 uA.
+The gain stage is a degenerated native NMOS (`XMn1` with 33.5 kohm in its source) feeding a PMOS mirror of gain four (`XMp1` 2/0.5 um, `XMp2` 8/0.5 um) into a 26 kohm res_high_po load at node `e`. The native device keeps `a` inside the headroom of the control device. The stage is non-inverting, with a gain near 3 from `a` to `e`, and the 26 kohm load keeps the pole at `e` near 220 MHz. At light load `e` sits highest, and the load then carries about 50 uA, the largest share of the quiescent current. The first 22.5 kohm load carried 60 uA.
 
 A PMOS flipped voltage follower drives `gp`. `XMf1` (42/0.5 um in three fingers) follows `e`, `XMsx` sinks 52 uA from its drain `x`, and `XMf2` (3/1 um) supplies `gp` from `vin`. The follower holds `gp` one source-gate voltage above `e` with a low output impedance, and `XMf2` can pull `gp` up far harder than its idle current. The follower is wide so that its source-gate voltage stays small at sf and 0 C, where `gp` must reach its lowest level for 5 mA at 3.0 V. Once the follower enters triode, `x` follows `gp`, so `gp` cannot fall below `vin` less the source-gate voltage that `XMf2` needs for 52 uA. `XMf2` is 1 um long to keep that floor well under the 5 mA level with mismatch. It is 3 um wide so that at 0.1 mA, where the follower carries the sink current with little source-gate voltage, `x` stays high enough to hold `XMsx` out of triode. At 2 um, `x` fell to 0.16 V at fs, 3.0 V, 100 C with low passives, against a saturation voltage of 0.23 V, and the row `driver_sink_headroom` now holds `x` at 0.3 V or more. Below the pull-up's floor, `gp` cannot fall below one follower source-gate voltage above `e` at zero, which sets the floor at sf, 3.0 V and 0 C. The tile current that the production test allows beside the test load follows from both floors (datasheet, Application). A 12 kohm resistor and a 1.5 pF MIM capacitor in series (`XRz`, `XCz`) from `x` to `vin` damp the driver loop, as described below.
 
@@ -182,9 +182,11 @@ The mirror's ratio is also the stage's largest mismatch, because `XMp1` has 1 um
 
 On the extracted core of commit 0459c95 the margin at slow_cold is 51.7 deg nominal and spreads with a sigma of 4.4 deg over 40 samples (40.5 to 59.9 deg, four samples under 45 deg). Between one sample in ten and one in fifteen falls under the row, so a row of 15 samples passes between one time in five and one in three. The worst samples of 47.1 and 45.2 deg in the earlier rounds were such passes. The merge moved the draw of `XMp1`, because mismatch is drawn in device order and the hot load stands ahead of it in the netlist, and the spread itself did not change.
 
-The mirror is therefore drawn at about half its former width, `XMp1` at 1/0.5 um and `XMp2` at 4.3/0.5 um. Its threshold spread rises by the square root of two, but the capacitance on `m1` halves, and the margin then falls far less steeply with the ratio. A mirror twice as wide did the opposite (doc/attempts, heavy_margin_wide_mirror). The kit's models give the 1 um finger of `XMp1` more current per width than a wider one, so at 4/0.5 um the ratio fell from 4.31 to 3.66 and the release peak rose by 3 to 7 mV, and at 4.7/0.5 um the faster `m1` raised the crossing above its old value and the driver loop's closed margin fell to 42 deg at tt (heavy_margin_narrow_mirror, heavy_margin_narrow_mirror_full_ratio). At 4.3 um the release peak stays within about 1 mV of its old value at every corner.
+A mirror at about half the width (`XMp1` 1/0.5 um, `XMp2` 4.3/0.5 um) halves the capacitance on `m1`, and the margin then falls far less steeply with the ratio, while twice the width did the opposite (doc/attempts, heavy_margin_wide_mirror). On the core of commit 0459c95 it took the worst of 45 samples of `pm_heavy_mismatch` from 40.5 to 50.5 deg, but the faster `m1` took 2 to 5 deg from the driver loop's margin at the cold corners and tt (`inner_pm_heavy` 47.0 deg at slow_cold, five of 45 samples under 45 deg). With `XMp2` at 4/0.5 um the kit's narrow-finger current lowers the ratio to 3.66. On the core as it stands that variant read `pm_heavy_mismatch` 50.4 deg worst, but `inner_pm_heavy_mismatch` 39.3 deg, `shunt_recovery_charge_mismatch` 6.1 pC in one sample at slow_cold, a release peak up to 1.994 V and `step_settle` 185.1 ns at sf_cold (`signoff sim signoff/ldo.toml stability load_step quiescent`, rows' own corners and samples, extracted core). Each width trades the spread of the 5 mA margin against the driver loop and the release (heavy_margin_narrow_mirror, heavy_margin_narrow_mirror_full_ratio), none met every row in the runs made, and the mirror stays at 2/0.5 and 8/0.5 um.
 
-| Figure, extracted core | Commit 0459c95 | Mirror at 1/0.5 and 4.3/0.5 um |
+On the core as it stands (mirror at 2/0.5 and 8/0.5 um, extracted core of commit d8cf30a) the rows' own 45 samples read `pm_heavy_mismatch` 46.9 deg and `inner_pm_heavy_mismatch` 45.6 deg worst, both at slow_cold sample 1, so both rows are met. With the spread above, about one die in ten to fifteen at slow_cold falls under 45 deg at 5 mA, so these samples meet the rows without margin. The same samples are drawn in every run of the same netlist, so the verdict repeats, but a change of netlist that moves the draws can turn it.
+
+| Figure, extracted core | Commit 0459c95 | Mirror at 1/0.5 and 4.3/0.5 um on commit 0459c95 |
 |---|---|---|
 | `pm_heavy` at tt, slow_cold, fast_hot, sf_cold, fs_hot | 58.0, 51.7, 69.1, 47.7, 71.8 deg | 60.5, 54.9, 71.1, 53.5, 72.8 deg |
 | 5 mA crossing at tt, slow_cold, sf_cold | 51.5, 44.8, 42.3 MHz | 51.4, 45.6, 41.9 MHz |
@@ -201,7 +203,7 @@ The mirror is therefore drawn at about half its former width, `XMp1` at 1/0.5 um
 | `quiescent` at tt | 176.4 uA | 177.1 uA |
 | `quiescent_mismatch` at tt, 20 samples | 183.7 uA | 184.7 uA at sample 6 |
 
-The figures come from `signoff sim signoff/ldo.toml stability` with the rows' own corners and samples, `stability --samples 0`, `load_step --samples 0` and `quiescent --corner tt` with and without its samples, on the extracted core of commit 0459c95 (its mismatch rows from the run that found the regression) and on that of the change. The sigma at slow_cold of commit 0459c95 comes from `stability --corner slow_cold --samples 40`. The driver loop's margin is the price. With the output loop closed it crosses near 100 MHz at slow_cold and 125 MHz at tt, and the faster `m1` takes 2 to 5 deg from its nominal margin at the cold corners and tt, so `inner_pm_heavy_mismatch` keeps its worst sample (41.4 deg) and now has five samples under 45 deg instead of two. With `XMp2` at 4/0.5 um that row was met (46.2 deg worst) at the cost of the release peak, so the split between the two is set by the width of `XMp2` alone.
+The figures come from `signoff sim signoff/ldo.toml stability` with the rows' own corners and samples, `stability --samples 0`, `load_step --samples 0` and `quiescent --corner tt` with and without its samples, on the extracted core of commit 0459c95 (its mismatch rows from the run that found the regression) and on that of the change. The sigma at slow_cold of commit 0459c95 comes from `stability --corner slow_cold --samples 40`. The driver loop's margin is the price. With the output loop closed it crosses near 100 MHz at slow_cold and 125 MHz at tt, and the faster `m1` takes 2 to 5 deg from its nominal margin at the cold corners and tt, so `inner_pm_heavy_mismatch` keeps its worst sample (41.4 deg) and now has five samples under 45 deg instead of two. With `XMp2` at 4/0.5 um that row was met on commit 0459c95 (46.2 deg worst) at the cost of the release peak, but not on the core as it stands (39.3 deg).
 
 ## Budgets
 
@@ -302,7 +304,7 @@ The extracted wiring of the drawing of commit 583b0ec is 17 fF on `e`, 9 fF on `
 | Hot load | `XMhl1`, `XMhl2` | Side by side in one row, each 28 fingers of 15/1 um in the same orientation. They carry one current, so their matching sets nothing |
 | Miller capacitor | `XCm1` to `XCm3` | Three equal 29 um squares in a row on one metal3 bottom plate (`vsense`), with their metal4 top plates joined (`a`) |
 
-`XMp2` and `XMp5` stay single fingers of 4.7 and 4 um, as in the schematic, although unit fingers would match better. The kit's models give a 1 um finger more current per width than a 4 um one. Drawn as four 1 um fingers, `XMp5` carries its full four times `XMp4`, and the shunt idles on at 5 mA (`s` at 0.84 V instead of 0.54 V at tt). The gain from `a` to `e` and the shunt threshold were set with these widths.
+`XMp2` and `XMp5` stay single fingers of 8 and 4 um, as in the schematic, although unit fingers would match better. The kit's models give a 1 um finger more current per width than a 4 um one. Drawn as four 1 um fingers, `XMp5` carries its full four times `XMp4`, and the shunt idles on at 5 mA (`s` at 0.84 V instead of 0.54 V at tt). The gain from `a` to `e` and the shunt threshold were set with these widths.
 
 The replica `XMr` of the level shifter does not join the control array. It belongs to `level_shifter`, a cell with its own ports and its own LVS, and that cell is not drawn yet. Drawing it inside the array would move a device of one cell into the other and change both device lists. The mismatch runs of the `regulation` bench already treat the replica and the control device as independent devices. When the level shifter is drawn, its replica should stand at the end of the control rows with the same finger size and orientation, so that a gradient across the macro adds little to their random offset.
 
