@@ -162,14 +162,15 @@ def power_exponent(low_value, high_value, low_current=LIGHT_LOAD, high_current=H
 
 
 def pole_exponent(light_pole, heavy_pole):
-    """Exponent of the second pole's time over load, or 0 where either margin left no pole to fit.
+    """Exponent of the second pole's time over load, or 0 where the light-load margin resolves no pole.
 
-    A margin at or above the model's own gives a pole time of zero, and a power law through it would
-    run to its bound and stretch the pole many times at the high currents of a wake.
+    A margin at or above the model's own gives a pole time of zero, and one under a tenth of the heavy-load
+    pole moves the light-load phase by well under a degree, so the fit cannot tell it. A power law through
+    either would run toward its bound and stretch the pole many times at the high currents of a wake.
     """
     finite("light_pole", light_pole)
     finite("heavy_pole", heavy_pole)
-    if light_pole <= 0 or heavy_pole <= 0:
+    if light_pole <= 0 or heavy_pole <= 0 or light_pole < 0.1 * heavy_pole:
         return 0.0
     return power_exponent(light_pole, heavy_pole, bounds=(-2, 2))
 

@@ -96,7 +96,11 @@ def test_pole_exponent_reads_a_fitted_pair_and_holds_an_unfitted_pole():
     assert model_fit.pole_exponent(4e-9, 1e-9) == pytest.approx(-math.log(4) / math.log(10))
     assert model_fit.pole_exponent(0.0, 1.8e-9) == 0.0
     assert model_fit.pole_exponent(1.8e-9, 0.0) == 0.0
-    assert model_fit.pole_exponent(1e-12, 1e-6) == 2.0
+    assert model_fit.pole_exponent(1e-12, 1e-6) == 0.0
+    assert model_fit.pole_exponent(0.5e-9, 1.8e-9) == pytest.approx(math.log(3.6) / math.log(10))
+    assert model_fit.pole_exponent(0.1e-9, 1.8e-9) == 0.0
+    assert model_fit.pole_exponent(1e-9, 1e-7) == 0.0
+    assert model_fit.pole_exponent(1e-6, 1e-9) == -2.0
     with pytest.raises(MeasureError):
         model_fit.pole_exponent(float("nan"), 1e-9)
 

@@ -107,21 +107,23 @@ The production-test bit reads 1 on a working regulator and 0 with the output hel
 
 `vin`, `vccd` and `en` may come up in any order, and `en` may be tied to `vccd`. Two detectors on `vin` hold the regulator disabled, whatever `en` does, while `vccd` is below 0.64 to 0.94 V or `vin` is below 1.51 to 2.53 V, depending on the corner. With `vccd` absent `vin` draws 6 to 18 nA. Once `vin` is above 3.0 V, `vccd` above 1.6 V and `en` high, the output is within 2% of its settled value within 782 ns of the last of the three (worst case 384 to 782 ns over the five corners) (`signoff sim signoff/ldo.toml power_up` on commit 443d6e8 with the extracted core, `vin` ramped over 2 us and `vccd` over 0.5 us). Every start passes through the disabled state, so the wake boost acts in every supply order. If `vccd` falls while the regulator is enabled, the regulator is disabled as `vccd` passes its threshold and draws 11 to 24 nA from `vin` once the output has discharged. With `en` low the output stays within 1 mV of ground through every supply ramp. While `vccd` is up, the enable translator draws 130 to 301 nA from `vin`, most of it in the low-vin detector, whether the regulator is enabled or not, and the disabled current with `vccd` up reads 127 to 308 nA at 100 C (`signoff sim signoff/ldo.toml shutdown` on commit 443d6e8, schematic).
 
+The output carries a load of its own that rises steeply with temperature: two PMOS diodes in series from `vout`, which hold the loop's margin at 0.1 mA when hot. They draw 2.9 uA at tt, about 76 uA at fast_hot and about 146 uA at fs_hot, so the quiescent current, 176.6 uA at tt, reaches 350 uA at fast_hot and 440 uA at fs_hot (`signoff sim signoff/ldo.toml quiescent --schematic --samples 0` at those corners, commit d8cf30a). The specification limits the quiescent current at typical only.
+
 Drive `vset` from a low-impedance reference. It draws up to 5 uA in steady state, and 20 to 30 uA for a few tens of nanoseconds after `ready` in each wake, while the replica's diode closes and the control gate charges. Over the 40 corner crossings of the `wake` testbench (schematic) the peak stays between 17.0 and 33.5 uA, under the 60 uA that this datasheet states.
 
 In test mode the sequencer waits 16 cycles, samples, turns the 4 mA test load on, waits 16 cycles, samples, turns it off, waits 16 cycles and samples again. `pass` is high when all three samples were inside the window. Keep the tile current at 1 mA or less while the test load is on, or the output can leave the window and the bit reads fail on a working part. The `test_headroom` bench turns the test load on and ramps the tile current at 2 mA/us until the output falls below 1.746 V. The five corners allow 4.19 mA (sf_cold) or more with nominal devices, and 3.90 mA in the worst of 10 mismatch samples at sf_cold. The lowest figures come at sf, 3.0 V and 100 C with low passives and `vccd` at 1.6 V, 2.66 mA with nominal devices and 1.91 to 3.23 mA over 10 mismatch samples, because a sample that regulates 20 mV low has that much less to lose. These figures come from `signoff sim` of `test_headroom` on commit 02884fa, at sf_cold and at that crossing through a configuration outside the project that adds it as a corner and gives the row 10 samples. The row `test_load_tile_ma` holds the 1 mA at every corner.
 
-The release peak after a fast load drop is the weak point of the macro. A release from 5 to 0.5 mA in 10 ns lifts the output 150 to 176 mV above its settled value, to 1.95 to 1.99 V, for a few nanoseconds, and a release to 0.1 mA reaches 2.00 V at fs_hot and takes 330 to 447 ns to settle within 1%. Tiles whose devices cannot take that should keep their current steps slower.
+The release peak after a fast load drop is the weak point of the macro. A release from 5 to 0.5 mA in 10 ns lifts the output 155 to 175 mV above its settled value, to 1.95 to 1.99 V, for a few nanoseconds, and a release to 0.1 mA reaches 2.00 V at fs_hot and takes 218 to 371 ns to settle within 1% (`signoff sim signoff/ldo.toml load_step light_step`, extracted core of commit d8cf30a). Tiles whose devices cannot take that should keep their current steps slower.
 
 ## Layout
 
-The follower loop core is drawn (`layout/fvf_core.tcl`, 126.5 x 130.0 um, 16,455 um2) and passes DRC with the kit's KLayout deck and Magic's rules, and LVS. Its ports are labelled on metal3 at the top edge. Every path that carries milliamperes is sized to at most half of the kit's current-density rating at 90 C (Follower loop core and level shifter, Current paths). The other blocks are schematics and are not drawn yet.
+The follower loop core is drawn (`layout/fvf_core.tcl`, 127.3 x 156.2 um, 19,885 um2) and passes DRC with the kit's KLayout deck and Magic's rules, and LVS. Its ports are labelled on metal3 at the top edge. Every path that carries milliamperes is sized to at most half of the kit's current-density rating at 90 C (Follower loop core and level shifter, Current paths). The other blocks are schematics and are not drawn yet.
 
 ![Follower loop core layout](fvf_core_layout.png)
 
 ## Model
 
-`model/wake_ldo.va` is a Verilog-A model of the whole macro with the same pins, compiled by `make model` with OpenVAF into `build/model/wake_ldo.osdi`. Load it in ngspice with `pre_osdi` inside `.control`, or with `osdi` in `.spiceinit`, and instantiate it as `N1 vin vccd vss vout vset en tload uv ov reg` with `.model reg wake_ldo_model`. Its defaults give a typical part. The `model_match` bench fits its parameters from block simulations of the transistors at each corner (Verilog-A model of the regulator). It matches the extracted core's load-step undershoot within 1.7 to 6.0% and runs duty-cycled wakes and a thousand cycles of a 50 MHz load in seconds. It has no release shunt, so it overstates the release peak by 20 to 50 mV.
+`model/wake_ldo.va` is a Verilog-A model of the whole macro with the same pins, compiled by `make model` with OpenVAF into `build/model/wake_ldo.osdi`. Load it in ngspice with `pre_osdi` inside `.control`, or with `osdi` in `.spiceinit`, and instantiate it as `N1 vin vccd vss vout vset en tload uv ov reg` with `.model reg wake_ldo_model`. Its defaults give a typical part. The `model_match` bench fits its parameters from block simulations of the transistors at each corner (Verilog-A model of the regulator). It matches the extracted core's load-step undershoot within 1.7 to 6.0% and runs duty-cycled wakes and a thousand cycles of a 50 MHz load in seconds. It has no release shunt. Its release peak lies within 11 mV of the transistors' at tt (1.968 against 1.957 V, `model_match` on commit 4a48799).
 
 ## Curves
 

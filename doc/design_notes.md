@@ -190,6 +190,7 @@ The figures come from `signoff sim signoff/ldo.toml stability` with `--schematic
 | `XMbl` redrawn at three fingers broke the planted fault `small_wake_boost`, whose patch holds that row entry as context | The patch must apply to the drawing as it stands | `XMbl` stays drawn at five fingers as a dummy tied to `vss`, and the hot load carries the whole light-load share |
 | nwell.8 in Magic's DRC, two errors between the hot-load devices | Their wells are on different nets (`vout` and `hl`), extend past their rings, and stood 2.5 um apart ring to ring, against 2.0 um well to well | Rings 3.5 um apart |
 | `model_wake` 1319 ns at fs_hot (limit 1000 ns), met at the other four corners (539 to 824 ns), from `signoff sim signoff/ldo.toml model_match` at commit a5718bc | With the hot load the transistors' margin at 0.5 mA reaches 84.1 deg at fs_hot (76.6 deg before), above the 82.7 deg that the model's loop reaches with no second pole. The fit then sets the light-load pole time to zero, the pole exponent runs to its bound of 2, and the model's wake overshoots to 3.5 V and misses the window | The fit now holds the second pole's time constant over load (exponent 0) wherever either margin leaves no pole to fit. `model_match` at fs_hot then reads a 571.6 ns wake and a 6.2% undershoot error |
+| In the clean-clone run of commit 6498ead the model's cold wake read 1062 ns at fast_hot (`model_wake`) | The light-load pole was fitted at a fortieth of the heavy-load one, too small for the margin to resolve, and its exponent of 1.6 stretched the pole at the wake's high current | Exponent 0 also below a tenth of the heavy-load pole. `model_match` at the five corners then reads a worst wake of 824 ns (slow_cold) and an undershoot error of at most 6.9% |
 
 ## Release paths around the driver
 

@@ -39,7 +39,7 @@ Node `a` balances
 
     miller_cap * d(V(a) - V(vout))/dt + node_a_cap * dV(a)/dt = I_c - (control_sink + boost) * bias - node_a_conductance * (V(a) - node_a_reference)
 
-The leak `node_a_conductance` gives the dominant pole and the fall of the output with load. The gate drive `gate` follows `a` with the second-pole time `second_pole_time * (I / reference_current)^second_pole_exponent`. Where the measured margin at 0.5 or 5 mA is at or above what the model reaches with no second pole (at fs_hot, where the hot load lifts the 0.5 mA margin to 84 deg), there is no pole to fit at that load, and the exponent is 0. The pass current is
+The leak `node_a_conductance` gives the dominant pole and the fall of the output with load. The gate drive `gate` follows `a` with the second-pole time `second_pole_time * (I / reference_current)^second_pole_exponent`. Where the measured margin at 0.5 or 5 mA is at or above what the model reaches with no second pole (at fs_hot, where the hot load lifts the 0.5 mA margin to 84 deg), there is no pole to fit at that load, and the exponent is 0. It is 0 as well where the light-load pole comes out under a tenth of the heavy-load one, which moves the light-load phase by well under a degree (fast_hot, where an exponent of 1.6 stretched the pole in the wake and the model's cold wake rang out to 1062 ns). The pass current is
 
     I = reference_current * ramp(1 + (1 - n) * pass_gm * (u - V(gate)) / reference_current)^(1 / (1 - n))
 
