@@ -123,6 +123,24 @@ The undershoot agrees within 5% at every corner. The model has no release shunt,
 
 In the clean-clone sign-off run of commit ba07d6f, after the driver's pull-up was widened and the corner fs_hot added, the undershoot error is 1.7, 4.3, 3.8, 6.0 and 5.6% at tt, slow_cold, fast_hot, sf_cold and fs_hot, the worst duty-cycled wake 536, 820, 512, 809 and 735 ns, and the highest output under the clocked load 1.899 to 1.940 V, over 1.908 V at fast_hot and fs_hot (`model_clock_high`, out of reach with the release peak).
 
+On the netlists of the second round of the loop (hot load, replica park of the release shunt, power-up detectors, commit fce5aa5), `signoff sim signoff/ldo.toml model_match` at the five corners, extracted core, reads:
+
+| Figure | tt | slow_cold | fast_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Undershoot, transistors (mV) | 186.7 | 195.5 | 212.2 | 200.2 | 213.0 |
+| Undershoot, model (mV) | 191.4 | 205.1 | 226.7 | 213.8 | 226.4 |
+| Undershoot error (%) | 2.5 | 4.9 | 6.9 | 6.8 | 6.3 |
+| Release peak, transistors (V) | 1.957 | 1.963 | 1.974 | 1.953 | 1.986 |
+| Release peak, model (V) | 1.968 | 1.979 | 2.001 | 1.970 | 2.015 |
+| Cold wake at 0.1 mA, transistors (ns) | 510 | 724 | 327 | 771 | 212 |
+| Cold wake at 0.1 mA, model (ns) | 357 | 591 | 436 | 617 | 555 |
+| Worst wake of the duty pattern, model (ns) | 544 | 824 | 512 | 815 | 555 |
+| Lowest output over 1000 clock cycles, model (V) | 1.606 | 1.592 | 1.571 | 1.572 | 1.584 |
+| Highest output over 1000 clock cycles, model (V) | 1.900 | 1.909 | 1.923 | 1.903 | 1.934 |
+| Ringing per clock edge, model | 0 | 0 | 0 | 0 | 0 |
+
+The hot load makes the transistors' cold wake at the hot corners much shorter (212 ns at fs_hot), and the model, which takes the hot load only as part of its quiescent current, does not follow it, so `model_wake_match` (stretch) reads 33% at fast_hot and 161% at fs_hot. The highest output under the clocked load misses 1.908 V at slow_cold, fast_hot and fs_hot, and `model_clock_high` stays open with the release peak.
+
 A run takes about 1.6 CPU minutes at each corner, most of it in the transistor simulations. The model's own records take about 6 s together.
 
 ## Planted fault
