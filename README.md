@@ -70,7 +70,7 @@ The sequencer's self-checking bench around the model (`sequencer`, 0 failures, 0
 
 The drawn core's own configuration, `signoff/fvf_core.toml`, passes DRC with the kit's KLayout deck and Magic's rules, LVS, its planted layout fault and its 5 mA margin on the extracted core. The mismatch rows of the corner crossings document and the crossing rows with their own supply or temperature are judged in the same run, and the rows that are not met stand in `signoff/pending` with their figures.
 
-The plots below come from the same sign-off run, drawn by `python3 measure/plots.py build/signoff/ldo/spec` from the tables that the benches leave in their run folders. The datasheet has the rest.
+The plots below come from the sign-off run of commit 6498ead, drawn by `python3 measure/plots.py build/signoff/ldo/spec` from the tables that the benches leave in their run folders. The datasheet has the rest.
 
 ![Wake from enable at tt](doc/wake_tt.png)
 

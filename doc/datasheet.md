@@ -49,45 +49,50 @@ The sign-off corners are tt (3.3 V, 27 C, `vccd` 1.8 V), slow_cold (ss, 3.0 V, 0
 
 ## Electrical characteristics
 
-The table gives the lowest and highest figure over the five corners, and over the mismatch samples where the row has them, and the typical figure at tt with nominal devices. All come from the sign-off run of commit 29166b5 on a clean clone (`.ci/run`). The loop core is simulated from its extracted layout in every row but the bias start-up, which holds only the enable translator and the bias reference.
+The table gives the lowest and highest figure over the five corners, and over the mismatch samples where the row has them, and the typical figure at tt with nominal devices. All come from the sign-off run of commit 6498ead on a clean clone (`.ci/run`), except where a row names another run. The loop core is simulated from its extracted layout in every row but the bias start-up, which holds only the enable translator and the bias reference.
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Limit |
 |---|---|---|---|---|---|
-| Output voltage | 0.1 to 5 mA, 3.0 to 3.6 V, 20 mismatch samples at tt, slow_cold and fast_hot | 1.783 V | | 1.829 V | 1.746 to 1.854 V |
-| Output voltage | the same at sf, 3.0 V, 0 and 100 C | 1.766 V | | 1.818 V | 1.746 to 1.854 V |
-| `vset` current, enabled | over load and supply, 20 mismatch samples | 2.20 uA | 3.05 uA | 4.50 uA | 5 uA |
-| `vset` current, highest in a wake | cold wake and both re-enables | 19.6 uA | 22.5 uA | 27.9 uA | 60 uA (stated) |
-| Undershoot, 0.5 to 5 mA in 10 ns | 100 pF, 15 mismatch samples | 177.8 mV | 186.1 mV | 231.1 mV | 300 mV |
-| Settling to 1%, worse edge | the same step and release | 112 ns | 125 ns | 182 ns | 200 ns |
-| Release peak, 5 to 0.5 mA in 10 ns | 15 mismatch samples | 1.944 V | 1.952 V | 1.989 V | 1.908 V, out of reach |
-| Release overshoot above the settled output | the same | 150 mV | 150 mV | 176 mV | 54 mV, out of reach |
-| Lowest output, 0.1 to 5 mA in 10 ns | 100 pF | 1.518 V | 1.563 V | 1.563 V | 1.5 V |
-| Undershoot, 0.1 to 5 mA in 10 ns | 100 pF | 238.7 mV | 238.7 mV | 294.0 mV | 300 mV |
-| Release peak, 5 to 0.1 mA in 10 ns | 100 pF | 1.959 V | 1.965 V | 2.003 V | 1.908 V, out of reach |
-| Lowest output after that release | about 240 ns after the edge | 1.704 V | 1.728 V | 1.753 V | 1.5 V |
-| Settling to 1%, 0.1 and 5 mA, worse edge | the release | 330 ns | 330 ns | 447 ns | 200 ns, out of reach |
-| Phase margin at 0.1 mA | 100 pF, 15 mismatch samples | 41.3 deg (fs_hot) | 60.5 deg | 72.6 deg | 45 deg, not met at fs_hot |
-| Phase margin at 5 mA | 100 pF, 15 mismatch samples | 47.1 deg | 58.2 deg | 70.2 deg | 45 deg |
-| Driver loop margin at 0.1 mA | 15 mismatch samples | 91.0 deg | 134.1 deg | | 45 deg |
-| Driver loop margin at 5 mA | 15 mismatch samples | 42.5 deg | 52.2 deg | | 45 deg (nominal met, two samples not) |
-| Driver sink drain at 0.1 mA | fs_hot at 3.0 V included | 0.54 V | 1.35 V | | 0.3 V |
-| Wake, enable to within 2% | 0.1 mA, 10 mismatch samples | 378 ns | 519 ns | 779 ns | 1000 ns |
-| Wake, enable to within 2% | 5 mA, 10 mismatch samples | 308 ns | 515 ns | 894 ns | 1000 ns |
-| Re-enable after 40 ns off | 0.1 mA, output charged | 359 ns | 359 ns | 590 ns | 1000 ns |
-| Re-enable after 300 ns off | 0.1 mA | 186 ns | 494 ns | 739 ns | 1000 ns |
-| Highest output in a wake or re-enable | 10 mismatch samples | 1.801 V | 1.825 V | 1.902 V | 1.908 V |
-| Bias start-up to within 5% | from the zero state, schematic | 148 ns | 204 ns | 231 ns | 400 ns |
-| Quiescent current, all supply pins | tt, worse of 0.1 and 5 mA, 20 mismatch samples | 174.7 uA | 183.3 uA | 198.4 uA | 200 uA |
-| Disabled current, `vin` and `vset` | 100 C | 1.8 nA | 3.4 nA | 12.8 nA | 1000 nA |
-| Disabled current, all supply pins | 100 C | 1.9 nA | 3.7 nA | 14.2 nA | 1000 nA |
+| Output voltage | 0.1 to 5 mA, 3.0 to 3.6 V, 20 mismatch samples at tt, slow_cold and fast_hot | 1.780 V | | 1.824 V | 1.746 to 1.854 V |
+| Output voltage | the same at sf, 3.0 V, 0 and 100 C | 1.770 V | | 1.814 V | 1.746 to 1.854 V |
+| `vset` current, enabled | over load and supply, 20 mismatch samples | 2.21 uA | 3.05 uA | 4.49 uA | 5 uA |
+| `vset` current, highest in a wake | cold wake and both re-enables | 19.1 uA | 25.1 uA | 27.3 uA | 60 uA (stated) |
+| Undershoot, 0.5 to 5 mA in 10 ns | 100 pF, 15 mismatch samples | 180.6 mV | 186.7 mV | 221.3 mV | 300 mV |
+| Settling to 1%, worse edge | the same step and release | 119 ns | 125 ns | 185 ns | 200 ns |
+| Release peak, 5 to 0.5 mA in 10 ns | 15 mismatch samples | 1.944 V | 1.957 V | 1.991 V | 1.908 V, open |
+| Release overshoot above the settled output | the same | 155 mV | 155 mV | 175 mV | 54 mV, out of reach |
+| Release shunt's charge in the step recovery | 15 mismatch samples | 0.01 pC | 0.05 pC | 0.47 pC | 1 pC |
+| Lowest output, 0.1 to 5 mA in 10 ns | 100 pF | 1.531 V | 1.561 V | 1.561 V | 1.5 V |
+| Undershoot, 0.1 to 5 mA in 10 ns | 100 pF | 241.0 mV | 241.0 mV | 269.4 mV | 300 mV |
+| Release peak, 5 to 0.1 mA in 10 ns | 100 pF | 1.967 V | 1.972 V | 2.003 V | 1.908 V, open |
+| Lowest output after that release | | 1.718 V | 1.718 V | 1.773 V | 1.5 V |
+| Settling to 1%, 0.1 and 5 mA, worse edge | the release | 218 ns | 353 ns | 371 ns | 200 ns, out of reach |
+| Phase margin at 0.1 mA | 100 pF, 15 mismatch samples | 56.5 deg | 58.2 deg | 73.6 deg | 45 deg |
+| Phase margin at 5 mA | 100 pF, 15 mismatch samples | 46.9 deg | 58.2 deg | 71.3 deg | 45 deg |
+| Driver loop margin at 0.1 mA | 15 mismatch samples | 105.3 deg | 133.8 deg | | 45 deg |
+| Driver loop margin at 5 mA | 15 mismatch samples | 45.6 deg | 52.9 deg | | 45 deg |
+| Driver sink drain at 0.1 mA | fs_hot at 3.0 V included | 0.59 V | 1.35 V | | 0.3 V |
+| Wake, enable to within 2% | 0.1 mA, 10 mismatch samples | 207 ns | 513 ns | 771 ns | 1000 ns |
+| Wake, enable to within 2% | 5 mA, 10 mismatch samples | 291 ns | 504 ns | 833 ns | 1000 ns |
+| Re-enable after 40 ns off | 0.1 mA, output charged | 243 ns | 353 ns | 574 ns | 1000 ns |
+| Re-enable after 300 ns off | 0.1 mA | 177 ns | 483 ns | 719 ns | 1000 ns |
+| Highest output in a wake or re-enable | 10 mismatch samples | 1.802 V | 1.826 V | 1.881 V | 1.908 V |
+| Power-up, last of `vin`, `vccd` and `en` to within 2% | any order, `en` tied to `vccd` included | 211 ns | 509 ns | 767 ns | 1000 ns |
+| `vin` current, `vccd` absent | | 6.3 nA | 7.8 nA | 18.0 nA | 1000 nA |
+| `vin` current after `vccd` is removed | output discharged | 11.3 nA | 11.6 nA | 23.8 nA | 1000 nA |
+| Bias start-up to within 5% | from the zero state, schematic | 146 ns | 202 ns | 222 ns | 400 ns |
+| Quiescent current, all supply pins | tt, worse of 0.1 and 5 mA, 20 mismatch samples | 167.7 uA | 176.6 uA | 181.5 uA | 200 uA |
+| Quiescent current at 100 C | fast_hot and fs_hot, schematic, commit d8cf30a | 350 uA | | 440 uA | none at 100 C |
+| Disabled current, `vin` and `vset` | 100 C | 127 nA | 209 nA | 307 nA | 1000 nA |
+| Disabled current, all supply pins | 100 C | 127 nA | 210 nA | 308 nA | 1000 nA |
 | Disabled `vset` current | 100 C | 0.03 nA | 0.14 nA | 0.69 nA | 10 nA |
-| Release shunt idle current | 0.1 and 5 mA, 15 mismatch samples at each corner | 0.05 uA | | 12.5 uA (fast_hot) | 10 uA, out of reach at fast_hot |
+| Release shunt idle current | 0.1 and 5 mA, 15 mismatch samples at each corner | 0.13 uA | | 0.79 uA (fast_hot) | 10 uA |
 | Test-load current | output regulated | 3.55 mA | 3.99 mA | 4.43 mA | 3.0 to 4.9 mA |
-| Tile current beside the test load | output at 1.746 V or above, tile ramped at 2 mA/us | 4.19 mA | 9.13 mA | 16.9 mA | 1 mA (stated) |
+| Tile current beside the test load | output at 1.746 V or above, tile ramped at 2 mA/us | 4.20 mA | 9.14 mA | 16.8 mA | 1 mA (stated) |
 | Output after a 10 ns low pulse on `en` | 5 mA | 1.787 V | 1.800 V | | 1.746 V |
-| Whole circuit, worst output error | wake, load steps and a production test | 0.46% | 0.57% | 1.53% | 3% |
+| Whole circuit, worst output error | wake, load steps and a production test | 0.62% | 1.12% | 1.59% | 3% |
 | Supply rejection | 100 kHz, 5 mA, tt | | 36.6 dB | | 30 dB (stretch) |
-| Model against transistors, undershoot | each corner | 1.7% | 1.7% | 6.0% | 20% |
+| Model against transistors, undershoot | each corner, commit fce5aa5 | 2.5% | 2.5% | 6.9% | 20% |
 
 The production-test bit reads 1 on a working regulator and 0 with the output held 10% low at every corner and in every mismatch sample. The sequencer's bench around the model passes all 81 of its checks with no unknown output after reset, and the routed sequencer has 13.9 ns of setup and 0.16 ns of hold slack at its slow and fast corners with a 5% derate, with no routing or rule violation.
 
@@ -95,9 +100,9 @@ The production-test bit reads 1 on a working regulator and 0 with the output hel
 
 | Event | Figure |
 |---|---|
-| Enable to bias within 5% | 148 to 231 ns (`ready` follows 53 to 137 ns after `en`) |
-| Enable to output within 2%, 0.1 and 5 mA | 308 to 844 ns at the five corners, 894 ns in the worst mismatch sample |
-| Re-enable after 40 ns and 300 ns off, to within 2% | 186 to 739 ns |
+| Enable to bias within 5% | 146 to 222 ns |
+| Enable to output within 2%, 0.1 and 5 mA | 212 to 827 ns at the five corners, 833 ns in the worst mismatch sample |
+| Re-enable after 40 ns and 300 ns off, to within 2% | 177 to 719 ns |
 | Shortest low pulse on `en` that disables | 35 ns. A pulse of 10 ns or shorter is ignored, and one in between either is ignored or causes a full restart |
 | Test sequence | 48 clock cycles after the synchronised `start` edge (about 1 us at 50 MHz), then `done` with `pass` valid |
 
