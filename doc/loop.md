@@ -277,7 +277,7 @@ The corner figures of both rows come from `signoff sim signoff/ldo.toml wake --c
 
 ![Follower loop core layout](fvf_core_layout.png)
 
-The cell is 127.3 x 156.2 um (19,885 um2). From the bottom, the rows hold the bias mirrors in two rows, the release shunt with its sense pair and sense mirror, the gain-stage input with the wake boost and its switches, the PMOS mirrors and off switches, the pass device with the driver follower and the resistors, the control device in two rows, and the hot load at the top. Each row has a channel of metal1 tracks below it. A net that leaves its channel runs on its own metal3 spine at the left edge, and the ports reach the top edge there. The three plates of Cm lie over the two bias rows, and `XCc` and `XCz` over the gain-stage and PMOS rows, on metal3 and metal4.
+The cell is 127.3 x 156.8 um (19,962 um2). From the bottom, the rows hold the bias mirrors in two rows, the release shunt with its sense pair and sense mirror, the gain-stage input with the wake boost and its switches, the PMOS mirrors and off switches, the pass device with the driver follower and the resistors, the control device in two rows, and the hot load at the top. Each row has a channel of metal1 tracks below it. A net that leaves its channel runs on its own metal3 spine at the left edge, and the ports reach the top edge there. The three plates of Cm lie over the two bias rows, and `XCc` and `XCz` over the gain-stage and PMOS rows, on metal3 and metal4.
 
 The nets that set the release peak and the loop's poles are kept off the spines:
 
