@@ -122,7 +122,7 @@ The release peak after a fast load drop is the weak point of the macro. A releas
 
 ## Layout
 
-The follower loop core is drawn (`layout/fvf_core.tcl`, 127.3 x 156.2 um, 19,885 um2) and passes DRC with the kit's KLayout deck and Magic's rules, and LVS. Its ports are labelled on metal3 at the top edge. Every path that carries milliamperes is sized to at most half of the kit's current-density rating at 90 C (Follower loop core and level shifter, Current paths). The other blocks are schematics and are not drawn yet.
+The follower loop core is drawn (`layout/fvf_core.tcl`, 127.3 x 156.8 um, 19,962 um2) and passes DRC with the kit's KLayout deck and Magic's rules, and LVS. Its ports are labelled on metal3 at the top edge. Every path that carries milliamperes is sized to at most half of the kit's current-density rating at 90 C (Follower loop core and level shifter, Current paths). The other blocks are schematics and are not drawn yet.
 
 ![Follower loop core layout](fvf_core_layout.png)
 
