@@ -66,7 +66,7 @@ Every figure below comes from a clean-clone run of `.ci/run` (`make typical`, th
 | Model against transistors, undershoot error | at most 20% | 2.5% | 4.9% | 6.9% | 6.8% | 6.3% | `model_match` (commit fce5aa5) |
 | Supply rejection at 100 kHz, 5 mA (stretch) | at least 30 dB | 36.6 dB | | | | | `supply_rejection` |
 
-The sequencer's self-checking bench around the model (`sequencer`, 0 failures, 0 unknown outputs after reset) and the routed sequencer (`sequencer_flow`, 20 ns with a 5% derate, 13.9 ns setup and 0.16 ns hold slack, no violation) meet their rows. That run ended SIGNOFF FAIL for `ldo` on one row that `signoff/pending` did not list: the model's cold wake at fast_hot read 1062 ns (`model_wake`), which the fit change of commit fce5aa5 mends (824 ns worst at the five corners in `signoff sim`). Every other failing row is on `signoff/pending`: the release peak, its mismatch row and the 0.1 mA release peak (open), the release overshoot and the 0.1 mA settling (out of reach), and `model_clock_high`. A whole `.ci/run` of commit fce5aa5 was not made.
+The sequencer's self-checking bench around the model (`sequencer`, 0 failures, 0 unknown outputs after reset) and the routed sequencer (`sequencer_flow`, 20 ns with a 5% derate, 13.9 ns setup and 0.16 ns hold slack, no violation) meet their rows. That run took 37 minutes and 251 CPU-minutes and ended SIGNOFF FAIL for `ldo` on one row that `signoff/pending` did not list, and on the two planted faults that are judged by that row: the model's cold wake at fast_hot read 1062 ns (`model_wake`), which the fit change of commit fce5aa5 mends (824 ns worst at the five corners in `signoff sim`). Every other failing row is on `signoff/pending`: the release peak, its mismatch row and the 0.1 mA release peak (open), the release overshoot and the 0.1 mA settling (out of reach), and `model_clock_high`. A whole `.ci/run` of commit fce5aa5 was not made.
 
 The drawn core's own configuration, `signoff/fvf_core.toml`, passes DRC with the kit's KLayout deck and Magic's rules, LVS, its planted layout fault and its 5 mA margin on the extracted core. The mismatch rows of the corner crossings document and the crossing rows with their own supply or temperature are judged in the same run, and the rows that are not met stand in `signoff/pending` with their figures.
 
