@@ -52,7 +52,7 @@ XRhp db sg vss sky130_fd_pr__res_high_po w=0.35 l=28.5 $ 30 kohm, 15 ns with Cc
 XCc vsense sg sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, ten times the gate of Msg
 XMsg m2 sg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4 uA idle, 2 um long for matching
 XMp4 m2 m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 um long, 3.3% sigma of ratio against Mp5; 0.5 um gave 16%
-XMp5 s m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 11.3 uA idle, 3.3 times Mp4
+XMp5 s m2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12.8 uA idle at tt, 3.3 times Mp4
 XMcs cd readyb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
 XMcl cd pk s vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parks s one native offset under the replica
 XMpk pk pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.25 uA into the replica
