@@ -68,7 +68,7 @@ The table gives the lowest and highest figure over the five corners, and over th
 | Lowest output after that release | | 1.718 V | 1.718 V | 1.773 V | 1.5 V |
 | Settling to 1%, 0.1 and 5 mA, worse edge | the release | 218 ns | 353 ns | 371 ns | 200 ns, out of reach |
 | Phase margin at 0.1 mA | 100 pF, 15 mismatch samples | 56.5 deg | 58.2 deg | 73.6 deg | 45 deg |
-| Phase margin at 5 mA | 100 pF, 15 mismatch samples | 46.9 deg | 58.2 deg | 71.3 deg | 45 deg |
+| Phase margin at 5 mA | 100 pF, 15 mismatch samples at tt, slow_cold and fast_hot | 46.9 deg | 58.2 deg | 71.3 deg | 45 deg |
 | Driver loop margin at 0.1 mA | 15 mismatch samples | 105.3 deg | 133.8 deg | | 45 deg |
 | Driver loop margin at 5 mA | 15 mismatch samples | 45.6 deg | 52.9 deg | | 45 deg |
 | Driver sink drain at 0.1 mA | fs_hot at 3.0 V included | 0.59 V | 1.35 V | | 0.3 V |
@@ -94,6 +94,8 @@ The table gives the lowest and highest figure over the five corners, and over th
 | Supply rejection | 100 kHz, 5 mA, tt | | 36.6 dB | | 30 dB (stretch) |
 | Model against transistors, undershoot | each corner, commit fce5aa5 | 2.5% | 2.5% | 6.9% | 20% |
 
+At 5 mA about one die in ten to fifteen at slow_cold falls under 45 deg, and dies at sf_cold fall under it as well.
+
 The production-test bit reads 1 on a working regulator and 0 with the output held 10% low at every corner and in every mismatch sample. The sequencer's bench around the model passes all 81 of its checks with no unknown output after reset, and the routed sequencer has 13.9 ns of setup and 0.16 ns of hold slack at its slow and fast corners with a 5% derate, with no routing or rule violation.
 
 ## Timing
@@ -110,7 +112,7 @@ The production-test bit reads 1 on a working regulator and 0 with the output hel
 
 ## Application
 
-`vin`, `vccd` and `en` may come up in any order, and `en` may be tied to `vccd`. Two detectors on `vin` hold the regulator disabled, whatever `en` does, while `vccd` is below 0.64 to 0.94 V or `vin` is below 1.51 to 2.53 V, depending on the corner. With `vccd` absent `vin` draws 6 to 18 nA. Once `vin` is above 3.0 V, `vccd` above 1.6 V and `en` high, the output is within 2% of its settled value within 782 ns of the last of the three (worst case 384 to 782 ns over the five corners) (`signoff sim signoff/ldo.toml power_up` on commit 443d6e8 with the extracted core, `vin` ramped over 2 us and `vccd` over 0.5 us). Every start passes through the disabled state, so the wake boost acts in every supply order. If `vccd` falls while the regulator is enabled, the regulator is disabled as `vccd` passes its threshold and draws 11 to 24 nA from `vin` once the output has discharged. With `en` low the output stays within 1 mV of ground through every supply ramp. While `vccd` is up, the enable translator draws 130 to 301 nA from `vin`, most of it in the low-vin detector, whether the regulator is enabled or not, and the disabled current with `vccd` up reads 127 to 308 nA at 100 C (`signoff sim signoff/ldo.toml shutdown` on commit 443d6e8, schematic).
+`vin`, `vccd` and `en` may come up in any order, and `en` may be tied to `vccd`. Two detectors on `vin` hold the regulator disabled, whatever `en` does, while `vccd` is below 0.64 to 0.94 V or `vin` is below 1.51 to 2.53 V, depending on the corner. With `vccd` absent `vin` draws 6 to 18 nA. Once `vin` is above 3.0 V, `vccd` above 1.6 V and `en` high, the output is within 2% of its settled value within 782 ns of the last of the three (worst case 384 to 782 ns over the five corners) (`signoff sim signoff/ldo.toml power_up` on commit 443d6e8 with the extracted core, `vin` ramped over 2 us and `vccd` over 0.5 us). Every start passes through the disabled state, so the wake boost acts in every supply order. If `vccd` falls while the regulator is enabled, the regulator is disabled as `vccd` passes its threshold and draws 11 to 24 nA from `vin` once the output has discharged. With `en` low the output stays within 1 mV of ground while `vin` ramps over 2 us, and a faster ramp lifts it further. While `vccd` is up, the enable translator draws 130 to 301 nA from `vin`, most of it in the low-vin detector, whether the regulator is enabled or not, and the disabled current with `vccd` up reads 127 to 308 nA at 100 C (`signoff sim signoff/ldo.toml shutdown` on commit 443d6e8, schematic).
 
 The output carries a load of its own that rises steeply with temperature: two PMOS diodes in series from `vout`, which hold the loop's margin at 0.1 mA when hot. They draw 2.9 uA at tt, about 76 uA at fast_hot and about 146 uA at fs_hot, so the quiescent current, 176.6 uA at tt, reaches 350 uA at fast_hot and 440 uA at fs_hot (`signoff sim signoff/ldo.toml quiescent --schematic --samples 0` at those corners, commit d8cf30a). The specification limits the quiescent current at typical only.
 
