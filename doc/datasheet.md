@@ -70,7 +70,7 @@ The table gives the lowest and highest figure over the five corners, and over th
 | Phase margin at 0.1 mA | 100 pF, 15 mismatch samples | 56.5 deg | 58.2 deg | 73.6 deg | 45 deg |
 | Phase margin at 5 mA | 100 pF, 15 mismatch samples at tt, slow_cold and fast_hot | 46.9 deg | 58.2 deg | 71.3 deg | 45 deg |
 | Driver loop margin at 0.1 mA | 15 mismatch samples | 105.3 deg | 133.8 deg | | 45 deg |
-| Driver loop margin at 5 mA | 15 mismatch samples | 45.6 deg | 52.9 deg | | 45 deg |
+| Driver loop margin at 5 mA | 15 mismatch samples at tt, slow_cold and fast_hot | 45.6 deg | 52.9 deg | | 45 deg |
 | Driver sink drain at 0.1 mA | fs_hot at 3.0 V included | 0.59 V | 1.35 V | | 0.3 V |
 | Wake, enable to within 2% | 0.1 mA, 10 mismatch samples | 207 ns | 513 ns | 771 ns | 1000 ns |
 | Wake, enable to within 2% | 5 mA, 10 mismatch samples | 291 ns | 504 ns | 833 ns | 1000 ns |
@@ -94,7 +94,7 @@ The table gives the lowest and highest figure over the five corners, and over th
 | Supply rejection | 100 kHz, 5 mA, tt | | 36.6 dB | | 30 dB (stretch) |
 | Model against transistors, undershoot | each corner, commit fce5aa5 | 2.5% | 2.5% | 6.9% | 20% |
 
-At 5 mA about one die in ten to fifteen at slow_cold falls under 45 deg, and dies at sf_cold fall under it as well.
+At 5 mA about one die in ten to fifteen at slow_cold falls under 45 deg, and dies at sf_cold fall under it as well. Some dies at sf_cold also fall under 45 deg in the driver loop at 5 mA.
 
 The production-test bit reads 1 on a working regulator and 0 with the output held 10% low at every corner and in every mismatch sample. The sequencer's bench around the model passes all 81 of its checks with no unknown output after reset, and the routed sequencer has 13.9 ns of setup and 0.16 ns of hold slack at its slow and fast corners with a 5% derate, with no routing or rule violation.
 

@@ -170,7 +170,7 @@ The hazards of this route are its spread and its weakest corner. With slow PMOS 
 
 The before figures come from commit 706925b. The after figures come from commit c2ea6c6 by `signoff sim signoff/ldo.toml stability load_step --corner C --samples 0`, and from commit 6ef95d7, whose drawing differs only in the width of two tracks of the hot load, by `stability --corner fast_hot,fs_hot --samples 15`. The rows with the shunt's gate grounded come from the same runs' decks with the ten shunt fingers of the extracted netlist taken to `vss`, which removes what the present shunt bleeds below its threshold (10.4 uA at fast_hot, 0.9 uA at fs_hot and 0.6 uA at tt in the schematic operating point). At fs, 3.6 V, 100 C with typical passives the step now settles in 123.9 ns (rise edge, commit 6ef95d7) instead of 196.2 ns (release edge), from `load_step` through a limits file outside the project that adds that crossing as a corner, and on the schematic the light-load margin at 100 C with low passives is 52.7 and 53.4 deg at tt (3.6 and 3.0 V, 44.7 and 45.6 deg before) and 48.2 and 48.8 deg at ss (45.3 and 46.0 deg before), 50.0 and 46.1 deg at tt and ss with the shunt's gate grounded.
 
-`python3 crossings/crossings.py --bench stability --process fs` and `--process tt` at commit f510a98 (schematic) meet every row at all sixteen crossings. The light-load margin at 100 C with low passives is 66.2 and 67.2 deg at fs and 52.7 and 53.4 deg at tt (3.6 and 3.0 V), against 39.9, 41.4, 44.7 and 45.6 deg in the last crossing run. The lowest light-load margin is now at 0 C with low passives, 48.4 deg at fs and 49.0 deg at tt, both at 3.6 V (49.3 and 51.9 deg before), because the minimum load from the bank no longer helps there. The driver loop's light-load margin at those two crossings fell from 134.4 and 133.3 deg to 82.6 and 84.1 deg. At sf, 3.6 V, 100 C with low passives the light-load margin falls under 45 deg on the schematic. The other crossings of ss, ff and sf were not run.
+`python3 crossings/crossings.py --bench stability --process fs` and `--process tt` at commit f510a98 (schematic) meet every row at all sixteen crossings. The light-load margin at 100 C with low passives is 66.2 and 67.2 deg at fs and 52.7 and 53.4 deg at tt (3.6 and 3.0 V), against 39.9, 41.4, 44.7 and 45.6 deg in the last crossing run. The lowest light-load margin is now at 0 C with low passives, 48.4 deg at fs and 49.0 deg at tt, both at 3.6 V (49.3 and 51.9 deg before), because the minimum load from the bank no longer helps there. The driver loop's light-load margin at those two crossings fell from 134.4 and 133.3 deg to 82.6 and 84.1 deg. At sf, 3.6 V, 100 C with low passives the light-load margin falls under 45 deg on the schematic (43.95 deg), and the seven other crossings of sf meet every stability row (`python3 crossings/crossings.py --bench stability --process sf` on commit b1e9071). The crossings of ss and ff were not run.
 
 A release from 5 to 0.1 mA turns the pass device fully off. The output falls back from its peak only at the rate of the light load on 100 pF, while node `a` returns at the control current over Cm. The output then dips about 60 mV under its setting some 240 ns after the edge, and the loop, which crosses near 5 MHz, settles it in 300 to 420 ns. Settling within 200 ns would need that crossing about twice as high, which the light-load margin forbids at the cold corners. With the hot load (commit f510a98, extracted core) this settling reads 342, 358, 241, 357 and 218 ns at tt, slow_cold, fast_hot, sf_cold and fs_hot, against 330, 341, 418, 338 and 447 ns before, so the hot corners gain and the others lose up to 19 ns without the bank's load, and the release peak reads 1.959 to 1.992 V, against 1.959 to 2.003 V.
 
@@ -184,7 +184,7 @@ On the extracted core of commit 0459c95 the margin at slow_cold is 51.7 deg nomi
 
 A mirror at about half the width (`XMp1` 1/0.5 um, `XMp2` 4.3/0.5 um) halves the capacitance on `m1`, and the margin then falls far less steeply with the ratio, while twice the width did the opposite (doc/attempts, heavy_margin_wide_mirror). On the core of commit 0459c95 it took the worst of 45 samples of `pm_heavy_mismatch` from 40.5 to 50.5 deg, but the faster `m1` took 2 to 5 deg from the driver loop's margin at the cold corners and tt (`inner_pm_heavy` 47.0 deg at slow_cold, five of 45 samples under 45 deg). With `XMp2` at 4/0.5 um the kit's narrow-finger current lowers the ratio to 3.66. On the core as it stands that variant read `pm_heavy_mismatch` 50.4 deg worst, but `inner_pm_heavy_mismatch` 39.3 deg, `shunt_recovery_charge_mismatch` 6.1 pC in one sample at slow_cold, a release peak up to 1.994 V and `step_settle` 185.1 ns at sf_cold (`signoff sim signoff/ldo.toml stability load_step quiescent`, rows' own corners and samples, extracted core). Each width trades the spread of the 5 mA margin against the driver loop and the release (heavy_margin_narrow_mirror, heavy_margin_narrow_mirror_full_ratio), none met every row in the runs made, and the mirror stays at 2/0.5 and 8/0.5 um.
 
-On the core as it stands (mirror at 2/0.5 and 8/0.5 um, extracted core of commit d8cf30a) the rows' own 45 samples read `pm_heavy_mismatch` 46.9 deg and `inner_pm_heavy_mismatch` 45.6 deg worst, both at slow_cold sample 1, so both rows are met. With the spread above, about one die in ten to fifteen at slow_cold falls under 45 deg at 5 mA, so these samples meet the rows without margin. Mismatch samples at sf_cold fall under 45 deg as well. The same samples are drawn in every run of the same netlist, so the verdict repeats, but a change of netlist that moves the draws can turn it.
+On the core as it stands (mirror at 2/0.5 and 8/0.5 um, extracted core of commit d8cf30a) the rows' own 45 samples read `pm_heavy_mismatch` 46.9 deg and `inner_pm_heavy_mismatch` 45.6 deg worst, both at slow_cold sample 1, so both rows are met. With the spread above, about one die in ten to fifteen at slow_cold falls under 45 deg at 5 mA, so these samples meet the rows without margin. Mismatch samples at sf_cold fall under 45 deg as well. Of 40 samples there, 10 fall under it at 5 mA (41.9 deg worst) and 5 fall under it in the driver loop at 5 mA (43.2 deg worst) (`signoff sim signoff/ldo.toml stability --corner sf_cold --samples 40` on commit b1e9071, extracted core). The same samples are drawn in every run of the same netlist, so the verdict repeats, but a change of netlist that moves the draws can turn it.
 
 | Figure, extracted core | Commit 0459c95 | Mirror at 1/0.5 and 4.3/0.5 um on commit 0459c95 |
 |---|---|---|
